@@ -14,9 +14,14 @@ HEADERS  := $(patsubst %,build/models_%.spice,$(CORNERS))
 
 JOBS     ?= $(shell nproc)
 
+# the project's Python, built from requirements.txt
+PYTHON   ?= python3.11
+VENV     := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 GENERATED := detector agc_driver
 
-.PHONY: all netlists schematics typical unit signoff test clean
+.PHONY: all venv netlists schematics typical unit signoff test clean
 all: netlists
 
 netlists: $(NETLISTS) $(HEADERS) build/.spiceinit
@@ -41,22 +46,29 @@ build/.spiceinit: | build
 build:
 	mkdir -p build $(HOME)/.xschem
 
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt | build
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 # the whole channel at the typical corner, as a table
-typical: netlists
+typical: venv netlists
 	for bench in sparam closedloop trim power startup stage2; do \
 	    signoff sim signoff/tatgain.toml $$bench --corner tt || exit 1; done
 
-unit:
+unit: venv
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: venv netlists
 	signoff run signoff/tatgain.toml -j $(JOBS)
 
 # the project's test command: unit tests, sign-off, then what is still open
-test: netlists unit
+test: venv netlists unit
 	signoff run signoff/tatgain.toml -j $(JOBS); status=$$?; \
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$status
 

@@ -17,6 +17,7 @@ TARGET_IQ = 5.0e-3
 RESET_CODE = 11
 FREQUENCY = 2.44e9
 FILTER = "xdut.vctl"
+REPLICA = "xdut.vref"
 
 
 @dataclass
@@ -77,7 +78,7 @@ def deck(corner, title, fixture):
     """Models, cells, the hand-written levels and the bench's own lines."""
     parts = [f"* {title}", corner.header, corner.cells]
     parts += [f".include {ROOT / level}" for level in LEVELS]
-    parts += [f".param {code_params(RESET_CODE)} rf_amp=0 ramp=0", fixture, ".end"]
+    parts += [f".param {code_params(RESET_CODE)} rf_amp=0 step_amp=0 step_at=0 ramp=0", fixture, ".end"]
     return "\n".join(parts) + "\n"
 
 
@@ -106,8 +107,11 @@ xdut rf_in rf_out iref trim4 trim3 trim2 trim1 trim0 vdd vddlna 0 tatgain
 
 # Port 1 drives rf_in and port 2 drives rf_out, each through its own noiseless
 # 50 ohm, so both S columns, the noise and the tone runs share one netlist.
+# vstep adds a second tone in phase from step_at on, which must be a whole
+# number of periods, so the source amplitude steps from rf_amp to rf_amp+step_amp.
 PORTS = f"""
-vport1 port1 0 dc 0 ac 0 sin(0 {{rf_amp}} {FREQUENCY})
+vport1 port1a 0 dc 0 ac 0 sin(0 {{rf_amp}} {FREQUENCY})
+vstep  port1 port1a dc 0 sin(0 {{step_amp}} {FREQUENCY} {{step_at}})
 rport1 port1 rf_in 50 noisy=0
 vport2 port2 0 dc 0 ac 0
 rport2 port2 rf_out 50 noisy=0

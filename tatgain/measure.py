@@ -114,15 +114,22 @@ def transducer_gain_db(output_amplitude, source_amplitude):
     return 20 * math.log10(2 * output_amplitude / source_amplitude)
 
 
-def greatest_gain_db(time, output, source_amplitude, frequency, start, stop, periods=5):
-    """The greatest gain over windows of a few periods from start to stop."""
+def gain_envelope_db(time, output, source_amplitude, frequency, start, stop, periods=5):
+    """Gain over back-to-back windows of a few periods from start to stop, with each window's centre."""
     width = periods / frequency
     count = math.floor((stop - start) / width + 1e-6)
     if count < 1:
         raise MeasureError("the window is shorter than one fit")
-    gains = [transducer_gain_db(tone_amplitude(time, output, frequency, start + n * width, start + (n + 1) * width),
-                                source_amplitude) for n in range(count)]
-    return max(gains)
+    centres = start + (numpy.arange(count) + 0.5) * width
+    gains = numpy.array([transducer_gain_db(tone_amplitude(time, output, frequency, start + n * width,
+                                                           start + (n + 1) * width), source_amplitude)
+                         for n in range(count)])
+    return centres, gains
+
+
+def greatest_gain_db(time, output, source_amplitude, frequency, start, stop, periods=5):
+    """The greatest gain over windows of a few periods from start to stop."""
+    return float(gain_envelope_db(time, output, source_amplitude, frequency, start, stop, periods)[1].max())
 
 
 def time_average(time, signal, start):
@@ -137,25 +144,58 @@ def time_average(time, signal, start):
     return float(numpy.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
+def _last_outside(time, signal, outside):
+    """The time after the last point outside the band, which must fall in the first nine tenths of the run."""
+    where = numpy.nonzero(outside)[0]
+    if where.size == 0:
+        return float(time[0])
+    if where[-1] + 1 >= time.size:
+        raise MeasureError("the signal has not settled by the end of the run")
+    settled = float(time[where[-1] + 1])
+    if settled > time[0] + 0.9 * (time[-1] - time[0]):
+        raise MeasureError("the signal has not settled by the end of the run")
+    return settled
+
+
+def _pair(time, signal):
+    time = _array(time, "time")
+    signal = _array(signal, "signal")
+    if time.shape != signal.shape:
+        raise MeasureError("time and signal differ in length")
+    return time, signal
+
+
 def settle_time(time, signal, tolerance):
     """The last time that signal lies further than tolerance (a share) from its final value.
 
     The final value is only trusted where the signal holds it over the last tenth of the run.
     """
-    time = _array(time, "time")
-    signal = _array(signal, "signal")
-    if time.shape != signal.shape:
-        raise MeasureError("time and signal differ in length")
+    time, signal = _pair(time, signal)
     final = signal[-1]
     if final == 0:
         raise MeasureError("the final value is zero")
-    outside = numpy.nonzero(numpy.abs(signal - final) > tolerance * abs(final))[0]
-    if outside.size == 0:
-        return float(time[0])
-    settled = float(time[outside[-1] + 1])
-    if settled > time[0] + 0.9 * (time[-1] - time[0]):
-        raise MeasureError("the signal has not settled by the end of the run")
-    return settled
+    return _last_outside(time, signal, numpy.abs(signal - final) > tolerance * abs(final))
+
+
+def settle_within(time, signal, final, band):
+    """The last time that signal lies further than band (in its own unit) from a given final value."""
+    time, signal = _pair(time, signal)
+    if not band > 0 or not math.isfinite(final):
+        raise MeasureError("the band must be positive and the final value finite")
+    return _last_outside(time, signal, numpy.abs(signal - final) > band)
+
+
+def drift(time, signal, span, average):
+    """Change of a slow signal between averages over the first and last short windows of its last span."""
+    time, signal = _pair(time, signal)
+    end = time[-1]
+    if span <= average or end - time[0] < span:
+        raise MeasureError("the run is shorter than the span")
+    early = (time >= end - span) & (time <= end - span + average)
+    late = time >= end - average
+    if early.sum() < 2 or late.sum() < 2:
+        raise MeasureError("the averaging windows hold too few points")
+    return float(signal[late].mean() - signal[early].mean())
 
 
 # ----------------------------------------------------------------------------

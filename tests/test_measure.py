@@ -186,6 +186,48 @@ def test_settle_time_falling_and_unsettled():
     with pytest.raises(MeasureError):
         measure.settle_time(time, numpy.sin(time * 1e7) + 2, 0.001)
 
+
+def test_settle_within_a_band_in_db():
+    time = numpy.linspace(0, 1e-6, 10001)
+    gain = 10 + 8 * numpy.exp(-time / 100e-9)
+    settle = measure.settle_within(time, gain, 10.0, 1.0)
+    assert settle == pytest.approx(100e-9 * math.log(8), rel=1e-3)
+    rising = 10 - 8 * numpy.exp(-time / 100e-9)
+    assert measure.settle_within(time, rising, 10.0, 1.0) == pytest.approx(settle, rel=1e-3)
+    assert measure.settle_within(time, gain, 10.0, 2.0) == pytest.approx(100e-9 * math.log(4), rel=1e-3)
+
+
+def test_settle_within_rejects_unsettled_and_garbled():
+    time = numpy.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        measure.settle_within(time, numpy.linspace(0, 9.5, 1001), 10.0, 1.0)
+    with pytest.raises(MeasureError):
+        measure.settle_within(time, numpy.ones(1001), 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.settle_within(time[:-1], numpy.ones(1001), 1.0, 0.5)
+
+
+def test_drift_has_its_sign():
+    time = numpy.linspace(0, 1e-6, 10001)
+    ramp = 0.3 + 2e3 * time
+    assert measure.drift(time, ramp, 200e-9, 5e-9) == pytest.approx(0.39e-3, rel=1e-2)
+    assert measure.drift(time, -ramp, 200e-9, 5e-9) == pytest.approx(-0.39e-3, rel=1e-2)
+    fine = numpy.arange(0, 1e-6, 1 / (40 * 2.44e9))
+    ripple = 0.3 + 1e-3 * numpy.sin(2 * math.pi * 2.44e9 * fine)
+    assert abs(measure.drift(fine, ripple, 200e-9, 5e-9)) < 5e-5
+    with pytest.raises(MeasureError):
+        measure.drift(time, ramp, 2e-6, 5e-9)
+
+
+def test_gain_envelope_follows_a_step():
+    frequency = 2.44e9
+    time = numpy.arange(0, 40e-9, 1 / (40 * frequency))
+    amplitude = numpy.where(time < 20e-9, 1.0, 0.25)
+    output = amplitude * numpy.sin(2 * math.pi * frequency * time)
+    centres, gains = measure.gain_envelope_db(time, output, 0.5, frequency, 0, 40e-9)
+    assert gains[centres < 18e-9] == pytest.approx(12.04, abs=0.03)
+    assert gains[centres > 22e-9] == pytest.approx(0.0, abs=0.03)
+
 # ----------------------------------------------------------------------------
 # Loops and searches
 # ----------------------------------------------------------------------------
