@@ -33,6 +33,7 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    r"unable to open|undefined parameter|too (few|many) parameters|could not find a valid modelname|"
                    r"transient op|stepping failed",
                    re.IGNORECASE)
+COMPATIBILITY = re.compile(r"Compatibility modes selected:.*\bhs\b.*\ba\b")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\b")
 
 
@@ -73,7 +74,11 @@ class Session:
             self.command(setting)
         path = self.folder / "deck.spice"
         path.write_text(deck)
-        self.command(f"source {path}")
+        said = self.command(f"source {path}")
+
+        # SKY130 reads wrongly, with no warning, unless the deck was read in this mode
+        if not any(COMPATIBILITY.search(line) for line in said):
+            raise SimulationError("ngspice did not read the deck with ngbehavior=hsa")
 
     def _on_char(self, text, _ident, _data):
         line = text.decode(errors="replace")

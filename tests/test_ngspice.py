@@ -4,7 +4,7 @@
 
 import pytest
 
-from tatgain.ngspice import ERROR, VALUE
+from tatgain.ngspice import COMPATIBILITY, ERROR, VALUE
 
 
 @pytest.mark.parametrize("line", [
@@ -32,3 +32,10 @@ def test_values_are_read():
     assert match[1] == "probe_value"
     assert float(match[2]) == pytest.approx(-0.2914)
     assert VALUE.match("v(xdut.vctl) = 0.29") is None
+
+
+def test_compatibility_mode_is_read():
+    assert COMPATIBILITY.search("Note: Compatibility modes selected: hs a")
+    assert not COMPATIBILITY.search("Note: Compatibility modes selected: ps")
+    assert not COMPATIBILITY.search("Note: Compatibility modes selected: hs")
+    assert not COMPATIBILITY.search("Circuit: Tatgain closed-loop gain back-off")
