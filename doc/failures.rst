@@ -78,6 +78,23 @@ fix is in the sources named.
        holds the filter at the search's start value, so the bracket was
        wrong.
      - The rest is read from an operating point, where .ic has no effect.
+   * - closedloop
+     - A bisection of 20 ns steps on the filter voltage stopped 2.7 mV short
+       of the loop's equilibrium at tt, with the gain 1.7 dB high and the
+       first-stage current at 7.7 mA against 9.1 mA. Each step was shorter
+       than the first-stage gate bias (about 45 ns) and the adaptive current,
+       which were still moving when the filter's drift was read.
+     - The settled state comes from one transient of the -50 to -20 dBm step,
+       1.2 us long. The filter's drift over its last 200 ns is printed and a
+       run whose drift passes 1 mV fails. The 50 ns window is the end of that
+       run.
+   * - closedloop, low state
+     - With only the filter held at its settled voltage, Msh's gate sat
+       0.14 V below its value in the -20 dBm transient at tt. The tone pulls
+       the replica's output down by about 6.5 mV, so vctl - vref was 30.5 mV
+       in the held state against 37.0 mV in the transient.
+     - The low state holds the replica's output at its settled value too.
+       The shunt gate then lies within 13 mV of the transient's.
    * - detector block bench
      - At ngspice's default reltol of 1e-3 the rectified output at -22 dBm
        came out as 0.6 mV instead of 5 mV.
