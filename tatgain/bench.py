@@ -73,15 +73,12 @@ def stability(session, suffix=""):
     report(f"k_min_frequency_ghz{suffix}", float(frequency[numpy.argmin(k)]) / 1e9, "%.3f")
 
 
-SHUNT_VTH = "@m.xdut.xcore.xshunt.xm1.msky130_fd_pr__nfet_01v8[vth]"
-
-
 def operating_point(session, corner, suffix=""):
     """The voltages that a failing row would need to be read."""
     session.command("op")
     report(f"vdd_minus_vcas{suffix}", corner.vdd - session.scalar("v(xdut.xcore.vcas)"))
     report(f"vg_shunt{suffix}", session.scalar("v(xdut.vg_shunt)"))
-    report(f"vg_shunt_minus_vth{suffix}", session.scalar(f"v(xdut.vg_shunt) - {SHUNT_VTH}"))
+    report(f"vg_shunt_minus_vth{suffix}", session.scalar(f"v(xdut.vg_shunt) - {channel.shunt_threshold(corner)}"))
     report(f"vctl_minus_vref_mv{suffix}", 1e3 * session.scalar("v(xdut.vctl) - v(xdut.vref)"))
 
 

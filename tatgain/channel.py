@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -66,6 +67,29 @@ def corner(name="tt", iref_scale=None):
     if "SIGNOFF_HEADER" in os.environ:
         return _from_signoff()
     return _from_limits(name, iref_scale)
+
+
+def gate_device(cells, subckt, gate):
+    """Name of the first nfet_01v8 in a subcircuit whose gate is on the given net."""
+    text = re.sub(r"\n\+", " ", cells)
+    body = re.search(rf"^\.subckt\s+{subckt}\b.*?$(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if body is None:
+        raise ValueError(f"the netlist defines no subcircuit {subckt}")
+    for line in body[1].splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and words[5].lower() == "sky130_fd_pr__nfet_01v8" \
+                and words[2].lower() == gate.lower():
+            return words[0].lower()
+    raise ValueError(f"{subckt} has no nfet_01v8 whose gate is {gate}")
+
+
+def shunt_threshold(corner):
+    """The vector expression of Msh's threshold, on the drawn core or on the schematic."""
+    if re.search(r"^\.subckt\s+lna_core\b", corner.cells, re.IGNORECASE | re.MULTILINE):
+        path = f"xdut.xcore.{gate_device(corner.cells, 'lna_core', 'vg_shunt')}"
+    else:
+        path = f"xdut.xcore.xshunt.{gate_device(corner.cells, 'gain_shunt', 'vg_shunt')}"
+    return f"@m.{path}.msky130_fd_pr__nfet_01v8[vth]"
 
 
 def code_params(code):
