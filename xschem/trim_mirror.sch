@@ -6,234 +6,305 @@ S {}
 E {}
 T {============================================================
 trim_mirror.sch   Trimmed bias mirror for the input stage
-============================================================} -400 -1100 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -560 0 0 {name=p1 lab=iref}
-C {iopin.sym} -400 -540 0 0 {name=p2 lab=trim4}
-C {iopin.sym} -400 -520 0 0 {name=p3 lab=trim3}
-C {iopin.sym} -400 -500 0 0 {name=p4 lab=trim2}
-C {iopin.sym} -400 -480 0 0 {name=p5 lab=trim1}
-C {iopin.sym} -400 -460 0 0 {name=p6 lab=trim0}
-C {iopin.sym} -400 -440 0 0 {name=p7 lab=i_adapt}
-C {iopin.sym} -400 -420 0 0 {name=p8 lab=vb}
-C {iopin.sym} -400 -400 0 0 {name=p9 lab=vcas}
-C {iopin.sym} -400 -380 0 0 {name=p10 lab=ibias2}
-C {iopin.sym} -400 -360 0 0 {name=p11 lab=ibias_det}
-C {iopin.sym} -400 -340 0 0 {name=p12 lab=ibias_agc}
-C {iopin.sym} -400 -320 0 0 {name=p13 lab=vdd}
-C {iopin.sym} -400 -300 0 0 {name=p14 lab=vss}
+============================================================} 0 -1260 0 0 0.4 0.4 {}
+N 40 -1000 1420 -1000 {}
+N 1420 -1000 1620 -1000 {}
+N 1620 -1000 1820 -1000 {}
+N 1820 -1000 2020 -1000 {}
+N 2020 -1000 2220 -1000 {}
+N 2220 -1000 2420 -1000 {}
+N 40 -680 480 -680 {}
+N 480 -680 480 -560 {}
+N 40 -710 680 -710 {}
+N 680 -710 680 -560 {}
+N 40 -740 880 -740 {}
+N 880 -740 880 -560 {}
+N 40 -770 1080 -770 {}
+N 1080 -770 1080 -560 {}
+N 40 -800 1280 -800 {}
+N 1280 -800 1280 -560 {}
+N 280 -560 260 -560 {}
+N 320 -590 320 -640 {}
+N 520 -590 520 -640 {}
+N 720 -590 720 -640 {}
+N 920 -590 920 -640 {}
+N 1120 -590 1120 -640 {}
+N 1320 -590 1320 -640 {}
+N 320 -640 520 -640 {}
+N 520 -640 720 -640 {}
+N 720 -640 920 -640 {}
+N 920 -640 1120 -640 {}
+N 1120 -640 1320 -640 {}
+N 1320 -640 1380 -640 {}
+N 320 -560 410 -560 {}
+N 520 -560 610 -560 {}
+N 720 -560 810 -560 {}
+N 920 -560 1010 -560 {}
+N 1120 -560 1210 -560 {}
+N 1320 -560 1410 -560 {}
+N 320 -530 320 -430 {}
+N 520 -530 520 -430 {}
+N 720 -530 720 -430 {}
+N 920 -530 920 -430 {}
+N 1120 -530 1120 -430 {}
+N 1320 -530 1320 -430 {}
+N 40 -480 80 -480 {}
+N 80 -480 80 -400 {}
+N 80 -480 120 -480 {}
+N 120 -480 120 -430 {}
+N 120 -480 280 -480 {}
+N 280 -480 280 -400 {}
+N 280 -480 480 -480 {}
+N 480 -480 480 -400 {}
+N 480 -480 680 -480 {}
+N 680 -480 680 -400 {}
+N 680 -480 880 -480 {}
+N 880 -480 880 -400 {}
+N 880 -480 1080 -480 {}
+N 1080 -480 1080 -400 {}
+N 1080 -480 1280 -480 {}
+N 1280 -480 1280 -400 {}
+N 120 -400 120 -370 {}
+N 320 -400 320 -370 {}
+N 520 -400 520 -370 {}
+N 720 -400 720 -370 {}
+N 920 -400 920 -370 {}
+N 1120 -400 1120 -370 {}
+N 1320 -400 1320 -370 {}
+N 120 -370 120 -300 {}
+N 320 -370 320 -300 {}
+N 520 -370 520 -300 {}
+N 720 -370 720 -300 {}
+N 920 -370 920 -300 {}
+N 1120 -370 1120 -300 {}
+N 1320 -370 1320 -300 {}
+N 40 -300 120 -300 {}
+N 120 -300 320 -300 {}
+N 320 -300 520 -300 {}
+N 520 -300 720 -300 {}
+N 720 -300 920 -300 {}
+N 920 -300 1120 -300 {}
+N 1120 -300 1320 -300 {}
+N 1320 -300 1620 -300 {}
+N 1620 -300 1820 -300 {}
+N 1420 -940 1420 -970 {}
+N 1620 -940 1620 -970 {}
+N 1820 -940 1820 -970 {}
+N 2020 -940 2020 -970 {}
+N 2220 -940 2220 -970 {}
+N 2420 -940 2420 -970 {}
+N 1420 -970 1420 -1000 {}
+N 1620 -970 1620 -1000 {}
+N 1820 -970 1820 -1000 {}
+N 2020 -970 2020 -1000 {}
+N 2220 -970 2220 -1000 {}
+N 2420 -970 2420 -1000 {}
+N 1380 -940 1380 -870 {}
+N 1580 -940 1580 -870 {}
+N 1780 -940 1780 -870 {}
+N 1980 -940 1980 -870 {}
+N 2180 -940 2180 -870 {}
+N 2380 -940 2380 -870 {}
+N 1380 -870 1420 -870 {}
+N 1420 -870 1580 -870 {}
+N 1580 -870 1780 -870 {}
+N 1780 -870 1980 -870 {}
+N 1980 -870 2180 -870 {}
+N 2180 -870 2380 -870 {}
+N 1380 -870 1380 -640 {}
+N 1420 -910 1420 -870 {}
+N 2020 -910 2020 -780 {}
+N 2020 -780 2600 -780 {}
+N 2220 -910 2220 -810 {}
+N 2220 -810 2600 -810 {}
+N 2420 -910 2420 -840 {}
+N 2420 -840 2600 -840 {}
+N 1620 -910 1620 -700 {}
+N 1620 -700 1620 -580 {}
+N 1620 -580 1620 -550 {}
+N 1620 -700 2600 -700 {}
+N 1620 -580 1780 -580 {}
+N 1600 -520 1580 -520 {}
+N 1620 -490 1620 -460 {}
+N 1620 -460 1620 -430 {}
+N 1580 -400 1560 -400 {}
+N 1560 -400 1560 -460 {}
+N 1560 -460 1620 -460 {}
+N 1620 -400 1620 -370 {}
+N 1620 -370 1620 -300 {}
+N 1820 -910 1820 -640 {}
+N 1820 -640 1820 -610 {}
+N 1820 -580 1890 -580 {}
+N 1820 -550 1820 -430 {}
+N 1820 -400 1820 -370 {}
+N 1820 -370 1820 -300 {}
+N 1820 -640 2000 -640 {}
+N 2000 -640 2000 -400 {}
+N 2000 -400 1860 -400 {}
+N 2000 -640 2140 -640 {}
+N 2140 -640 2140 -620 {}
+N 2140 -640 2600 -640 {}
+N 2120 -590 2100 -590 {}
+N 2140 -560 2140 -520 {}
+N 2140 -520 2600 -520 {}
+C {ipin.sym} 40 -480 0 0 {name=p1 lab=iref}
+C {ipin.sym} 40 -800 0 0 {name=p2 lab=trim4}
+C {ipin.sym} 40 -770 0 0 {name=p3 lab=trim3}
+C {ipin.sym} 40 -740 0 0 {name=p4 lab=trim2}
+C {ipin.sym} 40 -710 0 0 {name=p5 lab=trim1}
+C {ipin.sym} 40 -680 0 0 {name=p6 lab=trim0}
+C {ipin.sym} 2600 -520 0 1 {name=p7 lab=i_adapt}
+C {opin.sym} 2600 -640 0 0 {name=p8 lab=vb}
+C {opin.sym} 2600 -700 0 0 {name=p9 lab=vcas}
+C {opin.sym} 2600 -780 0 0 {name=p10 lab=ibias2}
+C {opin.sym} 2600 -810 0 0 {name=p11 lab=ibias_det}
+C {opin.sym} 2600 -840 0 0 {name=p12 lab=ibias_agc}
+C {iopin.sym} 40 -1000 0 1 {name=p13 lab=vdd}
+C {iopin.sym} 40 -300 0 1 {name=p14 lab=vss}
 T {Reference and trim DAC
-==============================} 0 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR W=94 L=8 nf=47 mult=1
+----------------------} 100 -950 0 0 0.3 0.3 {}
+T {k = (36 + code) / 47, from 0.766 to 1.426 in 2.1% steps, code 11 nominal and at reset} 100 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=MR W=94 L=8 nf=47 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {47 units of 2/8, long L for matching and a small Early error} 60 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 1 {name=p15 lab=iref}
-C {lab_pin.sym} -20 0 0 0 {name=p16 lab=iref}
-C {lab_pin.sym} 20 30 0 1 {name=p17 lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=p18 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MD0 W=72 L=8 nf=36 mult=1
+T {47 units of 2/8, long L
+for matching and a small
+Early error} 130 -365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MD0 W=72 L=8 nf=36 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {36 units, always on} 360 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 70 0 1 {name=p19 lab=dd0}
-C {lab_pin.sym} 280 100 0 0 {name=p20 lab=iref}
-C {lab_pin.sym} 320 130 0 1 {name=p21 lab=vss}
-C {lab_pin.sym} 320 100 0 1 {name=p22 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MS0 W=36 L=0.15 nf=36 mult=1
+T {36 units, always on} 330 -365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -560 0 0 {name=MS0 W=36 L=0.15 nf=36 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {dummy switch, gives the base the same drop} 360 -150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -130 0 1 {name=p23 lab=dac}
-C {lab_pin.sym} 280 -100 0 0 {name=p24 lab=vdd}
-C {lab_pin.sym} 320 -70 0 1 {name=p25 lab=dd0}
-C {lab_pin.sym} 320 -100 0 1 {name=p26 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MD1 W=2 L=8 nf=1 mult=1
+C {lab_pin.sym} 260 -560 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 410 -560 0 1 {name=l2 lab=vss}
+T {dummy switch, gives
+the base the same drop} 330 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=MD1 W=2 L=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {1 unit} 660 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 70 0 1 {name=p27 lab=dd1}
-C {lab_pin.sym} 580 100 0 0 {name=p28 lab=iref}
-C {lab_pin.sym} 620 130 0 1 {name=p29 lab=vss}
-C {lab_pin.sym} 620 100 0 1 {name=p30 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MS1 W=1 L=0.15 nf=1 mult=1
+T {1 unit} 530 -365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -560 0 0 {name=MS1 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {1 um a unit, drop under 2 mV} 660 -150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -130 0 1 {name=p31 lab=dac}
-C {lab_pin.sym} 580 -100 0 0 {name=p32 lab=trim0}
-C {lab_pin.sym} 620 -70 0 1 {name=p33 lab=dd1}
-C {lab_pin.sym} 620 -100 0 1 {name=p34 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MD2 W=4 L=8 nf=2 mult=1
+C {lab_pin.sym} 610 -560 0 1 {name=l3 lab=vss}
+T {1 um a unit,
+drop under 2 mV} 530 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -400 0 0 {name=MD2 W=4 L=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2 units} 960 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 70 0 1 {name=p35 lab=dd2}
-C {lab_pin.sym} 880 100 0 0 {name=p36 lab=iref}
-C {lab_pin.sym} 920 130 0 1 {name=p37 lab=vss}
-C {lab_pin.sym} 920 100 0 1 {name=p38 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=MS2 W=2 L=0.15 nf=2 mult=1
+T {2 units} 730 -365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -560 0 0 {name=MS2 W=2 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {1 um a unit, drop under 2 mV} 960 -150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 -130 0 1 {name=p39 lab=dac}
-C {lab_pin.sym} 880 -100 0 0 {name=p40 lab=trim1}
-C {lab_pin.sym} 920 -70 0 1 {name=p41 lab=dd2}
-C {lab_pin.sym} 920 -100 0 1 {name=p42 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MD3 W=8 L=8 nf=4 mult=1
+C {lab_pin.sym} 810 -560 0 1 {name=l4 lab=vss}
+T {1 um a unit,
+drop under 2 mV} 730 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=MD3 W=8 L=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {4 units} 1260 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 70 0 1 {name=p43 lab=dd3}
-C {lab_pin.sym} 1180 100 0 0 {name=p44 lab=iref}
-C {lab_pin.sym} 1220 130 0 1 {name=p45 lab=vss}
-C {lab_pin.sym} 1220 100 0 1 {name=p46 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=MS3 W=4 L=0.15 nf=4 mult=1
+T {4 units} 930 -365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -560 0 0 {name=MS3 W=4 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {1 um a unit, drop under 2 mV} 1260 -150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -130 0 1 {name=p47 lab=dac}
-C {lab_pin.sym} 1180 -100 0 0 {name=p48 lab=trim2}
-C {lab_pin.sym} 1220 -70 0 1 {name=p49 lab=dd3}
-C {lab_pin.sym} 1220 -100 0 1 {name=p50 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MD4 W=16 L=8 nf=8 mult=1
+C {lab_pin.sym} 1010 -560 0 1 {name=l5 lab=vss}
+T {1 um a unit,
+drop under 2 mV} 930 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -400 0 0 {name=MD4 W=16 L=8 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {8 units} 1560 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 70 0 1 {name=p51 lab=dd4}
-C {lab_pin.sym} 1480 100 0 0 {name=p52 lab=iref}
-C {lab_pin.sym} 1520 130 0 1 {name=p53 lab=vss}
-C {lab_pin.sym} 1520 100 0 1 {name=p54 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=MS4 W=8 L=0.15 nf=8 mult=1
+T {8 units} 1130 -365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -560 0 0 {name=MS4 W=8 L=0.15 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {1 um a unit, drop under 2 mV} 1560 -150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 -130 0 1 {name=p55 lab=dac}
-C {lab_pin.sym} 1480 -100 0 0 {name=p56 lab=trim3}
-C {lab_pin.sym} 1520 -70 0 1 {name=p57 lab=dd4}
-C {lab_pin.sym} 1520 -100 0 1 {name=p58 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=MD5 W=32 L=8 nf=16 mult=1
+C {lab_pin.sym} 1210 -560 0 1 {name=l6 lab=vss}
+T {1 um a unit,
+drop under 2 mV} 1130 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -400 0 0 {name=MD5 W=32 L=8 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {16 units} 1860 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1820 70 0 1 {name=p59 lab=dd5}
-C {lab_pin.sym} 1780 100 0 0 {name=p60 lab=iref}
-C {lab_pin.sym} 1820 130 0 1 {name=p61 lab=vss}
-C {lab_pin.sym} 1820 100 0 1 {name=p62 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=MS5 W=16 L=0.15 nf=16 mult=1
+T {16 units} 1330 -365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -560 0 0 {name=MS5 W=16 L=0.15 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {1 um a unit, drop under 2 mV} 1860 -150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1820 -130 0 1 {name=p63 lab=dac}
-C {lab_pin.sym} 1780 -100 0 0 {name=p64 lab=trim4}
-C {lab_pin.sym} 1820 -70 0 1 {name=p65 lab=dd5}
-C {lab_pin.sym} 1820 -100 0 1 {name=p66 lab=vss}
+C {lab_pin.sym} 1410 -560 0 1 {name=l7 lab=vss}
+T {1 um a unit,
+drop under 2 mV} 1330 -525 0 0 0.2 0.2 {}
 T {PMOS turnaround and copies
-==============================} 0 -920 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MP0 W=100 L=2 nf=10 mult=1
+--------------------------} 1380 -1110 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -940 0 0 {name=MP0 W=100 L=2 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {diode, 10 units of 10/2 at 5 uA} 60 -750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -730 0 1 {name=p67 lab=vdd}
-C {lab_pin.sym} -20 -700 0 0 {name=p68 lab=dac}
-C {lab_pin.sym} 20 -670 0 1 {name=p69 lab=dac}
-C {lab_pin.sym} 20 -700 0 1 {name=p70 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MP1 W=1000 L=2 nf=100 mult=1
+T {diode, 10 units
+of 10/2 at 5 uA} 1430 -855 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -940 0 0 {name=MP1 W=1000 L=2 nf=100 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {100 units, 500 uA into MB} 360 -750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -730 0 1 {name=p71 lab=vdd}
-C {lab_pin.sym} 280 -700 0 0 {name=p72 lab=dac}
-C {lab_pin.sym} 320 -670 0 1 {name=p73 lab=vb}
-C {lab_pin.sym} 320 -700 0 1 {name=p74 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=MP2 W=100 L=2 nf=10 mult=1
+T {100 units, 500 uA into MB} 1830 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -940 0 0 {name=MP2 W=100 L=2 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {10 units} 660 -750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -730 0 1 {name=p75 lab=vdd}
-C {lab_pin.sym} 580 -700 0 0 {name=p76 lab=dac}
-C {lab_pin.sym} 620 -670 0 1 {name=p77 lab=ibias2}
-C {lab_pin.sym} 620 -700 0 1 {name=p78 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -700 0 0 {name=MP3 W=20 L=2 nf=2 mult=1
+T {10 units} 2030 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -940 0 0 {name=MP3 W=20 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {2 units} 960 -750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 -730 0 1 {name=p79 lab=vdd}
-C {lab_pin.sym} 880 -700 0 0 {name=p80 lab=dac}
-C {lab_pin.sym} 920 -670 0 1 {name=p81 lab=ibias_det}
-C {lab_pin.sym} 920 -700 0 1 {name=p82 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MP4 W=50 L=2 nf=5 mult=1
+T {2 units} 2230 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -940 0 0 {name=MP4 W=50 L=2 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {5 units} 1260 -750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -730 0 1 {name=p83 lab=vdd}
-C {lab_pin.sym} 1180 -700 0 0 {name=p84 lab=dac}
-C {lab_pin.sym} 1220 -670 0 1 {name=p85 lab=ibias_agc}
-C {lab_pin.sym} 1220 -700 0 1 {name=p86 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -700 0 0 {name=MP5 W=30 L=2 nf=3 mult=1
+T {5 units} 2430 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -940 0 0 {name=MP5 W=30 L=2 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {3 units for the cascode bias} 1560 -750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 -730 0 1 {name=p87 lab=vdd}
-C {lab_pin.sym} 1480 -700 0 0 {name=p88 lab=dac}
-C {lab_pin.sym} 1520 -670 0 1 {name=p89 lab=vcas}
-C {lab_pin.sym} 1520 -700 0 1 {name=p90 lab=vdd}
+T {3 units for the cascode bias} 1630 -860 0 0 0.2 0.2 {}
 T {First-stage replica
-==============================} 1900 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=MBc W=30 L=0.15 nf=6 mult=1
+-------------------} 1760 -270 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -580 0 0 {name=MBc W=30 L=0.15 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {6 fingers, not 4. The lower density offsets the DIBL of M2 at its higher drain voltage, so MB sees the VDS of M1.} 2060 -150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -130 0 1 {name=p91 lab=vb}
-C {lab_pin.sym} 1980 -100 0 0 {name=p92 lab=vcas}
-C {lab_pin.sym} 2020 -70 0 1 {name=p93 lab=xb}
-C {lab_pin.sym} 2020 -100 0 1 {name=p94 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MB W=20 L=0.15 nf=4 mult=1
+C {lab_pin.sym} 1890 -580 0 1 {name=l8 lab=vss}
+T {6 fingers, not 4. The lower
+density offsets the DIBL of
+M2 at its higher VDS and
+gives MB the VDS of M1.} 1830 -545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 -400 0 1 {name=MB W=20 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {M1 / 10} 2060 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 70 0 1 {name=p95 lab=xb}
-C {lab_pin.sym} 1980 100 0 0 {name=p96 lab=vb}
-C {lab_pin.sym} 2020 130 0 1 {name=p97 lab=vss}
-C {lab_pin.sym} 2020 100 0 1 {name=p98 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2300 -100 0 0 {name=RA W=5.73 L=2.2 model=res_high_po spiceprefix=X mult=1}
-T {200 ohm, 0.1 V at 500 uA} 2340 -150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2300 -130 0 0 {name=p99 lab=i_adapt}
-C {lab_pin.sym} 2300 -70 0 0 {name=p100 lab=vb}
-C {lab_pin.sym} 2280 -100 0 0 {name=p101 lab=vss}
+T {M1 / 10} 1830 -365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2140 -590 2 1 {name=RA W=5.73 L=2.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 -590 0 0 {name=l9 lab=vss}
+T {200 ohm, 0.1 V at 500 uA} 2160 -510 0 0 0.2 0.2 {}
 T {Cascode bias
-==============================} 2600 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2700 -100 0 0 {name=RV W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
-T {19 kohm, 0.3 V at 15 uA} 2740 -150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2700 -130 0 0 {name=p102 lab=vcas}
-C {lab_pin.sym} 2700 -70 0 0 {name=p103 lab=vrep}
-C {lab_pin.sym} 2680 -100 0 0 {name=p104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 100 0 0 {name=MV W=0.6 L=0.15 nf=1 mult=1
+------------} 1540 -270 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1620 -520 0 0 {name=RV W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1580 -520 0 0 {name=l10 lab=vss}
+T {19 kohm, 0.3 V at 15 uA} 1635 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=MV W=0.6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {MB current density. A long-L diode here drifts 0.6 mV/K against MB.} 2760 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2720 70 0 1 {name=p105 lab=vrep}
-C {lab_pin.sym} 2680 100 0 0 {name=p106 lab=vrep}
-C {lab_pin.sym} 2720 130 0 1 {name=p107 lab=vss}
-C {lab_pin.sym} 2720 100 0 1 {name=p108 lab=vss}
+T {MB current density. A long-L
+diode here drifts 0.6 mV/K
+against MB.} 1630 -365 0 0 0.2 0.2 {}
