@@ -74,3 +74,63 @@ test: venv netlists unit
 
 clean:
 	rm -rf build spec
+
+# ----------------------------------------------------------------------------
+# Block benches and crossings
+# ----------------------------------------------------------------------------
+# Every block bench runs in its own folder, build/blocks/CORNER/BENCH, beside
+# a copy of build/.spiceinit, so that ngspice starts in hsa mode, and the
+# corner's header.spice (models, .temp, vdd and the leaf cells) goes in after
+# the deck's title line. signoff supplies the same itself, so the decks carry
+# no include of their own. A deck started anywhere else stops.
+BLOCK_DECKS   := $(wildcard benches/blocks/*.sp)
+BLOCK_BENCHES := $(basename $(notdir $(BLOCK_DECKS)))
+CROSSINGS     := ss_cold_nom ff_hot_nom ss_hot_rclow ff_cold_rchigh
+CORNER        ?= tt
+block_logs     = $(foreach corner,$(1),$(foreach bench,$(BLOCK_BENCHES),build/blocks/$(corner)/$(bench)/ngspice.log))
+
+.PHONY: blocks crossings $(addprefix block-,$(BLOCK_BENCHES))
+
+# every block bench at one corner (make blocks CORNER=ss_cold_nom)
+blocks: $(call block_logs,$(CORNER))
+
+# one block bench, printing its figures (make block-detector CORNER=tt)
+$(addprefix block-,$(BLOCK_BENCHES)): block-%: build/blocks/$(CORNER)/%/ngspice.log
+	python3 tools/crossings.py check $<
+
+# a log is kept only from a run that ended cleanly in hsa mode
+build/blocks/%/ngspice.log: $(BLOCK_DECKS) tools/crossings.py $(NETLISTS) build/.spiceinit
+	rm -rf $(@D) && mkdir -p $(@D)
+	cp build/.spiceinit $(@D)/
+	python3 tools/crossings.py header $(patsubst %/,%,$(dir $*)) >$(@D)/header.spice
+	sed '1a .include header.spice' benches/blocks/$(notdir $*).sp >$(@D)/$(notdir $*).sp
+	cd $(@D) && ngspice -b $(notdir $*).sp >run.log 2>&1 || { tail -n 20 run.log; exit 1; }
+	python3 tools/crossings.py check $(@D)/run.log
+	mv $(@D)/run.log $@
+
+# the block benches at tt and the four crossings, two runs at a time, then
+# the table in doc/crossings.rst
+crossings: venv netlists
+	$(MAKE) -j2 $(call block_logs,tt $(CROSSINGS))
+	python3 tools/crossings.py table build/blocks --run "make crossings" --date $$(date -u +%Y-%m-%d) \
+	    --output doc/crossings.rst
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+# the drawn core; a script error leaves no GDS, so the test fails
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null >build/layout/magic.log 2>&1
+	test -s $@
+
+# the datasheet's picture of the core
+layout-png: build/layout/lna_core.gds
+	$(PYTHON_EXE) layout/png.py $< doc/lna_core_layout.png

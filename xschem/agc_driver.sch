@@ -208,12 +208,12 @@ C {lab_pin.sym} 120 1630 0 1 {name=p75 lab=vdd}
 C {lab_pin.sym} 80 1660 0 0 {name=p76 lab=sum}
 C {lab_pin.sym} 120 1690 0 1 {name=p77 lab=sum}
 C {lab_pin.sym} 120 1660 0 1 {name=p78 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1660 0 0 {name=M19 W=20 L=0.35 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 420 1660 0 0 {name=M19 W=26 L=0.35 nf=13 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-T {x3.3 into the gate resistor} 460 1600 0 0 0.2 0.2 {}
+T {x4.3 into the gate resistor} 460 1600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 1630 0 1 {name=p79 lab=vdd}
 C {lab_pin.sym} 400 1660 0 0 {name=p80 lab=sum}
 C {lab_pin.sym} 440 1690 0 1 {name=p81 lab=vg_shunt}
@@ -228,8 +228,8 @@ C {lab_pin.sym} 760 1630 0 1 {name=p83 lab=vdd}
 C {lab_pin.sym} 720 1660 0 0 {name=p84 lab=sum}
 C {lab_pin.sym} 760 1690 0 1 {name=p85 lab=adapt_sum}
 C {lab_pin.sym} 760 1660 0 1 {name=p86 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1060 1660 0 0 {name=R3 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
-T {25 kohm, gate pole near 60 MHz} 1100 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1060 1660 0 0 {name=R3 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+T {20 kohm, gate pole above 30 MHz when hot} 1100 1600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 1630 0 1 {name=p87 lab=vg_shunt}
 C {lab_pin.sym} 1060 1690 0 1 {name=p88 lab=rest}
 C {lab_pin.sym} 1040 1660 0 1 {name=p89 lab=vss}

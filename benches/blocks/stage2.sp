@@ -1,15 +1,9 @@
 Tatgain stage2 block bench
 * ============================================================================
-* stage2.sp   Second-stage bias, gain and input impedance
+* stage2.sp   Second-stage bias, gain, noise and loop gain
 * ============================================================================
-* Passive corners are not switched here. The models include carries the
-* kit's process corner only, with typical res_high_po and MIM values.
 
-.include ../../build/models_tt.spice
-.include ../../build/stage2.spice
-.include ../../netlist/ind_q10.spice
 
-.param vdd    = 1.8
 .param iscale = 1
 .param freq   = 2.44g
 
@@ -18,6 +12,7 @@ Tatgain stage2 block bench
 * ----------------------------------------------------------------------------
 Vdd     vdd     0       {vdd}
 Ibias   0       ibias   {50u*iscale}
+Btemp   temp_c  0       v=temper
 
 * ----------------------------------------------------------------------------
 * First-stage output (d1 tank) and the cell
@@ -47,15 +42,42 @@ Xnoise  xn xn outn ibiasn vddn 0 stage2
 Rloadn  outn    0       50
 Cloadn  outn    0       0.1p
 
+* ----------------------------------------------------------------------------
+* Loop copy, broken between fb and d1
+* ----------------------------------------------------------------------------
+* Vprobe has its positive end on d1l and Iprobe drives into d1l, so that the
+* return ratio below is positive for negative feedback.
+Vddl     vddl     0        {vdd}
+Ibiasl   0        ibiasl   {50u*iscale}
+Vsigl    sourcel  0        dc {vdd}
+Rsourcel sourcel  d1l      2k
+Xcoill   d1l      vddl     ind_q10 l=5.8n
+Ctankl   d1l      0        0.15p
+Vprobe   d1l      fbl      dc 0 ac 0
+Iprobe   0        d1l      dc 0 ac 0
+Xloop    d1l fbl outl ibiasl vddl 0 stage2
+Rloadl   outl     0        50
+Cloadl   outl     0        0.1p
+
 .control
-set tempc = 27
-option temp = $tempc
+* the kit reads differently outside hsa mode and ngspice gives no warning
+if $?ngbehavior = 0
+  set ngbehavior = none
+end
+strcmp other_mode $ngbehavior hsa
+if $other_mode ne 0
+  echo "Error: ngbehavior is $ngbehavior, not hsa. Run the deck through make blocks."
+  quit 1
+end
+set num_threads=1
 
 * idle current
 tran 10p 20n
 meas tran iavg avg i(vdd) from=10n to=20n
 let idd_ma = -iavg*1000
 set idd_ma = $&idd_ma
+let temperature = v(temp_c)[0]
+set tempc = $&temperature
 
 * headroom, nominal and 10% high current
 op
@@ -70,13 +92,11 @@ set vds_m3 = $&vds_m3
 set vdsat_margin = $&vdsat_margin
 alterparam iscale = 1.1
 reset
-option temp = $tempc
 op
 let margin_hi = v(xstage.drain) - @m.xstage.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 set margin_hi = $&margin_hi
 alterparam iscale = 1
 reset
-option temp = $tempc
 
 * small signal at 2.44 GHz
 ac lin 1 2.44g 2.44g
@@ -92,23 +112,44 @@ set gain_db = $&gain_db
 set cc2_drop = $&cc2_drop
 set co_drop = $&co_drop
 
-* noise figure from 180 ohm
+* noise figure from 180 ohm, less the source's own noise at the bench
+* temperature and referred to a 290 K source
 noise v(outn) vnoise lin 1 2.44g 2.44g
-let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*($tempc + 273.15)*180))
+let source_noise = 4*1.380649e-23*($tempc + 273.15)*180
+let nf_db = 10*log10(1 + (inoise_spectrum^2 - source_noise)/(4*1.380649e-23*290*180))
 set nf_db = $&nf_db
 
-echo "idd_ma           = $idd_ma  temp = $tempc"
-echo "vgs_m3           = $vgs_m3  temp = $tempc"
-echo "gm_ms            = $gm_ms  temp = $tempc"
-echo "vds_m3           = $vds_m3  temp = $tempc"
-echo "vdsat_margin     = $vdsat_margin  temp = $tempc"
-echo "vdsat_margin_hi  = $margin_hi  temp = $tempc"
-echo "rin_ohm          = $rin_ohm  temp = $tempc"
-echo "cin_ff           = $cin_ff  temp = $tempc"
-echo "gain_db          = $gain_db  temp = $tempc"
-echo "cc2_drop         = $cc2_drop  temp = $tempc"
-echo "co_drop          = $co_drop  temp = $tempc"
-echo "nf_db            = $nf_db  temp = $tempc"
+* return ratio by voltage then current injection, written for the
+* phase margin
+alter @vprobe[acmag] = 1
+ac dec 20 1meg 20g
+set voltage_run = $curplot
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 20 1meg 20g
+let v1 = {$voltage_run}.v(d1l)
+let i1 = {$voltage_run}.i(vprobe)
+let v2 = v(d1l)
+let i2 = i(vprobe)
+let T = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+wrdata loop_gain.txt T
+let tmax = vecmax(mag(T))
+set loop_gain_max = $&tmax
+
+echo "temp_c           = $tempc"
+echo "idd_ma           = $idd_ma"
+echo "vgs_m3           = $vgs_m3"
+echo "gm_ms            = $gm_ms"
+echo "vds_m3           = $vds_m3"
+echo "vdsat_margin     = $vdsat_margin"
+echo "vdsat_margin_hi  = $margin_hi"
+echo "rin_ohm          = $rin_ohm"
+echo "cin_ff           = $cin_ff"
+echo "gain_db          = $gain_db"
+echo "cc2_drop         = $cc2_drop"
+echo "co_drop          = $co_drop"
+echo "nf_db            = $nf_db"
+echo "loop_gain_max    = $loop_gain_max"
 .endc
 
 .end

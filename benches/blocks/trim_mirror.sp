@@ -1,11 +1,9 @@
 * trim_mirror block testbench
 * ============================================================================
-* trim_mirror.sp   Trim, copies and first-stage current of trim_mirror
+* trim_mirror.sp   Trim, drift, copies and first-stage current
 * ============================================================================
-.include ../../build/models_tt.spice
-.include ../../build/trim_mirror.spice
 
-.param vdd    = 1.8
+
 .param code   = 11
 .param iscale = 1.0
 .param iadapt = 0
@@ -21,6 +19,7 @@
 * supplies
 Vdd     vdd     0  {vdd}
 Vddlna  vddlna  0  {vdd}
+Btemp   temp_c  0  v=temper
 
 * reference, adaptive current
 Iref    0  iref     {50u*iscale}
@@ -71,111 +70,173 @@ XLagc  lagc lagc 0 0  sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1
 +    nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
 
 .control
-set tc = 27
-option temp=$tc
-compose codes  values 0 11 31 11 11
-compose scales values 1.0 1.0 1.0 0.8 1.2
+* the kit reads differently outside hsa mode and ngspice gives no warning
+if $?ngbehavior = 0
+  set ngbehavior = none
+end
+strcmp other_mode $ngbehavior hsa
+if $other_mode ne 0
+  echo "Error: ngbehavior is $ngbehavior, not hsa. Run the deck through make blocks."
+  quit 1
+end
+set num_threads=1
+
+* created before the first analysis so that they outlive its plots
+compose codes  values 11 0 31 0 31
+compose scales values 1.0 1.0 1.0 1.2 0.8
+compose found  values 0 0 0 0 0
+let n = 0
+let index = 1
+let iq_tester = 0
+let trimmed = 11
+let worst = 0
+
+* the header's supply and temperature, kept for the runs at the corner
+op
+let corner_vdd = v(vdd)
+let corner_temp = v(temp_c)
+set vcorner = "$&corner_vdd"
+set tcorner = "$&corner_temp"
+echo "temp_c = $tcorner"
+echo "vdd_v = $vcorner"
 
 * ============================================================================
-* Trim code and reference spread
+* Trim at the tester's 27 C and 1.8 V
 * ============================================================================
-let n = 0
+* reset drops the temperature option, so it is set after each reset
+alterparam vdd=1.8
 while n < 5
   let tcode = codes[n]
   let tscale = scales[n]
   alterparam code=$&tcode
   alterparam iscale=$&tscale
   reset
-  option temp=$tc
+  option temp=27
   tran 10n 8u
-  meas tran iq   avg i(vddlna)  from=7u to=8u
-  meas tran idd  avg i(vdd)     from=7u to=8u
-  meas tran i2   avg i(vm2)     from=7u to=8u
-  meas tran idet avg i(vmdet)   from=7u to=8u
-  meas tran iagc avg i(vmagc)   from=7u to=8u
-  meas tran vc   avg v(vcas)    from=7u to=8u
-  meas tran vbb  avg v(vb)      from=7u to=8u
-  meas tran vsup avg v(vdd)     from=7u to=8u
-  let iq_ma = -iq*1e3
-  let k = iq_ma/5
-  let hr = vsup - vc
-  let i2_ua = i2*1e6
-  let idet_ua = idet*1e6
-  let iagc_ua = iagc*1e6
-  let idd_ma = -idd*1e3
-  echo "* code $&tcode, iref x$&tscale, $tc C, vdd $&vsup V"
-  echo "iq_ma          = $&iq_ma"
-  echo "k              = $&k"
-  echo "vcas           = $&vc"
-  echo "vdd_minus_vcas = $&hr"
-  echo "vb             = $&vbb"
-  echo "ibias2_ua      = $&i2_ua"
-  echo "ibias_det_ua   = $&idet_ua"
-  echo "ibias_agc_ua   = $&iagc_ua"
-  echo "idd_cell_ma    = $&idd_ma"
+  meas tran iq avg i(vddlna) from=7u to=8u
+  let found[n] = -iq*1e3
   let n = n + 1
 end
+let k_low = found[1] / found[0]
+let k_high = found[2] / found[0]
+let reach_low = found[3]
+let reach_high = found[4]
+let iq_reset_code = found[0]
+echo "iq_code11_tester_ma = $&iq_reset_code"
+echo "k_code0 = $&k_low"
+echo "k_code31 = $&k_high"
+echo "iq_code0_iref12_ma = $&reach_low"
+echo "iq_code31_iref08_ma = $&reach_high"
+
+* nearest code from the DAC's law, k = (36 + code)/47, then read back
+let trimmed = floor(47 * 5 / found[0] - 36 + 0.5)
+if trimmed < 0
+  let trimmed = 0
+end
+if trimmed > 31
+  let trimmed = 31
+end
+alterparam code=$&trimmed
+alterparam iscale=1.0
+reset
+option temp=27
+tran 10n 8u
+meas tran iq avg i(vddlna) from=7u to=8u
+let iq_tester = -iq*1e3
+let trim_error = (iq_tester / 5 - 1) * 100
+let tester_temp = v(temp_c)[0]
+echo "temp_tester_c = $&tester_temp"
+echo "code_trimmed = $&trimmed"
+echo "iq_trimmed_ma = $&iq_tester"
+echo "iq_trim_error_pct = $&trim_error"
 
 * ============================================================================
-* Adaptive current at code 11
+* Trimmed code held at the corner
 * ============================================================================
-alterparam code=11
-alterparam iscale=1.0
+alterparam vdd=$vcorner
+reset
+tran 10n 8u
+meas tran iq   avg i(vddlna)  from=7u to=8u
+meas tran idd  avg i(vdd)     from=7u to=8u
+meas tran i2   avg i(vm2)     from=7u to=8u
+meas tran idet avg i(vmdet)   from=7u to=8u
+meas tran iagc avg i(vmagc)   from=7u to=8u
+meas tran vc   avg v(vcas)    from=7u to=8u
+meas tran vbb  avg v(vb)      from=7u to=8u
+let iq_corner = -iq*1e3
+let drift = (iq_corner / iq_tester - 1) * 100
+let headroom = $vcorner - vc
+let i2_ua = i2*1e6
+let idet_ua = idet*1e6
+let iagc_ua = iagc*1e6
+let idd_ma = -idd*1e3
+let held_temp = v(temp_c)[0]
+echo "temp_held_c = $&held_temp"
+echo "iq_corner_ma = $&iq_corner"
+echo "iq_drift_pct = $&drift"
+echo "vcas_v = $&vc"
+echo "vdd_minus_vcas = $&headroom"
+echo "vb_v = $&vbb"
+echo "ibias2_ua = $&i2_ua"
+echo "ibias_det_ua = $&idet_ua"
+echo "ibias_agc_ua = $&iagc_ua"
+echo "idd_cell_ma = $&idd_ma"
+
+* ============================================================================
+* Adaptive current
+* ============================================================================
 alterparam iadapt=500u
 reset
-option temp=$tc
 tran 10n 8u
 meas tran iq   avg i(vddlna)  from=7u to=8u
 meas tran vc   avg v(vcas)    from=7u to=8u
 meas tran vbb  avg v(vb)      from=7u to=8u
 meas tran via  avg v(i_adapt) from=7u to=8u
-meas tran vsup avg v(vdd)     from=7u to=8u
-let iq_ma = -iq*1e3
-let hr = vsup - vc
-let ra_drop = via - vbb
-echo "* code 11, i_adapt 500 uA, $tc C, vdd $&vsup V"
-echo "iq_adapt_ma            = $&iq_ma"
-echo "vdd_minus_vcas_adapt   = $&hr"
-echo "vb_adapt               = $&vbb"
-echo "i_adapt_drop           = $&ra_drop"
+let iq_adapt = -iq*1e3
+let headroom = $vcorner - vc
+let adapt_drop = via - vbb
+echo "iq_adapt_ma = $&iq_adapt"
+echo "vdd_minus_vcas_adapt = $&headroom"
+echo "i_adapt_drop_v = $&adapt_drop"
 
 * ============================================================================
-* Copy compliance at code 11
+* Copy compliance
 * ============================================================================
 alterparam iadapt=0
+set shifts = ( low high )
 foreach vs -0.4 0.3
+  set position = "$&index"
+  set tag = $shifts[$position]
   alterparam vshift=$vs
   reset
-  option temp=$tc
   tran 10n 8u
   meas tran i2   avg i(vm2)      from=7u to=8u
   meas tran idet avg i(vmdet)    from=7u to=8u
   meas tran iagc avg i(vmagc)    from=7u to=8u
-  meas tran p2   avg v(ibias2)   from=7u to=8u
-  meas tran pdet avg v(ibias_det) from=7u to=8u
   let i2_ua = i2*1e6
   let idet_ua = idet*1e6
   let iagc_ua = iagc*1e6
-  echo "* pins shifted $vs V (ibias2 at $&p2 V, others at $&pdet V), $tc C"
-  echo "ibias2_ua      = $&i2_ua"
-  echo "ibias_det_ua   = $&idet_ua"
-  echo "ibias_agc_ua   = $&iagc_ua"
+  echo "ibias2_{$tag}_ua = $&i2_ua"
+  echo "ibias_det_{$tag}_ua = $&idet_ua"
+  echo "ibias_agc_{$tag}_ua = $&iagc_ua"
+  let index = index + 1
 end
 alterparam vshift=0
 
 * ============================================================================
-* Supply sensitivity at code 11
+* Supply at the corner's temperature, worst drift from the tester's value
 * ============================================================================
 foreach v 1.71 1.8 1.89
   alterparam vdd=$v
   reset
-  option temp=$tc
   tran 10n 8u
   meas tran iq avg i(vddlna) from=7u to=8u
-  let iq_ma = -iq*1e3
-  echo "* code 11, $tc C, vdd $v V"
-  echo "iq_vdd_ma      = $&iq_ma"
+  let step_drift = (-iq*1e3 / iq_tester - 1) * 100
+  if abs(step_drift) > abs(worst)
+    let worst = step_drift
+  end
 end
+echo "iq_drift_supply_pct = $&worst"
 .endc
 
 .end
