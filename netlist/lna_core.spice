@@ -8,8 +8,4 @@ xinput g src d1 vb vcas vss lna_input
 xshunt lsh vg_shunt vss gain_shunt
 xmirror iref trim4 trim3 trim2 trim1 trim0 i_adapt vb vcas ibias2 ibias_det ibias_agc vdd vss
 + trim_mirror
-
-* estimated wire loads
-cw_vb   vb   vss 10f
-cw_vcas vcas vss 15f
 .ends lna_core

@@ -27,7 +27,7 @@ C {iopin.sym} 40 -80 0 1 {name=p3 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -270 0 0 {name=C1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -270 0 0 {name=C2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 T {Cblk 2.1 pF, resonant with Lsh = 2 nH at 2.44 GHz} 190 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -170 0 0 {name=R1 W=1 L=57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 -170 0 0 {name=R1 W=0.69 L=39 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 860 -170 0 0 {name=l1 lab=vss}
 T {Rdc 20 kohm, 100 times the on resistance of Msh, holds the drain at 0 V} 915 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=M1 W=100 L=0.15 nf=20 mult=1
