@@ -57,20 +57,23 @@ $(VENV)/installed: requirements.txt | build
 # Runs
 # ----------------------------------------------------------------------------
 # the whole channel at the typical corner, as a table
-typical: venv netlists
-	for bench in sparam closedloop trim power startup stage2; do \
+typical: venv netlists layout
+	for bench in sparam closedloop trim power startup stage2 driver; do \
 	    signoff sim signoff/tatgain.toml $$bench --corner tt || exit 1; done
 
 unit: venv
 	python3 -m pytest -q tests
 
-signoff: venv netlists
+signoff: venv netlists layout
+	signoff run signoff/lna_core.toml -j $(JOBS)
 	signoff run signoff/tatgain.toml -j $(JOBS)
 
 # the project's test command: unit tests, sign-off, then what is still open
-test: venv netlists unit
-	signoff run signoff/tatgain.toml -j $(JOBS); status=$$?; \
-	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$status
+test: venv netlists layout unit
+	signoff run signoff/lna_core.toml -j $(JOBS); core=$$?; \
+	signoff run signoff/tatgain.toml -j $(JOBS); channel=$$?; \
+	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
+	[ $$core -eq 0 ] && [ $$channel -eq 0 ]
 
 clean:
 	rm -rf build spec

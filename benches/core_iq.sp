@@ -36,8 +36,12 @@ xcore g src d1 lsh iref trim4 trim3 trim2 trim1 trim0 i_adapt vg_shunt
 
 .control
 set num_threads=1
-op
-let iq_ma = -1000 * i(vlna)
+
+* the current comes from a transient, because an operating point that fails
+* falls back to one silently
+tran 1n 300n
+meas tran iq_amps avg i(vlna) from=200n to=300n
+let iq_ma = -1000 * iq_amps
 let iq_error_pct = 100 * abs(iq_ma - 5.0) / 5.0
 print iq_ma iq_error_pct
 .endc

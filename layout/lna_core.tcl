@@ -644,9 +644,9 @@ proc cap_array {unit cols rows x0 y0 gap} {
 
 # Cex above M1: bottom plate src from below, top plate down to the gate bus
 # at its left edge, clear of the src column to keep gate to src small
-set c14 [device sky130_fd_pr__cap_mim_m3_1 w 14 l 14]
+set cex [device sky130_fd_pr__cap_mim_m3_1 w 12.8 l 12.8]
 set cex_y [expr {$bus_hi + 2.0}]
-lassign [cap_array $c14 1 1 [expr {$X1 + [lindex [dict get $c14 bbox] 0]}] $cex_y 0] ex1 ey1 ex2 ey2 ecentre
+lassign [cap_array $cex 1 1 [expr {$X1 + [lindex [dict get $cex bbox] 0]}] $cex_y 0] ex1 ey1 ex2 ey2 ecentre
 rect m3 [expr {$X1 - 5.0}] $src1 [expr {$X1 + 5.0}] [expr {$ey1 + 0.2}]
 rect m4 [expr {$X1 - 7.4}] $bus_lo [expr {$X1 - 6.2}] [expr {$ey1 + 1.2}]
 

@@ -84,10 +84,10 @@ def gate_device(cells, subckt, gate):
 
 
 def shunt_threshold(corner):
-    """The vector expression of Msh's threshold, on the drawn core or on the schematic."""
-    if re.search(r"^\.subckt\s+lna_core\b", corner.cells, re.IGNORECASE | re.MULTILINE):
+    """The vector expression of Msh's threshold, on the extracted core or on the schematic."""
+    try:
         path = f"xdut.xcore.{gate_device(corner.cells, 'lna_core', 'vg_shunt')}"
-    else:
+    except ValueError:
         path = f"xdut.xcore.xshunt.{gate_device(corner.cells, 'gain_shunt', 'vg_shunt')}"
     return f"@m.{path}.msky130_fd_pr__nfet_01v8[vth]"
 
@@ -98,10 +98,14 @@ def code_params(code):
     return " ".join(f"trim_bit{bit}={(code >> bit) & 1}" for bit in range(5))
 
 
+def defines(cells, subckt):
+    return re.search(rf"^\.subckt\s+{subckt}\b", cells, re.IGNORECASE | re.MULTILINE) is not None
+
+
 def deck(corner, title, fixture):
-    """Models, cells, the hand-written levels and the bench's own lines."""
+    """Models, cells, the hand-written levels that the cells do not already hold, and the bench's own lines."""
     parts = [f"* {title}", corner.header, corner.cells]
-    parts += [f".include {ROOT / level}" for level in LEVELS]
+    parts += [f".include {ROOT / level}" for level in LEVELS if not defines(corner.cells, Path(level).stem)]
     parts += [f".param {code_params(RESET_CODE)} rf_amp=0 step_amp=0 step_at=0 ramp=0", fixture, ".end"]
     return "\n".join(parts) + "\n"
 

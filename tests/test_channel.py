@@ -35,6 +35,24 @@ def test_extracted_shunt_skips_other_gates_and_kinds():
         "@m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8[vth]"
 
 
+HIERARCHICAL = """.subckt lna_core g src d1 lsh iref vg_shunt vdd vss
+xshunt lsh vg_shunt vss gain_shunt
+.ends lna_core
+"""
+
+
+def test_schematic_core_over_its_leaves():
+    assert channel.shunt_threshold(corner_with(HIERARCHICAL + SCHEMATIC)) == \
+        "@m.xdut.xcore.xshunt.xm1.msky130_fd_pr__nfet_01v8[vth]"
+
+
+def test_deck_leaves_out_levels_that_the_cells_hold():
+    with_core = channel.deck(corner_with(EXTRACTED), "title", "")
+    assert "netlist/lna_core.spice" not in with_core
+    assert "netlist/tatgain.spice" in with_core
+    assert "netlist/lna_core.spice" in channel.deck(corner_with(SCHEMATIC), "title", "")
+
+
 def test_missing_shunt_fails():
     with pytest.raises(ValueError):
         channel.shunt_threshold(corner_with(SCHEMATIC.replace("vg_shunt vss vss", "gate vss vss")))

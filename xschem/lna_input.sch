@@ -50,8 +50,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -230 0 0 {name=C2 model=cap_mim_m3_1 W=22 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -230 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -230 0 0 {name=C4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 T {Cdc 4 x 1 pF, 16 ohm at 2.44 GHz} 150 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -170 0 0 {name=C5 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-T {Cex 0.4 pF adds to Cgs so Lg stays near 7.5 nH} 935 -135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -170 0 0 {name=C5 model=cap_mim_m3_1 W=12.8 L=12.8 MF=1 spiceprefix=X}
+T {Cex 0.34 pF, less the drawn gate wiring, so Lg stays near 7.5 nH} 935 -135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 740 -150 2 1 {name=R1 W=0.69 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -150 0 0 {name=l1 lab=vss}
 T {Rb 10 kohm, noise under 0.2 dB, gate pole near 5 MHz} 760 -90 0 0 0.2 0.2 {}
