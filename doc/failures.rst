@@ -57,6 +57,26 @@ fix is in the sources named.
      - The driver's threshold is set at 7.9 mV, so the shunt starts near
        -20 dBm on rf_out. The total offset of 2.45 mV sigma leaves 3 sigma
        just under the threshold, which the mismatch rows watch.
+   * - agc_driver
+     - At ff, 85 C and 1.71 V (a crossing run) the shunt gate's pole fell to
+       29.3 MHz, and to 27.6 MHz at ss_hot, against the 30 MHz that the
+       loop's margin assumes. The 25 kohm gate resistor grows by 25% from
+       -40 to 85 C while the node's 180 fF hardly moves.
+     - R3 of 20 kohm and M19 of 13 fingers, which keeps the gate's current
+       to voltage transfer. The pole is 35.1 MHz at that crossing and
+       33.0 MHz at ss_hot, and the project row shunt_gate_pole holds it at
+       every corner.
+   * - lna_input, gain_shunt
+     - The kit's res_high_po generator draws only its fixed widths, so Rb
+       and Rdc at W of 1 um could not be laid out.
+     - W of 0.69 um with L of 19 and 39 um, which give 9.47 and 18.9 kohm,
+       the values they had.
+   * - lna_input
+     - On the extracted core S11 at ss_hot rose to -8.7 dB. Cdc's bottom
+       plate and M1's finger wiring add about 80 fF to the gate, 50 fF of it
+       to vss, so the series resonance moved off the band.
+     - Cex of 12.8 um on a side (0.34 pF) in place of 14 um. S11 on the
+       extracted core is -13.4 dB at tt and -10.8 dB at ss_hot.
    * - stage2 loop deck
      - The loop deck first drove stage 2 from a 3 nH tank that resonates near
        3.6 GHz, away from the channel's d1 node.
@@ -95,6 +115,11 @@ fix is in the sources named.
        in the held state against 37.0 mV in the transient.
      - The low state holds the replica's output at its settled value too.
        The shunt gate then lies within 13 mV of the transient's.
+   * - agc_driver block bench
+     - The shunt gate's load in the bench was a copy of Msh of 40 um, where
+       the cell has 100 um, so the gate pole read 2.5 times too little gate
+       capacitance.
+     - The bench loads the driver with the gain_shunt cell itself.
    * - detector block bench
      - At ngspice's default reltol of 1e-3 the rectified output at -22 dBm
        came out as 0.6 mV instead of 5 mV.
