@@ -136,7 +136,79 @@ Each was worked on the design as it stands.
      - s21_iref, nf_iref, s11_iref, k_high_iref and backoff_iref
      - All met. The least figures are 25.8 dB of S21, 2.98 dB of NF, -11.9 dB of S11, K of 12.6 and 16.6 dB of back-off.
 
-3. Run
+3. Review of the first channel
+==============================
+
+The whole channel on schematics was read again, with three runs made apart
+from the project: a 1.5 us transient of the -50 to -20 dBm step at tt, a DC
+sweep of the driver's output inside the channel, and ``make typical`` in a
+fresh clone. The cases below were found and worked as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - F1
+     - The closed-loop bench's bisection of 20 ns steps settled the filter
+       2.7 mV short of the equilibrium at tt, with the gain 1.7 dB high,
+       because the first-stage gate bias and the adaptive current were still
+       moving.
+     - serious
+     - The settled state is the end of one 1.2 us transient of the -50 to
+       -20 dBm step. The filter's drift over the last 200 ns is printed, and
+       more than 1 mV fails the run. The low state holds the filter and the
+       replica at their settled values.
+     - closedloop at every corner: filter_settled_strong_v, filter_drift_mv,
+       settle_us and the project row settle_transistors
+     - RESULT_F1
+   * - F2
+     - Every leaf schematic carried a net label on each pin and no wire, and
+       two were written by a generator.
+     - serious
+     - lna_input, gain_shunt and trim_mirror are drawn by hand with wires,
+       pins and size notes. stage2, detector and agc_driver follow, and are
+       listed in signoff/pending.
+     - each new netlist compared with the one before, device by device; LVS
+       of the drawn core against the three schematics
+     - The three netlists match the old ones in every device, parameter,
+       port and connection. LVS of lna_core matches 38 devices and 17 ports.
+   * - F3
+     - ``make typical`` failed on a machine whose Python lacks numpy, because
+       only CI installed the packages.
+     - minor
+     - ``make venv`` builds build/venv from requirements.txt, and
+       ``make typical``, ``make test`` and CI use it.
+     - ``make typical`` in a fresh clone with an empty HOME
+     - RESULT_F3
+   * - F4
+     - The detector and replica offset over mismatch (3 sigma 7.4 mV) is close
+       to the driver's threshold of 7.9 mV, so the AGC start moves by several
+       dB over samples.
+     - minor
+     - The datasheet is to give the AGC start with its spread over 20
+       samples.
+     - the datasheet, listed in signoff/pending
+     - Open. S21 and back-off over 20 samples are held by s21_mismatch and
+       backoff_mismatch.
+   * - F5
+     - A deck run without ``ngbehavior=hsa`` reads SKY130 wrongly and prints
+       no warning, and the block benches relied on the folder they ran from.
+     - serious
+     - Block benches run only through ``make blocks`` and ``make crossings``,
+       beside the project's .spiceinit, and each stops with an error outside
+       hsa mode. The channel benches' ngspice session stops unless ngspice
+       reports the hsa mode when it reads the deck.
+     - ``make crossings``; one block deck run without the .spiceinit
+     - The 30 crossing runs all ran in hsa mode. The deck run without the
+       .spiceinit printed its error and exited with status 1.
+
+4. Run
 ======
 
-The results above come from ``signoff run signoff/tatgain.toml`` on 2026-12-23, on the schematics with estimated wire loads. The two-core time comes from the same command under ``taskset -c 0,1`` with ``-j 2``.
+RUN_TEXT
