@@ -57,19 +57,19 @@ $(VENV)/installed: requirements.txt | build
 # Runs
 # ----------------------------------------------------------------------------
 # the whole channel at the typical corner, as a table
-typical: venv netlists layout
+typical: venv netlists extract
 	for bench in sparam closedloop trim power startup stage2 driver; do \
 	    signoff sim signoff/tatgain.toml $$bench --corner tt || exit 1; done
 
 unit: venv
 	python3 -m pytest -q tests
 
-signoff: venv netlists layout
+signoff: venv netlists extract
 	signoff run signoff/lna_core.toml -j $(JOBS)
 	signoff run signoff/tatgain.toml -j $(JOBS)
 
 # the project's test command: unit tests, sign-off, then what is still open
-test: venv netlists layout unit
+test: venv netlists extract unit
 	signoff run signoff/lna_core.toml -j $(JOBS); core=$$?; \
 	signoff run signoff/tatgain.toml -j $(JOBS); channel=$$?; \
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
@@ -123,7 +123,7 @@ crossings: venv netlists
 # ----------------------------------------------------------------------------
 MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout-png
+.PHONY: layout extract layout-png
 
 # the drawn core; a script error leaves no GDS, so the test fails
 layout: build/layout/lna_core.gds
@@ -133,6 +133,14 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null >build/layout/magic.log 2>&1
 	test -s $@
+
+# the core's extraction with its parallel fingers merged, which the channel
+# benches simulate
+extract: build/extracted/lna_core_fingers.spice
+
+build/extracted/lna_core_fingers.spice: build/layout/lna_core.gds $(NETLISTS) tools/fingers.py
+	signoff extract signoff/lna_core.toml lna_core >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	python3 tools/fingers.py build/extracted/lna_core.spice $@
 
 # the datasheet's picture of the core
 layout-png: build/layout/lna_core.gds

@@ -38,7 +38,7 @@ def worse(first, second, spec):
     raise ValueError(f"row {spec['name']} has no limit")
 
 
-EXTRACTED = "* lna_core, extracted by Magic"
+EXTRACTED = "* lna_core, extracted by"
 CLOSED_LOOP = ("backoff_db", "filter_settled_strong_v", "filter_drift_mv", "settle_us")
 
 
