@@ -663,13 +663,16 @@ port_label g m4 [expr {$dx1 + 3}] $dg1 [expr {$dx1 + 7}] $dg2
 # ----------------------------------------------------------------------------
 set yrow [expr {$vss_lo - 1.8}]
 
+# a 0.69 um resistor laid along the bus from x, returning its two contact ends
+proc bus_resistor {length x y} {
+    set dev [device sky130_fd_pr__res_high_po_0p69 l $length guard 0]
+    set half [lindex [dict get $dev bbox] 3]
+    place [dict get $dev cell] [expr {$x + $half}] $y 90
+    return [list [expr {$x + 0.03}] [expr {$x + 2 * $half - 0.03}]]
+}
+
 # RV lies along the bus; its left end climbs on m4 to the vcas line
-set rvdev [device sky130_fd_pr__res_high_po_0p69 l 40 guard 0]
-lassign [dict get $rvdev bbox] qx1 qy1 qx2 qy2
-set xrv [expr {$pvcas + 1.2 + $qy2}]
-place [dict get $rvdev cell] $xrv $yrow 90
-set rv_l [expr {$xrv - $qy2 + 0.03}]
-set rv_r [expr {$xrv + $qy2 - 0.03}]
+lassign [bus_resistor 40 [expr {$pvcas + 1.2}] $yrow] rv_l rv_r
 stack m1 m4 $rv_l [expr {$yrow - $pw}] [expr {$rv_l + $pad_len}] [expr {$yrow + $pw}]
 rect m4 [expr {$rv_l + 0.2}] [expr {$yrow - $pw}] [expr {$rv_l + 0.8}] [expr {$Y2 + 0.3}]
 stack m3 m4 [expr {$rv_l + 0.2}] [expr {$Y2 - 0.3}] [expr {$rv_l + 0.8}] [expr {$Y2 + 0.3}]
@@ -728,12 +731,7 @@ stack m1 m3 $tx1 [expr {$ty1 - 0.7}] $tx2 [expr {$ty2 + 0.06}]
 rect m3 $ring_l $vss_lo [expr {$hr + 0.5}] $vss_hi
 
 # Rdc along the bus, vss at the left end, the shunt drain at the right
-set rddev [device sky130_fd_pr__res_high_po_0p69 l 39 guard 0]
-lassign [dict get $rddev bbox] qx1 qy1 qx2 qy2
-set xrd [expr {$cvx + 2.0 + $qy2}]
-place [dict get $rddev cell] $xrd $yrow 90
-set rd_l [expr {$xrd - $qy2 + 0.03}]
-set rd_r [expr {$xrd + $qy2 - 0.03}]
+lassign [bus_resistor 39 [expr {$cvx + 2.0}] $yrow] rd_l rd_r
 stack m1 m3 $rd_l [expr {$yrow - $pw}] [expr {$rd_l + $pad_len}] [expr {$yrow + $pw}]
 rect m3 $rd_l $yrow [expr {$rd_l + $pad_len}] $vss_hi
 stack m1 m4 [expr {$rd_r - $pad_len}] [expr {$yrow - $pw}] $rd_r [expr {$yrow + $pw}]
