@@ -2,7 +2,8 @@
 
 Tatgain is a 2.44 GHz variable-gain low-noise amplifier macro for SKY130 at
 1.8 V. For weak signals it is a two-stage LNA with about 26 dB of gain and a
-noise figure of 2.3 dB at typical. When a nearby transmitter drives the output
+noise figure of 2.3 dB at typical, with the core simulated from its extracted
+layout. When a nearby transmitter drives the output
 past about -20 dBm, an RF detector on the output closes a triode shunt on the first
 stage's load and then raises the input stage's bias, so the gain falls by more
 than 8 dB without any signal from baseband. This adaptive bias is the part of
@@ -12,7 +13,7 @@ the design that sets it apart.
 
 The channel is built from six leaf cells (xschem schematics in `xschem/`)
 joined by two hand-written SPICE levels (`netlist/lna_core.spice` and
-`netlist/tatgain.spice`).
+`netlist/tatgain.spice`). The core, lna_core, is also drawn (section 4).
 
 ```
               Lg              lna_core                        stage2
@@ -37,31 +38,42 @@ Figures of `signoff run signoff/tatgain.toml, from .ci/run in a fresh clone, 202
 
 | Row | Figure | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|---|---|---|
-| s21 | sparam.s21_db | ≥ 11 | dB | 26.2 | 25.9 | 27.2 | 26.3 | schematic |
-| nf | sparam.nf_db | ≤ 5 | dB | 2.28 | 2.97 | 1.93 | 1.69 | schematic |
-| s11 | sparam.s11_db | ≤ -8 | dB | -15.7 | -12 | -13.3 | -22.3 | schematic |
-| s11_tight (stretch) | sparam.s11_db | ≤ -10 | dB | -15.7 | -12 | -13.3 | -22.3 | schematic |
-| k_high | sparam.k_min | ≥ 1 |  | 16 | 22.5 | 18.6 | 12.6 | schematic |
-| delta_high | sparam.delta_max | ≤ 1 |  | 0.65 | 0.625 | 0.621 | 0.687 | schematic |
-| k_low | closedloop.k_min_low | ≥ 1 |  | 31 | 72.9 | 28.9 | 13.2 | schematic |
-| delta_low | closedloop.delta_max_low | ≤ 1 |  | 0.65 | 0.625 | 0.625 | 0.688 | schematic |
-| backoff_typical | closedloop.backoff_db | ≥ 8 | dB | 17.4 |  |  |  | schematic |
-| backoff | closedloop.backoff_db | ≥ 8 | dB | 17.4 | 16.7 | 19.2 | 17.9 | schematic |
-| iq_trim | trim.iq_error_pct | ≤ 5 | % | 0.945 | 0.972 | 2.37 | 0.39 | schematic |
-| iq_trim_mismatch | trim.iq_error_pct | ≤ 5 | % | 1.14 |  |  |  | schematic |
-| iq_untrimmed (stretch) | trim.iq_untrimmed_pct | ≤ 30 | % | 23.2 | 23.6 | 24.7 | 21.1 | schematic |
-| power | power.p_mw | ≤ 26 | mW | 19.8 |  |  |  | schematic |
-| startup | startup.settle_us | ≤ 5 | us | 1.16 | 1.25 | 1.28 | 1.07 | schematic |
+| s21 | sparam.s21_db | ≥ 11 | dB | 26.4 | 26 | 27.3 | 26.4 | extracted core |
+| nf | sparam.nf_db | ≤ 5 | dB | 2.33 | 3.02 | 1.96 | 1.74 | extracted core |
+| s11 | sparam.s11_db | ≤ -8 | dB | -13.3 | -10.8 | -12 | -17.3 | extracted core |
+| s11_tight (stretch) | sparam.s11_db | ≤ -10 | dB | -13.3 | -10.8 | -12 | -17.3 | extracted core |
+| k_high | sparam.k_min | ≥ 1 |  | 13.5 | 18 | 15.4 | 11.6 | extracted core |
+| delta_high | sparam.delta_max | ≤ 1 |  | 0.65 | 0.685 | 0.683 | 0.687 | extracted core |
+| k_low | closedloop.k_min_low | ≥ 1 |  | 16.5 | 31.6 | 15 | 9.03 | extracted core |
+| delta_low | closedloop.delta_max_low | ≤ 1 |  | 0.65 | 0.625 | 0.662 | 0.688 | extracted core |
+| backoff_typical | closedloop.backoff_db | ≥ 8 | dB | 19.6 |  |  |  | extracted core |
+| backoff | closedloop.backoff_db | ≥ 8 | dB | 19.6 | 19.1 | 20.8 | 19.7 | extracted core |
+| iq_trim | trim.iq_error_pct | ≤ 5 | % | 0.941 | 1.03 | 2.45 | 0.358 | extracted core |
+| iq_trim_mismatch | trim.iq_error_pct | ≤ 5 | % | 1.16 |  |  |  | extracted core |
+| iq_untrimmed (stretch) | trim.iq_untrimmed_pct | ≤ 30 | % | 23.2 | 23.7 | 24.7 | 21.1 | extracted core |
+| power | power.p_mw | ≤ 26 | mW | 20.1 |  |  |  | extracted core |
+| startup | startup.settle_us | ≤ 5 | us | 1.2 | 1.29 | 1.32 | 1.12 | extracted core |
 | stage2_pm | stage2.pm_deg | ≥ 45 | deg | 180 | 180 | 180 | 143 | schematic |
-| s21_iref | sparam.s21_db | ≥ 11 | dB | 26.2 | 25.8 | 27.1 | 26.3 | schematic |
-| nf_iref | sparam.nf_db | ≤ 5 | dB | 2.28 | 2.98 | 1.94 | 1.69 | schematic |
-| s11_iref | sparam.s11_db | ≤ -8 | dB | -15.7 | -11.9 | -13.2 | -22.3 | schematic |
-| k_high_iref | sparam.k_min | ≥ 1 |  | 15.9 | 22.6 | 18.7 | 12.6 | schematic |
-| backoff_iref | closedloop.backoff_db | ≥ 8 | dB | 17.7 | 16.6 | 19.1 | 17.9 | schematic |
-| s21_mismatch | sparam.s21_db | ≥ 11 | dB | 25.9 |  |  |  | schematic |
-| backoff_mismatch | closedloop.backoff_db | ≥ 8 | dB | 17.1 |  |  |  | schematic |
+| settle_transistors | closedloop.settle_us | ≤ 0.4 | us | 0.321 | 0.335 | 0.265 | 0.31 | extracted core |
+| s21_iref | sparam.s21_db | ≥ 11 | dB | 26.3 | 26 | 27.3 | 26.4 | extracted core |
+| nf_iref | sparam.nf_db | ≤ 5 | dB | 2.34 | 3.04 | 1.97 | 1.74 | extracted core |
+| s11_iref | sparam.s11_db | ≤ -8 | dB | -13.2 | -10.7 | -11.9 | -17.3 | extracted core |
+| k_high_iref | sparam.k_min | ≥ 1 |  | 13.6 | 18.1 | 15.5 | 11.6 | extracted core |
+| backoff_iref | closedloop.backoff_db | ≥ 8 | dB | 19.6 | 19 | 20.8 | 19.7 | extracted core |
+| s21_mismatch | sparam.s21_db | ≥ 11 | dB | 25.9 |  |  |  | extracted core |
+| backoff_mismatch | closedloop.backoff_db | ≥ 8 | dB | 19.3 |  |  |  | extracted core |
+| shunt_gate_pole | driver.gate_pole_mhz | ≥ 30 | MHz | 38.7 | 33 | 38.5 | 46.7 | schematic |
 
 No figure yet: agc_pm, agc_settle, model_agreement, iip3_rise, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations.
+
+Closed-loop figures at each corner, with the reference at nominal.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| backoff_db | 19.62 | 19.06 | 20.78 | 19.7 |
+| filter_settled_strong_v | 0.3269 | 0.348 | 0.2911 | 0.3014 |
+| filter_drift_mv | 0.002 | 0.1968 | 0.1136 | -0.1039 |
+| settle_us | 0.3207 | 0.335 | 0.2654 | 0.3105 |
 <!-- results: end -->
 
 ## 3. Pins
@@ -78,56 +90,100 @@ The macro's pins are listed below.
 | iref | bias input | 50 uA nominal, sourced into the pin |
 | trim4 to trim0 | digital | trim code, 1.8 V CMOS, trim4 the most significant bit |
 
-## 4. Use
+## 4. Layout
 
-Two commands do all of the set-up and work, from a clone:
+The core (input stage, gain shunt and trim mirror) is drawn as one cell,
+lna_core, by `layout/lna_core.tcl` with the kit's Magic device generators.
+It measures 225.0 by 161.3 um, an area of 36,284 um2 (lna_core.area_um2 of
+`signoff run signoff/lna_core.toml` in the CI run named in section 2). The picture
+below is made by `make layout-png`.
+
+![lna_core layout](doc/lna_core_layout.png)
+
+The 114 unit nfets of the trim mirror (reference, base and binary groups)
+form one common-centroid array of 6 rows of 19 with a dummy at each row's
+end, and the 130 unit pfets of the turnaround form a second array of 5 rows
+of 26. Each unit is paired with its mirror image about the array's centre,
+and pairs are filled from the centre outwards. M1 and M2 are 40-finger
+devices with M1's gate fed from both sides, and MB and its cascode lie beside
+them on the same axes with the same 5 um fingers. The RF nets g, src, d1 and
+lsh are labelled on metal 4.
+
+The core has its own sign-off configuration, `signoff/lna_core.toml`, of kind
+analog: zero DRC errors in the KLayout and Magic decks, an LVS match against
+the three leaf schematics, and the first-stage current at the reset code on
+the extracted netlist at tt, ss_hot and ff_cold. Every channel bench then
+simulates the core's extraction (capacitance only). Magic writes each finger
+as its own device, so `tools/fingers.py` merges the fingers of one size on
+the same nets before the channel benches load it, which made a closed-loop
+run eight times faster. The wiring capacitors are kept as extracted.
+
+## 5. Use
+
+The commands below do all of the set-up and work, from a clone.
 
 | Command | What it does |
 |---|---|
 | `make typical` | the whole channel at the typical corner, every bench, printing its figures and the rows they meet |
-| `.ci/run` | installs the packages, builds the netlists, runs the unit tests, the whole sign-off and prints the open items |
+| `make layout` | the core's GDS in build/layout |
+| `make extract` | the core's extraction with merged fingers, as the channel benches take it |
+| `make blocks CORNER=tt` | every block bench under benches/blocks at one corner, beside the project's .spiceinit |
+| `make crossings` | the block benches at tt and the four crossings, then doc/crossings.rst |
+| `.ci/run` | installs the packages, builds the netlists and the layout, runs the unit tests, both sign-offs and prints the open items |
 
-`.ci/run` ends in `make test`, the project's test command, which runs
-`pytest` on `tests/`, then `signoff run signoff/tatgain.toml` and prints
-`signoff/pending`.
+`make venv` builds the project's Python environment in build/venv from
+requirements.txt, and every target above uses it. `.ci/run` ends in
+`make test`, the project's test command, which runs `pytest` on `tests/`,
+then `signoff run signoff/lna_core.toml`, `signoff run signoff/tatgain.toml`
+and prints `signoff/pending`.
 
 The production trim can be run on its own with
 `PYTHONPATH=. python3 -m tatgain.trim --corner tt`. Like a tester at 27 C and
 1.8 V it reads the vddlna current with RF off and searches the five bits for
 the code nearest 5.0 mA.
 
-## 5. Tools
+## 6. Tools
 
-The project needs ngspice 45 with its shared library, xschem, the SKY130 PDK
-under `$PDK_ROOT`, Python 3.11 (`numpy`, `scipy`, `scikit-rf`, `matplotlib`
-and `pytest`, installed by `.ci/run` from `requirements.txt`), and `signoff`,
-the sign-off command installed on the machine. `signoff` is not part of the
-project. Only `SIGNOFF PASS` on the last line of `signoff run` is a sign-off.
-`SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+The project needs ngspice 45 with its shared library, xschem, Magic, Netgen,
+KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 (`numpy`, `scipy`,
+`scikit-rf`, `matplotlib` and `pytest`, installed from `requirements.txt`),
+and `signoff`, the sign-off command installed on the machine. `signoff` is
+not part of the project. Only `SIGNOFF PASS` on the last line of
+`signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure is
+listed in `signoff/pending`.
 
-## 6. Simulation conditions
+## 7. Simulation conditions
 
-Schematics are simulated with junction areas on every transistor. Wire loads
-are estimated at 0.2 fF/um of route and placed in the hand-written levels as
-capacitors to vss on every net between blocks: 20 to 40 fF on the RF nets
-(g, src, d1, lsh, rf_out) and 10 to 20 fF on the bias and control nets. Inner
-nets of the leaf cells are short and carry no estimate.
+The core is simulated from its extracted layout. The other leaf cells are
+schematics with junction areas on every transistor, and the wires between
+blocks outside the core carry estimated loads of 0.2 fF/um of route, placed
+in `netlist/tatgain.spice` as capacitors to vss: 20 to 40 fF on the RF nets
+(g, src, d1, lsh, rf_out) and 10 to 20 fF on the bias and control nets.
+
+Note that signoff reports a figure as "on the schematic" while any cell of
+its bench is a schematic. The From column of the results table instead names
+what each run simulated, read from the cells that signoff handed the run.
 
 The benches feed rf_in from a 50 ohm source and load rf_out with 50 ohm. The
 reference current comes from the bench, at 0.8, 1.0 or 1.2 times 50 uA. The
 trim pins are driven through 1 kohm. Noise figure is referred to a 290 K
-source.
+source. Every ngspice session stops unless ngspice reports that it read the
+deck with `ngbehavior=hsa`, and every block deck stops with an error when run
+outside that mode.
 
-## 7. Continuous integration
+## 8. Continuous integration
 
-`.ci/run` took 168 s of wall time on a machine with 8 cores, in a
-fresh clone with an empty HOME. The same sign-off on two cores
-(`taskset -c 0,1`, `-j 2`) took 502 s.
+`.ci/run` took 699 s of wall time on a machine with 8 cores, in a fresh
+clone with an empty HOME on 2026-12-23, and used 46.4 minutes of CPU time
+(user) in all. On two cores that is about 24 minutes of simulation, within
+CI's limit of 120 minutes. The two-core figure is an estimate from the CPU
+time and was not run.
 
-## 8. Open items
+## 9. Open items
 
 `signoff/pending` lists every row that has no figure yet and every part of the
 specification that is not built: the AGC model and its rows, the trim
-register with its logic bench and flow, the drawn core, the planted faults,
-the crossing runs and the datasheet. Every binding row that has a bench is met
-at every corner on the schematics.
+register with its logic bench and flow, the planted faults that go with
+those, the redrawing of stage2, detector and agc_driver with wires, and the
+datasheet. Every binding row that has a bench is met at every corner with the
+extracted core.
