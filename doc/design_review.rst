@@ -12,7 +12,7 @@ Tatgain design review
 The plan was read by reviewers who had only the requirements and the plan.
 They worked concrete cases by hand and reported the faults below, which were
 fixed in the plan before design work. Each row names the test or run that
-covers the fault and its result in the sign-off run named in section 3.
+covers the fault and its result in the sign-off run named in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -31,15 +31,20 @@ covers the fault and its result in the sign-off run named in section 3.
      - The start is a subtracted current in the driver, budgeted at -22 dBm
        on rf_out, with rf_out held at -14 dBm or less at -20 dBm.
      - closedloop.backoff_db at every corner; model.settle_us
-     - Back-off is at least 16.7 dB (ss_hot) and 17.4 dB at tt. rf_out at -20 dBm is -11.0 to -12.1 dBm, above the -14 dBm budget because the driver's start moved to about -20 dBm on rf_out (see Tatgain design failures, section 1). Settling
-       waits for the model.
+     - Back-off is at least 19.1 dB (ss_hot) and 19.6 dB at tt. rf_out at
+       -20 dBm is -13.1 to -13.6 dBm, just above the -14 dBm budget, because
+       the driver's start moved to about -20 dBm on rf_out (see Tatgain
+       design failures, section 1). Settling on transistors is 0.27 to
+       0.34 us. The model's settling waits for the model.
    * - R2
      - Stage 2 at 4 mA gives 1 to 3 dB, so high gain at tt is 15 to 17 dB.
      - serious
      - Stage 1 gives 18 dB into stage 2's input of about 180 ohm. Stage 2
        runs at 5 mA.
      - sparam.s21_db with each stage's gain printed
-     - S21 is 26.2 dB at tt and 25.9 dB at ss_hot. Stage 1 gives 22.1 and 22.6 dB of voltage gain into stage 2, and stage 2 gives 4.6 and 3.6 dB.
+     - S21 is 26.4 dB at tt and 26.0 dB at ss_hot. Stage 1 gives 22.5 and
+       22.9 dB of voltage gain into stage 2, and stage 2 gives 4.5 and
+       3.5 dB.
    * - R3
      - A gate resistor from a near-zero current leaves Msh 0.44 V below
        threshold, so the added bias raises gain before the shunt acts.
@@ -48,15 +53,17 @@ covers the fault and its result in the sign-off run named in section 3.
        rests about 0.1 V below threshold. The bias copy starts later.
      - sparam.vg_shunt_minus_vth; the model's least slope of gain against
        vctl
-     - vg_shunt less Msh's threshold is -0.15 to -0.20 V at the four corners. The slope waits for the
-       model.
+     - vg_shunt less Msh's threshold is -0.15 to -0.20 V at the four
+       corners. The slope waits for the model.
    * - R4
      - The trim range runs out at iref 0.8 once the DC drop in Ls is counted.
      - serious
      - Reference of 47 units, base of 36 and binary groups of 1 to 16, so k
        runs from 0.766 to 1.426. M1:MB is 10:1.
      - trim.iq_error_pct at every corner and over 20 samples, code printed
-     - Worst error is 2.37% (ss_cold, iref 1.2). At iref 0.8 the codes found run from 21 to 29, so the range holds, over the samples 1.14%.
+     - Worst error is 2.45% (ss_cold). At iref 0.8 the codes found run from
+       22 to 28 over the corners and the 20 samples, so the range holds.
+       Over the samples the worst error is 1.16%.
    * - R5
      - A stacked diode replica for vcas starves the pfet turnaround at 1.71 V
        and -40 C.
@@ -64,13 +71,16 @@ covers the fault and its result in the sign-off run named in section 3.
      - A low-voltage cascode mirror, with vcas from its own branch at VGS +
        0.3 V.
      - trim.iq_error_pct at ss_cold; closedloop.vdd_minus_vcas_strong
-     - vdd - vcas in the -20 dBm state is at least 0.42 V (ss_cold), and the trim error at ss_cold is at most 2.37%.
+     - vdd - vcas in the -20 dBm state is at least 0.43 V (ss_cold), and
+       the trim error at ss_cold is at most 2.45%.
    * - R6
      - The CPU estimate left out the faults and the layout checks.
      - serious
      - The count includes them. Searches are bounded by step counts.
      - CI wall time, recorded in the README
-     - The whole sign-off took 136 s on 8 cores and 502 s on 2 cores. The CI wall time is in the README.
+     - CI took 699 s on 8 cores with the extracted core, after the finger
+       merge described in the README (section 4). The two-core time is in
+       section 4 below.
    * - R7
      - Stage 2's loop gain can stay under 1, so a margin read at a crossing
        finds nothing.
@@ -126,7 +136,11 @@ Each was worked on the design as it stands.
      - Matched detector devices and a driver threshold above the offset.
        Project rows hold no-signal S21 and back-off over 20 mismatch samples.
      - s21_mismatch and backoff_mismatch in signoff/tatgain.toml
-     - Over 20 samples the least S21 is 25.9 dB and the least back-off 17.1 dB. The no-signal difference between vctl and vref spans -2.8 to 4.4 mV against the driver's threshold of 7.9 mV. The 3-sigma offset from a 50-sample run of the two cells alone is 7.4 mV, so the margin is thin.
+     - Over 20 samples the least S21 is 25.9 dB and the least back-off
+       19.3 dB. The no-signal difference between vctl and vref spans -5.3
+       to 3.5 mV against the driver's threshold of 7.9 mV. The 3-sigma
+       offset from a 50-sample run of the two cells alone is 7.4 mV, so the
+       margin is thin.
    * - S3
      - Stage 2, detector and driver take untrimmed copies of iref, and no row
        runs them at 0.8 or 1.2 of it.
@@ -134,7 +148,8 @@ Each was worked on the design as it stands.
      - The copies are taken from the trimmed DAC current. Project rows hold
        S21, NF, S11, K and back-off at iref 0.8 and 1.2.
      - s21_iref, nf_iref, s11_iref, k_high_iref and backoff_iref
-     - All met. The least figures are 25.8 dB of S21, 2.98 dB of NF, -11.9 dB of S11, K of 12.6 and 16.6 dB of back-off.
+     - All met. The least figures are 26.0 dB of S21, 3.04 dB of NF,
+       -10.7 dB of S11, K of 11.6 and 19.0 dB of back-off.
 
 3. Review of the first channel
 ==============================
@@ -166,7 +181,13 @@ fresh clone. The cases below were found and worked as follows.
        replica at their settled values.
      - closedloop at every corner: filter_settled_strong_v, filter_drift_mv,
        settle_us and the project row settle_transistors
-     - RESULT_F1
+     - The settled filter is 0.291 to 0.348 V over the corners, its drift
+       over the last 200 ns at most 0.20 mV, and settling 0.27 to 0.34 us.
+       On the schematics at tt (``signoff sim`` of closedloop, before the
+       core was drawn) the step settled the filter at 0.3281 V, 2.8 mV above
+       the old bisection's 0.3253 V, with the gain at -20 dBm 1.75 dB below
+       its 8.69 dB, as the review found. K in the held low state is at least
+       9.0.
    * - F2
      - Every leaf schematic carried a net label on each pin and no wire, and
        two were written by a generator.
@@ -185,7 +206,11 @@ fresh clone. The cases below were found and worked as follows.
      - ``make venv`` builds build/venv from requirements.txt, and
        ``make typical``, ``make test`` and CI use it.
      - ``make typical`` in a fresh clone with an empty HOME
-     - RESULT_F3
+     - ``make typical`` in a fresh clone with an empty HOME built the venv,
+       the netlists and the layout and ran sparam with all its rows met.
+       The run was stopped during closedloop, before the finger merge, when
+       each extracted closed-loop run took 8 minutes. CI runs the same
+       targets from a fresh clone with an empty HOME.
    * - F4
      - The detector and replica offset over mismatch (3 sigma 7.4 mV) is close
        to the driver's threshold of 7.9 mV, so the AGC start moves by several
@@ -211,4 +236,8 @@ fresh clone. The cases below were found and worked as follows.
 4. Run
 ======
 
-RUN_TEXT
+The results above come from ``signoff run signoff/tatgain.toml`` in
+``.ci/run`` on 2026-12-23, in a fresh clone with an empty HOME, with the core
+simulated from its extraction. The crossing results come from
+``make crossings`` on the same day (Tatgain crossing runs, section 2).
+TWO_CORE

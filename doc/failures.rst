@@ -64,8 +64,9 @@ fix is in the sources named.
        -40 to 85 C while the node's 180 fF hardly moves.
      - R3 of 20 kohm and M19 of 13 fingers, which keeps the gate's current
        to voltage transfer. The pole is 35.1 MHz at that crossing and
-       33.0 MHz at ss_hot, and the project row shunt_gate_pole holds it at
-       every corner.
+       33.0 MHz at ss_hot. The project row shunt_gate_pole holds it at every
+       corner, and shunt_gate_pole_ff_hot holds it with fast devices at
+       85 C and 1.71 V.
    * - lna_input, gain_shunt
      - The kit's res_high_po generator draws only its fixed widths, so Rb
        and Rdc at W of 1 um could not be laid out.
