@@ -78,9 +78,8 @@ covers the fault and its result in the sign-off run named in section 4.
      - serious
      - The count includes them. Searches are bounded by step counts.
      - CI wall time, recorded in the README
-     - CI took 699 s on 8 cores with the extracted core, after the finger
-       merge described in the README (section 4). The two-core time is in
-       section 4 below.
+     - CI took 699 s on 8 cores and 1311 s on 2 cores with the extracted
+       core, after the finger merge described in the README (section 4).
    * - R7
      - Stage 2's loop gain can stay under 1, so a margin read at a crossing
        finds nothing.
@@ -240,4 +239,5 @@ The results above come from ``signoff run signoff/tatgain.toml`` in
 ``.ci/run`` on 2026-12-23, in a fresh clone with an empty HOME, with the core
 simulated from its extraction. The crossing results come from
 ``make crossings`` on the same day (Tatgain crossing runs, section 2).
-TWO_CORE
+The two-core time comes from the same ``.ci/run`` under ``taskset -c 0,1``,
+which took 1311 s against 699 s on eight cores.
