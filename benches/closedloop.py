@@ -56,7 +56,6 @@ time = session.vector("time")
 output = session.vector("v(rf_out)")
 filter_volts = session.vector(f"v({channel.FILTER})")
 replica_volts = session.vector(f"v({channel.REPLICA})")
-session.command("delete all")
 
 # weak signal: the loop at rest
 gain_weak = measure.transducer_gain_db(
@@ -91,7 +90,9 @@ bench.report("vctl_minus_vref_mv_strong", 1e3 * (settled_filter - settled_replic
 bench.report("gain_strong_db", gain_strong)
 bench.report("backoff_db", gain_weak - gain_strong)
 
-# low state for stability: filter and replica held where -20 dBm settles them
+# low state for stability: filter and replica held where -20 dBm settles them,
+# with every node saved again
+session.command("delete all")
 for name, value in (("rf_amp", 0), ("step_amp", 0), ("vfilt", settled_filter), ("vreplica", settled_replica),
                     ("rhold", "1m")):
     session.command(f"alterparam {name}={value}")
