@@ -78,7 +78,7 @@ covers the fault and its result in the sign-off run named in section 4.
      - serious
      - The count includes them. Searches are bounded by step counts.
      - CI wall time, recorded in the README
-     - CI took 699 s on 8 cores and 1311 s on 2 cores with the extracted
+     - CI took 469 s on 8 cores and 1311 s on 2 cores with the extracted
        core, after the finger merge described in the README (section 4).
    * - R7
      - Stage 2's loop gain can stay under 1, so a margin read at a crossing
@@ -240,4 +240,4 @@ The results above come from ``signoff run signoff/tatgain.toml`` in
 simulated from its extraction. The crossing results come from
 ``make crossings`` on the same day (Tatgain crossing runs, section 2).
 The two-core time comes from the same ``.ci/run`` under ``taskset -c 0,1``,
-which took 1311 s against 699 s on eight cores.
+which took 1311 s, against 469 s for ``.ci/run`` on eight cores.

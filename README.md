@@ -63,6 +63,7 @@ Figures of `signoff run signoff/tatgain.toml, from .ci/run in a fresh clone, 202
 | s21_mismatch | sparam.s21_db | ≥ 11 | dB | 25.9 |  |  |  | extracted core |
 | backoff_mismatch | closedloop.backoff_db | ≥ 8 | dB | 19.3 |  |  |  | extracted core |
 | shunt_gate_pole | driver.gate_pole_mhz | ≥ 30 | MHz | 38.7 | 33 | 38.5 | 46.7 | schematic |
+| shunt_gate_pole_ff_hot | driver.gate_pole_mhz | ≥ 30 | MHz |  |  |  | 40.1 | schematic |
 
 No figure yet: agc_pm, agc_settle, model_agreement, iip3_rise, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations.
 
@@ -173,10 +174,11 @@ outside that mode.
 
 ## 8. Continuous integration
 
-`.ci/run` took 699 s of wall time on a machine with 8 cores, in a fresh
-clone with an empty HOME on 2026-12-23, and used 46.4 minutes of CPU time.
+`.ci/run` took 469 s of wall time on a machine with 8 cores, in a fresh
+clone with an empty HOME on 2026-12-23, and used 45.4 minutes of CPU time.
 The same `.ci/run` under `taskset -c 0,1`, so on two cores, took 1311 s,
-within CI's limit of 120 minutes.
+within CI's limit of 120 minutes. That run came one commit earlier, before
+the row shunt_gate_pole_ff_hot, which adds one run of a block deck.
 
 ## 9. Open items
 
