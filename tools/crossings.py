@@ -14,13 +14,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from tatgain import loop, measure  # noqa: E402
+from tatgain.ngspice import COMPATIBILITY, ERROR  # noqa: E402
+
 CELLS = ("lna_input", "gain_shunt", "trim_mirror", "stage2", "detector", "agc_driver")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                   r"unable to open|undefined parameter|could not find a valid modelname|"
-                   r"transient op|stepping failed|\bmeas(ure)?\b.*\bfailed",
-                   re.IGNORECASE)
-HSA = "Compatibility modes selected: hs a"
+# a failed meas, which only the block decks print
+FAILED_MEAS = re.compile(r"\bmeas(ure)?\b.*\bfailed", re.IGNORECASE)
 
 
 class CrossingError(RuntimeError):
@@ -116,9 +118,9 @@ def figures(path):
     if not path.is_file():
         raise CrossingError(f"{path}: no log")
     lines = path.read_text(errors="replace").splitlines()
-    if not any(HSA in line for line in lines):
+    if not any(COMPATIBILITY.search(line) for line in lines):
         raise CrossingError(f"{path}: ngspice did not start in hsa mode")
-    errors = [line.strip() for line in lines if ERROR.search(line)]
+    errors = [line.strip() for line in lines if ERROR.search(line) or FAILED_MEAS.search(line)]
     # a window past the end of the run is averaged to zero with no error
     errors += [line.strip() for line in lines
                if (window := WINDOW.search(line)) and float(window[1]) > float(window[2])]
@@ -256,9 +258,6 @@ LOOP_FIGURES = ("pm_deg", "loop_gain_peak")
 
 def loop_figures(path):
     """Stage 2's phase margin and largest |T|, by the project's own measure."""
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
-    from tatgain import loop, measure
     if not Path(path).is_file():
         raise CrossingError(f"{path}: no return ratio")
     try:
