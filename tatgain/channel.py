@@ -11,6 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("lna_input", "gain_shunt", "trim_mirror", "stage2", "detector", "agc_driver")
 LEVELS = ("netlist/ind_q10.spice", "netlist/lna_core.spice", "netlist/tatgain.spice")
+CORE_LEAVES = ("lna_input", "gain_shunt", "trim_mirror")
+EXTRACTED = ROOT / "build/extracted/lna_core_fingers.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 NOMINAL_IREF = 50e-6
@@ -55,10 +57,14 @@ def _from_limits(name, iref_scale=None):
         params["iref_scale"] = iref_scale
     header = (f".lib {MODELS} {corner['process']}\n.temp {corner['temp']}\n.param vdd={corner['vdd']}\n"
               + "".join(f".param {key}={value}\n" for key, value in params.items()))
-    missing = [cell for cell in CELLS if not (ROOT / "build" / f"{cell}.spice").exists()]
+    # the drawn core's merged extraction stands in for its three leaves, as in sign-off
+    paths = [ROOT / "build" / f"{cell}.spice" for cell in CELLS]
+    if EXTRACTED.exists():
+        paths = [EXTRACTED] + [path for path in paths if path.stem not in CORE_LEAVES]
+    missing = [str(path) for path in paths if not path.exists()]
     if missing:
         raise SystemExit(f"netlists missing: {', '.join(missing)} (run make netlists)")
-    cells = "\n".join((ROOT / "build" / f"{cell}.spice").read_text() for cell in CELLS)
+    cells = "\n".join(path.read_text() for path in paths)
     return Corner(name, corner["process"], corner["vdd"], corner["temp"], params["vddlna"], params["iref_scale"],
                   header, cells)
 
