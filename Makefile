@@ -19,9 +19,7 @@ PYTHON   ?= python3.11
 VENV     := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-GENERATED := detector agc_driver
-
-.PHONY: all venv netlists schematics typical unit signoff test clean
+.PHONY: all venv netlists typical unit signoff test clean
 all: netlists
 
 netlists: $(NETLISTS) $(HEADERS) build/.spiceinit
@@ -31,10 +29,6 @@ build/%.spice: xschem/%.sch | build
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build $< >build/$*.xschem.log 2>&1
 	test -s $@
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
-
-# detector and agc_driver are written from device lists in tools/schematics
-schematics:
-	for cell in $(GENERATED); do python3 tools/schematics/$$cell.py xschem/$$cell.sch || exit 1; done
 
 # process header for the plain block benches
 build/models_%.spice: | build

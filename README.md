@@ -185,6 +185,5 @@ the row shunt_gate_pole_ff_hot, which adds one run of a block deck.
 `signoff/pending` lists every row that has no figure yet and every part of the
 specification that is not built: the AGC model and its rows, the trim
 register with its logic bench and flow, the planted faults that go with
-those, the redrawing of stage2, detector and agc_driver with wires, and the
-datasheet. Every binding row that has a bench is met at every corner with the
-extracted core.
+those, and the datasheet. Every binding row that has a bench is met at every
+corner with the extracted core.
