@@ -145,3 +145,19 @@ build/extracted/lna_core_fingers.spice: build/layout/lna_core.gds $(NETLISTS) to
 # the datasheet's picture of the core
 layout-png: build/layout/lna_core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/lna_core_layout.png
+
+# ----------------------------------------------------------------------------
+# Trim register
+# ----------------------------------------------------------------------------
+FLOW_HOME ?= /opt/orfs/flow
+
+.PHONY: logic flow
+
+# the testbench and the reset test in Icarus, in build/logic
+logic:
+	PYTHONPATH=. python3 benches/logic.py
+
+# the register through the ORFS sky130hd flow and its own timing run, in
+# build/flow, which every run empties first
+flow:
+	FLOW_HOME=$(FLOW_HOME) PYTHONPATH=. python3 benches/flow.py

@@ -119,7 +119,95 @@ as its own device, so `tools/fingers.py` merges the fingers of one size on
 the same nets before the channel benches load it, which made a closed-loop
 run eight times faster. The wiring capacitors are kept as extracted.
 
-## 5. Use
+## 5. Trim register
+
+trim_reg (`rtl/trim_reg.sv`) holds the code of the trim mirror's five switch
+gates. A code is shifted in on sdi at the rising edge of clk while load is
+low, MSB (trim4) first, and is copied to trim[4:0] at a rising edge with load
+high. trim changes only at that edge, so the mirror never sees a code that
+is still being shifted. The block is synthesisable SystemVerilog, read by
+Yosys through read_slang and by Icarus Verilog.
+
+The register's ports are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | shift and load clock, 10 MHz from the tester |
+| rst_n | input | reset to the nominal code, active low, asserted asynchronously |
+| sdi | input | serial data, MSB first |
+| load | input | shift at each rising edge while low, copy the chain to trim while high |
+| sdo | output | the chain's last stage (bit 4), the bit that the next edge shifts out |
+| trim[4:0] | output | the code to the mirror's switch gates, trim4 the 16-unit group |
+
+The register map is given below. Both stages reset to the nominal code 11
+(01011, k = 1.0).
+
+| Register | Bits | Reset | Written | Read on |
+|---|---|---|---|---|
+| chain | 4:0 | 01011 | from sdi at each rising edge with load low, bit 0 in, bit 4 out | sdo (bit 4) |
+| trim | 4:0 | 01011 | from chain at each rising edge with load high | trim[4:0] |
+
+rst_n resets both stages at once, with or without a clock. Its release is
+taken through two flops, so the register ignores the first two rising edges
+after rst_n rises, and a release close to an edge cannot leave part of the
+chain in reset. The tester changes its inputs at the falling edge of clk
+and writes a code in the sequence below.
+
+| Step | Rising edges | load | sdi | sdo, read before each edge |
+|---|---|---|---|---|
+| Release | 2 after rst_n rises | any | any | 0, bit 4 of the reset code |
+| Shift | 5 | low | the new code, bit 4 first | the chain's previous code, bit 4 first |
+| Load | 1 | high | any | bit 4 of the new code |
+| Hold | any | high | any | bit 4 of the new code |
+
+The chain shifts at every edge while load is low, so load is held high (or
+clk stopped) between codes. The chain keeps its code after a load, so the
+next shift returns the code in force, and the first shift after reset
+returns 11.
+
+`make logic` runs two Icarus testbenches through `benches/logic.py`, the
+script of signoff's bench logic. `tb/trim_reg_tb.sv` compares sdo and trim
+with the behavioural model in `tb/trim_reg_model.sv` at every falling edge
+and checks the readback and load of all 32 codes, load held high, a reset in
+the middle of a shift and 4000 cycles of random inputs from a fixed seed. It
+prints the count of mismatches as failures. `tb/trim_reg_reset_tb.sv` starts
+with every input unknown and counts output bits that are x or z with reset
+asserted, with the clock stopped and running, after the release, after a
+load and after a shift (unknown_outputs). The planted fault
+`tests/faults/logic_sdo_stage.patch` takes sdo from the fourth stage, and the
+testbench then counts 2353 mismatches.
+
+`make flow` runs `benches/flow.py`, which takes the register through the
+kit's ORFS sky130hd flow with `flow/config.mk` in build/flow (in
+$SIGNOFF_DIR under signoff) and then times `6_final.odb` in its own OpenROAD
+session (`flow/sta.tcl`). Timing repair and the figures use the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, which bracket
+the macro's corners, with the flow's one extraction at both. The
+constraints in `flow/constraint.sdc` are a 100 ns clock with 0.25 ns of
+uncertainty, a 5% derate early and late, inputs that change within 5 ns of
+the falling edge (45 to 55 ns) and outputs due by the next falling edge
+(50 ns), counted from the mean clock arrival at the registers. Every load is
+50 fF. The port delays follow the clock tree, so the flow's repair after the
+tree is replaced by `flow/post_cts.tcl`, which reads the SDC again first.
+
+The flow gave the results below, from `signoff sim signoff/tatgain.toml flow
+--corner tt` (the same figures as `make flow`).
+
+| Figure | Value | Limit | Worst at |
+|---|---|---|---|
+| setup_slack_ns | 41.58 ns | ≥ 0 | slow, load to trim[2] |
+| hold_slack_ns | 0.114 ns | ≥ 0 | fast, chain[0] to trim[0] |
+| violations | 0 | 0 | routing DRC and antenna nets |
+| instances | 75 | | 12 flops, 11 gates, 4 clock buffers, 18 port and hold buffers, 30 taps |
+| die | 70 by 70 um | | 30% of the core used |
+
+The core is larger than the cells need, because each met4 and met5 strap of
+the kit's grid, 27 um apart, must cross it. The flow and its timing run took
+53 s of wall time with NUM_CORES=2, on a machine shared with other work. The
+bench has no time limit of its own beyond signoff's 15 minutes (its
+`minutes` key).
+
+## 6. Use
 
 The commands below do all of the set-up and work, from a clone.
 
@@ -130,6 +218,8 @@ The commands below do all of the set-up and work, from a clone.
 | `make extract` | the core's extraction with merged fingers, as the channel benches take it |
 | `make blocks CORNER=tt` | every block bench under benches/blocks at one corner, beside the project's .spiceinit |
 | `make crossings` | the block benches at tt and the four crossings, then doc/crossings.rst |
+| `make logic` | the trim register's testbench and reset test in Icarus |
+| `make flow` | the trim register through the ORFS sky130hd flow, with its slack and violations |
 | `.ci/run` | installs the packages, builds the netlists and the layout, runs the unit tests, both sign-offs and prints the open items |
 
 `make venv` builds the project's Python environment in build/venv from
@@ -143,17 +233,18 @@ The production trim can be run on its own with
 1.8 V it reads the vddlna current with RF off and searches the five bits for
 the code nearest 5.0 mA.
 
-## 6. Tools
+## 7. Tools
 
 The project needs ngspice 45 with its shared library, xschem, Magic, Netgen,
-KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 (`numpy`, `scipy`,
+KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 (`numpy`, `scipy`,
 `scikit-rf`, `matplotlib` and `pytest`, installed from `requirements.txt`),
 and `signoff`, the sign-off command installed on the machine. `signoff` is
 not part of the project. Only `SIGNOFF PASS` on the last line of
 `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure is
 listed in `signoff/pending`.
 
-## 7. Simulation conditions
+## 8. Simulation conditions
 
 The core is simulated from its extracted layout. The other leaf cells are
 schematics with junction areas on every transistor, and the wires between
@@ -172,7 +263,7 @@ source. Every ngspice session stops unless ngspice reports that it read the
 deck with `ngbehavior=hsa`, and every block deck stops with an error when run
 outside that mode.
 
-## 8. Continuous integration
+## 9. Continuous integration
 
 `.ci/run` took 469 s of wall time on a machine with 8 cores, in a fresh
 clone with an empty HOME on 2026-12-23, and used 45.4 minutes of CPU time.
@@ -180,11 +271,10 @@ The same `.ci/run` under `taskset -c 0,1`, so on two cores, took 1311 s,
 within CI's limit of 120 minutes. That run came one commit earlier, before
 the row shunt_gate_pole_ff_hot, which adds one run of a block deck.
 
-## 9. Open items
+## 10. Open items
 
 `signoff/pending` lists every row that has no figure yet and every part of the
-specification that is not built: the AGC model and its rows, the trim
-register with its logic bench and flow, the planted faults that go with
-those, the redrawing of stage2, detector and agc_driver with wires, and the
-datasheet. Every binding row that has a bench is met at every corner with the
+specification that is not built: the AGC model and its rows, the planted
+circuit fault that goes with the model, the redrawing of stage2, detector and
+agc_driver with wires, and the datasheet. Every binding row that has a bench is met at every corner with the
 extracted core.
