@@ -119,6 +119,19 @@ crossings: venv netlists
 	    --output doc/crossings.rst
 
 # ----------------------------------------------------------------------------
+# Two-tone IIP3
+# ----------------------------------------------------------------------------
+# Not part of make test or CI. The bench runs in build/iip3 beside a copy of
+# build/.spiceinit and writes doc/iip3.rst from its figures.
+.PHONY: iip3
+
+iip3: venv netlists extract
+	rm -rf build/iip3 && mkdir -p build/iip3
+	cp build/.spiceinit build/iip3/
+	cd build/iip3 && PYTHONPATH=$(CURDIR) python3 $(CURDIR)/benches/twotone.py --run "make iip3" \
+	    --document $(CURDIR)/doc/iip3.rst
+
+# ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
 MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc

@@ -100,8 +100,13 @@ def run(session):
 
 def hold(session, settled):
     """Filter and replica held where -20 dBm settles them, no RF, every node saved again."""
+    hold_at(session, settled.settled_filter, settled.settled_replica)
+
+
+def hold_at(session, filter_volts, replica_volts):
+    """Filter and replica held at the given voltages, no RF, every node saved again."""
     session.command("delete all")
-    for name, value in (("rf_amp", 0), ("step_amp", 0), ("vfilt", settled.settled_filter),
-                        ("vreplica", settled.settled_replica), ("rhold", "1m")):
+    for name, value in (("rf_amp", 0), ("step_amp", 0), ("vfilt", filter_volts),
+                        ("vreplica", replica_volts), ("rhold", "1m")):
         session.command(f"alterparam {name}={value}")
     session.command("reset")

@@ -130,6 +130,7 @@ The commands below do all of the set-up and work, from a clone.
 | `make extract` | the core's extraction with merged fingers, as the channel benches take it |
 | `make blocks CORNER=tt` | every block bench under benches/blocks at one corner, beside the project's .spiceinit |
 | `make crossings` | the block benches at tt and the four crossings, then doc/crossings.rst |
+| `make iip3` | the two-tone IIP3 of the whole channel at tt in both gain states, then doc/iip3.rst (outside `make test` and CI) |
 | `.ci/run` | installs the packages, builds the netlists and the layout, runs the unit tests, both sign-offs and prints the open items |
 
 `make venv` builds the project's Python environment in build/venv from
