@@ -6,6 +6,8 @@ import numpy
 
 from tatgain import bench, channel, measure
 
+CURVE = (2.0e9, 2.9e9)
+
 corner, session = bench.start("Tatgain high-gain S-parameters and noise")
 bench.trimmed(session, corner)
 
@@ -27,3 +29,11 @@ bench.report("nf_db", float(measure.noise_figure_db(session.noise_spectrum())[0]
 
 # stability
 bench.stability(session)
+
+# curves for the datasheet
+frequency, s = bench.two_port(session, f"lin 46 {CURVE[0]} {CURVE[1]}")
+session.command(f"noise v(rf_out) vport1 lin 46 {CURVE[0]} {CURVE[1]}")
+numpy.savetxt(bench.folder() / "sparam_curves.csv",
+              numpy.column_stack([frequency / 1e9, measure.db(s[:, 1, 0]), measure.db(s[:, 0, 0]),
+                                  measure.db(s[:, 1, 1]), measure.noise_figure_db(session.noise_spectrum())]),
+              delimiter=",", fmt="%.5g", header="frequency_ghz,s21_db,s11_db,s22_db,nf_db", comments="")

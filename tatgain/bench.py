@@ -16,12 +16,15 @@ BAND = (2.40e9, 2.48e9)
 WIDE = (0.1e9, 10e9)
 
 
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
+
+
 def start(title, extra=""):
     """Load the channel at the bench's corner, with both ports at rest."""
     corner = channel.corner()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
     deck = channel.deck(corner, title, channel.SUPPLIES + channel.PORTS + extra)
-    return corner, Session(deck, folder)
+    return corner, Session(deck, folder())
 
 
 def trimmed(session, corner):

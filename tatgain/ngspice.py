@@ -72,13 +72,17 @@ class Session:
         self._library.ngSpice_AllPlots.restype = ctypes.POINTER(ctypes.c_char_p)
         for setting in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set numdgt=10"):
             self.command(setting)
-        path = self.folder / "deck.spice"
+        self.load(deck, "deck")
+
+    def load(self, deck, name):
+        """Read a circuit, which becomes the one that every later command runs."""
+        path = self.folder / f"{name}.spice"
         path.write_text(deck)
         said = self.command(f"source {path}")
 
         # SKY130 reads wrongly, with no warning, unless the deck was read in this mode
         if not any(COMPATIBILITY.search(line) for line in said):
-            raise SimulationError("ngspice did not read the deck with ngbehavior=hsa")
+            raise SimulationError(f"ngspice did not read {name} with ngbehavior=hsa")
 
     def _on_char(self, text, _ident, _data):
         line = text.decode(errors="replace")

@@ -1,0 +1,360 @@
+# ============================================================================
+# model.py   AGC model from block simulations, against the transistors
+# ============================================================================
+
+import dataclasses
+import math
+
+import numpy
+
+from tatgain import bench, channel, measure, netlist, step
+from tatgain import model as agc
+
+CONTROL_SPAN_MV = (-5.0, 80.0)
+CONTROL_STEP_MV = 2.5
+CONTROL_BEYOND_MV = 260.0
+CONTROL_BEYOND_STEP_MV = 20.0
+LOOP_SWEEP = "dec 20 1e4 1e9"
+SPACING = 20e6
+FORCED_BIAS_UA = numpy.linspace(0, 1000, 21)
+DETECTOR_PEAKS = (0.004, 0.008, 0.015, 0.025, 0.035, 0.05, 0.065, 0.08, 0.1, 0.13, 0.17, 0.22, 0.3, 0.4)
+TONES_AT_REST_DBM = (-35.0, -30.0, -25.0, -20.0)
+TONE_RUN = 60e-9
+DETECTOR_FIT_FROM = 0.025
+DETECTOR_SETTLE = 250e-9
+DETECTOR_STEP = 150e-9
+DETECTOR_RISE = 0.05
+POWERS_DBM = numpy.arange(-60.0, -9.5, 1.0)
+STEP_DURATION = 1.2e-6
+PERIOD = 1 / channel.FREQUENCY
+
+corner = channel.corner()
+circuits = netlist.channel_circuits(corner.cells, [channel.ROOT / level for level in channel.LEVELS])
+
+
+# ----------------------------------------------------------------------------
+# Devices that the block simulations probe
+# ----------------------------------------------------------------------------
+def _nfet(device):
+    return device.model == "sky130_fd_pr__nfet_01v8"
+
+
+def _input_device():
+    for cell in ("lna_core", "lna_input"):
+        found = netlist.find(circuits, cell, lambda device, pins: _nfet(device) and pins[2] == "xdut.src")
+        if len(found) == 1:
+            return found[0]
+    raise netlist.NetlistError("no single nfet_01v8 of the input stage has its source on src")
+
+
+m1 = _input_device()
+m3 = max(netlist.find(circuits, "stage2", lambda device, pins: _nfet(device)), key=netlist.width)
+detector_bias = netlist.one(circuits, "detector", lambda device, pins: _nfet(device)
+                            and pins[0] == pins[1] == "xdut.ibias_det", "diodes on ibias_det")
+
+
+def _filter_input(output):
+    """The node on the far side of the filter resistor from a detector output."""
+    resistor = netlist.one(circuits, "detector", lambda device, pins: "res_" in device.model
+                           and output in pins[:2], f"resistors on {output}")
+    return next(pin for pin in resistor.pins[:2] if pin != output)
+
+
+hold = _filter_input(channel.FILTER)
+hold_replica = _filter_input(channel.REPLICA)
+
+FIXTURE = step.HOLD + f"""
+.param vinject=0 rinject=1e12 vforce=0 rforce=1e12 iforced=0
+vinject inject 0 dc {{vinject}} ac 0
+rinject inject {hold} {{rinject}}
+vforce  force  0 {{vforce}}
+rforce  force  {channel.REPLICA} {{rforce}}
+iforced vdd xdut.i_adapt dc {{iforced}}
+iinject_m1 {m1.pins[0]} {m1.pins[2]} dc 0 ac 0
+iinject_m3 {m3.pins[0]} {m3.pins[2]} dc 0 ac 0
+"""
+
+
+def differential(session, positive, negative):
+    value = session.vector(f"v({positive})")[0]
+    return value - (session.vector(f"v({negative})")[0] if negative != "0" else 0)
+
+
+def carrier_ac(session, source):
+    session.command(f"alter {source} acmag=1")
+    session.command(f"ac lin 1 {channel.FREQUENCY} {channel.FREQUENCY}")
+    session.command(f"alter {source} acmag=0")
+
+
+def feedback(session, source, device):
+    """Z from a drain current to the device's own gate-source voltage, at the spacing, carrier and 2f."""
+    found = []
+    session.command(f"alter {source} acmag=1")
+    for frequency in (SPACING, channel.FREQUENCY, 2 * channel.FREQUENCY):
+        session.command(f"ac lin 1 {frequency} {frequency}")
+        found.append(-differential(session, device.pins[1], device.pins[2]))
+    session.command(f"alter {source} acmag=0")
+    return found
+
+
+def set_params(session, **values):
+    for name, value in values.items():
+        session.command(f"alterparam {name}={value}")
+    session.command("reset")
+
+
+# ----------------------------------------------------------------------------
+# Channel: trim, rest, held control sweep
+# ----------------------------------------------------------------------------
+_, session = bench.start("Tatgain AGC model block simulations", FIXTURE)
+bench.trimmed(session, corner)
+session.command("op")
+bench.report("temp_c", session.temperature(), "%.1f")
+rest_filter = session.scalar(f"v({channel.FILTER})")
+rest_replica = session.scalar(f"v({channel.REPLICA})")
+rest_mv = 1e3 * (rest_filter - rest_replica)
+detector_current = session.scalar(f"@m.{detector_bias.path}.msky130_fd_pr__nfet_01v8[id]")
+m1_drain = session.scalar(f"v({m1.pins[0]}) - v({m1.pins[2]})")
+m3_drain = session.scalar(f"v({m3.pins[0]})")
+m3_current = session.scalar(f"@m.{m3.path}.msky130_fd_pr__nfet_01v8[id]")
+bench.report("rest_control_mv", rest_mv)
+bench.report("detector_bias_ua", detector_current * 1e6)
+
+# fine where the driver acts, coarse beyond its saturation, where strong inputs take the filter
+controls = numpy.concatenate([
+    numpy.arange(min(rest_mv, 0) + CONTROL_SPAN_MV[0], CONTROL_SPAN_MV[1], CONTROL_STEP_MV),
+    numpy.arange(CONTROL_SPAN_MV[1], CONTROL_BEYOND_MV + 1e-9, CONTROL_BEYOND_STEP_MV)])
+columns = {name: [] for name in ("gain", "nf", "iq", "vg", "gate", "stage2", "z1", "z3", "filter", "shunt", "bias")}
+for control in controls:
+    set_params(session, vreplica=rest_replica, vfilt=rest_replica + control / 1e3, rhold="1m")
+    session.command("op")
+    columns["iq"].append(-1e3 * session.scalar("i(vsupply_lna)"))
+    columns["vg"].append(session.scalar("v(xdut.vg_shunt)"))
+    carrier_ac(session, "vport1")
+    columns["gain"].append(float(measure.db(2 * session.vector("v(rf_out)")[0])))
+    columns["gate"].append(abs(differential(session, m1.pins[1], m1.pins[2])))
+    columns["stage2"].append(abs(differential(session, m3.pins[1], m3.pins[2])))
+    session.command(f"noise v(rf_out) vport1 lin 1 {channel.FREQUENCY} {channel.FREQUENCY}")
+    columns["nf"].append(float(measure.noise_figure_db(session.noise_spectrum())[0]))
+    columns["z1"].append(feedback(session, "iinject_m1", m1))
+    columns["z3"].append(feedback(session, "iinject_m3", m3))
+
+    # loop chains: the hold node driven, vctl free behind its filter, the replica held
+    set_params(session, rhold="1e12", vinject=rest_replica + control / 1e3, rinject="1m",
+               vforce=rest_replica, rforce="1m")
+    session.command("op")
+    session.command("alter vinject acmag=1")
+    session.command(f"ac {LOOP_SWEEP}")
+    session.command("alter vinject acmag=0")
+    loop_frequency = session.vector("frequency").real
+    columns["filter"].append(session.vector(f"v({channel.FILTER})"))
+    columns["shunt"].append(session.vector("v(xdut.vg_shunt)"))
+    columns["bias"].append(-session.vector("i(vsupply_lna)"))
+    set_params(session, rinject="1e12", rforce="1e12")
+
+# first-stage current forced at rest, for the bias path's share of the gain
+bias_iq, bias_gain = [], []
+set_params(session, vreplica=rest_replica, vfilt=rest_filter, rhold="1m")
+for forced in FORCED_BIAS_UA:
+    set_params(session, iforced=f"{forced}u")
+    session.command("op")
+    bias_iq.append(-1e3 * session.scalar("i(vsupply_lna)"))
+    carrier_ac(session, "vport1")
+    bias_gain.append(float(measure.db(2 * session.vector("v(rf_out)")[0])))
+if bias_iq[-1] < max(columns["iq"]):
+    raise measure.MeasureError(f"the forced bias reached {bias_iq[-1]:.2f} mA, short of the "
+                               f"{max(columns['iq']):.2f} mA that the control gives")
+
+# output limit: tones at rest with the control held
+set_params(session, iforced=0)
+session.command("save v(rf_out)")
+tone_peaks = []
+for power in TONES_AT_REST_DBM:
+    set_params(session, rf_amp=step.source_amplitude(power))
+    session.command(f"tran {PERIOD / 40} {TONE_RUN}")
+    tone_peaks.append(measure.tone_amplitude(session.vector("time"), session.vector("v(rf_out)"),
+                                             channel.FREQUENCY, TONE_RUN - 20e-9, TONE_RUN))
+rest_gain = columns["gain"][int(numpy.argmin(numpy.abs(controls - rest_mv)))]
+saturation, smoothness = agc.limiter_fit([agc.output_amplitude(power, rest_gain) for power in TONES_AT_REST_DBM],
+                                         tone_peaks)
+bench.report("output_saturation_v", saturation)
+bench.report("output_knee", smoothness)
+session.command("delete all")
+set_params(session, rf_amp=0)
+
+# ----------------------------------------------------------------------------
+# Transistors: the -50 to -20 dBm step on the whole channel
+# ----------------------------------------------------------------------------
+set_params(session, iforced=0, rhold="1e12", rinject="1e12", rforce="1e12")
+transistors = step.run(session)
+bench.report("transistor_settle_us", transistors.settle_us)
+bench.report("transistor_gain_db", transistors.final_db)
+bench.report("transistor_control_mv", 1e3 * (transistors.settled_filter - transistors.settled_replica))
+
+# ----------------------------------------------------------------------------
+# Detector alone: settled output and step response against its input peak
+# ----------------------------------------------------------------------------
+DETECTOR = f"""
+.option reltol=1e-4
+.param peak=0 rise=0 rise_at=0 held=0 held_replica=0
+vsupply vdd 0 {{vdd}}
+ibias   vdd ibias_det {detector_current}
+vrf     rf_source 0 dc 0 sin(0 {{peak}} {channel.FREQUENCY})
+vrise   rf_step rf_source dc 0 sin(0 {{rise}} {channel.FREQUENCY} {{rise_at}})
+rsource rf_step rf 25
+xdet    rf vctl vref ibias_det vdd 0 detector
+vheld   held 0 {{held}}
+rheld   held vctl 1m
+vheld_replica held_replica 0 {{held_replica}}
+rheld_replica held_replica vref 1m
+"""
+local_hold = "xdet." + hold.rsplit(".", 1)[1]
+local_replica = "xdet." + hold_replica.rsplit(".", 1)[1]
+session.load("\n".join(["* Tatgain detector alone", corner.header, corner.cells, DETECTOR, ".end"]), "detector")
+
+
+def period_means(time, signal, start, stop):
+    """Means over back-to-back whole periods from start to stop, with each period's centre."""
+    count = int(math.floor((stop - start) / PERIOD + 1e-6))
+    edges = start + numpy.arange(count + 1) * PERIOD
+    grid = numpy.linspace(start, edges[-1], count * 64 + 1)
+    sampled = numpy.interp(grid, time, signal)
+    means = sampled[:-1].reshape(count, 64).mean(axis=1)
+    return edges[:-1] + PERIOD / 2, means
+
+
+def detector_run(peak, held, held_replica, rise_at, stop):
+    set_params(session, peak=peak, rise=DETECTOR_RISE * peak if rise_at else 0, rise_at=rise_at, held=held,
+               held_replica=held_replica)
+    session.command(f"save v(rf) v({local_hold}) v({local_replica})")
+    session.command(f"tran {PERIOD / 40} {stop}")
+    time = session.vector("time")
+    return time, session.vector("v(rf)"), session.vector(f"v({local_hold})"), session.vector(f"v({local_replica})")
+
+
+session.command("op")
+held, held_replica = session.scalar(f"v({local_hold})"), session.scalar(f"v({local_replica})")
+settle_at = round(DETECTOR_SETTLE / PERIOD) * PERIOD
+step_at = settle_at + round(DETECTOR_STEP / PERIOD) * PERIOD
+peaks, outputs, shares, fasts, slows = [], [], [], [], []
+for peak in DETECTOR_PEAKS:
+    # first run: held where the last level settled; second: held where this one does
+    time, rf, node, replica = detector_run(peak, held, held_replica, 0, settle_at)
+    held = measure.time_average(time, node, settle_at - 20e-9)
+    held_replica = measure.time_average(time, replica, settle_at - 20e-9)
+    time, rf, node, replica = detector_run(peak, held, held_replica, settle_at, step_at)
+    before = time <= settle_at
+    output = 1e3 * (measure.time_average(time[before], node[before] - replica[before], settle_at - 20e-9))
+    peaks.append(measure.tone_amplitude(time, rf, channel.FREQUENCY, settle_at - 20e-9, settle_at))
+    outputs.append(output)
+    if peak >= DETECTOR_FIT_FROM:
+        centres, means = period_means(time, 1e3 * (node - replica), settle_at, step_at)
+        _, share, fast, slow = agc.two_time_constants(centres - settle_at, means - output)
+        shares.append(share), fasts.append(fast), slows.append(slow)
+    bench.report(f"detector_{peak * 1e3:.0f}mv_out_mv", output)
+
+# below the first fitted level the loop has not started, so that level's dynamics stand there
+missing = len(peaks) - len(shares)
+shares, fasts, slows = ([values[0]] * missing + values for values in (shares, fasts, slows))
+bench.report("detector_fast_ns", 1e9 * float(numpy.interp(0.068, peaks, fasts)))
+bench.report("detector_slow_ns", 1e9 * float(numpy.interp(0.068, peaks, slows)))
+bench.report("detector_fast_share", float(numpy.interp(0.068, peaks, shares)))
+
+# ----------------------------------------------------------------------------
+# M1 at three currents and M3 at its own, from DC sweeps
+# ----------------------------------------------------------------------------
+DEVICES = f"""
+vdrain1 drain1 0 {m1_drain}
+vgate1  gate1  0 0
+{m1.line("xm1", ["drain1", "gate1", "0", "0"])}
+vdrain3 drain3 0 {m3_drain}
+vgate3  gate3  0 0
+{m3.line("xm3", ["drain3", "gate3", "0", "0"])}
+"""
+session.load("\n".join(["* Tatgain M1 and M3 alone", corner.header, DEVICES, ".end"]), "devices")
+session.command("dc vgate1 0.3 1.4 1m")
+gate, drain = session.vector("v(gate1)"), -session.vector("i(vdrain1)")
+iq = numpy.array(columns["iq"])
+m1_currents = numpy.array([iq.min(), 0.5 * (iq.min() + iq.max()), iq.max()])
+m1_taylor = numpy.array([agc.taylor(gate, drain, current / 1e3)[1:] for current in m1_currents])
+session.command("dc vgate3 0.3 1.4 1m")
+m3_taylor = agc.taylor(session.vector("v(gate3)"), -session.vector("i(vdrain3)"), m3_current)[1:]
+for index, current in enumerate(m1_currents):
+    bench.report(f"m1_gm_ms_at_{index}", 1e3 * m1_taylor[index][0])
+    bench.report(f"m1_gm3_ma_per_v3_at_{index}", 1e3 * m1_taylor[index][2])
+bench.report("m3_gm_ms", 1e3 * m3_taylor[0])
+bench.report("m3_gm3_ma_per_v3", 1e3 * m3_taylor[2])
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+parameters = agc.Parameters(
+    control_mv=controls, gain_db=numpy.array(columns["gain"]), nf_db=numpy.array(columns["nf"]),
+    iq_ma=iq, vg_shunt=numpy.array(columns["vg"]), gate_gain=numpy.array(columns["gate"]),
+    stage2_gain=numpy.array(columns["stage2"]), feedback_m1=numpy.array(columns["z1"]),
+    feedback_m3=numpy.array(columns["z3"]), bias_iq_ma=numpy.array(bias_iq), bias_gain_db=numpy.array(bias_gain),
+    m1_iq_ma=m1_currents, m1_taylor=m1_taylor, m3_taylor=tuple(m3_taylor), saturation=saturation,
+    smoothness=smoothness,
+    detector_amplitude=numpy.array(peaks), detector_mv=numpy.array(outputs),
+    detector_share=numpy.array(shares), detector_fast_s=numpy.array(fasts), detector_slow_s=numpy.array(slows),
+    loop_frequency=loop_frequency, chain_filter=numpy.array(columns["filter"]),
+    chain_shunt=numpy.array(columns["shunt"]), chain_bias=numpy.array(columns["bias"]))
+numpy.savez(bench.folder() / "parameters.npz", **dataclasses.asdict(parameters))
+lna = agc.Channel(parameters)
+
+# gain against control over the driver's range, where a rising gain would be positive feedback
+slopes = numpy.diff(parameters.gain_db) / numpy.diff(controls)
+acting = numpy.abs(parameters.chain_shunt[:, 0]) >= 0.1 * numpy.abs(parameters.chain_shunt[:, 0]).max()
+acting = acting[:-1] & acting[1:]
+if not acting.any():
+    raise measure.MeasureError("the driver never moves the shunt gate over the control sweep")
+bench.report("gain_slope_worst_db_per_mv", float(slopes[acting].max()))
+
+strong = lna.settled_mv(step.STRONG_DBM)
+poles = lna.fit_dynamics(strong)
+lna.fit_paths()
+for name, values in poles.items():
+    bench.report(f"{name}_pole_mhz", float(values[0] / 1e6))
+    bench.report(f"{name}_fit_error", lna.fit_error[name])
+
+margins, curves = [], []
+for power in POWERS_DBM:
+    frequency, ratio = lna.return_ratio(power)
+    margins.append(measure.phase_margin(frequency, ratio))
+    control = lna.settled_mv(power)
+    curves.append((power, control, lna.gain_db(power, control), lna.noise_figure_db(control),
+                   lna.iip3_dbm(control), lna.iq_ma(control), margins[-1][0]))
+margin_strong, peak_strong = measure.phase_margin(*lna.return_ratio(step.STRONG_DBM))
+worst = int(numpy.argmin([margin for margin, _ in margins]))
+bench.report("pm_strong_deg", margin_strong)
+bench.report("loop_gain_strong", peak_strong)
+bench.report("pm_worst_dbm", float(POWERS_DBM[worst]), "%.0f")
+
+times, gains = lna.step_response(step.WEAK_DBM, step.STRONG_DBM, STEP_DURATION)
+final = float(gains[times >= times[-1] - step.WINDOW].mean())
+model_settle = (measure.settle_within(times, gains, final, step.SETTLE_BAND_DB)) * 1e6
+gain_strong = lna.gain_db(step.STRONG_DBM, strong)
+iip3_weak = lna.iip3_dbm(lna.settled_mv(step.WEAK_DBM))
+iip3_strong = lna.iip3_dbm(strong)
+
+bench.report("control_strong_mv", strong)
+bench.report("gain_weak_db", lna.gain_db(step.WEAK_DBM, lna.settled_mv(step.WEAK_DBM)))
+bench.report("gain_strong_db", gain_strong)
+bench.report("iip3_weak_dbm", iip3_weak)
+bench.report("iip3_strong_dbm", iip3_strong)
+bench.report("nf_strong_db", lna.noise_figure_db(strong))
+bench.report("pm_deg", min(margin for margin, _ in margins))
+bench.report("settle_us", model_settle)
+bench.report("settle_disagreement_pct", 100 * abs(model_settle - transistors.settle_us) / transistors.settle_us)
+bench.report("gain_error_db", abs(gain_strong - transistors.final_db))
+bench.report("iip3_rise_db", iip3_strong - iip3_weak)
+
+# curves for the datasheet
+folder = bench.folder()
+numpy.savetxt(folder / "model_curves.csv", numpy.array(curves), delimiter=",", fmt="%.5g",
+              header="input_dbm,control_mv,gain_db,nf_db,iip3_dbm,iq_ma,pm_deg", comments="")
+numpy.savetxt(folder / "model_step.csv", numpy.column_stack([times * 1e6, gains]), delimiter=",", fmt="%.5g",
+              header="time_us,gain_db", comments="")
+numpy.savetxt(folder / "transistor_step.csv", numpy.column_stack([transistors.centres * 1e6,
+                                                                  transistors.envelope_db]),
+              delimiter=",", fmt="%.5g", header="time_us,gain_db", comments="")

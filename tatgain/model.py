@@ -1,0 +1,452 @@
+# ============================================================================
+# model.py   AGC loop model from block simulations
+# ============================================================================
+
+import math
+from dataclasses import dataclass
+
+import numpy
+from scipy import optimize
+
+from tatgain.measure import MeasureError
+
+Z0 = 50.0
+LN10_20 = math.log(10) / 20
+
+
+def available_amplitude(power_dbm):
+    """Open-circuit peak voltage of a Z0 source of this available power."""
+    return math.sqrt(8 * Z0 * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def output_amplitude(power_dbm, gain_db):
+    """Peak voltage across the Z0 load for a transducer gain."""
+    return math.sqrt(2 * Z0 * 1e-3 * 10 ** ((power_dbm + gain_db) / 10))
+
+
+def _rising(values, name):
+    values = numpy.asarray(values, dtype=float)
+    if values.size < 3 or not numpy.all(numpy.isfinite(values)):
+        raise MeasureError(f"{name} needs at least three finite points")
+    if numpy.any(numpy.diff(values) <= 0):
+        raise MeasureError(f"{name} must rise")
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Weak nonlinearity of one transistor
+# ----------------------------------------------------------------------------
+
+def taylor(vgs, current, bias_current, span=0.04):
+    """g1, g2, g3 (A/V, A/V2, A/V3) of i = g1 v + g2 v^2 + g3 v^3 about the gate voltage of a drain current.
+
+    A polynomial of degree five is fitted over +-span about that point of a DC sweep.
+    """
+    vgs = _rising(vgs, "the gate sweep")
+    current = numpy.asarray(current, dtype=float)
+    if current.shape != vgs.shape:
+        raise MeasureError("gate voltage and current differ in length")
+    if numpy.any(numpy.diff(current) <= 0):
+        raise MeasureError("the drain current must rise with the gate voltage")
+    if not current[0] < bias_current < current[-1]:
+        raise MeasureError(f"the sweep does not reach {bias_current * 1e3:.3f} mA")
+    centre = float(numpy.interp(bias_current, current, vgs))
+    window = numpy.abs(vgs - centre) <= span
+    if window.sum() < 12:
+        raise MeasureError("the fit window holds fewer than 12 points")
+    coefficients = numpy.polynomial.polynomial.polyfit(vgs[window] - centre, current[window], 5)
+    return centre, coefficients[1], coefficients[2], coefficients[3]
+
+
+def im3_coefficient(g1, g2, g3, feedback):
+    """Third-order coefficient seen at 2f1 - f2, with the second order fed back through the circuit.
+
+    feedback holds the closed-loop impedance Z (V/A) from a drain current to the device's own
+    gate-source voltage, v = -Z i, at the tone spacing and at twice the carrier.
+    """
+    z_spacing, z_double = feedback
+    return g3 - (2.0 / 3.0) * g2 ** 2 * (2 * z_spacing + z_double)
+
+
+def iip3_amplitude(g1, coefficient, z_carrier):
+    """Gate-source amplitude of the third-order intercept of one stage.
+
+    The intermodulation current is fed back like any drain current at the carrier, so it
+    leaves the stage scaled by 1 - g1 Z against the tones' own current.
+    """
+    if coefficient == 0:
+        return math.inf
+    return math.sqrt(4.0 / 3.0 * abs(g1) / (abs(coefficient) * abs(1 - g1 * z_carrier)))
+
+
+def cascade_iip3_dbm(amplitudes):
+    """Input IIP3 of stages given as source amplitudes at each stage's intercept, added as powers."""
+    amplitudes = [float(amplitude) for amplitude in amplitudes]
+    if not amplitudes or any(not amplitude > 0 for amplitude in amplitudes):
+        raise MeasureError("every stage needs a positive intercept amplitude")
+    inverse = sum(1 / amplitude ** 2 for amplitude in amplitudes)
+    source = math.sqrt(1 / inverse)
+    return 10 * math.log10(source ** 2 / (8 * Z0) / 1e-3)
+
+
+def limited(amplitude, saturation, smoothness):
+    """Rapp's limiter: linear at small amplitude, approaching saturation with a knee of the given smoothness."""
+    return amplitude / (1 + (amplitude / saturation) ** (2 * smoothness)) ** (1 / (2 * smoothness))
+
+
+def limiter_fit(linear, measured):
+    """Saturation amplitude and smoothness of Rapp's limiter through measured output peaks."""
+    linear = _rising(linear, "the linear output peaks")
+    measured = numpy.asarray(measured, dtype=float)
+    if measured.shape != linear.shape or not numpy.all(measured > 0):
+        raise MeasureError("the measured output peaks are garbled")
+    if numpy.any(measured > linear * 1.05):
+        raise MeasureError("the output expands, which a limiter cannot follow")
+
+    def error(logs):
+        return numpy.log(limited(linear, math.exp(logs[0]), math.exp(logs[1])) / measured)
+
+    fitted = optimize.least_squares(error, [math.log(measured.max()), 0.0],
+                                    bounds=([math.log(measured.max() / 10), math.log(0.3)],
+                                            [math.log(linear.max() * 100), math.log(10)]))
+    if not fitted.success or numpy.abs(fitted.fun).max() > 0.1:
+        raise MeasureError("the output peaks depart more than 0.9 dB from a limiter")
+    return math.exp(fitted.x[0]), math.exp(fitted.x[1])
+
+
+def compression_db(g1, coefficient, z_carrier, amplitude):
+    """Change of a stage's fundamental gain at a gate-source amplitude, from its third order."""
+    factor = 1 + 0.75 * coefficient / g1 * amplitude ** 2 * (1 - g1 * z_carrier)
+    if abs(factor) <= 0.05:
+        raise MeasureError("the stage is driven beyond its weak-nonlinearity range")
+    return 20 * math.log10(abs(factor))
+
+
+# ----------------------------------------------------------------------------
+# Loop dynamics
+# ----------------------------------------------------------------------------
+
+def two_time_constants(time, response):
+    """Fit of a step response by a share a of time constant tau1 and 1 - a of tau2.
+
+    Returns the final value, a, tau1 and tau2 with tau1 <= tau2.
+    """
+    time = _rising(time, "time")
+    response = numpy.asarray(response, dtype=float)
+    if response.shape != time.shape or not numpy.all(numpy.isfinite(response)):
+        raise MeasureError("the step response is garbled")
+    final_guess = response[-max(3, response.size // 20):].mean()
+    if final_guess == 0:
+        raise MeasureError("the step response has no final value")
+
+    def shape(parameters):
+        final, share, log_fast, log_slow = parameters
+        return final * (1 - share * numpy.exp(-time / math.exp(log_fast))
+                        - (1 - share) * numpy.exp(-time / math.exp(log_slow)))
+
+    span = time[-1]
+    start = [final_guess, 0.7, math.log(span / 40), math.log(span / 4)]
+    fitted = optimize.least_squares(lambda p: shape(p) - response, start,
+                                    bounds=([-numpy.inf, 0, math.log(span / 1e4), math.log(span / 1e4)],
+                                            [numpy.inf, 1, math.log(span * 3), math.log(span * 3)]))
+    if not fitted.success:
+        raise MeasureError("the step response fit did not converge")
+    final, share, log_fast, log_slow = fitted.x
+    fast, slow = math.exp(log_fast), math.exp(log_slow)
+    if fast > slow:
+        fast, slow, share = slow, fast, 1 - share
+    residual = numpy.sqrt(numpy.mean(fitted.fun ** 2)) / abs(final)
+    if residual > 0.05:
+        raise MeasureError(f"the step response departs {residual:.1%} from two time constants")
+    return final, share, fast, slow
+
+
+def real_poles(frequency, response, count):
+    """A DC gain and count real poles fitted to a low-pass frequency response (Hz)."""
+    frequency = _rising(frequency, "frequency")
+    response = numpy.asarray(response, dtype=complex)
+    if response.shape != frequency.shape or count < 1:
+        raise MeasureError("frequency and response differ in length")
+    dc = response[0]
+    if abs(dc) == 0:
+        raise MeasureError("the response has no DC gain")
+    normal = response / dc
+    # up to the first fall under 3%, above which feedthrough takes over
+    below = numpy.nonzero(numpy.abs(normal) < 0.03)[0]
+    keep = numpy.arange(normal.size) < (below[0] if below.size else normal.size)
+    if keep.sum() < 2 * count + 2:
+        raise MeasureError("too few points above 3% to fit the poles")
+    s = 2j * math.pi * frequency[keep]
+    magnitude = numpy.log(numpy.abs(normal[keep]))
+    phase = numpy.unwrap(numpy.angle(normal[keep]))
+
+    def error(logs):
+        model = numpy.ones_like(s)
+        for log_pole in logs:
+            model = model / (1 + s / (2 * math.pi * math.exp(log_pole)))
+        return numpy.concatenate([numpy.log(numpy.abs(model)) - magnitude,
+                                  numpy.unwrap(numpy.angle(model)) - phase])
+
+    corner = frequency[keep][-1]
+    start = numpy.log(corner * numpy.logspace(-1.5, 0.5, count))
+    fitted = optimize.least_squares(error, start)
+    poles = numpy.sort(numpy.exp(fitted.x))
+    return dc, poles, float(numpy.sqrt(numpy.mean(fitted.fun ** 2)))
+
+
+def response(poles, frequency):
+    """Normalised response of real poles (Hz) at frequencies (Hz)."""
+    s = 2j * math.pi * numpy.asarray(frequency, dtype=float)
+    result = numpy.ones_like(s)
+    for pole in poles:
+        result = result / (1 + s / (2 * math.pi * pole))
+    return result
+
+
+class Lag:
+    """Real poles in cascade, each stepped exactly over a fixed time step."""
+
+    def __init__(self, poles, step, value):
+        self.step = step
+        self.move(poles)
+        self.states = [value] * len(poles)
+
+    def move(self, poles):
+        self.decay = [math.exp(-2 * math.pi * pole * self.step) for pole in poles]
+
+    def __call__(self, value):
+        for index, decay in enumerate(self.decay):
+            self.states[index] = value + (self.states[index] - value) * decay
+            value = self.states[index]
+        return value
+
+
+# ----------------------------------------------------------------------------
+# Channel model
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Parameters:
+    """Everything the model takes from the block simulations at one corner."""
+    control_mv: numpy.ndarray          # vctl - vref of the held sweep
+    gain_db: numpy.ndarray             # small-signal transducer gain
+    nf_db: numpy.ndarray
+    iq_ma: numpy.ndarray               # first-stage current
+    vg_shunt: numpy.ndarray
+    gate_gain: numpy.ndarray           # |vgs of M1| per source volt at the carrier
+    stage2_gain: numpy.ndarray         # |vgs of M3| per source volt at the carrier
+    feedback_m1: numpy.ndarray         # Z at spacing, carrier, twice the carrier, for each control
+    feedback_m3: numpy.ndarray
+    bias_iq_ma: numpy.ndarray          # first-stage current forced at rest
+    bias_gain_db: numpy.ndarray        # gain at that current
+    m1_iq_ma: numpy.ndarray            # currents of the M1 fits
+    m1_taylor: numpy.ndarray           # g1, g2, g3 at each of those currents
+    m3_taylor: tuple
+    saturation: float                  # Rapp limiter of the output, from tones at rest
+    smoothness: float
+    detector_amplitude: numpy.ndarray  # peak at the detector input
+    detector_mv: numpy.ndarray         # settled vctl - vref
+    detector_share: numpy.ndarray      # step response: share of the fast time constant
+    detector_fast_s: numpy.ndarray
+    detector_slow_s: numpy.ndarray
+    loop_frequency: numpy.ndarray      # chains from the hold node, at each control
+    chain_filter: numpy.ndarray        # vctl per hold volt
+    chain_shunt: numpy.ndarray         # vg_shunt per hold volt
+    chain_bias: numpy.ndarray          # first-stage current (A) per hold volt
+
+
+class Channel:
+    """Gain, noise, intercept and the AGC loop against input power."""
+
+    def __init__(self, parameters):
+        p = self.p = parameters
+        self.control = _rising(p.control_mv, "the control sweep")
+        self.amplitude = _rising(p.detector_amplitude, "the detector sweep")
+        if numpy.any(numpy.diff(p.detector_mv) < 0):
+            raise MeasureError("the detector output must not fall as its input rises")
+        bias_iq = _rising(p.bias_iq_ma, "the forced bias sweep")
+        self._bias_gain = lambda iq: numpy.interp(iq, bias_iq, p.bias_gain_db)
+        # the shunt's share of the gain, as a function of its gate
+        shunt_db = p.gain_db - (self._bias_gain(p.iq_ma) - self._bias_gain(p.iq_ma[0]))
+        gate = numpy.maximum.accumulate(p.vg_shunt) + 1e-9 * numpy.arange(p.vg_shunt.size)
+        self._gate = gate
+        self._shunt_db = shunt_db
+
+    # static maps
+    def _at(self, values, control_mv):
+        return numpy.interp(control_mv, self.control, values)
+
+    def small_gain_db(self, control_mv):
+        return float(self._at(self.p.gain_db, control_mv))
+
+    def iq_ma(self, control_mv):
+        return float(self._at(self.p.iq_ma, control_mv))
+
+    def detector_mv(self, amplitude):
+        if amplitude > self.amplitude[-1] * 1.001:
+            raise MeasureError(f"the detector was not swept up to {amplitude:.3f} V")
+        return float(numpy.interp(amplitude, self.amplitude, self.p.detector_mv))
+
+    def m1_taylor(self, iq_ma):
+        """g1, g2, g3 of M1 at a current, quadratic through the three fitted currents."""
+        currents = self.p.m1_iq_ma
+        result = []
+        for column in range(3):
+            fit = numpy.polynomial.polynomial.polyfit(currents, self.p.m1_taylor[:, column], 2)
+            result.append(numpy.polynomial.polynomial.polyval(numpy.clip(iq_ma, currents[0], currents[-1]), fit))
+        return result
+
+    def _stages(self, control_mv):
+        """For each stage: g1, im3 coefficient, Z at the carrier and vgs per source volt."""
+        feedback_1 = [complex(numpy.interp(control_mv, self.control, self.p.feedback_m1[:, k].real)
+                              + 1j * numpy.interp(control_mv, self.control, self.p.feedback_m1[:, k].imag))
+                      for k in range(3)]
+        feedback_3 = [complex(numpy.interp(control_mv, self.control, self.p.feedback_m3[:, k].real)
+                              + 1j * numpy.interp(control_mv, self.control, self.p.feedback_m3[:, k].imag))
+                      for k in range(3)]
+        g1, g2, g3 = self.m1_taylor(self.iq_ma(control_mv))
+        m1 = (g1, im3_coefficient(g1, g2, g3, (feedback_1[0], feedback_1[2])), feedback_1[1],
+              float(self._at(self.p.gate_gain, control_mv)))
+        h1, h2, h3 = self.p.m3_taylor
+        m3 = (h1, im3_coefficient(h1, h2, h3, (feedback_3[0], feedback_3[2])), feedback_3[1],
+              float(self._at(self.p.stage2_gain, control_mv)))
+        return m1, m3
+
+    def iip3_dbm(self, control_mv):
+        amplitudes = [iip3_amplitude(g1, coefficient, z) / gain
+                      for g1, coefficient, z, gain in self._stages(control_mv)]
+        return cascade_iip3_dbm(amplitudes)
+
+    def gain_db(self, power_dbm, control_mv):
+        """Transducer gain at a tone: the input stage's compression at its own swing, then the output's limit.
+
+        The limit was fitted to tones at rest, where stage 2 sets it, so stage 2's own third
+        order is not counted again.
+        """
+        return self.large_gain_db(power_dbm, self.small_gain_db(control_mv), control_mv)
+
+    def large_gain_db(self, power_dbm, small_db, control_mv):
+        source = available_amplitude(power_dbm)
+        g1, coefficient, z, per_volt = self._stages(control_mv)[0]
+        gain = small_db + compression_db(g1, coefficient, z, source * per_volt)
+        linear = output_amplitude(power_dbm, gain)
+        return gain + 20 * math.log10(limited(linear, self.p.saturation, self.p.smoothness) / linear)
+
+    def settled_mv(self, power_dbm):
+        """The control at which the detector holds what the output gives it."""
+        def mismatch(control_mv):
+            return self.detector_mv(output_amplitude(power_dbm, self.gain_db(power_dbm, control_mv))) - control_mv
+        low, high = float(self.control[0]), float(self.control[-1])
+        if mismatch(low) <= 0:
+            return low
+        if mismatch(high) > 0:
+            raise MeasureError(f"the control sweep ends before the loop settles at {power_dbm:g} dBm")
+        return optimize.brentq(mismatch, low, high, xtol=1e-4)
+
+    def noise_figure_db(self, control_mv):
+        return float(self._at(self.p.nf_db, control_mv))
+
+    # loop
+    def fit_paths(self, count=3, active=0.1):
+        """Poles of the driver to the shunt gate and of the bias path at every control where each acts.
+
+        A path acts where its DC gain from the hold node is at least the given share of its
+        largest. The poles move with the driver's current, which is what slows the start of a step.
+        """
+        self.paths = {}
+        filters = self.p.chain_filter
+        for name, chains in (("shunt", self.p.chain_shunt), ("bias", self.p.chain_bias)):
+            strength = numpy.abs(chains[:, 0])
+            where = numpy.nonzero(strength >= active * strength.max())[0]
+            if where.size < 2:
+                raise MeasureError(f"the {name} path acts at fewer than two controls")
+            poles = numpy.array([real_poles(self.p.loop_frequency, chains[index] / filters[index], count)[1]
+                                 for index in where])
+            self.paths[name] = (self.control[where], poles)
+        return self.paths
+
+    def path_poles(self, name, control_mv):
+        controls, poles = self.paths[name]
+        return [float(numpy.interp(control_mv, controls, column)) for column in poles.T]
+
+    def fit_dynamics(self, control_mv, counts=(1, 3, 3)):
+        """Real poles of the filter, the driver to the shunt gate and the bias path, at one control."""
+        index = int(numpy.argmin(numpy.abs(self.control - control_mv)))
+        frequency = self.p.loop_frequency
+        filter_chain = self.p.chain_filter[index]
+        self.poles, self.fit_error = {}, {}
+        for count, name, chain in zip(counts, ("filter", "shunt", "bias"),
+                                      (filter_chain, self.p.chain_shunt[index] / filter_chain,
+                                       self.p.chain_bias[index] / filter_chain)):
+            _, poles, error = real_poles(frequency, chain, count)
+            self.poles[name], self.fit_error[name] = poles, error
+        return self.poles
+
+    def _detector_dynamics(self, amplitude):
+        share = numpy.interp(amplitude, self.amplitude, self.p.detector_share)
+        fast = numpy.interp(amplitude, self.amplitude, self.p.detector_fast_s)
+        slow = numpy.interp(amplitude, self.amplitude, self.p.detector_slow_s)
+        return share, fast, slow
+
+    def return_ratio(self, power_dbm, control_mv=None):
+        """Frequency and return ratio T of the loop broken at the detector output; closed loop 1 / (1 + T)."""
+        if control_mv is None:
+            control_mv = self.settled_mv(power_dbm)
+        step = 0.25
+        gain = self.gain_db(power_dbm, control_mv)
+        amplitude = output_amplitude(power_dbm, gain)
+        # detector gain in mV of control per dB of channel gain
+        detector_slope = (self.detector_mv(amplitude * (1 + 1e-3)) - self.detector_mv(amplitude * (1 - 1e-3))) \
+            / (2e-3 * amplitude) * amplitude * LN10_20
+        gain_slope = (self.gain_db(power_dbm, control_mv + step) - self.gain_db(power_dbm, control_mv - step)) \
+            / (2 * step)
+        iq = self.iq_ma(control_mv)
+        bias_slope = (self._bias_gain(iq + 0.05) - self._bias_gain(iq - 0.05)) / 0.1 \
+            * (self.iq_ma(control_mv + step) - self.iq_ma(control_mv - step)) / (2 * step)
+        shunt_slope = gain_slope - bias_slope
+
+        # chains from the hold node, at the nearest swept control
+        index = int(numpy.argmin(numpy.abs(self.control - control_mv)))
+        shunt_chain, bias_chain = self.p.chain_shunt[index], self.p.chain_bias[index]
+        # where the driver has not started, its chain is only the filter
+        filter_chain = self.p.chain_filter[index] / self.p.chain_filter[index][0]
+        shunt_chain = shunt_chain / shunt_chain[0] if abs(shunt_chain[0]) > 1e-6 else filter_chain
+        bias_chain = bias_chain / bias_chain[0] if abs(bias_chain[0]) > 1e-9 else filter_chain
+        share, fast, slow = self._detector_dynamics(amplitude)
+        s = 2j * math.pi * self.p.loop_frequency
+        detector = share / (1 + s * fast) + (1 - share) / (1 + s * slow)
+        ratio = -detector_slope * detector * (shunt_slope * shunt_chain + bias_slope * bias_chain)
+        return self.p.loop_frequency, ratio
+
+    def step_response(self, weak_dbm, strong_dbm, duration, time_step=0.5e-9):
+        """Gain after the input steps from weak to strong, from the weak state settled."""
+        start = self.settled_mv(weak_dbm)
+        amplitude = output_amplitude(weak_dbm, self.gain_db(weak_dbm, start))
+        detector = [self.detector_mv(amplitude)] * 2
+        filter_lag = Lag(self.poles["filter"], time_step, start)
+        iq_start = self.iq_ma(start)
+        shunt_lag = Lag(self.path_poles("shunt", start), time_step,
+                        float(numpy.interp(start, self.control, self._gate)))
+        bias_lag = Lag(self.path_poles("bias", start), time_step, iq_start)
+        iq_rising = numpy.maximum.accumulate(self.p.iq_ma) + 1e-9 * numpy.arange(self.p.iq_ma.size)
+        times = numpy.arange(int(round(duration / time_step))) * time_step
+        gains = numpy.empty_like(times)
+        control = start
+        gate, iq = shunt_lag.states[-1], iq_start
+        for index in range(times.size):
+            # each path's poles at the control that its present output stands for
+            shunt_lag.move(self.path_poles("shunt", float(numpy.interp(gate, self._gate, self.control))))
+            bias_lag.move(self.path_poles("bias", float(numpy.interp(iq, iq_rising, self.control))))
+            gate = shunt_lag(float(numpy.interp(control, self.control, self._gate)))
+            iq = bias_lag(self.iq_ma(control))
+            shunt_db = float(numpy.interp(gate, self._gate, self._shunt_db))
+            small = shunt_db + self._bias_gain(iq) - self._bias_gain(self.p.iq_ma[0])
+            gain = self.large_gain_db(strong_dbm, small, control)
+            gains[index] = gain
+            amplitude = output_amplitude(strong_dbm, gain)
+            target = self.detector_mv(amplitude)
+            share, fast, slow = self._detector_dynamics(amplitude)
+            detector[0] = target + (detector[0] - target) * math.exp(-time_step / fast)
+            detector[1] = target + (detector[1] - target) * math.exp(-time_step / slow)
+            control = filter_lag(share * detector[0] + (1 - share) * detector[1])
+        return times, gains
