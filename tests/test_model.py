@@ -1,0 +1,410 @@
+# ============================================================================
+# test_model.py   Known answers for the AGC model's fits
+# ============================================================================
+
+import dataclasses
+import math
+
+import numpy
+import pytest
+
+from tatgain import measure
+from tatgain import model as agc
+from tatgain.measure import MeasureError
+
+# ----------------------------------------------------------------------------
+# Source and load amplitudes
+# ----------------------------------------------------------------------------
+
+def test_available_amplitude_of_0_dbm():
+    assert agc.available_amplitude(0.0) == pytest.approx(0.6325, abs=1e-4)
+    assert agc.available_amplitude(-20.0) == pytest.approx(0.06325, abs=1e-5)
+
+
+def test_output_amplitude_of_0_dbm():
+    assert agc.output_amplitude(0.0, 0.0) == pytest.approx(0.3162, abs=1e-4)
+    assert agc.output_amplitude(-20.0, 20.0) == pytest.approx(0.3162, abs=1e-4)
+    assert agc.output_amplitude(-20.0, 26.0206) == pytest.approx(0.6325, abs=1e-4)
+
+# ----------------------------------------------------------------------------
+# Weak nonlinearity
+# ----------------------------------------------------------------------------
+
+GATE           = numpy.round(numpy.arange(0.5, 0.9005, 0.001), 6)
+CENTRE         = 0.7
+I0, G1, G2, G3 = 1e-3, 0.02, 0.03, -0.04
+
+
+def drain(gate):
+    v = gate - CENTRE
+    return I0 + G1 * v + G2 * v ** 2 + G3 * v ** 3 + 0.01 * v ** 4 - 0.02 * v ** 5
+
+
+def test_taylor_known_answer():
+    centre, g1, g2, g3 = agc.taylor(GATE, drain(GATE), I0)
+    assert centre == pytest.approx(CENTRE, abs=1e-9)
+    assert g1 == pytest.approx(G1, rel=1e-6)
+    assert g2 == pytest.approx(G2, rel=1e-6)
+    assert g3 == pytest.approx(G3, rel=1e-6)
+
+
+def test_taylor_about_a_current_between_points():
+    centre, g1, g2, g3 = agc.taylor(GATE, drain(GATE), 1.2e-3)
+    v = centre - CENTRE
+    assert drain(centre) == pytest.approx(1.2e-3, rel=1e-5)
+    assert g1 == pytest.approx(G1 + 2 * G2 * v + 3 * G3 * v ** 2 + 0.04 * v ** 3 - 0.1 * v ** 4, rel=1e-6)
+    assert g2 == pytest.approx(G2 + 3 * G3 * v + 0.06 * v ** 2 - 0.2 * v ** 3, rel=1e-6)
+    assert g3 == pytest.approx(G3 + 0.04 * v - 0.2 * v ** 2, rel=1e-6)
+
+
+def test_taylor_rejects_a_current_out_of_the_sweep():
+    with pytest.raises(MeasureError, match="does not reach"):
+        agc.taylor(GATE, drain(GATE), 10e-3)
+    with pytest.raises(MeasureError, match="does not reach"):
+        agc.taylor(GATE, drain(GATE), drain(GATE[0]))
+
+
+def test_taylor_rejects_a_falling_current():
+    with pytest.raises(MeasureError, match="must rise"):
+        agc.taylor(GATE, drain(GATE)[::-1].copy(), I0)
+
+
+def test_taylor_rejects_garbled_and_short_sweeps():
+    current = drain(GATE)
+    with pytest.raises(MeasureError):
+        agc.taylor(GATE, current[:-1], I0)
+    with pytest.raises(MeasureError):
+        agc.taylor(numpy.where(GATE == CENTRE, numpy.nan, GATE), current, I0)
+    with pytest.raises(MeasureError):
+        agc.taylor(GATE[:2], current[:2], I0)
+    with pytest.raises(MeasureError, match="fewer than 12"):
+        agc.taylor(GATE[::10], current[::10], I0)
+
+
+@pytest.mark.xfail(strict=True, reason="taylor checks only the gate sweep for finite values, so a NaN drain "
+                                       "current inside the fit window gives NaN coefficients without an error")
+def test_taylor_rejects_a_nan_current():
+    current = drain(GATE)
+    current[205] = numpy.nan
+    with pytest.raises(MeasureError):
+        agc.taylor(GATE, current, I0)
+
+
+def test_im3_coefficient_known_answer():
+    assert agc.im3_coefficient(0.05, 0.02, -0.1, (0.0, 0.0)) == -0.1
+    assert agc.im3_coefficient(0.05, 0.02, -0.1, (10.0, 5.0)) == pytest.approx(-0.1 - 2 / 3 * 4e-4 * 25)
+    assert agc.im3_coefficient(0.05, -0.02, -0.1, (10.0, 5.0)) == pytest.approx(-0.1 - 2 / 3 * 4e-4 * 25)
+    assert agc.im3_coefficient(0.05, 0.02, 0.1, (-10.0, 0.0)) == pytest.approx(0.1 + 2 / 3 * 4e-4 * 20)
+
+
+def test_iip3_amplitude_known_answer():
+    assert agc.iip3_amplitude(0.05, -0.1, 0.0) == pytest.approx(math.sqrt(4 / 3 * 0.5))
+    assert agc.iip3_amplitude(0.05, 0.1, 0.0) == pytest.approx(math.sqrt(4 / 3 * 0.5))
+    assert agc.iip3_amplitude(0.05, -0.1, 10.0) == pytest.approx(math.sqrt(4 / 3))
+    assert agc.iip3_amplitude(0.05, -0.1, -10.0) == pytest.approx(2 / 3)
+    assert agc.iip3_amplitude(0.05, -0.1, 20j) == pytest.approx(math.sqrt(4 / 3 * 0.5 / math.sqrt(2)))
+    assert agc.iip3_amplitude(0.05, 0.0, 0.0) == math.inf
+
+
+def test_cascade_of_one_stage():
+    assert agc.cascade_iip3_dbm([agc.available_amplitude(0.0)]) == pytest.approx(0.0, abs=1e-9)
+    assert agc.cascade_iip3_dbm([agc.available_amplitude(-7.0), math.inf]) == pytest.approx(-7.0)
+
+
+def test_cascade_of_unequal_stages_in_either_order():
+    weak, strong = agc.available_amplitude(0.0), 2 * agc.available_amplitude(0.0)
+    forward = agc.cascade_iip3_dbm([weak, strong])
+    assert forward == pytest.approx(-10 * math.log10(1.25))
+    assert agc.cascade_iip3_dbm([strong, weak]) == pytest.approx(forward)
+    assert forward < agc.cascade_iip3_dbm([weak])
+    assert forward < agc.cascade_iip3_dbm([strong])
+
+
+def test_cascade_rejects_a_missing_or_non_positive_stage():
+    with pytest.raises(MeasureError):
+        agc.cascade_iip3_dbm([])
+    with pytest.raises(MeasureError):
+        agc.cascade_iip3_dbm([0.5, 0.0])
+    with pytest.raises(MeasureError):
+        agc.cascade_iip3_dbm([-0.5, 0.5])
+    with pytest.raises(MeasureError):
+        agc.cascade_iip3_dbm([0.5, math.nan])
+
+
+def test_compression_known_answer():
+    assert agc.compression_db(0.05, -0.1, 0.0, 0.2) == pytest.approx(20 * math.log10(0.94))
+    assert agc.compression_db(0.05, 0.1, 0.0, 0.2) == pytest.approx(20 * math.log10(1.06))
+    assert agc.compression_db(0.05, -0.1, 10.0, 0.2) == pytest.approx(20 * math.log10(0.97))
+    assert agc.compression_db(0.05, -0.1, 0.0, 0.0) == 0.0
+
+
+def test_compression_rejects_a_drive_at_the_intercept():
+    with pytest.raises(MeasureError):
+        agc.compression_db(0.05, -0.1, 0.0, agc.iip3_amplitude(0.05, -0.1, 0.0))
+
+# ----------------------------------------------------------------------------
+# Output limiter
+# ----------------------------------------------------------------------------
+
+LINEAR = numpy.logspace(-2, 0, 9)
+
+
+def test_limited_known_answer():
+    assert agc.limited(1.0, 1.0, 1.0) == pytest.approx(1 / math.sqrt(2))
+    assert agc.limited(0.5, 0.5, 2.0) == pytest.approx(0.5 / 2 ** 0.25)
+    assert agc.limited(1e-4, 1.0, 2.0) == pytest.approx(1e-4, rel=1e-12)
+    assert agc.limited(1e3, 0.5, 2.0) == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("saturation, smoothness", [(0.4, 2.0), (0.25, 0.8)])
+def test_limiter_fit_known_answer(saturation, smoothness):
+    fitted = agc.limiter_fit(LINEAR, agc.limited(LINEAR, saturation, smoothness))
+    assert fitted == pytest.approx((saturation, smoothness), rel=1e-4)
+
+
+def test_limiter_fit_rejects_expansion_and_other_shapes():
+    with pytest.raises(MeasureError, match="expands"):
+        agc.limiter_fit(LINEAR, 1.2 * LINEAR)
+    with pytest.raises(MeasureError, match="depart"):
+        agc.limiter_fit(LINEAR, numpy.where(LINEAR > 0.3, 0.5 * LINEAR, LINEAR))
+
+
+def test_limiter_fit_rejects_garbled_peaks():
+    measured = agc.limited(LINEAR, 0.4, 2.0)
+    with pytest.raises(MeasureError):
+        agc.limiter_fit(LINEAR, measured[:-1])
+    with pytest.raises(MeasureError):
+        agc.limiter_fit(LINEAR, numpy.where(LINEAR == LINEAR[3], numpy.nan, measured))
+    with pytest.raises(MeasureError):
+        agc.limiter_fit(LINEAR, -measured)
+    with pytest.raises(MeasureError):
+        agc.limiter_fit(LINEAR[::-1].copy(), measured)
+
+# ----------------------------------------------------------------------------
+# Step responses and poles
+# ----------------------------------------------------------------------------
+
+STEP_TIME = numpy.linspace(0, 1e-6, 2001)
+
+
+def two_exponentials(final, share, first, second):
+    return final * (1 - share * numpy.exp(-STEP_TIME / first) - (1 - share) * numpy.exp(-STEP_TIME / second))
+
+
+@pytest.mark.parametrize("share, first, second", [(0.6, 30e-9, 250e-9), (0.4, 250e-9, 30e-9)])
+@pytest.mark.parametrize("final", [12.0, -12.0])
+def test_two_time_constants_known_answer(final, share, first, second):
+    fitted, fast_share, fast, slow = agc.two_time_constants(STEP_TIME, two_exponentials(final, share, first, second))
+    assert fitted == pytest.approx(final, rel=0.02)
+    assert fast_share == pytest.approx(0.6, rel=0.02)
+    assert fast == pytest.approx(30e-9, rel=0.02)
+    assert slow == pytest.approx(250e-9, rel=0.02)
+
+
+def test_two_time_constants_rejects_ringing_and_a_delay():
+    ringing = 5 * (1 - numpy.exp(-STEP_TIME / 100e-9) * numpy.cos(2 * math.pi * STEP_TIME / 200e-9))
+    with pytest.raises(MeasureError, match="departs"):
+        agc.two_time_constants(STEP_TIME, ringing)
+    with pytest.raises(MeasureError, match="departs"):
+        agc.two_time_constants(STEP_TIME, numpy.where(STEP_TIME > 0.5e-6, 5.0, 0.0))
+
+
+@pytest.mark.xfail(strict=True, reason="two_time_constants takes a ramp as one time constant pinned at its bound "
+                                       "of three times the run, with a final value 3.4 times the last point, "
+                                       "because nothing checks that the response settles within the run")
+def test_two_time_constants_rejects_a_ramp():
+    with pytest.raises(MeasureError):
+        agc.two_time_constants(STEP_TIME, 5 * STEP_TIME / STEP_TIME[-1])
+
+
+def test_two_time_constants_rejects_garbled_responses():
+    response = two_exponentials(12.0, 0.6, 30e-9, 250e-9)
+    with pytest.raises(MeasureError):
+        agc.two_time_constants(STEP_TIME, response[:-1])
+    with pytest.raises(MeasureError):
+        agc.two_time_constants(STEP_TIME, numpy.where(STEP_TIME == STEP_TIME[100], numpy.nan, response))
+    with pytest.raises(MeasureError):
+        agc.two_time_constants(STEP_TIME[::-1].copy(), response)
+    with pytest.raises(MeasureError, match="no final value"):
+        agc.two_time_constants(STEP_TIME, numpy.zeros_like(STEP_TIME))
+
+
+def test_response_of_one_pole_at_its_corner():
+    assert agc.response([1e6], [1e6])[0] == pytest.approx(0.5 - 0.5j)
+    assert agc.response([1e6, 2e7], [3e6]) == pytest.approx(agc.response([2e7, 1e6], [3e6]))
+
+
+def sweep(start, stop, per_decade=20):
+    return numpy.logspace(math.log10(start), math.log10(stop), round(per_decade * math.log10(stop / start)) + 1)
+
+
+def test_real_poles_known_answer_in_either_order():
+    frequency = sweep(1e2, 1e9)
+    for poles in ([1e6, 2e7], [2e7, 1e6]):
+        dc, fitted, error = agc.real_poles(frequency, -3.0 * agc.response(poles, frequency), 2)
+        assert dc == pytest.approx(-3.0, rel=1e-3)
+        assert fitted == pytest.approx([1e6, 2e7], rel=1e-3)
+        assert error < 1e-3
+
+
+@pytest.mark.xfail(strict=True, reason="real_poles takes the first point as the DC gain rather than fitting it, so "
+                                       "on a sweep from 10 kHz a 300 kHz pole comes out 0.7% high and an 8 MHz "
+                                       "pole 8% high")
+def test_real_poles_from_the_loop_sweep():
+    frequency = sweep(1e4, 1e9)
+    _, fitted, _ = agc.real_poles(frequency, 0.5 * agc.response([3e5, 8e6], frequency), 2)
+    assert fitted == pytest.approx([3e5, 8e6], rel=0.03)
+
+
+def test_real_poles_rejects_a_response_without_dc_gain():
+    frequency = sweep(1e4, 1e9)
+    with pytest.raises(MeasureError, match="no DC gain"):
+        agc.real_poles(frequency, numpy.zeros(frequency.size), 2)
+
+
+@pytest.mark.xfail(strict=True, reason="real_poles rejects only an exact zero at the first point. A high-pass "
+                                       "response gives poles near 2 GHz and an rms error near 3, which is returned "
+                                       "rather than raised, and fit_paths uses such poles without the error")
+def test_real_poles_rejects_a_high_pass_response():
+    frequency = sweep(1e4, 1e9)
+    s = 1j * frequency / 1e6
+    with pytest.raises(MeasureError):
+        agc.real_poles(frequency, s / (1 + s), 2)
+
+
+def test_real_poles_rejects_garbled_input():
+    frequency = sweep(1e4, 1e9)
+    response = agc.response([1e6, 2e7], frequency)
+    with pytest.raises(MeasureError):
+        agc.real_poles(frequency, response[:-1], 2)
+    with pytest.raises(MeasureError):
+        agc.real_poles(frequency, response, 0)
+    with pytest.raises(MeasureError):
+        agc.real_poles(frequency[::-1].copy(), response, 2)
+    with pytest.raises(MeasureError, match="too few points"):
+        agc.real_poles(frequency[:5], response[:5], 2)
+
+
+def test_lag_of_one_pole_is_exact():
+    pole, time_step = 1e6, 1e-9
+    lag = agc.Lag([pole], time_step, 0.0)
+    output = numpy.array([lag(1.0) for _ in range(5000)])
+    time = time_step * numpy.arange(1, 5001)
+    assert output == pytest.approx(1 - numpy.exp(-time * 2 * math.pi * pole), abs=1e-12)
+
+
+def test_lag_holds_its_start():
+    lag = agc.Lag([1e6, 3e6], 1e-9, 0.25)
+    assert [lag(0.25) for _ in range(100)] == pytest.approx([0.25] * 100, abs=1e-15)
+
+# ----------------------------------------------------------------------------
+# Channel
+# ----------------------------------------------------------------------------
+
+# The gain falls 0.4 dB/mV from 30 dB and the detector reads 50 mV/dB from
+# 0 mV at -41 dBV, so the loop settles at 50 (P + 61) / 21 mV with a return
+# ratio of 20 at DC.
+CONTROLS    = numpy.linspace(0.0, 100.0, 41)
+DETECTOR    = numpy.logspace(-4, 0.5, 2251)
+LOOP        = sweep(1e2, 1e9)
+FILTER_POLE = 1e5
+DB_PER_MV   = 0.4
+MV_PER_DB   = 50.0
+LOOP_DC     = MV_PER_DB * DB_PER_MV
+
+
+def settled(power_dbm):
+    return 50 * (power_dbm + 61) / 21
+
+
+def parameters(shunt_poles=(), bias_poles=()):
+    count = CONTROLS.size
+    loop_filter = agc.response([FILTER_POLE], LOOP)
+    bias_iq = numpy.linspace(0.0, 8.0, 17)
+    return agc.Parameters(
+        control_mv=CONTROLS, gain_db=30 - DB_PER_MV * CONTROLS, nf_db=2 + 0.02 * CONTROLS,
+        iq_ma=4 - 0.01 * CONTROLS, vg_shunt=0.3 + 0.005 * CONTROLS,
+        gate_gain=numpy.full(count, 2.0), stage2_gain=numpy.full(count, 3.0),
+        feedback_m1=numpy.zeros((count, 3), complex), feedback_m3=numpy.zeros((count, 3), complex),
+        bias_iq_ma=bias_iq, bias_gain_db=-10 + 5 * bias_iq,
+        m1_iq_ma=numpy.array([3.0, 3.5, 4.0]), m1_taylor=numpy.array([[0.05, 0.0, -1e-6]] * 3),
+        m3_taylor=(0.03, 0.0, -1e-6), saturation=50.0, smoothness=2.0,
+        detector_amplitude=DETECTOR, detector_mv=20 * MV_PER_DB * numpy.log10(DETECTOR / 10 ** (-41 / 20)),
+        detector_share=numpy.full(DETECTOR.size, 0.7), detector_fast_s=numpy.full(DETECTOR.size, 0.1e-9),
+        detector_slow_s=numpy.full(DETECTOR.size, 0.5e-9), loop_frequency=LOOP,
+        chain_filter=numpy.array([loop_filter] * count),
+        chain_shunt=numpy.array([0.5 * loop_filter * agc.response(shunt_poles, LOOP)] * count),
+        chain_bias=numpy.array([-2e-4 * loop_filter * agc.response(bias_poles, LOOP)] * count))
+
+
+@pytest.mark.parametrize("power", [-50.0, -40.0, -25.0])
+def test_settled_control_is_the_loop_root(power):
+    assert agc.Channel(parameters()).settled_mv(power) == pytest.approx(settled(power), abs=0.01)
+
+
+def test_settled_control_rests_below_the_loop_start():
+    assert agc.Channel(parameters()).settled_mv(-70.0) == 0.0
+
+
+def test_settled_control_fails_beyond_the_sweep():
+    with pytest.raises(MeasureError, match="ends before the loop settles"):
+        agc.Channel(parameters()).settled_mv(-17.0)
+
+
+def test_return_ratio_at_dc():
+    _, ratio = agc.Channel(parameters()).return_ratio(-40.0, settled(-40.0))
+    assert ratio[0].real == pytest.approx(LOOP_DC, rel=5e-3)
+    assert abs(ratio[0].imag) < 1e-3
+
+
+def test_phase_margin_of_a_one_pole_loop():
+    margin, peak = measure.phase_margin(*agc.Channel(parameters()).return_ratio(-40.0))
+    assert peak == pytest.approx(LOOP_DC, rel=5e-3)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(LOOP_DC ** 2 - 1))), abs=0.5)
+    assert margin == pytest.approx(90.0, abs=5.0)
+
+
+def test_channel_iip3_of_two_stages():
+    stages = dataclasses.replace(parameters(), m1_taylor=numpy.array([[0.05, 0.0, -0.1]] * 3),
+                                 m3_taylor=(0.03, 0.0, -0.05))
+    first, second = math.sqrt(4 / 3 * 0.5) / 2, math.sqrt(4 / 3 * 0.6) / 3
+    source = 1 / math.sqrt(1 / first ** 2 + 1 / second ** 2)
+    expected = 10 * math.log10(source ** 2 / 400 / 1e-3)
+    assert agc.Channel(stages).iip3_dbm(50.0) == pytest.approx(expected, abs=1e-6)
+
+
+def test_m1_taylor_is_quadratic_in_current():
+    currents = numpy.array([3.0, 3.5, 4.0])
+    rows = numpy.column_stack([0.01 * currents ** 2, -0.02 * currents, 0.1 + 0.0 * currents])
+    channel = agc.Channel(dataclasses.replace(parameters(), m1_iq_ma=currents, m1_taylor=rows))
+    assert channel.m1_taylor(3.2) == pytest.approx([0.01 * 3.2 ** 2, -0.064, 0.1])
+    assert channel.m1_taylor(5.0) == pytest.approx([0.16, -0.08, 0.1])
+
+
+def test_channel_rejects_a_falling_detector():
+    with pytest.raises(MeasureError):
+        agc.Channel(dataclasses.replace(parameters(), detector_mv=-parameters().detector_mv))
+
+
+def test_detector_beyond_its_sweep_fails():
+    with pytest.raises(MeasureError):
+        agc.Channel(parameters()).detector_mv(4.0)
+
+
+def test_fits_recover_the_chain_poles():
+    channel = agc.Channel(parameters((1e6, 5e6, 3e7), (2e6, 8e6, 4e7)))
+    poles = channel.fit_dynamics(50.0)
+    assert poles["filter"] == pytest.approx([FILTER_POLE], rel=1e-2)
+    assert poles["shunt"] == pytest.approx([1e6, 5e6, 3e7], rel=1e-2)
+    assert poles["bias"] == pytest.approx([2e6, 8e6, 4e7], rel=1e-2)
+    channel.fit_paths()
+    assert channel.path_poles("bias", 37.0) == pytest.approx([2e6, 8e6, 4e7], rel=1e-2)
+
+
+def test_step_settles_where_the_loop_does():
+    channel = agc.Channel(parameters((2e7, 5e7, 1e8), (3e7, 6e7, 1.2e8)))
+    channel.fit_dynamics(settled(-30.0))
+    channel.fit_paths()
+    _, gains = channel.step_response(-50.0, -30.0, 1e-6)
+    assert gains[0] == pytest.approx(channel.gain_db(-30.0, settled(-50.0)), abs=1e-3)
+    assert gains[-1] == pytest.approx(channel.gain_db(-30.0, settled(-30.0)), abs=0.02)
