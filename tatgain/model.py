@@ -46,6 +46,8 @@ def taylor(vgs, current, bias_current, span=0.04):
     current = numpy.asarray(current, dtype=float)
     if current.shape != vgs.shape:
         raise MeasureError("gate voltage and current differ in length")
+    if not numpy.all(numpy.isfinite(current)):
+        raise MeasureError("the drain current holds a value that is not finite")
     if numpy.any(numpy.diff(current) <= 0):
         raise MeasureError("the drain current must rise with the gate voltage")
     if not current[0] < bias_current < current[-1]:
@@ -85,6 +87,8 @@ def cascade_iip3_dbm(amplitudes):
     if not amplitudes or any(not amplitude > 0 for amplitude in amplitudes):
         raise MeasureError("every stage needs a positive intercept amplitude")
     inverse = sum(1 / amplitude ** 2 for amplitude in amplitudes)
+    if inverse == 0:
+        raise MeasureError("every stage is linear, so there is no intercept")
     source = math.sqrt(1 / inverse)
     return 10 * math.log10(source ** 2 / (8 * Z0) / 1e-3)
 
@@ -158,19 +162,26 @@ def two_time_constants(time, response):
     residual = numpy.sqrt(numpy.mean(fitted.fun ** 2)) / abs(final)
     if residual > 0.05:
         raise MeasureError(f"the step response departs {residual:.1%} from two time constants")
+    if slow > span / 3:
+        raise MeasureError("the step response has not settled within the run")
     return final, share, fast, slow
 
 
-def real_poles(frequency, response, count):
-    """A DC gain and count real poles fitted to a low-pass frequency response (Hz)."""
+def real_poles(frequency, response, count, worst=0.3):
+    """A DC gain and count real poles fitted to a low-pass frequency response (Hz).
+
+    The DC gain is fitted with the poles, because the sweep may start where the first pole
+    already bends the response. A fit whose rms error in log magnitude and phase passes worst fails.
+    """
     frequency = _rising(frequency, "frequency")
     response = numpy.asarray(response, dtype=complex)
     if response.shape != frequency.shape or count < 1:
         raise MeasureError("frequency and response differ in length")
-    dc = response[0]
-    if abs(dc) == 0:
+    # a real transfer has a real DC gain, of the first point's size and sign
+    first = abs(response[0]) * (1.0 if response[0].real >= 0 else -1.0)
+    if first == 0:
         raise MeasureError("the response has no DC gain")
-    normal = response / dc
+    normal = response / first
     # up to the first fall under 3%, above which feedthrough takes over
     below = numpy.nonzero(numpy.abs(normal) < 0.03)[0]
     keep = numpy.arange(normal.size) < (below[0] if below.size else normal.size)
@@ -180,18 +191,21 @@ def real_poles(frequency, response, count):
     magnitude = numpy.log(numpy.abs(normal[keep]))
     phase = numpy.unwrap(numpy.angle(normal[keep]))
 
-    def error(logs):
-        model = numpy.ones_like(s)
-        for log_pole in logs:
+    def error(values):
+        model = numpy.full_like(s, math.exp(values[0]))
+        for log_pole in values[1:]:
             model = model / (1 + s / (2 * math.pi * math.exp(log_pole)))
         return numpy.concatenate([numpy.log(numpy.abs(model)) - magnitude,
                                   numpy.unwrap(numpy.angle(model)) - phase])
 
     corner = frequency[keep][-1]
-    start = numpy.log(corner * numpy.logspace(-1.5, 0.5, count))
+    start = numpy.concatenate([[0.0], numpy.log(corner * numpy.logspace(-1.5, 0.5, count))])
     fitted = optimize.least_squares(error, start)
-    poles = numpy.sort(numpy.exp(fitted.x))
-    return dc, poles, float(numpy.sqrt(numpy.mean(fitted.fun ** 2)))
+    residual = float(numpy.sqrt(numpy.mean(fitted.fun ** 2)))
+    if residual > worst:
+        raise MeasureError(f"the response departs from {count} real poles by {residual:.2f} rms")
+    poles = numpy.sort(numpy.exp(fitted.x[1:]))
+    return first * math.exp(fitted.x[0]), poles, residual
 
 
 def response(poles, frequency):

@@ -81,8 +81,6 @@ def test_taylor_rejects_garbled_and_short_sweeps():
         agc.taylor(GATE[::10], current[::10], I0)
 
 
-@pytest.mark.xfail(strict=True, reason="taylor checks only the gate sweep for finite values, so a NaN drain "
-                                       "current inside the fit window gives NaN coefficients without an error")
 def test_taylor_rejects_a_nan_current():
     current = drain(GATE)
     current[205] = numpy.nan
@@ -209,9 +207,6 @@ def test_two_time_constants_rejects_ringing_and_a_delay():
         agc.two_time_constants(STEP_TIME, numpy.where(STEP_TIME > 0.5e-6, 5.0, 0.0))
 
 
-@pytest.mark.xfail(strict=True, reason="two_time_constants takes a ramp as one time constant pinned at its bound "
-                                       "of three times the run, with a final value 3.4 times the last point, "
-                                       "because nothing checks that the response settles within the run")
 def test_two_time_constants_rejects_a_ramp():
     with pytest.raises(MeasureError):
         agc.two_time_constants(STEP_TIME, 5 * STEP_TIME / STEP_TIME[-1])
@@ -247,9 +242,6 @@ def test_real_poles_known_answer_in_either_order():
         assert error < 1e-3
 
 
-@pytest.mark.xfail(strict=True, reason="real_poles takes the first point as the DC gain rather than fitting it, so "
-                                       "on a sweep from 10 kHz a 300 kHz pole comes out 0.7% high and an 8 MHz "
-                                       "pole 8% high")
 def test_real_poles_from_the_loop_sweep():
     frequency = sweep(1e4, 1e9)
     _, fitted, _ = agc.real_poles(frequency, 0.5 * agc.response([3e5, 8e6], frequency), 2)
@@ -262,9 +254,6 @@ def test_real_poles_rejects_a_response_without_dc_gain():
         agc.real_poles(frequency, numpy.zeros(frequency.size), 2)
 
 
-@pytest.mark.xfail(strict=True, reason="real_poles rejects only an exact zero at the first point. A high-pass "
-                                       "response gives poles near 2 GHz and an rms error near 3, which is returned "
-                                       "rather than raised, and fit_paths uses such poles without the error")
 def test_real_poles_rejects_a_high_pass_response():
     frequency = sweep(1e4, 1e9)
     s = 1j * frequency / 1e6
