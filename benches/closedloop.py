@@ -14,6 +14,7 @@ bench.report("temp_c", session.temperature(), "%.1f")
 bench.report("filter_rest_v", session.scalar(f"v({channel.FILTER})"))
 
 settled = step.run(session)
+step.require_settled(settled)
 bench.report("settle_us", settled.settle_us)
 
 # the 50 ns window that starts from the settled filter

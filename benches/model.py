@@ -17,7 +17,7 @@ CONTROL_BEYOND_STEP_MV = 20.0
 LOOP_SWEEP = "dec 20 1e4 1e9"
 SPACING = 20e6
 FORCED_BIAS_UA = numpy.linspace(0, 1000, 21)
-DETECTOR_PEAKS = (0.004, 0.008, 0.015, 0.025, 0.035, 0.05, 0.065, 0.08, 0.1, 0.13, 0.17, 0.22, 0.3, 0.4)
+DETECTOR_PEAKS = (0.004, 0.008, 0.015, 0.025, 0.035, 0.05, 0.065, 0.08, 0.1, 0.13, 0.17, 0.22, 0.3, 0.4, 0.55, 0.7)
 TONES_AT_REST_DBM = (-35.0, -30.0, -25.0, -20.0)
 TONE_RUN = 60e-9
 DETECTOR_FIT_FROM = 0.025
@@ -25,7 +25,7 @@ DETECTOR_SETTLE = 250e-9
 DETECTOR_STEP = 150e-9
 DETECTOR_RISE = 0.05
 POWERS_DBM = numpy.arange(-60.0, -9.5, 1.0)
-STEP_DURATION = 1.2e-6
+STEP_DURATION = 6e-6
 PERIOD = 1 / channel.FREQUENCY
 
 corner = channel.corner()
@@ -186,10 +186,14 @@ set_params(session, rf_amp=0)
 # Transistors: the -50 to -20 dBm step on the whole channel
 # ----------------------------------------------------------------------------
 set_params(session, iforced=0, rhold="1e12", rinject="1e12", rforce="1e12")
+# A run that has not settled gives the model's figures but no comparison, so the two
+# comparison rows fail as unmeasured.
 transistors = step.run(session)
-bench.report("transistor_settle_us", transistors.settle_us)
-bench.report("transistor_gain_db", transistors.final_db)
-bench.report("transistor_control_mv", 1e3 * (transistors.settled_filter - transistors.settled_replica))
+bench.report("transistor_settled", int(transistors.settled), "%d")
+if transistors.settled:
+    bench.report("transistor_settle_us", transistors.settle_us)
+    bench.report("transistor_gain_db", transistors.final_db)
+    bench.report("transistor_control_mv", 1e3 * (transistors.settled_filter - transistors.settled_replica))
 
 # ----------------------------------------------------------------------------
 # Detector alone: settled output and step response against its input peak
@@ -320,11 +324,11 @@ for name, values in poles.items():
 margins, curves = [], []
 for power in POWERS_DBM:
     frequency, ratio = lna.return_ratio(power)
-    margins.append(measure.phase_margin(frequency, ratio))
+    margins.append(agc.loop_margin(frequency, ratio))
     control = lna.settled_mv(power)
     curves.append((power, control, lna.gain_db(power, control), lna.noise_figure_db(control),
                    lna.iip3_dbm(control), lna.iq_ma(control), margins[-1][0]))
-margin_strong, peak_strong = measure.phase_margin(*lna.return_ratio(step.STRONG_DBM))
+margin_strong, peak_strong = agc.loop_margin(*lna.return_ratio(step.STRONG_DBM))
 worst = int(numpy.argmin([margin for margin, _ in margins]))
 bench.report("pm_strong_deg", margin_strong)
 bench.report("loop_gain_strong", peak_strong)
@@ -338,6 +342,7 @@ iip3_weak = lna.iip3_dbm(lna.settled_mv(step.WEAK_DBM))
 iip3_strong = lna.iip3_dbm(strong)
 
 bench.report("control_strong_mv", strong)
+bench.report("agc_start_dbm", lna.agc_start_dbm())
 bench.report("gain_weak_db", lna.gain_db(step.WEAK_DBM, lna.settled_mv(step.WEAK_DBM)))
 bench.report("gain_strong_db", gain_strong)
 bench.report("iip3_weak_dbm", iip3_weak)
@@ -345,9 +350,11 @@ bench.report("iip3_strong_dbm", iip3_strong)
 bench.report("nf_strong_db", lna.noise_figure_db(strong))
 bench.report("pm_deg", min(margin for margin, _ in margins))
 bench.report("settle_us", model_settle)
-bench.report("settle_disagreement_pct", 100 * abs(model_settle - transistors.settle_us) / transistors.settle_us)
-bench.report("gain_error_db", abs(gain_strong - transistors.final_db))
 bench.report("iip3_rise_db", iip3_strong - iip3_weak)
+if transistors.settled:
+    bench.report("settle_disagreement_pct",
+                 100 * abs(model_settle - transistors.settle_us) / transistors.settle_us)
+    bench.report("gain_error_db", abs(gain_strong - transistors.final_db))
 
 # curves for the datasheet
 folder = bench.folder()

@@ -216,6 +216,7 @@ def main(argv=None):
 
     # low gain, held where -20 dBm settles the loop
     settled = step.run(session)
+    step.require_settled(settled)
     tones_started = clock.process_time()
     step.hold(session, settled)
     low = [two_tones(session, "low", power) for power in LOW_GAIN_DBM]

@@ -12,6 +12,7 @@ from tatgain.measure import MeasureError
 
 Z0 = 50.0
 LN10_20 = math.log(10) / 20
+ACTING = 0.3       # share of a path's largest DC gain from which it counts as acting
 
 
 def available_amplitude(power_dbm):
@@ -217,6 +218,33 @@ def response(poles, frequency):
     return result
 
 
+def loop_margin(frequency, ratio):
+    """Least phase margin over the unity crossings of a return ratio T, from its phase unwrapped from DC.
+
+    The closed loop is 1 / (1 + T), and T must be real and positive at the first frequency. A
+    loop whose |T| stays under 1 has no crossing and a margin of 180 degrees.
+    """
+    frequency = _rising(frequency, "frequency")
+    ratio = numpy.asarray(ratio, dtype=complex)
+    if ratio.shape != frequency.shape or not numpy.all(numpy.isfinite(ratio)):
+        raise MeasureError("frequency and return ratio differ in length")
+    magnitude = numpy.abs(ratio)
+    if magnitude.max() < 1:
+        return 180.0, float(magnitude.max())
+    if ratio[0].real <= 0 or abs(ratio[0].imag) > 0.1 * abs(ratio[0]):
+        raise MeasureError("the return ratio is not positive at the lowest frequency")
+    if magnitude[-1] >= 1:
+        raise MeasureError("the return ratio has not fallen under 1 by the highest frequency")
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(ratio)))
+    above = magnitude >= 1
+    margins = []
+    for index in numpy.nonzero(above[1:] != above[:-1])[0]:
+        low, high = math.log(magnitude[index]), math.log(magnitude[index + 1])
+        share = -low / (high - low)
+        margins.append(180 + phase[index] * (1 - share) + phase[index + 1] * share)
+    return (min(margins) if margins else 180.0), float(magnitude.max())
+
+
 class Lag:
     """Real poles in cascade, each stepped exactly over a fixed time step."""
 
@@ -285,6 +313,13 @@ class Channel:
         gate = numpy.maximum.accumulate(p.vg_shunt) + 1e-9 * numpy.arange(p.vg_shunt.size)
         self._gate = gate
         self._shunt_db = shunt_db
+        self._acting = {}
+        for name, chains in (("shunt", p.chain_shunt), ("bias", p.chain_bias)):
+            strength = numpy.abs(numpy.asarray(chains)[:, 0])
+            where = numpy.nonzero(strength >= ACTING * strength.max())[0]
+            if where.size < 2:
+                raise MeasureError(f"the {name} path acts at fewer than two controls")
+            self._acting[name] = where
 
     # static maps
     def _at(self, values, control_mv):
@@ -357,11 +392,21 @@ class Channel:
             raise MeasureError(f"the control sweep ends before the loop settles at {power_dbm:g} dBm")
         return optimize.brentq(mismatch, low, high, xtol=1e-4)
 
+    def agc_start_dbm(self, low_dbm=-60.0, high_dbm=-10.0):
+        """Input power at which the loop has taken 1 dB off the gain at the low end."""
+        reference = self.gain_db(low_dbm, self.settled_mv(low_dbm))
+
+        def reduction(power):
+            return reference - self.gain_db(power, self.settled_mv(power)) - 1.0
+        if reduction(low_dbm) >= 0 or reduction(high_dbm) <= 0:
+            raise MeasureError("the gain does not fall by 1 dB between the ends of the input range")
+        return optimize.brentq(reduction, low_dbm, high_dbm, xtol=0.01)
+
     def noise_figure_db(self, control_mv):
         return float(self._at(self.p.nf_db, control_mv))
 
     # loop
-    def fit_paths(self, count=3, active=0.1):
+    def fit_paths(self, count=3):
         """Poles of the driver to the shunt gate and of the bias path at every control where each acts.
 
         A path acts where its DC gain from the hold node is at least the given share of its
@@ -370,10 +415,7 @@ class Channel:
         self.paths = {}
         filters = self.p.chain_filter
         for name, chains in (("shunt", self.p.chain_shunt), ("bias", self.p.chain_bias)):
-            strength = numpy.abs(chains[:, 0])
-            where = numpy.nonzero(strength >= active * strength.max())[0]
-            if where.size < 2:
-                raise MeasureError(f"the {name} path acts at fewer than two controls")
+            where = self._acting[name]
             poles = numpy.array([real_poles(self.p.loop_frequency, chains[index] / filters[index], count)[1]
                                  for index in where])
             self.paths[name] = (self.control[where], poles)
@@ -419,13 +461,14 @@ class Channel:
             * (self.iq_ma(control_mv + step) - self.iq_ma(control_mv - step)) / (2 * step)
         shunt_slope = gain_slope - bias_slope
 
-        # chains from the hold node, at the nearest swept control
-        index = int(numpy.argmin(numpy.abs(self.control - control_mv)))
-        shunt_chain, bias_chain = self.p.chain_shunt[index], self.p.chain_bias[index]
-        # where the driver has not started, its chain is only the filter
-        filter_chain = self.p.chain_filter[index] / self.p.chain_filter[index][0]
-        shunt_chain = shunt_chain / shunt_chain[0] if abs(shunt_chain[0]) > 1e-6 else filter_chain
-        bias_chain = bias_chain / bias_chain[0] if abs(bias_chain[0]) > 1e-9 else filter_chain
+        # each path's chain from the nearest control where that path acts, because a chain
+        # normalised by a DC gain near zero is mostly feedthrough
+        def shape(chains, where):
+            index = where[int(numpy.argmin(numpy.abs(self.control[where] - control_mv)))]
+            return chains[index] / chains[index][0]
+
+        shunt_chain = shape(self.p.chain_shunt, self._acting["shunt"])
+        bias_chain = shape(self.p.chain_bias, self._acting["bias"])
         share, fast, slow = self._detector_dynamics(amplitude)
         s = 2j * math.pi * self.p.loop_frequency
         detector = share / (1 + s * fast) + (1 - share) / (1 + s * slow)
@@ -445,6 +488,7 @@ class Channel:
         iq_rising = numpy.maximum.accumulate(self.p.iq_ma) + 1e-9 * numpy.arange(self.p.iq_ma.size)
         times = numpy.arange(int(round(duration / time_step))) * time_step
         gains = numpy.empty_like(times)
+        self.trace = numpy.empty((times.size, 3))
         control = start
         gate, iq = shunt_lag.states[-1], iq_start
         for index in range(times.size):
@@ -457,6 +501,7 @@ class Channel:
             small = shunt_db + self._bias_gain(iq) - self._bias_gain(self.p.iq_ma[0])
             gain = self.large_gain_db(strong_dbm, small, control)
             gains[index] = gain
+            self.trace[index] = (control, gate, iq)
             amplitude = output_amplitude(strong_dbm, gain)
             target = self.detector_mv(amplitude)
             share, fast, slow = self._detector_dynamics(amplitude)

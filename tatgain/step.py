@@ -51,6 +51,7 @@ class Step:
     settled_filter: float
     settled_replica: float
     drift: float
+    settled: bool
     centres: numpy.ndarray
     envelope_db: numpy.ndarray
     final_db: float
@@ -86,16 +87,22 @@ def run(session):
     settled_replica = measure.time_average(time, replica_volts, stop - 10e-9)
     bench.report("filter_settled_strong_v", settled_filter)
     bench.report("filter_drift_mv", drift * 1e3, "%.4f")
-    if abs(drift) > DRIFT_LIMIT:
-        raise measure.MeasureError(f"the filter still moves {drift * 1e3:.2f} mV over the last "
-                                   f"{DRIFT_SPAN * 1e9:.0f} ns, so the run has not settled")
+    settled = abs(drift) <= DRIFT_LIMIT
 
     # settling of the gain after the step
     centres, envelope = measure.gain_envelope_db(time, output, strong, channel.FREQUENCY, WEAK_RUN, stop)
     final = float(envelope[centres >= stop - WINDOW].mean())
-    settle = (measure.settle_within(centres, envelope, final, SETTLE_BAND_DB) - WEAK_RUN) * 1e6
+    settle = math.nan
+    if settled:
+        settle = (measure.settle_within(centres, envelope, final, SETTLE_BAND_DB) - WEAK_RUN) * 1e6
     return Step(time, output, filter_volts, replica_volts, supply_lna, gain_weak, settled_filter,
-                settled_replica, drift, centres - WEAK_RUN, envelope, final, settle)
+                settled_replica, drift, settled, centres - WEAK_RUN, envelope, final, settle)
+
+
+def require_settled(settled):
+    if not settled.settled:
+        raise measure.MeasureError(f"the filter still moves {settled.drift * 1e3:.2f} mV over the last "
+                                   f"{DRIFT_SPAN * 1e9:.0f} ns, so the run has not settled")
 
 
 def hold(session, settled):

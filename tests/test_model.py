@@ -397,3 +397,33 @@ def test_step_settles_where_the_loop_does():
     _, gains = channel.step_response(-50.0, -30.0, 1e-6)
     assert gains[0] == pytest.approx(channel.gain_db(-30.0, settled(-50.0)), abs=1e-3)
     assert gains[-1] == pytest.approx(channel.gain_db(-30.0, settled(-30.0)), abs=0.02)
+
+
+def one_pole_loop(dc_gain, pole, extra=()):
+    frequency = sweep(1e3, 1e10)
+    return frequency, dc_gain * agc.response([pole, *extra], frequency)
+
+
+def test_loop_margin_of_one_pole_is_ninety_degrees():
+    margin, peak = agc.loop_margin(*one_pole_loop(10.0, 1e5))
+    assert margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(99))), abs=0.2)
+    assert peak == pytest.approx(10.0, rel=1e-3)
+
+
+def test_loop_margin_counts_phase_past_minus_180():
+    margin, _ = agc.loop_margin(*one_pole_loop(1000.0, 1e5, (1e6, 1e6, 1e6)))
+    assert margin < 0
+
+
+def test_loop_margin_of_a_loop_under_one_is_180():
+    assert agc.loop_margin(*one_pole_loop(0.5, 1e5))[0] == 180.0
+
+
+def test_loop_margin_rejects_garbled_loops():
+    frequency, ratio = one_pole_loop(10.0, 1e5)
+    with pytest.raises(MeasureError):
+        agc.loop_margin(frequency, -ratio)
+    with pytest.raises(MeasureError):
+        agc.loop_margin(frequency[:-1], ratio)
+    with pytest.raises(MeasureError):
+        agc.loop_margin(frequency[:40], ratio[:40])
