@@ -93,14 +93,21 @@ covers the fault and its result in the sign-off run named in section 4.
        high gain.
      - minor
      - The model cascades stage 2's gm3 from a DC sweep of M3.
-     - model.iip3_rise_db
-     - Waits for the model.
+     - model.iip3_rise_db; ``make iip3`` (two tones on transistors)
+     - The model gives a rise of 13.2 to 14.9 dB (``signoff sim`` of the
+       model bench at each corner, 2026-12-23). The two-tone run at tt
+       (doc/iip3.rst) gives -19.4 and -3.4 dBm, a rise of 16 dB, where the
+       model gives -13.3 and 0.2 dBm. In high gain the shunt at rest, not
+       stage 2, limits IIP3 (doc/failures.rst).
    * - R9
      - M1's gate pole sits near 5 MHz.
      - minor
      - The budget states it and the model carries it.
      - model.pm_deg
-     - Waits for the model.
+     - The model carries M1's gate pole in the bias path's chain, fitted
+       at 3.5 MHz at tt. Its least margin over input power is 54 to 65
+       degrees over the corners (``signoff sim`` of the model bench,
+       2026-12-23).
 
 2. Second review
 ================
@@ -126,8 +133,14 @@ Each was worked on the design as it stands.
        above 20 MHz. The model must take every pole of the loop from
        transistor runs at each corner and be compared with one transistor
        run of the -50 to -20 dBm step.
-     - the model bench, not built; listed in signoff/pending
-     - Not built yet.
+     - the model bench at every corner; the project row settle_agreement
+     - Every pole comes from small-signal runs on transistors at the
+       corner: the chains from the detector's hold node to vctl, the shunt
+       gate and the first-stage current, at every control, and the
+       detector's step response. The model and the transistors agree on
+       the -20 dBm gain within 0.08 dB at every corner, and on settling
+       within 6% at tt and 2% at ss_hot, but not at ss_cold and ff_cold
+       (85 and 90%), which stays open in signoff/pending.
    * - S2
      - A mismatch between the detector and its replica can close the shunt
        with no signal, and no row runs mismatch on it.
@@ -218,7 +231,8 @@ fresh clone. The cases below were found and worked as follows.
      - The datasheet is to give the AGC start with its spread over 20
        samples.
      - the datasheet, listed in signoff/pending
-     - Open. S21 and back-off over 20 samples are held by s21_mismatch and
+     - Open. The model prints the AGC start at each corner (-45.2 dBm at
+       tt), but its spread over 20 samples has no bench yet. S21 and back-off over 20 samples are held by s21_mismatch and
        backoff_mismatch.
    * - F5
      - A deck run without ``ngbehavior=hsa`` reads SKY130 wrongly and prints

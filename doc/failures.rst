@@ -131,3 +131,44 @@ fix is in the sources named.
        because the last point always equals the final value.
      - The final value counts only where the signal holds it over the last
        tenth of the run; otherwise the measurement fails.
+   * - AGC model, settling, first attempt
+     - The driver's and the bias path's poles were fitted once, at the
+       -20 dBm state. After the step the model's gain fell within 40 ns and
+       settled in 0.035 us at tt, against 0.32 us on transistors, because
+       the driver's mirror starts from zero current, where its poles are
+       far lower than at -20 dBm.
+     - Each path's poles are fitted at every control where the path acts,
+       and the step moves them with the control that the path's present
+       output stands for. At tt the model then settles in 0.30 us against
+       0.32 us, and at ss_hot within 2%.
+   * - AGC model, settling, second attempt (not met at ss_cold)
+     - At ss_cold the model settles in 0.04 us against 0.27 us on
+       transistors. While the driver is saturated after the step, the
+       transistors' gain falls 1.1 dB (tt) to 1.6 dB (ss_cold) under the
+       least gain of the small-signal sweep against vctl, so their
+       undershoot leaves the 1 dB band and the model's does not. The
+       model's control follows the transistors' to within 5 mV.
+     - Open. The next attempt measures gain against vctl with the -20 dBm
+       tone in transients with the control held, in place of the
+       small-signal sweep near saturation.
+   * - AGC model fits
+     - Tests of the fitting code found four faults: a NaN drain current
+       passed the Taylor fit, a ramp passed as a step response, the pole
+       fit took the first point of a sweep from 10 kHz as the DC gain
+       (8% error on an 8 MHz pole), and a high-pass response gave poles
+       with no error.
+     - Each is refused or fitted now, and the tests stay.
+   * - AGC model, loop margin
+     - The first margin took the phase of T within +-180 degrees, so a
+       return ratio whose phase had run past -180 at its crossing read as
+       a margin near 174 degrees. The onset state at ss_cold showed it.
+     - The margin comes from the phase unwrapped from DC, and each path's
+       chain is taken from a control where the path acts.
+   * - Shunt at rest, high-gain linearity
+     - The two-tone run (`make iip3`) found the high-gain IM3 slope at 2.5
+       instead of 3 and the IIP3 at -19.4 dBm against the model's -13.3
+       dBm. With the shunt gate forced to 0 V the slope is 2.92 and the
+       IIP3 about -17.2 dBm, so Msh at rest, 0.11 V under threshold at
+       zero drain-source voltage, sets it. The model leaves Msh out.
+     - Open, recorded in doc/iip3.rst. A lower rest point of Msh's gate
+       trades against the R3 rest point of the design review.
