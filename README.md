@@ -220,6 +220,7 @@ The commands below do all of the set-up and work, from a clone.
 | `make crossings` | the block benches at tt and the four crossings, then doc/crossings.rst |
 | `make logic` | the trim register's testbench and reset test in Icarus |
 | `make flow` | the trim register through the ORFS sky130hd flow, with its slack and violations |
+| `signoff sim signoff/tatgain.toml model --corner tt` | the AGC model at one corner: block simulations, the model's figures and the step on transistors beside it |
 | `make iip3` | the two-tone IIP3 of the whole channel at tt in both gain states, then doc/iip3.rst (outside `make test` and CI) |
 | `.ci/run` | installs the packages, builds the netlists and the layout, runs the unit tests, both sign-offs and prints the open items |
 
@@ -274,7 +275,11 @@ the row shunt_gate_pole_ff_hot, which adds one run of a block deck.
 
 ## 10. Open items
 
-`signoff/pending` lists every row that has no figure yet and every part of the
-specification that is not built: the AGC model and its rows, the planted
-circuit fault that goes with the model, and the datasheet. Every binding row
-that has a bench is met at every corner with the extracted core.
+`signoff/pending` lists what is not met or not built. The project row
+settle_agreement misses at ss_cold and ff_cold, where the model settles in
+under 0.05 us and the transistors in about 0.3 us, because the transistors'
+gain dips further than the model's while the driver is saturated after the
+step (doc/failures.rst). The AGC start's spread over 20 mismatch samples has
+no bench yet, and the datasheet is not written. Every binding row of the
+specification that has a bench, the model's included, is met at every corner
+in the runs by hand of 2026-12-23, with the extracted core.
