@@ -158,6 +158,16 @@ fix is in the sources named.
        (8% error on an 8 MHz pole), and a high-pass response gave poles
        with no error.
      - Each is refused or fitted now, and the tests stay.
+   * - AGC model, path fits under a planted fault
+     - With the detector's filter capacitor planted ten times too large,
+       the model bench stopped at ff_cold (``signoff run``, 2026-12-23):
+       the bias path's chain divided by the filter's rose again above
+       60 MHz, where both are feedthrough, and the fit of three real poles
+       missed by 1.68 rms. The fault then counted as not caught.
+     - A response of real poles only falls, so the fit ends at the first
+       rise of 10% over the lowest point so far. The model evaluated
+       again from that run's parameters fits within 0.26 rms and settles
+       in 0.53 us, so the settling row catches the fault.
    * - AGC model, loop margin
      - The first margin took the phase of T within +-180 degrees, so a
        return ratio whose phase had run past -180 at its crossing read as

@@ -183,9 +183,11 @@ def real_poles(frequency, response, count, worst=0.3):
     if first == 0:
         raise MeasureError("the response has no DC gain")
     normal = response / first
-    # up to the first fall under 3%, above which feedthrough takes over
-    below = numpy.nonzero(numpy.abs(normal) < 0.03)[0]
-    keep = numpy.arange(normal.size) < (below[0] if below.size else normal.size)
+    # Real poles only fall, so the fit stops at the first fall under 3% or rise of 10% over
+    # the lowest point so far, past which feedthrough or a divided-out pole takes over.
+    size = numpy.abs(normal)
+    ends = numpy.nonzero((size < 0.03) | (size > 1.1 * numpy.minimum.accumulate(size)))[0]
+    keep = numpy.arange(normal.size) < (ends[0] if ends.size else normal.size)
     if keep.sum() < 2 * count + 2:
         raise MeasureError("too few points above 3% to fit the poles")
     s = 2j * math.pi * frequency[keep]

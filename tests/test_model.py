@@ -248,6 +248,13 @@ def test_real_poles_from_the_loop_sweep():
     assert fitted == pytest.approx([3e5, 8e6], rel=0.03)
 
 
+def test_real_poles_stop_where_feedthrough_rises():
+    frequency = sweep(1e4, 1e9)
+    response = agc.response([3e5, 8e6], frequency) + 1j * frequency / 1e10
+    _, fitted, _ = agc.real_poles(frequency, response, 2)
+    assert fitted == pytest.approx([3e5, 8e6], rel=0.05)
+
+
 def test_real_poles_rejects_a_response_without_dc_gain():
     frequency = sweep(1e4, 1e9)
     with pytest.raises(MeasureError, match="no DC gain"):
