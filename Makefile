@@ -126,6 +126,27 @@ iip3: venv netlists extract
 	    --document $(CURDIR)/doc/iip3.rst
 
 # ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# Not part of make test. Both targets read the run folders of a finished
+# sign-off, and RUN names that run in every table and plot that they write
+# (make datasheet RUN="signoff run signoff/tatgain.toml in .ci/run, DATE").
+# make datasheet also rewrites the README's results, so that both name the
+# same run.
+RUNS          ?= build/signoff/tatgain/spec
+RUN           ?=
+CURVE_CORNERS ?= tt ss_hot ss_cold ff_cold
+
+.PHONY: curves datasheet
+
+curves: venv
+	@test -n "$(RUN)" || { echo "make $@: RUN must name the run that made $(RUNS)" >&2; exit 1; }
+	python3 tools/curves.py $(RUNS) --run "$(RUN)" --corners "$(CURVE_CORNERS)" --output doc
+
+datasheet: curves
+	python3 tools/results.py $(RUNS)/values.csv --runs $(RUNS) --run "$(RUN)" --datasheet doc/datasheet.rst
+
+# ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
 MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc

@@ -96,3 +96,108 @@ def test_closed_loop_table_needs_every_figure(tmp_path, config):
     with pytest.raises(ValueError):
         results.table(values, config, "a run", write_runs(tmp_path / "b", [results.EXTRACTED],
                                                           CLOSED_LOOP.replace("settle_us", "settle")))
+
+
+# ----------------------------------------------------------------------------
+# Datasheet blocks
+# ----------------------------------------------------------------------------
+SHEET = """Title
+
+.. results: begin
+old
+.. results: end
+
+Between.
+
+.. untrimmed: begin
+.. untrimmed: end
+
+.. agc start: begin
+.. agc start: end
+
+Tail.
+"""
+
+
+def write_logs(runs, bench, logs):
+    for folder, text in logs.items():
+        (runs / bench / folder).mkdir(parents=True, exist_ok=True)
+        (runs / bench / folder / "command.log").write_text(text)
+
+
+def write_sheet(tmp_path, starts=("tt", "ss_hot"), samples=(-44.0, -47.5, -45.0)):
+    """Runs with the model at some corners and AGC starts over mismatch samples, and a datasheet to fill."""
+    runs = write_runs(tmp_path, [results.EXTRACTED])
+    write_logs(runs, "model", {corner: f"pm_deg = 60.0\nagc_start_dbm = {-45.16 + index}\n"
+                               for index, corner in enumerate(starts)})
+    write_logs(runs, "spread", {f"tt_sample_{index}": f"agc_start_dbm = {value}\n"
+                                for index, value in enumerate(samples, start=1)})
+    write_logs(runs, "trim", {"tt": "trim_code = 14\niq_ma = 5.047\niq_untrimmed_ma = 4.210\niq_untrimmed_pct = 15.8\n",
+                              "tt_iref_scale_0.8": "trim_code = 26\niq_ma = 5.01\niq_untrimmed_ma = 3.84\n"
+                                                   "iq_untrimmed_pct = 23.2\n"})
+    (runs / "bench" / "tt").mkdir()
+    (runs / "bench" / "tt" / "cells.spice").write_text(results.EXTRACTED)
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(SHEET)
+    return runs, sheet
+
+
+def fill(tmp_path, config, runs, sheet, records=(("gain", "tt", 26.0), ("gain", "ss_hot", 25.1))):
+    return results.main([str(write_values(tmp_path, records)), "--runs", str(runs), "--config", str(config),
+                         "--run", "a run", "--no-readme", "--datasheet", str(sheet)])
+
+
+def test_datasheet_blocks(tmp_path, config):
+    runs, sheet = write_sheet(tmp_path)
+    assert fill(tmp_path, config, runs, sheet) == 0
+    text = sheet.read_text()
+    assert text.startswith("Title\n\n.. results: begin\n") and text.endswith(".. agc start: end\n\nTail.\n")
+    assert "\nold\n" not in text and "Between." in text
+    assert ("   * - gain (project)\n     - bench.gain_db\n     - ≥ 11\n     - dB\n     - 26\n     - 25.1\n     -\n"
+            in text)
+    assert "The run gave no figure for noise." in text
+    assert "   * - tt\n     - -45.2\n     - 3\n     - -47.5\n     - -44.0\n     - 1.80\n" in text
+    assert "   * - ss_hot\n     - -44.2\n     -\n" in text
+    assert "   * - tt\n     - 0.8\n     - 3.84\n     - 23.2\n     - 26\n     - 5.01\n   * - tt\n     - 1\n" in text
+
+
+def test_agc_spread_in_either_order(tmp_path, config):
+    runs, sheet = write_sheet(tmp_path, samples=(-45.0, -47.5, -44.0))
+    assert fill(tmp_path, config, runs, sheet) == 0
+    assert "   * - tt\n     - -45.2\n     - 3\n     - -47.5\n     - -44.0\n" in sheet.read_text()
+
+
+def test_datasheet_without_its_inputs_fails_and_is_kept(tmp_path, config):
+    runs, sheet = write_sheet(tmp_path)
+    (runs / "model" / "ss_hot" / "command.log").write_text("pm_deg = 60.0\n")
+    with pytest.raises(ValueError, match="no agc_start_dbm"):
+        fill(tmp_path, config, runs, sheet)
+    assert sheet.read_text() == SHEET
+
+    runs, sheet = write_sheet(tmp_path / "none", starts=())
+    with pytest.raises(ValueError, match="no run of the model bench"):
+        fill(tmp_path, config, runs, sheet)
+
+    runs, sheet = write_sheet(tmp_path / "trim")
+    (runs / "trim" / "tt" / "command.log").write_text("trim_code = 14\n")
+    with pytest.raises(ValueError, match="no iq_untrimmed_ma"):
+        fill(tmp_path, config, runs, sheet)
+
+    runs, sheet = write_sheet(tmp_path / "markers")
+    sheet.write_text(SHEET.replace(".. agc start: end", ""))
+    with pytest.raises(SystemExit, match="agc start"):
+        fill(tmp_path, config, runs, sheet)
+
+
+def test_model_figures_name_the_model(tmp_path):
+    runs = write_runs(tmp_path, [])
+    (runs / "model" / "tt").mkdir(parents=True)
+    (runs / "model" / "tt" / "cells.spice").write_text(results.EXTRACTED)
+    assert results.source(runs, "model.pm_deg") == "model"
+    assert results.source(runs, "model.gain_error_db") == "model against extracted core"
+    assert results.source(runs, "model.gain_slope_worst_db_per_mv") == "extracted core"
+
+
+def test_markup_in_cells_is_escaped():
+    assert results.literal("|delta|, largest") == "\\|delta\\|, largest"
+    assert results.list_table(["Row"], [["a*b"]], [10])[-1] == "   * - a\\*b"

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# results.py   README results table from a sign-off run
+# results.py   Results tables of a sign-off run for the docs
 # ============================================================================
 
 import argparse
@@ -12,6 +12,10 @@ from collections import defaultdict
 from pathlib import Path
 
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+SHEET_RESULTS = (".. results: begin", ".. results: end")
+SHEET_AGC = (".. agc start: begin", ".. agc start: end")
+SHEET_UNTRIMMED = (".. untrimmed: begin", ".. untrimmed: end")
+UNTRIMMED = ("iq_untrimmed_ma", "iq_untrimmed_pct", "trim_code", "iq_ma")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
@@ -41,6 +45,11 @@ def worse(first, second, spec):
 EXTRACTED = "* lna_core, extracted by"
 CLOSED_LOOP = ("backoff_db", "filter_settled_strong_v", "filter_drift_mv", "settle_us")
 
+# The model bench prints figures of its model, of the transistor sweeps that
+# feed it, and of the model held against the transistors.
+TRANSISTOR_FIGURES = {"model.gain_slope_worst_db_per_mv"}
+COMPARED_FIGURES = {"model.gain_error_db", "model.settle_disagreement_pct"}
+
 
 def netlist(runs, bench):
     """What each run of a bench simulated: the extracted core, or schematics only."""
@@ -51,6 +60,17 @@ def netlist(runs, bench):
     if len(extracted) > 1:
         raise ValueError(f"{runs}: runs of {bench} differ in their core")
     return "extracted core" if extracted.pop() else "schematic"
+
+
+def source(runs, figure):
+    """Where a figure comes from: the model, the extracted core or schematics."""
+    bench = figure.split(".")[0]
+    simulated = netlist(runs, bench)
+    if bench != "model" or figure in TRANSISTOR_FIGURES:
+        return simulated
+    if figure in COMPARED_FIGURES:
+        return f"model against {simulated}"
+    return "model"
 
 
 def printed(path):
@@ -83,7 +103,8 @@ def closed_loop(runs):
     return lines
 
 
-def table(values, config, run, runs):
+def collect(values, config, runs):
+    """Each row's worst figure at each corner, and where its figures come from."""
     known = rows(config)
     cells, sources = defaultdict(dict), defaultdict(set)
     with open(values, newline="") as handle:
@@ -95,17 +116,29 @@ def table(values, config, run, runs):
             value = float(record["value"])
             previous = cells[name].get(corner)
             cells[name][corner] = value if previous is None else worse(previous, value, known[name])
-            sources[name].add(netlist(runs, known[name]["figure"].split(".")[0]))
-    lines = [f"Figures of `{run}`, worst over samples and `at` values at each corner.", "",
-             "| Row | Figure | Limit | Unit | " + " | ".join(CORNERS) + " | From |",
-             "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+            sources[name].add(source(runs, known[name]["figure"]))
+    return known, cells, sources
+
+
+def records(known, cells, sources):
+    """Row, figure, limit, unit, the figure at each corner and its source, for every row with a figure."""
+    found = []
     for name, spec in known.items():
         if name not in cells:
             continue
         shown = [f"{cells[name][corner]:.3g}" if corner in cells[name] else "" for corner in CORNERS]
         label = name + (" (stretch)" if spec.get("stretch") else "")
-        lines.append(f"| {label} | {spec['figure']} | {limit_text(spec)} | {spec.get('unit', '')} | "
-                     + " | ".join(shown) + f" | {', '.join(sorted(sources[name]))} |")
+        found.append([label, spec["figure"], limit_text(spec), spec.get("unit", "")] + shown
+                     + [", ".join(sorted(sources[name]))])
+    return found
+
+
+def table(values, config, run, runs):
+    known, cells, sources = collect(values, config, runs)
+    lines = [f"Figures of `{run}`, worst over samples and `at` values at each corner.", "",
+             "| Row | Figure | Limit | Unit | " + " | ".join(CORNERS) + " | From |",
+             "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    lines += ["| " + " | ".join(record) + " |" for record in records(known, cells, sources)]
     missing = [name for name in known if name not in cells]
     if missing:
         lines += ["", "No figure yet: " + ", ".join(missing) + "."]
@@ -113,23 +146,159 @@ def table(values, config, run, runs):
     return "\n".join(lines)
 
 
+# ----------------------------------------------------------------------------
+# Datasheet blocks
+# ----------------------------------------------------------------------------
+def literal(text):
+    """Text with RST's inline markup characters escaped, such as the bars of |delta|."""
+    return re.sub(r"([\\*`|])", r"\\\1", str(text))
+
+
+def list_table(header, body, widths):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: " + " ".join(str(width) for width in widths), ""]
+    for record in [header] + body:
+        cells = [literal(cell) for cell in record]
+        lines += [f"   * - {cells[0]}".rstrip()] + [f"     - {cell}".rstrip() for cell in cells[1:]]
+    return lines
+
+
+def sheet_table(values, config, run, runs):
+    known, cells, sources = collect(values, config, runs)
+    project = {spec["name"] for spec in tomllib.loads(Path(config).read_text()).get("spec", [])}
+    shown = records(known, cells, sources)
+    for record in shown:
+        if record[0].split()[0] in project:
+            record[0] += " (project)"
+    lines = [f"The figures below come from ``{run}``. Each is the worst over the samples and reference "
+             "values of its row at that corner.", ""]
+    lines += list_table(["Row", "Figure", "Limit", "Unit"] + list(CORNERS) + ["Source"], shown,
+                        [16, 24, 7, 5] + [7] * len(CORNERS) + [14])
+    missing = [name for name in known if name not in cells]
+    if missing:
+        lines += ["", "The run gave no figure for " + ", ".join(missing) + "."]
+    lines += ["", "The conditions of every row are listed below.", ""]
+    lines += list_table(["Row", "Condition"], [[name, spec.get("about", "")] for name, spec in known.items()],
+                        [16, 64])
+    return "\n".join(lines)
+
+
+def agc_start(runs, run):
+    """The model's AGC start at each corner, and its spread over any mismatch samples that print it."""
+    nominal = {}
+    for corner in CORNERS:
+        log = Path(runs, "model", corner, "command.log")
+        if not log.parent.is_dir():
+            continue
+        if not log.exists():
+            raise ValueError(f"{log}: no such file")
+        figures = printed(log)
+        if "agc_start_dbm" not in figures:
+            raise ValueError(f"{log}: no agc_start_dbm")
+        nominal[corner] = figures["agc_start_dbm"]
+    if not nominal:
+        raise ValueError(f"{runs}: no run of the model bench")
+
+    samples = defaultdict(list)
+    for log in sorted(Path(runs).glob("*/*_sample_*/command.log")):
+        figures = printed(log)
+        if "agc_start_dbm" in figures:
+            samples[log.parent.name.split("_sample_")[0]].append(figures["agc_start_dbm"])
+
+    entries = []
+    for corner in CORNERS:
+        found = samples.get(corner, [])
+        spread = ["", "", "", ""]
+        if found:
+            mean = sum(found) / len(found)
+            sigma = (sum((value - mean) ** 2 for value in found) / max(len(found) - 1, 1)) ** 0.5
+            spread = [str(len(found)), f"{min(found):.1f}", f"{max(found):.1f}", f"{sigma:.2f}"]
+        shown = f"{nominal[corner]:.1f}" if corner in nominal else ""
+        entries.append([corner, shown] + spread)
+    lines = [f"The AGC start below comes from ``{run}``. The spread is taken over the mismatch samples of "
+             "that run which print the AGC start.", ""]
+    lines += list_table(["Corner", "AGC start (dBm)", "Samples", "Least (dBm)", "Greatest (dBm)", "Sigma (dB)"],
+                        entries, [12, 14, 10, 12, 12, 10])
+    if not samples:
+        lines += ["", "No mismatch sample of this run prints the AGC start, so its spread is not given."]
+    return "\n".join(lines)
+
+
+def untrimmed(runs, run):
+    """First-stage current at the reset code, and the code that trim found, at each corner and reference."""
+    entries = []
+    for corner in CORNERS:
+        found = []
+        for folder in Path(runs, "trim").glob(f"{corner}*"):
+            suffix = folder.name[len(corner):]
+            if suffix and not suffix.startswith("_iref_scale_"):
+                continue
+            figures = printed(folder / "command.log")
+            missing = [name for name in UNTRIMMED if name not in figures]
+            if missing:
+                raise ValueError(f"{folder / 'command.log'}: no {', '.join(missing)}")
+            found.append((float(suffix.removeprefix("_iref_scale_") or 1.0), figures))
+        for scale, figures in sorted(found, key=lambda item: item[0]):
+            entries.append([corner, f"{scale:g}", f"{figures['iq_untrimmed_ma']:.2f}",
+                            f"{figures['iq_untrimmed_pct']:.1f}", f"{figures['trim_code']:.0f}",
+                            f"{figures['iq_ma']:.2f}"])
+    if not entries:
+        return f"``{run}`` has no run of the trim bench, so the untrimmed current is not given here."
+    lines = [f"The currents below come from the trim bench of ``{run}``.", ""]
+    lines += list_table(["Corner", "iref (of nominal)", "At the reset code (mA)", "Error (%)", "Code found",
+                         "After trim (mA)"], entries, [12, 12, 14, 10, 10, 12])
+    return "\n".join(lines)
+
+
+def replace_block(text, markers, body, path):
+    begin, end = markers
+    if begin not in text or end not in text:
+        raise SystemExit(f"{path} has no '{begin}' and '{end}' markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + body + end + tail
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the results table of a sign-off run into the README.")
+    parser = argparse.ArgumentParser(description="Write the results tables of a sign-off run into the README "
+                                                 "and the datasheet.")
     parser.add_argument("values", help="spec/values.csv of the run")
     parser.add_argument("--runs", help="the run's spec folder, holding a folder for each bench (default: beside values)")
     parser.add_argument("--config", default="signoff/tatgain.toml")
     parser.add_argument("--run", required=True, help="the command and date that made the values")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--no-readme", action="store_true", help="leave the README as it is")
+    parser.add_argument("--datasheet", help="the datasheet to write as well, such as doc/datasheet.rst")
     arguments = parser.parse_args(argv)
-    text = Path(arguments.readme).read_text()
-    if BEGIN not in text or END not in text:
-        raise SystemExit(f"{arguments.readme} has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    generated = "\n<!-- written by tools/results.py from the run named below -->\n"
-    Path(arguments.readme).write_text(head + BEGIN + generated + table(arguments.values, arguments.config, arguments.run,
-                                                                     arguments.runs or Path(arguments.values).parent)
-                                      + "\n" + END + tail)
+    runs = arguments.runs or Path(arguments.values).parent
+    if arguments.no_readme and not arguments.datasheet:
+        parser.error("nothing to write")
+
+    # every table is made before any file is written, so a bad run changes nothing
+    written = {}
+    if not arguments.no_readme:
+        text = Path(arguments.readme).read_text()
+        if BEGIN not in text or END not in text:
+            raise SystemExit(f"{arguments.readme} has no results markers")
+        head, rest = text.split(BEGIN, 1)
+        _, tail = rest.split(END, 1)
+        generated = "\n<!-- written by tools/results.py from the run named below -->\n"
+        written[arguments.readme] = (head + BEGIN + generated
+                                     + table(arguments.values, arguments.config, arguments.run, runs)
+                                     + "\n" + END + tail)
+
+    if arguments.datasheet:
+        generated = "\n.. written by tools/results.py from the run named below\n\n"
+        text = Path(arguments.datasheet).read_text()
+        results = sheet_table(arguments.values, arguments.config, arguments.run, runs)
+        text = replace_block(text, SHEET_RESULTS, generated + results + "\n\n", arguments.datasheet)
+        text = replace_block(text, SHEET_UNTRIMMED, generated + untrimmed(runs, arguments.run) + "\n\n",
+                             arguments.datasheet)
+        text = replace_block(text, SHEET_AGC, generated + agc_start(runs, arguments.run) + "\n\n",
+                             arguments.datasheet)
+        written[arguments.datasheet] = text
+
+    for path, text in written.items():
+        Path(path).write_text(text)
     return 0
 
 

@@ -1,0 +1,760 @@
+.. ============================================================================
+.. datasheet.rst   Tatgain variable-gain LNA datasheet
+.. ============================================================================
+.. The blocks between the results, untrimmed and agc start markers are written
+.. by tools/results.py and the plots by tools/curves.py (make datasheet). Edit
+.. the generators, not those blocks.
+
+==================
+Tatgain datasheet
+==================
+
+1. Description
+==============
+
+Tatgain is a 2.44 GHz variable-gain low-noise amplifier macro for SKY130 at
+1.8 V. For weak signals it is a two-stage LNA. An inductively degenerated
+cascode input stage (M1 and M2, matched to 50 ohm by Lg, Ls and Cex) drives a
+resistive shunt-feedback second stage (M3 with Rf and Cf) into 50 ohm. The
+input stage has its own supply pin, vddlna, and its bias comes from a mirror
+with a 5-bit binary-weighted trim.
+
+The gain is reduced by adaptive biasing, with no signal from baseband. A
+Dickson detector of diode-connected LVT devices on rf_out, filtered by an RC
+low-pass, is compared with a replica that sees no RF. Once rf_out passes the
+driver's threshold, the driver first closes the triode shunt Msh, which sits
+in series with Lsh and Cblk on the first stage's load (d1), and then adds
+current to MB, which raises the input stage's bias and its linearity. The
+threshold is set by a current subtracted in the driver, so the driver's
+output is zero with no signal at every corner.
+
+The channel is built from six leaf cells joined by two SPICE levels, as shown
+below. The core, lna_core, holds the input stage, the gain shunt and the trim
+mirror and is the drawn part of the macro.
+
+.. code-block:: text
+
+                 Lg              lna_core                        stage2
+   rf_in ───────LLL─── g ──┤ Cdc, M1, M2 ├── d1 ─────────── in ──┤ M3, Rf+Cf ├── out ── rf_out
+                           src│    vb│       │     │                                 │
+                              Ls     │       Ld    Lsh                               │
+                              │      │       │     │                                 │
+                             vss     │    vddlna  lsh ── Cblk ── Msh ── vss          │
+                                     │                            ▲ vg_shunt         │
+   iref ── trim_mirror ── MB ◄───────┴── i_adapt ──── agc_driver ─┘◄─ vctl, vref ── detector ◄┘
+             ▲ trim[4:0]
+
+The coils Lg, Ls, Ld and Lsh are simulated as lumped inductors with a series
+resistance that gives a Q of 10 at 2.44 GHz. They are not part of the drawn
+core, and section 9 estimates their area as on-chip spirals.
+
+2. Pins
+=======
+
+The macro's pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 50
+
+   * - Pin
+     - Type
+     - Description
+   * - rf_in
+     - RF input
+     - 50 ohm, DC blocked inside
+   * - rf_out
+     - RF output
+     - drives 50 ohm, DC blocked inside
+   * - vddlna
+     - supply
+     - input stage only
+   * - vdd
+     - supply
+     - stage 2, detector, driver and bias mirror
+   * - vss
+     - ground
+     - one substrate ground
+   * - iref
+     - bias input
+     - reference current, sourced into the pin
+   * - trim4 to trim0
+     - digital input
+     - trim code, 1.8 V CMOS, trim4 the most significant bit, driven by the
+       trim register (section 8)
+
+3. Operating conditions
+=======================
+
+The channel is specified over the conditions below. The supply and
+temperature ranges are the specification's. The reference current stands for
+the chip's untrimmed reference, at 0.8 to 1.2 of its 50 uA nominal, and the
+trim code is found by the production trim (section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply, vdd and vddlna
+     - 1.71
+     - 1.8
+     - 1.89
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Reference current, iref
+     - 40
+     - 50
+     - 60
+     - uA
+   * - Trim code
+     - 0
+     - 11
+     - 31
+     -
+   * - Source and load impedance
+     -
+     - 50
+     -
+     - ohm
+
+Every figure in section 4 is taken at the four corners below, with vdd and
+vddlna equal and the reference at nominal unless a row names another value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 20 14 16
+
+   * - Corner
+     - Devices
+     - Resistors and capacitors
+     - Supply (V)
+     - Temperature (C)
+   * - tt
+     - typical
+     - typical
+     - 1.8
+     - 27
+   * - ss_hot
+     - slow
+     - high
+     - 1.71
+     - 85
+   * - ss_cold
+     - slow
+     - high
+     - 1.71
+     - -40
+   * - ff_cold
+     - fast
+     - low
+     - 1.89
+     - -40
+
+ss_hot is the corner of lowest gain and highest noise, ss_cold of least
+headroom and the detector's highest threshold, and ff_cold of highest gain.
+
+4. Electrical characteristics
+=============================
+
+Every row is simulated on the whole channel after the production trim
+(section 5), with the code held at the corner. Rows named iref are taken with
+the reference at 0.8 and 1.2 of nominal, and rows named mismatch over 20
+fixed-seed mismatch samples at tt. Rows marked project are the project's own,
+and the other limits are the specification's. A stretch row is reported and
+gates nothing.
+
+The Source column names what each figure was simulated on. The extracted core
+is the channel with lna_core taken from its extracted layout (capacitance
+only) and the other leaf cells as schematics. A schematic figure comes from a
+block testbench on schematics alone. A model figure comes from the channel's
+Python model, whose parameters come from block simulations on transistors at
+the same corner, and a row of the model against the extracted core compares
+the two.
+
+.. results: begin
+.. written by tools/results.py from the run named below
+
+The figures below come from ``signoff sim signoff/tatgain.toml sparam and model --corner tt at 256d8a6, 2026-12-23``. Each is the worst over the samples and reference values of its row at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 7 5 7 7 7 7 14
+
+   * - Row
+     - Figure
+     - Limit
+     - Unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Source
+   * - s21
+     - sparam.s21_db
+     - ≥ 11
+     - dB
+     - 26.4
+     -
+     -
+     -
+     - extracted core
+   * - nf
+     - sparam.nf_db
+     - ≤ 5
+     - dB
+     - 2.33
+     -
+     -
+     -
+     - extracted core
+   * - s11
+     - sparam.s11_db
+     - ≤ -8
+     - dB
+     - -13.3
+     -
+     -
+     -
+     - extracted core
+   * - s11_tight (stretch)
+     - sparam.s11_db
+     - ≤ -10
+     - dB
+     - -13.3
+     -
+     -
+     -
+     - extracted core
+   * - k_high
+     - sparam.k_min
+     - ≥ 1
+     -
+     - 13.5
+     -
+     -
+     -
+     - extracted core
+   * - delta_high
+     - sparam.delta_max
+     - ≤ 1
+     -
+     - 0.65
+     -
+     -
+     -
+     - extracted core
+   * - agc_pm
+     - model.pm_deg
+     - ≥ 45
+     - deg
+     - 60
+     -
+     -
+     -
+     - model
+   * - agc_settle
+     - model.settle_us
+     - ≤ 0.4
+     - us
+     - 0.302
+     -
+     -
+     -
+     - model
+   * - model_agreement
+     - model.gain_error_db
+     - ≤ 1
+     - dB
+     - 0.072
+     -
+     -
+     -
+     - model against extracted core
+   * - iip3_rise (stretch)
+     - model.iip3_rise_db
+     - ≥ 8
+     - dB
+     - 13.5
+     -
+     -
+     -
+     - model
+   * - s21_iref (project)
+     - sparam.s21_db
+     - ≥ 11
+     - dB
+     - 26.3
+     -
+     -
+     -
+     - extracted core
+   * - nf_iref (project)
+     - sparam.nf_db
+     - ≤ 5
+     - dB
+     - 2.34
+     -
+     -
+     -
+     - extracted core
+   * - s11_iref (project)
+     - sparam.s11_db
+     - ≤ -8
+     - dB
+     - -13.2
+     -
+     -
+     -
+     - extracted core
+   * - k_high_iref (project)
+     - sparam.k_min
+     - ≥ 1
+     -
+     - 13.6
+     -
+     -
+     -
+     - extracted core
+   * - s21_mismatch (project)
+     - sparam.s21_db
+     - ≥ 11
+     - dB
+     - 26.1
+     -
+     -
+     -
+     - extracted core
+   * - settle_agreement (project)
+     - model.settle_disagreement_pct
+     - ≤ 30
+     - %
+     - 5.83
+     -
+     -
+     -
+     - model against extracted core
+   * - gain_slope (project)
+     - model.gain_slope_worst_db_per_mv
+     - ≤ 0
+     - dB/mV
+     - -0.0765
+     -
+     -
+     -
+     - extracted core
+
+The run gave no figure for k_low, delta_low, backoff_typical, backoff, iq_trim, iq_trim_mismatch, iq_untrimmed, power, startup, stage2_pm, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations, settle_transistors, backoff_iref, backoff_mismatch, shunt_gate_pole, shunt_gate_pole_ff_hot.
+
+The conditions of every row are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 64
+
+   * - Row
+     - Condition
+   * - s21
+     - high-gain S21 at 2.44 GHz, after trim, no signal (extracted core once drawn)
+   * - nf
+     - high-gain noise figure at 2.44 GHz from .noise, source at 290 K (extracted core once drawn)
+   * - s11
+     - high-gain S11, worst from 2.40 to 2.48 GHz (extracted core once drawn)
+   * - s11_tight
+     - high-gain S11, worst from 2.40 to 2.48 GHz (extracted core once drawn)
+   * - k_high
+     - Rollett K, least from 0.1 to 10 GHz, high-gain state
+   * - delta_high
+     - \|delta\|, largest from 0.1 to 10 GHz, high-gain state
+   * - k_low
+     - Rollett K, least from 0.1 to 10 GHz, control held at its settled value for -20 dBm
+   * - delta_low
+     - \|delta\|, largest from 0.1 to 10 GHz, control held at its settled value for -20 dBm
+   * - backoff_typical
+     - gain at -50 dBm less the greatest gain over 50 ns at -20 dBm, detector filter started settled
+   * - backoff
+     - gain at -50 dBm less the greatest gain over 50 ns at -20 dBm, detector filter started settled
+   * - iq_trim
+     - first-stage quiescent current from its own supply, code found at 27 C and 1.8 V and held
+   * - iq_trim_mismatch
+     - as iq_trim, over 20 fixed-seed mismatch samples
+   * - iq_untrimmed
+     - first-stage current error at the reset code, before trim (reported spread, within the trim range)
+   * - power
+     - all supplies, high gain, no signal, after trim, from a transient
+   * - startup
+     - supplies and iref ramped from zero with no RF: time until the first-stage current holds within 2% of its final value
+   * - stage2_pm
+     - phase margin of the second stage's shunt-feedback loop, least over its unity crossings (180 where its gain stays under 1)
+   * - agc_pm
+     - AGC loop phase margin, least over input power (model)
+   * - agc_settle
+     - time for gain to hold within 1 dB of final after a -50 to -20 dBm step (model)
+   * - model_agreement
+     - closed-loop gain at -20 dBm, model against transistors at the same corner
+   * - iip3_rise
+     - IIP3 in the -20 dBm gain state less IIP3 in the -50 dBm state (model)
+   * - logic_bench
+     - self-checking bench of the trim logic: mismatches against its model
+   * - logic_reset
+     - outputs still unknown after reset, in Icarus
+   * - flow_setup
+     - worst setup slack of the routed trim logic, slow and fast corners
+   * - flow_hold
+     - worst hold slack of the routed trim logic, slow and fast corners
+   * - flow_violations
+     - routing DRC and antenna violations of the routed trim logic
+   * - settle_transistors
+     - time after a -50 to -20 dBm step until the gain stays within 1 dB of its settled value, whole channel on transistors
+   * - s21_iref
+     - high-gain S21 at 2.44 GHz after trim, reference at 0.8 and 1.2 of nominal
+   * - nf_iref
+     - high-gain noise figure at 2.44 GHz after trim, reference at 0.8 and 1.2 of nominal
+   * - s11_iref
+     - high-gain S11 from 2.40 to 2.48 GHz after trim, reference at 0.8 and 1.2 of nominal
+   * - k_high_iref
+     - Rollett K from 0.1 to 10 GHz in high gain, reference at 0.8 and 1.2 of nominal
+   * - backoff_iref
+     - gain back-off at -20 dBm after trim, reference at 0.8 and 1.2 of nominal
+   * - s21_mismatch
+     - high-gain S21 at 2.44 GHz with no signal, over 20 fixed-seed mismatch samples
+   * - backoff_mismatch
+     - gain back-off at -20 dBm, over 20 fixed-seed mismatch samples
+   * - shunt_gate_pole
+     - pole of the shunt gate node at the -14 dBm operating point
+   * - shunt_gate_pole_ff_hot
+     - pole of the shunt gate node at the -14 dBm operating point, fast devices at 85 C and 1.71 V
+   * - settle_agreement
+     - 1-dB settling after the -50 to -20 dBm step, model against transistors at the same corner
+   * - gain_slope
+     - largest slope of small-signal gain against vctl - vref over the driver's range
+
+.. results: end
+
+5. Production trim
+==================
+
+The trim sets the first-stage supply current, the current drawn from vddlna,
+to its target of 5.0 mA. It runs once on the tester, at 27 C with vdd and
+vddlna at 1.8 V and no RF at rf_in. The code sets the trim mirror's gain
+k = (36 + code) / 47, so the mirror runs from 0.766 of nominal at code 0 to
+1.426 at code 31 in steps of 1/47 (2.1% of nominal). Code 11 gives k = 1.0
+and is the trim register's reset code. These figures come from the trim
+mirror schematic and the register's reset parameter.
+
+The steps below are run in order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60
+
+   * - Step
+     - Action
+   * - 1
+     - Set the tester's conditions and apply iref with RF off.
+   * - 2
+     - Starting from code 0, set each bit in turn from trim4 down to trim0,
+       read the vddlna current and keep the bit if the current is at or below
+       the target. The current rises with the code.
+   * - 3
+     - Read the current at the code found plus one and take whichever of the
+       two codes is nearer the target.
+   * - 4
+     - Write the code into the trim register (section 8) and keep it.
+
+The search reads the current at most six times. The code, not the current, is
+held over supply and temperature. The first-stage current then moves with
+supply and temperature around its trimmed value, and row iq_trim of section 4
+bounds that error at every corner. Every bias copy for stage 2, the detector
+and the driver is taken after the trim mirror, so the code scales them too,
+but only the first-stage current is measured. A code of 0 or 31 means that
+the range ran out.
+
+In simulation the procedure is tatgain/trim.py, which reads the vddlna current
+as the mean over 100 ns after 200 ns of settling in a transient at each code.
+
+6. Untrimmed spread
+===================
+
+At the reset code the first-stage current differs from its target by the
+spread of the reference, the mirror and the DC drop in Ls. Row iq_untrimmed of
+section 4 reports the worst of that error at each corner over the three
+reference values. Its bar of 30% matches the trim range, because k from
+0.766 to 1.426 corrects a current from 30% low (1/1.426) to 30% high (1/0.766)
+of its target.
+
+.. untrimmed: begin
+.. written by tools/results.py from the run named below
+
+``signoff sim signoff/tatgain.toml sparam and model --corner tt at 256d8a6, 2026-12-23`` has no run of the trim bench, so the untrimmed current is not given here.
+
+.. untrimmed: end
+
+7. AGC
+======
+
+The AGC start is the input power at which the settled gain has fallen by 1 dB
+from its value at -60 dBm. The model bench gives it at each corner
+(agc_start_dbm) from the model's settled gain against input power. The start
+depends on the offset between the detector and its replica, whose 3-sigma
+value over mismatch is close to the driver's threshold (Tatgain design review,
+section 3, case F4), so the start is also given over mismatch samples.
+
+.. agc start: begin
+.. written by tools/results.py from the run named below
+
+The AGC start below comes from ``signoff sim signoff/tatgain.toml sparam and model --corner tt at 256d8a6, 2026-12-23``. The spread is taken over the mismatch samples of that run which print the AGC start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 10 12 12 10
+
+   * - Corner
+     - AGC start (dBm)
+     - Samples
+     - Least (dBm)
+     - Greatest (dBm)
+     - Sigma (dB)
+   * - tt
+     - -45.2
+     -
+     -
+     -
+     -
+   * - ss_hot
+     -
+     -
+     -
+     -
+     -
+   * - ss_cold
+     -
+     -
+     -
+     -
+     -
+   * - ff_cold
+     -
+     -
+     -
+     -
+     -
+
+No mismatch sample of this run prints the AGC start, so its spread is not given.
+
+.. agc start: end
+
+8. Trim register
+================
+
+The trim register, trim_reg, holds the five trim bits. A code is shifted in
+on sdi at the rising edge of clk while load is low, trim4 first, and is copied
+to trim[4:0] at a rising edge with load high, so the mirror never sees a code
+that is still being shifted. The register's ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 56
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - shift and load clock, 10 MHz from the tester
+   * - rst_n
+     - input
+     - reset to code 11, active low, asserted asynchronously
+   * - sdi
+     - input
+     - serial data, trim4 first
+   * - load
+     - input
+     - shift at each rising edge while low, copy the chain to trim while high
+   * - sdo
+     - output
+     - the chain's bit 4, the next bit to be shifted out
+   * - trim[4:0]
+     - output
+     - the code to the trim mirror's switches
+
+The tester changes its inputs at the falling edge of clk and writes a code in
+the sequence below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 10 24 30
+
+   * - Step
+     - Rising edges
+     - load
+     - sdi
+     - sdo, read before each edge
+   * - Release
+     - 2 after rst_n rises
+     - any
+     - any
+     - bit 4 of the reset code
+   * - Shift
+     - 5
+     - low
+     - the new code, trim4 first
+     - the previous code, bit 4 first
+   * - Load
+     - 1
+     - high
+     - any
+     - bit 4 of the new code
+   * - Hold
+     - any
+     - high
+     - any
+     - bit 4 of the new code
+
+The release of rst_n is taken through two flops, so the register ignores the
+first two rising edges after it. load must stay high (or clk stopped) between
+codes, because the chain shifts at every edge while load is low. The register
+is timed with a 100 ns clock, a 5% derate, inputs that change within 5 ns of
+the falling edge and outputs due by the next falling edge, the constraints of
+its flow (README, section 5). Its slack in the routed layout is given by rows
+flow_setup and flow_hold of section 4.
+
+9. Area
+=======
+
+The drawn core measures 225.0 by 161.3 um, an area of 36,284 um2, as given by
+the core's own sign-off (README, section 4). The rest of the channel is not
+drawn, so its area is estimated.
+
+Each coil is estimated as a square spiral on metal 5 by the modified Wheeler
+formula, L = 2.34 u0 n^2 d_avg / (1 + 2.75 f), where d_avg is the mean of the
+outer and inner diameters and f, the fill, is their difference over their sum.
+Every coil is assumed to use a width of 8 um and a spacing of 2 um. The turns
+were chosen for a fill near 0.4 where the inductance allows, the outer
+diameter was solved for the inductance in the channel netlist, and a keep-out
+of 25 um is added on each side. The coils are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 8 14 14 8 16
+
+   * - Coil
+     - Inductance (nH)
+     - Turns
+     - Outer (um)
+     - Inner (um)
+     - Fill
+     - With keep-out (um2)
+   * - Lg
+     - 7.5
+     - 6
+     - 205
+     - 89
+     - 0.39
+     - 65,300
+   * - Ls
+     - 0.6
+     - 2
+     - 100
+     - 64
+     - 0.22
+     - 22,500
+   * - Ld
+     - 5.8
+     - 6
+     - 183
+     - 67
+     - 0.46
+     - 54,200
+   * - Lsh
+     - 2.0
+     - 4
+     - 129
+     - 53
+     - 0.42
+     - 32,100
+
+The other blocks are estimated from their device areas, the sum over their
+schematics of W times L for each MIM capacitor and resistor body and W times
+(L + 0.58 um) for each transistor, which adds the 0.29 um source and drain
+strips of the netlists' junction areas. The same sum over the three leaf cells
+of the core gives 9,967 um2, against its drawn 36,284 um2, so the layout
+factor is taken as 3.6. Note that stage 2 is mostly MIM capacitance, which
+lays out more densely than the core's mirrors, so its estimate is likely high.
+The trim register's area is the die of its ORFS flow run, 70 by 70 um (README,
+section 5). The channel's estimate is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 12 20
+
+   * - Block
+     - Device area (um2)
+     - Factor
+     - Area (um2)
+   * - lna_core, drawn
+     -
+     -
+     - 36,284
+   * - stage2
+     - 13,023
+     - 3.6
+     - 46,900
+   * - detector
+     - 5,703
+     - 3.6
+     - 20,500
+   * - agc_driver
+     - 2,254
+     - 3.6
+     - 8,100
+   * - trim_reg, flow die
+     -
+     -
+     - 4,900
+   * - Coils Lg, Ls, Ld and Lsh
+     -
+     -
+     - 174,100
+   * - Channel
+     -
+     -
+     - 290,800
+
+The channel comes to about 0.29 mm2, of which the coils take 60%. Routing
+between the blocks is not counted.
+
+10. Curves
+==========
+
+The plots below are drawn by tools/curves.py (make curves) from the run
+folders of the run named in section 4, which each plot also names in its
+footer. Each plot holds the corners named in its legend.
+
+.. figure:: curve_sparam.png
+   :width: 600px
+
+   S21 and noise figure from 2.0 to 2.9 GHz in high gain with no signal, from
+   the sparam bench (sparam_curves.csv). The band from 2.40 to 2.48 GHz is
+   shaded.
+
+.. figure:: curve_agc.png
+   :width: 600px
+
+   Settled gain and IIP3 against input power with the AGC closed, from the
+   model bench (model_curves.csv).
+
+.. figure:: curve_step.png
+   :width: 600px
+
+   Gain after a step of the input from -50 to -20 dBm, from the model bench.
+   Solid lines are the whole channel on transistors (transistor_step.csv) and
+   dashed lines the model at the same corner (model_step.csv).
