@@ -66,7 +66,7 @@ signoff: venv netlists extract
 test: venv netlists extract unit
 	signoff run signoff/lna_core.toml -j $(JOBS); core=$$?; \
 	signoff run signoff/tatgain.toml -j $(JOBS); channel=$$?; \
-	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
+	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || echo "none"; \
 	[ $$core -eq 0 ] && [ $$channel -eq 0 ]
 
 clean:

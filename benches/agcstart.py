@@ -12,7 +12,7 @@ from tatgain.measure import MeasureError
 # alone would carry another sample's offset than the channel that it stands for.
 corner, session = bench.start("Tatgain AGC start", agcstart.FIXTURE)
 bench.trimmed(session, corner)
-nodes = agcstart.filter_inputs(corner.cells)
+nodes = bench.filter_inputs(corner.cells)
 
 # ----------------------------------------------------------------------------
 # No signal
@@ -40,7 +40,8 @@ bench.report("gain_rest_db", agcstart.gain_at(controls, gains, rest_mv))
 held = agcstart.falling_control(controls, gains, agcstart.gain_at(controls, gains, rest_mv)
                                 - agcstart.REDUCTION_DB, rest_mv)
 agcstart.hold(session, rest_replica + held / 1e3, rest_replica)
-ohms = abs(agcstart.carrier_ac(session, "itone", "rf_out"))
+session.command("op")
+ohms = abs(bench.carrier_ac(session, "itone", "rf_out"))
 count, previous = 0, None
 for _ in range(2):
     runs, detector = [], None

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import dataclasses
-import math
 
 import numpy
 
@@ -15,6 +14,8 @@ CONTROL_STEP_MV = 2.5
 CONTROL_BEYOND_MV = 260.0
 CONTROL_BEYOND_STEP_MV = 20.0
 LOOP_SWEEP = "dec 20 1e4 1e9"
+COUPLING_SWEEP = "dec 20 1e3 1e8"
+STAGE2_SHIFT_UA = 0.3
 SPACING = 20e6
 FORCED_BIAS_UA = numpy.linspace(0, 1000, 21)
 DETECTOR_PEAKS = (0.004, 0.008, 0.015, 0.025, 0.035, 0.05, 0.065, 0.08, 0.1, 0.13, 0.17, 0.22, 0.3, 0.4, 0.55, 0.7)
@@ -24,6 +25,9 @@ DETECTOR_FIT_FROM = 0.025
 DETECTOR_SETTLE = 250e-9
 DETECTOR_STEP = 150e-9
 DETECTOR_RISE = 0.05
+DETECTOR_BASE = 0.015
+DETECTOR_RELEASE = 600e-9
+DETECTOR_RELEASE_TOP = 0.4
 POWERS_DBM = numpy.arange(-60.0, -9.5, 1.0)
 STEP_DURATION = 6e-6
 PERIOD = 1 / channel.FREQUENCY
@@ -53,15 +57,7 @@ detector_bias = netlist.one(circuits, "detector", lambda device, pins: _nfet(dev
                             and pins[0] == pins[1] == "xdut.ibias_det", "diodes on ibias_det")
 
 
-def _filter_input(output):
-    """The node on the far side of the filter resistor from a detector output."""
-    resistor = netlist.one(circuits, "detector", lambda device, pins: "res_" in device.model
-                           and output in pins[:2], f"resistors on {output}")
-    return next(pin for pin in resistor.pins[:2] if pin != output)
-
-
-hold = _filter_input(channel.FILTER)
-hold_replica = _filter_input(channel.REPLICA)
+hold, hold_replica = bench.filter_inputs(corner.cells)
 
 FIXTURE = step.HOLD + f"""
 .param vinject=0 rinject=1e12 vforce=0 rforce=1e12 iforced=0
@@ -72,18 +68,15 @@ rforce  force  {channel.REPLICA} {{rforce}}
 iforced vdd xdut.i_adapt dc {{iforced}}
 iinject_m1 {m1.pins[0]} {m1.pins[2]} dc 0 ac 0
 iinject_m3 {m3.pins[0]} {m3.pins[2]} dc 0 ac 0
+.param ishift=0
+ishift 0 {m3.pins[1]} dc {{ishift}}
+icouple 0 xdut.d1 dc 0 ac 0
 """
 
 
 def differential(session, positive, negative):
     value = session.vector(f"v({positive})")[0]
     return value - (session.vector(f"v({negative})")[0] if negative != "0" else 0)
-
-
-def carrier_ac(session, source):
-    session.command(f"alter {source} acmag=1")
-    session.command(f"ac lin 1 {channel.FREQUENCY} {channel.FREQUENCY}")
-    session.command(f"alter {source} acmag=0")
 
 
 def feedback(session, source, device):
@@ -95,12 +88,6 @@ def feedback(session, source, device):
         found.append(-differential(session, device.pins[1], device.pins[2]))
     session.command(f"alter {source} acmag=0")
     return found
-
-
-def set_params(session, **values):
-    for name, value in values.items():
-        session.command(f"alterparam {name}={value}")
-    session.command("reset")
 
 
 # ----------------------------------------------------------------------------
@@ -124,13 +111,15 @@ bench.report("detector_bias_ua", detector_current * 1e6)
 controls = numpy.concatenate([
     numpy.arange(min(rest_mv, 0) + CONTROL_SPAN_MV[0], CONTROL_SPAN_MV[1], CONTROL_STEP_MV),
     numpy.arange(CONTROL_SPAN_MV[1], CONTROL_BEYOND_MV + 1e-9, CONTROL_BEYOND_STEP_MV)])
-columns = {name: [] for name in ("gain", "nf", "iq", "vg", "gate", "stage2", "z1", "z3", "filter", "shunt", "bias")}
+columns = {name: [] for name in ("gain", "nf", "iq", "vg", "gate", "stage2", "z1", "z3", "filter", "shunt", "bias",
+                                 "stage2_slope")}
 for control in controls:
-    set_params(session, vreplica=rest_replica, vfilt=rest_replica + control / 1e3, rhold="1m")
+    bench.set_params(session, vreplica=rest_replica, vfilt=rest_replica + control / 1e3, rhold="1m")
     session.command("op")
     columns["iq"].append(-1e3 * session.scalar("i(vsupply_lna)"))
     columns["vg"].append(session.scalar("v(xdut.vg_shunt)"))
-    carrier_ac(session, "vport1")
+    stage2_bias = session.scalar(f"v({m3.pins[1]})")
+    bench.carrier_ac(session, "vport1")
     columns["gain"].append(float(measure.db(2 * session.vector("v(rf_out)")[0])))
     columns["gate"].append(abs(differential(session, m1.pins[1], m1.pins[2])))
     columns["stage2"].append(abs(differential(session, m3.pins[1], m3.pins[2])))
@@ -139,8 +128,18 @@ for control in controls:
     columns["z1"].append(feedback(session, "iinject_m1", m1))
     columns["z3"].append(feedback(session, "iinject_m3", m3))
 
+    # Stage 2's gain against its gate bias depends on the shunt, which takes its
+    # feedback's source impedance away, so it is read at each control.
+    bench.set_params(session, ishift=f"{STAGE2_SHIFT_UA}u")
+    session.command("op")
+    shifted_bias = session.scalar(f"v({m3.pins[1]})")
+    bench.carrier_ac(session, "vport1")
+    columns["stage2_slope"].append((float(measure.db(2 * session.vector("v(rf_out)")[0])) - columns["gain"][-1])
+                                   / (shifted_bias - stage2_bias))
+    bench.set_params(session, ishift=0)
+
     # loop chains: the hold node driven, vctl free behind its filter, the replica held
-    set_params(session, rhold="1e12", vinject=rest_replica + control / 1e3, rinject="1m",
+    bench.set_params(session, rhold="1e12", vinject=rest_replica + control / 1e3, rinject="1m",
                vforce=rest_replica, rforce="1m")
     session.command("op")
     session.command("alter vinject acmag=1")
@@ -150,27 +149,36 @@ for control in controls:
     columns["filter"].append(session.vector(f"v({channel.FILTER})"))
     columns["shunt"].append(session.vector("v(xdut.vg_shunt)"))
     columns["bias"].append(-session.vector("i(vsupply_lna)"))
-    set_params(session, rinject="1e12", rforce="1e12")
+    bench.set_params(session, rinject="1e12", rforce="1e12")
 
 # first-stage current forced at rest, for the bias path's share of the gain
-bias_iq, bias_gain = [], []
-set_params(session, vreplica=rest_replica, vfilt=rest_filter, rhold="1m")
+bias_iq, bias_gain, bias_d1 = [], [], []
+bench.set_params(session, vreplica=rest_replica, vfilt=rest_filter, rhold="1m")
 for forced in FORCED_BIAS_UA:
-    set_params(session, iforced=f"{forced}u")
+    bench.set_params(session, iforced=f"{forced}u")
     session.command("op")
     bias_iq.append(-1e3 * session.scalar("i(vsupply_lna)"))
-    carrier_ac(session, "vport1")
+    bias_d1.append(session.scalar("v(xdut.d1)"))
+    bench.carrier_ac(session, "vport1")
     bias_gain.append(float(measure.db(2 * session.vector("v(rf_out)")[0])))
 if bias_iq[-1] < max(columns["iq"]):
     raise measure.MeasureError(f"the forced bias reached {bias_iq[-1]:.2f} mA, short of the "
                                f"{max(columns['iq']):.2f} mA that the control gives")
 
+# stage 2's input coupling from d1
+bench.set_params(session, iforced=0)
+session.command("op")
+session.command("alter icouple acmag=1")
+session.command(f"ac {COUPLING_SWEEP}")
+session.command("alter icouple acmag=0")
+coupling_frequency = session.vector("frequency").real
+coupling = session.vector(f"v({m3.pins[1]})") / session.vector("v(xdut.d1)")
+
 # output limit: tones at rest with the control held
-set_params(session, iforced=0)
 session.command("save v(rf_out)")
 tone_peaks = []
 for power in TONES_AT_REST_DBM:
-    set_params(session, rf_amp=step.source_amplitude(power))
+    bench.set_params(session, rf_amp=step.source_amplitude(power))
     session.command(f"tran {PERIOD / 40} {TONE_RUN}")
     tone_peaks.append(measure.tone_amplitude(session.vector("time"), session.vector("v(rf_out)"),
                                              channel.FREQUENCY, TONE_RUN - 20e-9, TONE_RUN))
@@ -180,12 +188,12 @@ saturation, smoothness = agc.limiter_fit([agc.output_amplitude(power, rest_gain)
 bench.report("output_saturation_v", saturation)
 bench.report("output_knee", smoothness)
 session.command("delete all")
-set_params(session, rf_amp=0)
+bench.set_params(session, rf_amp=0)
 
 # ----------------------------------------------------------------------------
 # Transistors: the -50 to -20 dBm step on the whole channel
 # ----------------------------------------------------------------------------
-set_params(session, iforced=0, rhold="1e12", rinject="1e12", rforce="1e12")
+bench.set_params(session, iforced=0, rhold="1e12", rinject="1e12", rforce="1e12")
 # A run that has not settled gives the model's figures but no comparison, so the two
 # comparison rows fail as unmeasured.
 transistors = step.run(session)
@@ -217,18 +225,8 @@ local_replica = "xdet." + hold_replica.rsplit(".", 1)[1]
 session.load("\n".join(["* Tatgain detector alone", corner.header, corner.cells, DETECTOR, ".end"]), "detector")
 
 
-def period_means(time, signal, start, stop):
-    """Means over back-to-back whole periods from start to stop, with each period's centre."""
-    count = int(math.floor((stop - start) / PERIOD + 1e-6))
-    edges = start + numpy.arange(count + 1) * PERIOD
-    grid = numpy.linspace(start, edges[-1], count * 64 + 1)
-    sampled = numpy.interp(grid, time, signal)
-    means = sampled[:-1].reshape(count, 64).mean(axis=1)
-    return edges[:-1] + PERIOD / 2, means
-
-
-def detector_run(peak, held, held_replica, rise_at, stop):
-    set_params(session, peak=peak, rise=DETECTOR_RISE * peak if rise_at else 0, rise_at=rise_at, held=held,
+def detector_run(peak, held, held_replica, rise_at, stop, rise=DETECTOR_RISE):
+    bench.set_params(session, peak=peak, rise=rise * peak if rise_at else 0, rise_at=rise_at, held=held,
                held_replica=held_replica)
     session.command(f"save v(rf) v({local_hold}) v({local_replica})")
     session.command(f"tran {PERIOD / 40} {stop}")
@@ -240,7 +238,9 @@ session.command("op")
 held, held_replica = session.scalar(f"v({local_hold})"), session.scalar(f"v({local_replica})")
 settle_at = round(DETECTOR_SETTLE / PERIOD) * PERIOD
 step_at = settle_at + round(DETECTOR_STEP / PERIOD) * PERIOD
-peaks, outputs, shares, fasts, slows = [], [], [], [], []
+peaks, outputs, shares, fasts, slows, releases = [], [], [], [], [], []
+base = None
+release_at = settle_at + round(DETECTOR_RELEASE / PERIOD) * PERIOD
 for peak in DETECTOR_PEAKS:
     # first run: held where the last level settled; second: held where this one does
     time, rf, node, replica = detector_run(peak, held, held_replica, 0, settle_at)
@@ -252,17 +252,36 @@ for peak in DETECTOR_PEAKS:
     peaks.append(measure.tone_amplitude(time, rf, channel.FREQUENCY, settle_at - 20e-9, settle_at))
     outputs.append(output)
     if peak >= DETECTOR_FIT_FROM:
-        centres, means = period_means(time, 1e3 * (node - replica), settle_at, step_at)
+        centres, means = measure.period_means(time, 1e3 * (node - replica), settle_at, step_at, PERIOD)
         _, share, fast, slow = agc.two_time_constants(centres - settle_at, means - output)
         shares.append(share), fasts.append(fast), slows.append(slow)
+
+    if peak == DETECTOR_BASE:
+        base = (held, held_replica)
+
+    # The diodes let go of a large fall, as after the step's first overload, more slowly
+    # than they follow a small step, so a fall to the base level is fitted apart. vctl is
+    # held at the base level's, because after the overload it lies below the hold node.
+    if DETECTOR_FIT_FROM <= peak <= DETECTOR_RELEASE_TOP:
+        time, rf, node, replica = detector_run(peak, *base, settle_at, release_at, DETECTOR_BASE / peak - 1)
+        before = time <= settle_at
+        start = 1e3 * measure.time_average(time[before], node[before] - replica[before], settle_at - 20e-9)
+        centres, means = measure.period_means(time, 1e3 * (node - replica), settle_at, release_at, PERIOD)
+        releases.append(agc.two_time_constants(centres - settle_at, means - start)[1:])
     bench.report(f"detector_{peak * 1e3:.0f}mv_out_mv", output)
 
 # below the first fitted level the loop has not started, so that level's dynamics stand there
 missing = len(peaks) - len(shares)
 shares, fasts, slows = ([values[0]] * missing + values for values in (shares, fasts, slows))
-bench.report("detector_fast_ns", 1e9 * float(numpy.interp(0.068, peaks, fasts)))
-bench.report("detector_slow_ns", 1e9 * float(numpy.interp(0.068, peaks, slows)))
+releases = numpy.array([releases[0]] * missing + releases)
+release_peaks = numpy.array(peaks[:len(releases)])
+for name, found, column in (("fast_ns", peaks, fasts), ("slow_ns", peaks, slows),
+                            ("release_fast_ns", release_peaks, releases[:, 1]),
+                            ("release_slow_ns", release_peaks, releases[:, 2])):
+    bench.report(f"detector_{name}", 1e9 * float(numpy.interp(0.068, found, column)))
 bench.report("detector_fast_share", float(numpy.interp(0.068, peaks, shares)))
+bench.report("detector_release_fast_share", float(numpy.interp(0.068, release_peaks, releases[:, 0])))
+bench.report("detector_release_slow_ns_at_top", 1e9 * releases[-1, 2])
 
 # ----------------------------------------------------------------------------
 # M1 at three currents and M3 at its own, from DC sweeps
@@ -301,10 +320,18 @@ parameters = agc.Parameters(
     smoothness=smoothness,
     detector_amplitude=numpy.array(peaks), detector_mv=numpy.array(outputs),
     detector_share=numpy.array(shares), detector_fast_s=numpy.array(fasts), detector_slow_s=numpy.array(slows),
+    release_amplitude=release_peaks, release_share=releases[:, 0], release_fast_s=releases[:, 1],
+    release_slow_s=releases[:, 2],
     loop_frequency=loop_frequency, chain_filter=numpy.array(columns["filter"]),
-    chain_shunt=numpy.array(columns["shunt"]), chain_bias=numpy.array(columns["bias"]))
+    chain_shunt=numpy.array(columns["shunt"]), chain_bias=numpy.array(columns["bias"]),
+    bias_d1_v=numpy.array(bias_d1), coupling_frequency=coupling_frequency, coupling=coupling,
+    stage2_db_per_v=numpy.array(columns["stage2_slope"]))
 numpy.savez(bench.folder() / "parameters.npz", **dataclasses.asdict(parameters))
 lna = agc.Channel(parameters)
+bench.report("coupling_corner_khz", lna.coupling_corner / 1e3)
+bench.report("coupling_gain", lna.coupling_gain)
+bench.report("stage2_db_per_mv_rest", parameters.stage2_db_per_v[0] / 1e3)
+bench.report("stage2_db_per_mv_closed", parameters.stage2_db_per_v[-1] / 1e3)
 
 # gain against control over the driver's range, where a rising gain would be positive feedback
 slopes = numpy.diff(parameters.gain_db) / numpy.diff(controls)

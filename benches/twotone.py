@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tatgain import bench, channel, measure, step, twotone
+from tatgain.document import list_table
 from tatgain.ngspice import Session
 
 TONES           = twotone.Tones(2.42e9, 2.44e9)
@@ -102,14 +103,6 @@ def commit():
         return done.stdout.strip()
     head = git("rev-parse", "--short=12", "HEAD")
     return head + (" (with uncommitted changes)" if git("status", "--porcelain") else "")
-
-
-def list_table(lines, headers, body, widths):
-    lines += [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for entries in [headers] + body:
-        lines.append(f"   * - {entries[0]}")
-        lines += [f"     - {entry}" for entry in entries[1:]]
-    lines.append("")
 
 
 def paragraph(lines, text):

@@ -506,7 +506,13 @@ from its value at -60 dBm. The model bench gives it at each corner
 (agc_start_dbm) from the model's settled gain against input power. The start
 depends on the offset between the detector and its replica, whose 3-sigma
 value over mismatch is close to the driver's threshold (Tatgain design review,
-section 3, case F4), so the start is also given over mismatch samples.
+section 3, case F4), so the agcstart bench also measures it on transistors
+over 20 fixed-seed mismatch samples at tt. That bench finds the settled loop
+statically, from the gain against the held control and the detector's output
+with a tone at rf_out, both in the same channel, so that every sample keeps
+its own offset. Rows agc_start_mismatch and agc_start_3sigma of section 4
+print the least start and the mean less three sigma against -50 dBm, the weak
+level at which the channel must still be in high gain.
 
 .. agc start: begin
 .. written by tools/results.py from the run named below

@@ -148,9 +148,37 @@ fix is in the sources named.
        least gain of the small-signal sweep against vctl, so their
        undershoot leaves the 1 dB band and the model's does not. The
        model's control follows the transistors' to within 5 mV.
-     - Open. The next attempt measures gain against vctl with the -20 dBm
-       tone in transients with the control held, in place of the
-       small-signal sweep near saturation.
+     - Held-tone runs at ss_cold put the gain at saturated control only
+       0.4 dB under the model's, so the dip comes from the step's dynamics
+       and not from the gain table. See the third and fourth attempts.
+   * - AGC model, settling, third attempt (not met at ss_cold)
+     - A trace of the transistor step at ss_cold showed stage 2's gate
+       bias 27 mV low 0.1 us after the step. The first stage's current
+       rises from 5 to 9 mA, d1 falls 37 mV across Ld's resistance, and
+       Cc2 carries that onto M3's gate until its bias resistor restores it
+       (a high-pass with a corner near 0.75 MHz), so stage 2 loses about
+       0.9 dB for a few hundred ns. The model left that pole out.
+     - The model bench measures d1 against the first-stage current, the
+       coupling from d1 to M3's gate (fitted as a first-order high-pass)
+       and stage 2's gain against its gate bias at each control, and the
+       step and the return ratio carry that path. ss_cold went from 85%
+       to 53% apart (``signoff sim``, 2026-12-23), tt stayed at 6%.
+   * - AGC model, settling, fourth attempt
+     - In the same trace vctl rose on to 63 mV, 0.1 us after the step,
+       against 45 mV in the model. After the first 40 ns of overload the
+       detector's hold node stays high and charges the filter for a
+       further 60 ns, because the diodes let go of a large fall far more
+       slowly than of a 5% step. A 5% fall and a large rise from a low
+       level were both fitted first and gave the same time constants as a
+       5% rise, so neither changed the model.
+     - The bench fits the detector's release from each level up to 0.4 V
+       to the base level of 15 mV, with vctl held at the base level's,
+       because after the overload it lies below the hold node. A fall
+       takes these constants in the model's step. With vctl held at the
+       starting level instead, the model settled in 0.425 us at tt against
+       0.32 us on transistors. The final version agrees within 15% (tt),
+       18% (ss_hot), 13% (ss_cold) and 0.3% (ff_cold), ``signoff sim``
+       of each corner, 2026-12-23.
    * - AGC model fits
      - Tests of the fitting code found four faults: a NaN drain current
        passed the Taylor fit, a ramp passed as a step response, the pole

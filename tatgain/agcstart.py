@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy
 from scipy import optimize
 
-from tatgain import channel, measure, netlist, step
+from tatgain import bench, channel, measure, step
 from tatgain.measure import MeasureError
 from tatgain.model import output_amplitude
 
@@ -199,34 +199,8 @@ def start(controls, gains, detector, low_dbm=LOW_DBM, reduction_db=REDUCTION_DB)
 # ----------------------------------------------------------------------------
 # Channel runs
 # ----------------------------------------------------------------------------
-def filter_inputs(cells):
-    """The nodes on the far side of the filter resistors from vctl and vref."""
-    circuits = netlist.channel_circuits(cells, [channel.ROOT / level for level in channel.LEVELS])
-    found = []
-    for output in (channel.FILTER, channel.REPLICA):
-        resistor = netlist.one(circuits, "detector", lambda device, pins: "res_" in device.model
-                               and output in pins[:2], f"resistors on {output}")
-        found.append(next(pin for pin in resistor.pins[:2] if pin != output))
-    return found
-
-
-def set_params(session, **values):
-    for name, value in values.items():
-        session.command(f"alterparam {name}={value}")
-    session.command("reset")
-
-
 def hold(session, filter_volts, replica_volts, tone=0.0):
-    set_params(session, vfilt=filter_volts, vreplica=replica_volts, rhold="1m", tone=tone)
-
-
-def carrier_ac(session, source, node):
-    """One node's response at the carrier to a unit drive of one source."""
-    session.command("op")
-    session.command(f"alter {source} acmag=1")
-    session.command(f"ac lin 1 {channel.FREQUENCY} {channel.FREQUENCY}")
-    session.command(f"alter {source} acmag=0")
-    return complex(session.vector(f"v({node})")[0])
+    bench.set_params(session, vfilt=filter_volts, vreplica=replica_volts, rhold="1m", tone=tone)
 
 
 def gain_sweep(session, replica_volts, rest_mv, step_mv=CONTROL_STEP_MV):
@@ -239,20 +213,15 @@ def gain_sweep(session, replica_volts, rest_mv, step_mv=CONTROL_STEP_MV):
                                f"over the rest control")
         hold(session, replica_volts + control / 1e3, replica_volts)
         controls.append(control)
-        gains.append(float(measure.db(2 * carrier_ac(session, "vport1", "rf_out"))))
+        session.command("op")
+        gains.append(float(measure.db(2 * bench.carrier_ac(session, "vport1", "rf_out"))))
         if gains[-1] <= max(gains) - SWEEP_DROP_DB:
             return numpy.array(controls), numpy.array(gains)
 
 
 def window_mean(time, signal, start, stop, samples=64):
     """Mean over whole carrier periods from start to stop."""
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal))):
-        raise MeasureError("the run holds a value that is not finite")
-    count = int(math.floor((stop - start) / PERIOD + 1e-6))
-    if count < 1 or start < time[0] or start + count * PERIOD > time[-1] * (1 + 1e-9):
-        raise MeasureError("the window holds no whole period of the run")
-    grid = start + numpy.arange(count * samples) * PERIOD / samples
-    return float(numpy.interp(grid, time, signal).mean())
+    return float(measure.period_means(time, signal, start, stop, PERIOD, samples)[1].mean())
 
 
 @dataclass

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from tatgain import channel, measure, trim
+from tatgain import channel, measure, netlist, trim
 from tatgain.ngspice import Session
 
 BAND = (2.40e9, 2.48e9)
@@ -18,6 +18,31 @@ WIDE = (0.1e9, 10e9)
 
 def folder():
     return Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
+
+
+def set_params(session, **values):
+    for name, value in values.items():
+        session.command(f"alterparam {name}={value}")
+    session.command("reset")
+
+
+def carrier_ac(session, source, node=None):
+    """A unit drive of one source at the carrier, and one node's response if named."""
+    session.command(f"alter {source} acmag=1")
+    session.command(f"ac lin 1 {channel.FREQUENCY} {channel.FREQUENCY}")
+    session.command(f"alter {source} acmag=0")
+    return complex(session.vector(f"v({node})")[0]) if node else None
+
+
+def filter_inputs(cells):
+    """The nodes on the far side of the filter resistors from vctl and vref."""
+    circuits = netlist.channel_circuits(cells, [channel.ROOT / level for level in channel.LEVELS])
+    found = []
+    for output in (channel.FILTER, channel.REPLICA):
+        resistor = netlist.one(circuits, "detector", lambda device, pins: "res_" in device.model
+                               and output in pins[:2], f"resistors on {output}")
+        found.append(next(pin for pin in resistor.pins[:2] if pin != output))
+    return found
 
 
 def start(title, extra=""):

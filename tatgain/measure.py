@@ -250,3 +250,17 @@ def bisect(sign_at, low, high, steps):
         else:
             high, high_sign = middle, middle_sign
     return 0.5 * (low + high)
+
+
+def period_means(time, signal, start, stop, period, samples=64):
+    """Means over back-to-back whole periods from start to stop, with each period's centre."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal))):
+        raise MeasureError("the run holds a value that is not finite")
+    count = int(math.floor((stop - start) / period + 1e-6))
+    if count < 1 or start < time[0] or start + count * period > time[-1] * (1 + 1e-9):
+        raise MeasureError("the window holds no whole period of the run")
+    grid = start + numpy.arange(count * samples) * period / samples
+    means = numpy.interp(grid, time, signal).reshape(count, samples).mean(axis=1)
+    return start + (numpy.arange(count) + 0.5) * period, means

@@ -211,6 +211,37 @@ def real_poles(frequency, response, count, worst=0.3):
     return first * math.exp(fitted.x[0]), poles, residual
 
 
+def high_pass(frequency, response, worst=0.1):
+    """Gain and corner (Hz) of a first-order high-pass, k s / (s + wc), fitted to a response.
+
+    A fit whose rms error in log magnitude and phase passes worst fails.
+    """
+    frequency = _rising(frequency, "frequency")
+    response = numpy.asarray(response, dtype=complex)
+    if response.shape != frequency.shape or not numpy.all(numpy.isfinite(response)) \
+            or numpy.any(response == 0):
+        raise MeasureError("frequency and response differ in length or hold a zero")
+    # a high-pass is real at the top of the sweep, with its gain's sign
+    sign = 1.0 if response[-1].real >= 0 else -1.0
+    s = 2j * math.pi * frequency
+    magnitude = numpy.log(numpy.abs(response))
+    phase = numpy.unwrap(numpy.angle(sign * response))
+
+    def error(values):
+        corner = 2 * math.pi * math.exp(values[1])
+        model = math.exp(values[0]) * s / (s + corner)
+        return numpy.concatenate([numpy.log(numpy.abs(model)) - magnitude,
+                                  numpy.unwrap(numpy.angle(model)) - phase])
+
+    start = [magnitude[-1], math.log(frequency[numpy.argmin(numpy.abs(numpy.abs(response)
+                                                                        - 0.7 * abs(response[-1])))])]
+    fitted = optimize.least_squares(error, start)
+    residual = float(numpy.sqrt(numpy.mean(fitted.fun ** 2)))
+    if residual > worst:
+        raise MeasureError(f"the response departs from a first-order high-pass by {residual:.2f} rms")
+    return sign * math.exp(fitted.x[0]), math.exp(fitted.x[1]), residual
+
+
 def response(poles, frequency):
     """Normalised response of real poles (Hz) at frequencies (Hz)."""
     s = 2j * math.pi * numpy.asarray(frequency, dtype=float)
@@ -293,10 +324,18 @@ class Parameters:
     detector_share: numpy.ndarray      # step response: share of the fast time constant
     detector_fast_s: numpy.ndarray
     detector_slow_s: numpy.ndarray
+    release_amplitude: numpy.ndarray   # peaks from which a fall to far below was fitted
+    release_share: numpy.ndarray       # the same for that fall
+    release_fast_s: numpy.ndarray
+    release_slow_s: numpy.ndarray
     loop_frequency: numpy.ndarray      # chains from the hold node, at each control
     chain_filter: numpy.ndarray        # vctl per hold volt
     chain_shunt: numpy.ndarray         # vg_shunt per hold volt
     chain_bias: numpy.ndarray          # first-stage current (A) per hold volt
+    bias_d1_v: numpy.ndarray           # first stage's drain at each forced current
+    coupling_frequency: numpy.ndarray  # stage 2's gate per volt of d1, through its input coupling
+    coupling: numpy.ndarray
+    stage2_db_per_v: numpy.ndarray     # gain per volt of stage 2's gate bias, at each control
 
 
 class Channel:
@@ -306,10 +345,15 @@ class Channel:
         p = self.p = parameters
         self.control = _rising(p.control_mv, "the control sweep")
         self.amplitude = _rising(p.detector_amplitude, "the detector sweep")
+        self._released = _rising(p.release_amplitude, "the detector's release sweep")
         if numpy.any(numpy.diff(p.detector_mv) < 0):
             raise MeasureError("the detector output must not fall as its input rises")
         bias_iq = _rising(p.bias_iq_ma, "the forced bias sweep")
         self._bias_gain = lambda iq: numpy.interp(iq, bias_iq, p.bias_gain_db)
+        self._d1 = lambda iq: float(numpy.interp(iq, bias_iq, p.bias_d1_v))
+        # A change of the first stage's current moves d1, and stage 2's gate follows it through
+        # Cc2 until its bias resistor brings it back, so the gain dips for that time.
+        self.coupling_gain, self.coupling_corner, _ = high_pass(p.coupling_frequency, p.coupling)
         # the shunt's share of the gain, as a function of its gate
         shunt_db = p.gain_db - (self._bias_gain(p.iq_ma) - self._bias_gain(p.iq_ma[0]))
         gate = numpy.maximum.accumulate(p.vg_shunt) + 1e-9 * numpy.arange(p.vg_shunt.size)
@@ -440,11 +484,15 @@ class Channel:
             self.poles[name], self.fit_error[name] = poles, error
         return self.poles
 
-    def _detector_dynamics(self, amplitude):
-        share = numpy.interp(amplitude, self.amplitude, self.p.detector_share)
-        fast = numpy.interp(amplitude, self.amplitude, self.p.detector_fast_s)
-        slow = numpy.interp(amplitude, self.amplitude, self.p.detector_slow_s)
-        return share, fast, slow
+    def _detector_dynamics(self, amplitude, falling=False):
+        p = self.p
+        if not falling:
+            columns = (p.detector_share, p.detector_fast_s, p.detector_slow_s)
+            return tuple(float(numpy.interp(amplitude, self.amplitude, column)) for column in columns)
+        if amplitude > self._released[-1] * 1.001:
+            raise MeasureError(f"the detector's release was not fitted from {amplitude:.3f} V")
+        return tuple(float(numpy.interp(amplitude, self._released, column))
+                     for column in (p.release_share, p.release_fast_s, p.release_slow_s))
 
     def return_ratio(self, power_dbm, control_mv=None):
         """Frequency and return ratio T of the loop broken at the detector output; closed loop 1 / (1 + T)."""
@@ -474,7 +522,12 @@ class Channel:
         share, fast, slow = self._detector_dynamics(amplitude)
         s = 2j * math.pi * self.p.loop_frequency
         detector = share / (1 + s * fast) + (1 - share) / (1 + s * slow)
-        ratio = -detector_slope * detector * (shunt_slope * shunt_chain + bias_slope * bias_chain)
+        # stage 2's share of the bias path, through d1 and its input coupling
+        coupling_slope = float(self._at(self.p.stage2_db_per_v, control_mv)) * self.coupling_gain \
+            * (self._d1(iq + 0.05) - self._d1(iq - 0.05)) / 0.1 \
+            * (self.iq_ma(control_mv + step) - self.iq_ma(control_mv - step)) / (2 * step)
+        coupling = coupling_slope * s / (s + 2 * math.pi * self.coupling_corner)
+        ratio = -detector_slope * detector * (shunt_slope * shunt_chain + (bias_slope + coupling) * bias_chain)
         return self.p.loop_frequency, ratio
 
     def step_response(self, weak_dbm, strong_dbm, duration, time_step=0.5e-9):
@@ -482,6 +535,7 @@ class Channel:
         start = self.settled_mv(weak_dbm)
         amplitude = output_amplitude(weak_dbm, self.gain_db(weak_dbm, start))
         detector = [self.detector_mv(amplitude)] * 2
+        held, falling, released = detector[0], False, amplitude
         filter_lag = Lag(self.poles["filter"], time_step, start)
         iq_start = self.iq_ma(start)
         shunt_lag = Lag(self.path_poles("shunt", start), time_step,
@@ -493,21 +547,35 @@ class Channel:
         self.trace = numpy.empty((times.size, 3))
         control = start
         gate, iq = shunt_lag.states[-1], iq_start
+        coupling_decay = math.exp(-2 * math.pi * self.coupling_corner * time_step)
+        drain, shift = self._d1(iq_start), 0.0
         for index in range(times.size):
             # each path's poles at the control that its present output stands for
-            shunt_lag.move(self.path_poles("shunt", float(numpy.interp(gate, self._gate, self.control))))
+            shunt_control = float(numpy.interp(gate, self._gate, self.control))
+            shunt_lag.move(self.path_poles("shunt", shunt_control))
             bias_lag.move(self.path_poles("bias", float(numpy.interp(iq, iq_rising, self.control))))
             gate = shunt_lag(float(numpy.interp(control, self.control, self._gate)))
             iq = bias_lag(self.iq_ma(control))
+            shift = coupling_decay * (shift + self.coupling_gain * (self._d1(iq) - drain))
+            drain = self._d1(iq)
             shunt_db = float(numpy.interp(gate, self._gate, self._shunt_db))
-            small = shunt_db + self._bias_gain(iq) - self._bias_gain(self.p.iq_ma[0])
+            small = shunt_db + self._bias_gain(iq) - self._bias_gain(self.p.iq_ma[0]) \
+                + float(self._at(self.p.stage2_db_per_v, shunt_control)) * shift
             gain = self.large_gain_db(strong_dbm, small, control)
             gains[index] = gain
             self.trace[index] = (control, gate, iq)
             amplitude = output_amplitude(strong_dbm, gain)
             target = self.detector_mv(amplitude)
-            share, fast, slow = self._detector_dynamics(amplitude)
+            # The diodes let go of a large fall far more slowly than they follow a small step,
+            # so a fall takes the release from the level that the output stands for. On a turn
+            # between rise and fall both states start again from the output.
+            if (target < held) != falling:
+                falling = target < held
+                detector = [held, held]
+                released = float(numpy.interp(held, self.p.detector_mv, self.amplitude))
+            share, fast, slow = self._detector_dynamics(released if falling else amplitude, falling)
             detector[0] = target + (detector[0] - target) * math.exp(-time_step / fast)
             detector[1] = target + (detector[1] - target) * math.exp(-time_step / slow)
-            control = filter_lag(share * detector[0] + (1 - share) * detector[1])
+            held = share * detector[0] + (1 - share) * detector[1]
+            control = filter_lag(held)
         return times, gains

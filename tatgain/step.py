@@ -113,7 +113,4 @@ def hold(session, settled):
 def hold_at(session, filter_volts, replica_volts):
     """Filter and replica held at the given voltages, no RF, every node saved again."""
     session.command("delete all")
-    for name, value in (("rf_amp", 0), ("step_amp", 0), ("vfilt", filter_volts),
-                        ("vreplica", replica_volts), ("rhold", "1m")):
-        session.command(f"alterparam {name}={value}")
-    session.command("reset")
+    bench.set_params(session, rf_amp=0, step_amp=0, vfilt=filter_volts, vreplica=replica_volts, rhold="1m")

@@ -298,3 +298,20 @@ def test_bisect_fails_without_a_sign_change():
         measure.bisect(lambda x: x + 1, 0.0, 1.0, 8)
     with pytest.raises(MeasureError):
         measure.bisect(lambda x: -x - 1, 0.0, 1.0, 8)
+
+
+def test_period_means_of_a_ramp_under_a_tone():
+    period = 1e-9
+    time = numpy.linspace(0, 20e-9, 20001)
+    signal = 2.0 + 1e7 * time + numpy.sin(2 * numpy.pi * time / period)
+    centres, means = measure.period_means(time, signal, 3e-9, 8e-9, period)
+    assert centres == pytest.approx([3.5e-9, 4.5e-9, 5.5e-9, 6.5e-9, 7.5e-9])
+    assert means == pytest.approx(2.0 + 1e7 * centres, abs=1e-4)
+
+
+def test_period_means_of_a_broken_run_fail():
+    time = numpy.linspace(0, 20e-9, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.period_means(time, numpy.where(time > 5e-9, numpy.nan, 1.0), 2e-9, 10e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.period_means(time, numpy.ones_like(time), 19.5e-9, 20e-9, 1e-9)

@@ -309,6 +309,15 @@ MV_PER_DB   = 50.0
 LOOP_DC     = MV_PER_DB * DB_PER_MV
 
 
+COUPLING_SWEEP  = sweep(1e2, 1e8)
+COUPLING_CORNER = 1e3
+
+
+def high_pass(frequency, corner):
+    s = 1j * frequency / corner
+    return s / (1 + s)
+
+
 def settled(power_dbm):
     return 50 * (power_dbm + 61) / 21
 
@@ -327,10 +336,15 @@ def parameters(shunt_poles=(), bias_poles=()):
         m3_taylor=(0.03, 0.0, -1e-6), saturation=50.0, smoothness=2.0,
         detector_amplitude=DETECTOR, detector_mv=20 * MV_PER_DB * numpy.log10(DETECTOR / 10 ** (-41 / 20)),
         detector_share=numpy.full(DETECTOR.size, 0.7), detector_fast_s=numpy.full(DETECTOR.size, 0.1e-9),
-        detector_slow_s=numpy.full(DETECTOR.size, 0.5e-9), loop_frequency=LOOP,
+        detector_slow_s=numpy.full(DETECTOR.size, 0.5e-9), release_amplitude=DETECTOR,
+        release_share=numpy.full(DETECTOR.size, 0.7), release_fast_s=numpy.full(DETECTOR.size, 0.1e-9),
+        release_slow_s=numpy.full(DETECTOR.size, 0.5e-9),
+        loop_frequency=LOOP,
         chain_filter=numpy.array([loop_filter] * count),
         chain_shunt=numpy.array([0.5 * loop_filter * agc.response(shunt_poles, LOOP)] * count),
-        chain_bias=numpy.array([-2e-4 * loop_filter * agc.response(bias_poles, LOOP)] * count))
+        chain_bias=numpy.array([-2e-4 * loop_filter * agc.response(bias_poles, LOOP)] * count),
+        bias_d1_v=1.7 - 0.01 * bias_iq, coupling_frequency=COUPLING_SWEEP,
+        coupling=0.9 * high_pass(COUPLING_SWEEP, COUPLING_CORNER), stage2_db_per_v=numpy.zeros(count))
 
 
 @pytest.mark.parametrize("power", [-50.0, -40.0, -25.0])
@@ -404,6 +418,69 @@ def test_step_settles_where_the_loop_does():
     _, gains = channel.step_response(-50.0, -30.0, 1e-6)
     assert gains[0] == pytest.approx(channel.gain_db(-30.0, settled(-50.0)), abs=1e-3)
     assert gains[-1] == pytest.approx(channel.gain_db(-30.0, settled(-30.0)), abs=0.02)
+
+
+def test_stage2_coupling_dips_the_gain_after_the_step():
+    base = parameters((2e7, 5e7, 1e8), (3e7, 6e7, 1.2e8))
+    responses = []
+    for sensitivity in (0.0, 50.0):
+        channel = agc.Channel(dataclasses.replace(base, stage2_db_per_v=numpy.full(CONTROLS.size, sensitivity)))
+        channel.fit_dynamics(settled(-30.0))
+        channel.fit_paths()
+        responses.append(channel.step_response(-50.0, -30.0, 0.5e-6)[1])
+    # iq falls 0.01 mA per mV of control and d1 rises 10 mV per mA, so stage 2's gate
+    # stays this much higher, which the loop holds down by its DC return ratio
+    rise = 0.9 * 0.01 * 0.01 * (settled(-30.0) - settled(-50.0))
+    assert (responses[1] - responses[0])[-1] == pytest.approx(50.0 * rise / (1 + LOOP_DC), rel=0.1)
+
+
+def test_detector_release_is_used_when_the_input_falls():
+    base = parameters()
+    channel = agc.Channel(dataclasses.replace(base, release_share=numpy.full(DETECTOR.size, 0.2),
+                                              release_slow_s=numpy.full(DETECTOR.size, 9e-9)))
+    assert channel._detector_dynamics(0.1, falling=True) == pytest.approx((0.2, 0.1e-9, 9e-9))
+    assert channel._detector_dynamics(0.1, falling=False) == pytest.approx((0.7, 0.1e-9, 0.5e-9))
+
+
+def test_detector_release_beyond_its_sweep_fails():
+    top = DETECTOR < 0.5
+    channel = agc.Channel(dataclasses.replace(parameters(), release_amplitude=DETECTOR[top],
+                                              release_share=numpy.full(top.sum(), 0.7),
+                                              release_fast_s=numpy.full(top.sum(), 0.1e-9),
+                                              release_slow_s=numpy.full(top.sum(), 0.5e-9)))
+    assert channel._detector_dynamics(0.4, falling=True) == pytest.approx((0.7, 0.1e-9, 0.5e-9))
+    with pytest.raises(MeasureError, match="release was not fitted"):
+        channel._detector_dynamics(0.6, falling=True)
+
+
+def test_slow_release_lengthens_the_step():
+    base = parameters((2e7, 5e7, 1e8), (3e7, 6e7, 1.2e8))
+    settles = []
+    for release in (0.5e-9, 200e-9):
+        channel = agc.Channel(dataclasses.replace(base, release_slow_s=numpy.full(DETECTOR.size, release)))
+        channel.fit_dynamics(settled(-20.0))
+        channel.fit_paths()
+        times, gains = channel.step_response(-50.0, -20.0, 3e-6)
+        settles.append(measure.settle_within(times, gains, gains[-1], 0.05))
+    assert settles[1] > settles[0]
+
+
+def test_high_pass_known_answer():
+    frequency = sweep(1e2, 1e8)
+    gain, corner, error = agc.high_pass(frequency, -0.8 * high_pass(frequency, 2e5))
+    assert gain == pytest.approx(-0.8, rel=1e-3) and corner == pytest.approx(2e5, rel=1e-3)
+    assert error < 1e-3
+
+
+def test_high_pass_rejects_garbled_input():
+    frequency = sweep(1e2, 1e8)
+    response = high_pass(frequency, 2e5)
+    with pytest.raises(MeasureError):
+        agc.high_pass(frequency, response[:-1])
+    with pytest.raises(MeasureError):
+        agc.high_pass(frequency, numpy.where(frequency > 1e6, numpy.nan, response))
+    with pytest.raises(MeasureError):
+        agc.high_pass(frequency, agc.response([2e5], frequency))
 
 
 def one_pole_loop(dc_gain, pole, extra=()):

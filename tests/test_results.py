@@ -130,7 +130,7 @@ def write_sheet(tmp_path, starts=("tt", "ss_hot"), samples=(-44.0, -47.5, -45.0)
     runs = write_runs(tmp_path, [results.EXTRACTED])
     write_logs(runs, "model", {corner: f"pm_deg = 60.0\nagc_start_dbm = {-45.16 + index}\n"
                                for index, corner in enumerate(starts)})
-    write_logs(runs, "spread", {f"tt_sample_{index}": f"agc_start_dbm = {value}\n"
+    write_logs(runs, "agcstart", {f"tt_sample_{index}": f"start_dbm = {value}\n"
                                 for index, value in enumerate(samples, start=1)})
     write_logs(runs, "trim", {"tt": "trim_code = 14\niq_ma = 5.047\niq_untrimmed_ma = 4.210\niq_untrimmed_pct = 15.8\n",
                               "tt_iref_scale_0.8": "trim_code = 26\niq_ma = 5.01\niq_untrimmed_ma = 3.84\n"
@@ -156,7 +156,7 @@ def test_datasheet_blocks(tmp_path, config):
     assert ("   * - gain (project)\n     - bench.gain_db\n     - ≥ 11\n     - dB\n     - 26\n     - 25.1\n     -\n"
             in text)
     assert "The run gave no figure for noise." in text
-    assert "   * - tt\n     - -45.2\n     - 3\n     - -47.5\n     - -44.0\n     - 1.80\n" in text
+    assert "   * - tt\n     - -45.2\n     - 3\n     - -45.5\n     - -47.5\n     - -44.0\n     - 1.80\n" in text
     assert "   * - ss_hot\n     - -44.2\n     -\n" in text
     assert "   * - tt\n     - 0.8\n     - 3.84\n     - 23.2\n     - 26\n     - 5.01\n   * - tt\n     - 1\n" in text
 
@@ -164,7 +164,7 @@ def test_datasheet_blocks(tmp_path, config):
 def test_agc_spread_in_either_order(tmp_path, config):
     runs, sheet = write_sheet(tmp_path, samples=(-45.0, -47.5, -44.0))
     assert fill(tmp_path, config, runs, sheet) == 0
-    assert "   * - tt\n     - -45.2\n     - 3\n     - -47.5\n     - -44.0\n" in sheet.read_text()
+    assert "   * - tt\n     - -45.2\n     - 3\n     - -45.5\n     - -47.5\n     - -44.0\n" in sheet.read_text()
 
 
 def test_datasheet_without_its_inputs_fails_and_is_kept(tmp_path, config):
@@ -176,6 +176,11 @@ def test_datasheet_without_its_inputs_fails_and_is_kept(tmp_path, config):
 
     runs, sheet = write_sheet(tmp_path / "none", starts=())
     with pytest.raises(ValueError, match="no run of the model bench"):
+        fill(tmp_path, config, runs, sheet)
+
+    runs, sheet = write_sheet(tmp_path / "sample")
+    (runs / "agcstart" / "tt_sample_2" / "command.log").write_text("rest_control_mv = 1.0\n")
+    with pytest.raises(ValueError, match="no start_dbm"):
         fill(tmp_path, config, runs, sheet)
 
     runs, sheet = write_sheet(tmp_path / "trim")

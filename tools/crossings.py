@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from tatgain import loop, measure  # noqa: E402
+from tatgain.document import list_table  # noqa: E402
 from tatgain.ngspice import COMPATIBILITY, ERROR  # noqa: E402
 
 CELLS = ("lna_input", "gain_shunt", "trim_mirror", "stage2", "detector", "agc_driver")
@@ -304,14 +305,6 @@ def collect(folder, corners=CORNERS, rows=ROWS):
 def cell(value, budget):
     shown = f"{value:.3g}"
     return f"**{shown}** (miss)" if budget.misses(value) else shown
-
-
-def list_table(lines, headers, body, widths):
-    lines += [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for entries in [headers] + body:
-        lines.append(f"   * - {entries[0]}")
-        lines += [f"     - {entry}" for entry in entries[1:]]
-    lines.append("")
 
 
 def document(values, run, date, corners=CORNERS, rows=ROWS):

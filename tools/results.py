@@ -199,25 +199,26 @@ def agc_start(runs, run):
         raise ValueError(f"{runs}: no run of the model bench")
 
     samples = defaultdict(list)
-    for log in sorted(Path(runs).glob("*/*_sample_*/command.log")):
+    for log in sorted(Path(runs, "agcstart").glob("*_sample_*/command.log")):
         figures = printed(log)
-        if "agc_start_dbm" in figures:
-            samples[log.parent.name.split("_sample_")[0]].append(figures["agc_start_dbm"])
+        if "start_dbm" not in figures:
+            raise ValueError(f"{log}: no start_dbm")
+        samples[log.parent.name.split("_sample_")[0]].append(figures["start_dbm"])
 
     entries = []
     for corner in CORNERS:
         found = samples.get(corner, [])
-        spread = ["", "", "", ""]
+        spread = ["", "", "", "", ""]
         if found:
             mean = sum(found) / len(found)
             sigma = (sum((value - mean) ** 2 for value in found) / max(len(found) - 1, 1)) ** 0.5
-            spread = [str(len(found)), f"{min(found):.1f}", f"{max(found):.1f}", f"{sigma:.2f}"]
+            spread = [str(len(found)), f"{mean:.1f}", f"{min(found):.1f}", f"{max(found):.1f}", f"{sigma:.2f}"]
         shown = f"{nominal[corner]:.1f}" if corner in nominal else ""
         entries.append([corner, shown] + spread)
-    lines = [f"The AGC start below comes from ``{run}``. The spread is taken over the mismatch samples of "
-             "that run which print the AGC start.", ""]
-    lines += list_table(["Corner", "AGC start (dBm)", "Samples", "Least (dBm)", "Greatest (dBm)", "Sigma (dB)"],
-                        entries, [12, 14, 10, 12, 12, 10])
+    lines = [f"The AGC start below comes from ``{run}``, from the model at each corner and from the "
+             "agcstart bench over the run's mismatch samples.", ""]
+    lines += list_table(["Corner", "Model (dBm)", "Samples", "Mean (dBm)", "Least (dBm)", "Greatest (dBm)",
+                         "Sigma (dB)"], entries, [12, 12, 10, 12, 12, 12, 10])
     if not samples:
         lines += ["", "No mismatch sample of this run prints the AGC start, so its spread is not given."]
     return "\n".join(lines)

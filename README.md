@@ -221,7 +221,9 @@ The commands below do all of the set-up and work, from a clone.
 | `make logic` | the trim register's testbench and reset test in Icarus |
 | `make flow` | the trim register through the ORFS sky130hd flow, with its slack and violations |
 | `signoff sim signoff/tatgain.toml model --corner tt` | the AGC model at one corner: block simulations, the model's figures and the step on transistors beside it |
+| `signoff sim signoff/tatgain.toml agcstart --corner tt --samples 20` | the AGC start on transistors over 20 fixed-seed mismatch samples |
 | `make iip3` | the two-tone IIP3 of the whole channel at tt in both gain states, then doc/iip3.rst (outside `make test` and CI) |
+| `make datasheet RUN="..."` | the datasheet's tables (doc/datasheet.rst), the results table above and the curves (`make curves`) from a finished `signoff run` in build/signoff/tatgain, with RUN naming that run |
 | `.ci/run` | installs the packages, builds the netlists and the layout, runs the unit tests, both sign-offs and prints the open items |
 
 `make venv` builds the project's Python environment in build/venv from
