@@ -183,7 +183,7 @@ the two.
 .. results: begin
 .. written by tools/results.py from the run named below
 
-The figures below come from ``signoff sim signoff/tatgain.toml sparam and model --corner tt at 256d8a6, 2026-12-23``. Each is the worst over the samples and reference values of its row at that corner.
+The figures below come from ``signoff run signoff/tatgain.toml in .ci/run at fd53cc5, fresh clone, 2026-12-23``. Each is the worst over the samples and reference values of its row at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -203,126 +203,279 @@ The figures below come from ``signoff sim signoff/tatgain.toml sparam and model 
      - ≥ 11
      - dB
      - 26.4
-     -
-     -
-     -
+     - 26
+     - 27.3
+     - 26.4
      - extracted core
    * - nf
      - sparam.nf_db
      - ≤ 5
      - dB
      - 2.33
-     -
-     -
-     -
+     - 3.02
+     - 1.96
+     - 1.74
      - extracted core
    * - s11
      - sparam.s11_db
      - ≤ -8
      - dB
      - -13.3
-     -
-     -
-     -
+     - -10.8
+     - -12
+     - -17.3
      - extracted core
    * - s11_tight (stretch)
      - sparam.s11_db
      - ≤ -10
      - dB
      - -13.3
-     -
-     -
-     -
+     - -10.8
+     - -12
+     - -17.3
      - extracted core
    * - k_high
      - sparam.k_min
      - ≥ 1
      -
      - 13.5
-     -
-     -
-     -
+     - 18
+     - 15.4
+     - 11.6
      - extracted core
    * - delta_high
      - sparam.delta_max
      - ≤ 1
      -
      - 0.65
+     - 0.685
+     - 0.683
+     - 0.687
+     - extracted core
+   * - k_low
+     - closedloop.k_min_low
+     - ≥ 1
+     -
+     - 16.5
+     - 31.6
+     - 15
+     - 9.03
+     - extracted core
+   * - delta_low
+     - closedloop.delta_max_low
+     - ≤ 1
+     -
+     - 0.65
+     - 0.625
+     - 0.662
+     - 0.688
+     - extracted core
+   * - backoff_typical
+     - closedloop.backoff_db
+     - ≥ 8
+     - dB
+     - 19.6
      -
      -
      -
      - extracted core
+   * - backoff
+     - closedloop.backoff_db
+     - ≥ 8
+     - dB
+     - 19.6
+     - 19.1
+     - 20.8
+     - 19.7
+     - extracted core
+   * - iq_trim
+     - trim.iq_error_pct
+     - ≤ 5
+     - %
+     - 0.941
+     - 1.03
+     - 2.45
+     - 0.358
+     - extracted core
+   * - iq_trim_mismatch
+     - trim.iq_error_pct
+     - ≤ 5
+     - %
+     - 1.16
+     -
+     -
+     -
+     - extracted core
+   * - iq_untrimmed (stretch)
+     - trim.iq_untrimmed_pct
+     - ≤ 30
+     - %
+     - 23.2
+     - 23.7
+     - 24.7
+     - 21.1
+     - extracted core
+   * - power
+     - power.p_mw
+     - ≤ 26
+     - mW
+     - 20.1
+     -
+     -
+     -
+     - extracted core
+   * - startup
+     - startup.settle_us
+     - ≤ 5
+     - us
+     - 1.2
+     - 1.29
+     - 1.32
+     - 1.12
+     - extracted core
+   * - stage2_pm
+     - stage2.pm_deg
+     - ≥ 45
+     - deg
+     - 180
+     - 180
+     - 180
+     - 143
+     - schematic
    * - agc_pm
      - model.pm_deg
      - ≥ 45
      - deg
      - 60
-     -
-     -
-     -
+     - 65.2
+     - 54.9
+     - 63.4
      - model
    * - agc_settle
      - model.settle_us
      - ≤ 0.4
      - us
-     - 0.302
-     -
-     -
-     -
+     - 0.369
+     - 0.395
+     - 0.231
+     - 0.309
      - model
    * - model_agreement
      - model.gain_error_db
      - ≤ 1
      - dB
      - 0.072
-     -
-     -
-     -
+     - 0.0735
+     - 0.0776
+     - 0.0825
      - model against extracted core
    * - iip3_rise (stretch)
      - model.iip3_rise_db
      - ≥ 8
      - dB
      - 13.5
-     -
-     -
-     -
+     - 13.2
+     - 14.9
+     - 13.9
      - model
+   * - logic_bench
+     - logic.failures
+     - ≤ 0
+     -
+     - 0
+     -
+     -
+     -
+     - RTL in Icarus
+   * - logic_reset
+     - logic.unknown_outputs
+     - ≤ 0
+     -
+     - 0
+     -
+     -
+     -
+     - RTL in Icarus
+   * - flow_setup
+     - flow.setup_slack_ns
+     - ≥ 0
+     - ns
+     - 41.6
+     -
+     -
+     -
+     - RTL through ORFS
+   * - flow_hold
+     - flow.hold_slack_ns
+     - ≥ 0
+     - ns
+     - 0.114
+     -
+     -
+     -
+     - RTL through ORFS
+   * - flow_violations
+     - flow.violations
+     - ≤ 0
+     -
+     - 0
+     -
+     -
+     -
+     - RTL through ORFS
+   * - settle_transistors (project)
+     - closedloop.settle_us
+     - ≤ 0.4
+     - us
+     - 0.321
+     - 0.335
+     - 0.265
+     - 0.31
+     - extracted core
    * - s21_iref (project)
      - sparam.s21_db
      - ≥ 11
      - dB
      - 26.3
-     -
-     -
-     -
+     - 26
+     - 27.3
+     - 26.4
      - extracted core
    * - nf_iref (project)
      - sparam.nf_db
      - ≤ 5
      - dB
      - 2.34
-     -
-     -
-     -
+     - 3.04
+     - 1.97
+     - 1.74
      - extracted core
    * - s11_iref (project)
      - sparam.s11_db
      - ≤ -8
      - dB
      - -13.2
-     -
-     -
-     -
+     - -10.7
+     - -11.9
+     - -17.3
      - extracted core
    * - k_high_iref (project)
      - sparam.k_min
      - ≥ 1
      -
      - 13.6
-     -
-     -
-     -
+     - 18.1
+     - 15.5
+     - 11.6
+     - extracted core
+   * - backoff_iref (project)
+     - closedloop.backoff_db
+     - ≥ 8
+     - dB
+     - 19.6
+     - 19
+     - 20.8
+     - 19.7
      - extracted core
    * - s21_mismatch (project)
      - sparam.s21_db
@@ -333,26 +486,69 @@ The figures below come from ``signoff sim signoff/tatgain.toml sparam and model 
      -
      -
      - extracted core
+   * - backoff_mismatch (project)
+     - closedloop.backoff_db
+     - ≥ 8
+     - dB
+     - 19.1
+     -
+     -
+     -
+     - extracted core
+   * - shunt_gate_pole (project)
+     - driver.gate_pole_mhz
+     - ≥ 30
+     - MHz
+     - 38.7
+     - 33
+     - 38.5
+     - 46.7
+     - schematic
+   * - shunt_gate_pole_ff_hot (project)
+     - driver.gate_pole_mhz
+     - ≥ 30
+     - MHz
+     -
+     -
+     -
+     - 40.1
+     - schematic
    * - settle_agreement (project)
      - model.settle_disagreement_pct
      - ≤ 30
      - %
-     - 5.83
-     -
-     -
-     -
+     - 15.1
+     - 17.9
+     - 13
+     - 0.306
      - model against extracted core
    * - gain_slope (project)
      - model.gain_slope_worst_db_per_mv
      - ≤ 0
      - dB/mV
      - -0.0765
+     - -0.0572
+     - -0.0489
+     - -0.065
+     - extracted core
+   * - agc_start_mismatch (stretch) (project)
+     - agcstart.start_dbm
+     - ≥ -50
+     - dBm
+     - -47.5
      -
      -
      -
      - extracted core
-
-The run gave no figure for k_low, delta_low, backoff_typical, backoff, iq_trim, iq_trim_mismatch, iq_untrimmed, power, startup, stage2_pm, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations, settle_transistors, backoff_iref, backoff_mismatch, shunt_gate_pole, shunt_gate_pole_ff_hot.
+   * - agc_start_3sigma (stretch) (project)
+     - agcstart.start_dbm
+     - ≥ -50
+     - dBm
+     - -48.6
+     -
+     -
+     -
+     - extracted core
 
 The conditions of every row are listed below.
 
@@ -436,6 +632,10 @@ The conditions of every row are listed below.
      - 1-dB settling after the -50 to -20 dBm step, model against transistors at the same corner
    * - gain_slope
      - largest slope of small-signal gain against vctl - vref over the driver's range
+   * - agc_start_mismatch
+     - input for 1 dB of gain reduction by the settled loop, lowest of 20 fixed-seed mismatch samples, against the -50 dBm weak level
+   * - agc_start_3sigma
+     - mean less three sigma of the input for 1 dB of gain reduction over 20 fixed-seed mismatch samples, against the -50 dBm weak level
 
 .. results: end
 
@@ -494,7 +694,90 @@ of its target.
 .. untrimmed: begin
 .. written by tools/results.py from the run named below
 
-``signoff sim signoff/tatgain.toml sparam and model --corner tt at 256d8a6, 2026-12-23`` has no run of the trim bench, so the untrimmed current is not given here.
+The currents below come from the trim bench of ``signoff run signoff/tatgain.toml in .ci/run at fd53cc5, fresh clone, 2026-12-23``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 10 10 12
+
+   * - Corner
+     - iref (of nominal)
+     - At the reset code (mA)
+     - Error (%)
+     - Code found
+     - After trim (mA)
+   * - tt
+     - 0.8
+     - 3.84
+     - 23.2
+     - 26
+     - 5.01
+   * - tt
+     - 1
+     - 4.76
+     - 4.9
+     - 14
+     - 5.05
+   * - tt
+     - 1.2
+     - 5.66
+     - 13.3
+     - 5
+     - 4.97
+   * - ss_hot
+     - 0.8
+     - 3.82
+     - 23.7
+     - 26
+     - 4.99
+   * - ss_hot
+     - 1
+     - 4.73
+     - 5.3
+     - 14
+     - 5.03
+   * - ss_hot
+     - 1.2
+     - 5.65
+     - 12.9
+     - 5
+     - 4.95
+   * - ss_cold
+     - 0.8
+     - 3.76
+     - 24.7
+     - 26
+     - 4.91
+   * - ss_cold
+     - 1
+     - 4.67
+     - 6.7
+     - 14
+     - 4.95
+   * - ss_cold
+     - 1.2
+     - 5.56
+     - 11.2
+     - 5
+     - 4.88
+   * - ff_cold
+     - 0.8
+     - 3.95
+     - 21.1
+     - 24
+     - 4.99
+   * - ff_cold
+     - 1
+     - 4.89
+     - 2.3
+     - 12
+     - 4.98
+   * - ff_cold
+     - 1.2
+     - 5.82
+     - 16.4
+     - 4
+     - 4.98
 
 .. untrimmed: end
 
@@ -517,44 +800,47 @@ level at which the channel must still be in high gain.
 .. agc start: begin
 .. written by tools/results.py from the run named below
 
-The AGC start below comes from ``signoff sim signoff/tatgain.toml sparam and model --corner tt at 256d8a6, 2026-12-23``. The spread is taken over the mismatch samples of that run which print the AGC start.
+The AGC start below comes from ``signoff run signoff/tatgain.toml in .ci/run at fd53cc5, fresh clone, 2026-12-23``, from the model at each corner and from the agcstart bench over the run's mismatch samples.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 10 12 12 10
+   :widths: 12 12 10 12 12 12 10
 
    * - Corner
-     - AGC start (dBm)
+     - Model (dBm)
      - Samples
+     - Mean (dBm)
      - Least (dBm)
      - Greatest (dBm)
      - Sigma (dB)
    * - tt
      - -45.2
-     -
-     -
-     -
-     -
+     - 20
+     - -44.9
+     - -47.5
+     - -43.1
+     - 1.25
    * - ss_hot
+     - -44.2
      -
      -
      -
      -
      -
    * - ss_cold
+     - -46.9
      -
      -
      -
      -
      -
    * - ff_cold
+     - -45.8
      -
      -
      -
      -
      -
-
-No mismatch sample of this run prints the AGC start, so its spread is not given.
 
 .. agc start: end
 
@@ -750,7 +1036,8 @@ footer. Each plot holds the corners named in its legend.
 
    S21 and noise figure from 2.0 to 2.9 GHz in high gain with no signal, from
    the sparam bench (sparam_curves.csv). The band from 2.40 to 2.48 GHz is
-   shaded.
+   shaded. Note that the gain peaks between 2.20 and 2.26 GHz, so S21 falls
+   by 0.3 to 0.45 dB across the band.
 
 .. figure:: curve_agc.png
    :width: 600px

@@ -138,9 +138,12 @@ Each was worked on the design as it stands.
        corner: the chains from the detector's hold node to vctl, the shunt
        gate and the first-stage current, at every control, and the
        detector's step response. The model and the transistors agree on
-       the -20 dBm gain within 0.08 dB at every corner, and on settling
-       within 6% at tt and 2% at ss_hot, but not at ss_cold and ff_cold
-       (85 and 90%), which stays open in signoff/pending.
+       the -20 dBm gain within 0.08 dB at every corner. Settling agreed at
+       tt and ss_hot only until the model took in stage 2's input coupling
+       and the detector's release after overload (doc/failures.rst). It
+       then agrees within 15, 18, 13 and 0.3% at tt, ss_hot, ss_cold and
+       ff_cold (``signoff sim`` of the model bench at each corner,
+       2026-12-23).
    * - S2
      - A mismatch between the detector and its replica can close the shunt
        with no signal, and no row runs mismatch on it.
@@ -204,13 +207,14 @@ fresh clone. The cases below were found and worked as follows.
      - Every leaf schematic carried a net label on each pin and no wire, and
        two were written by a generator.
      - serious
-     - lna_input, gain_shunt and trim_mirror are drawn by hand with wires,
-       pins and size notes. stage2, detector and agc_driver follow, and are
-       listed in signoff/pending.
+     - Every leaf cell is drawn by hand with wires, pins and size notes,
+       lna_input, gain_shunt and trim_mirror first and stage2, detector and
+       agc_driver after them. The generator and its test are removed.
      - each new netlist compared with the one before, device by device; LVS
        of the drawn core against the three schematics
-     - The three netlists match the old ones in every device, parameter,
-       port and connection. LVS of lna_core matches 38 devices and 17 ports.
+     - Each of the six netlists matches the one before it in every device,
+       parameter, port and connection. LVS of lna_core matches 38 devices
+       and 17 ports.
    * - F3
      - ``make typical`` failed on a machine whose Python lacks numpy, because
        only CI installed the packages.
@@ -228,12 +232,16 @@ fresh clone. The cases below were found and worked as follows.
        to the driver's threshold of 7.9 mV, so the AGC start moves by several
        dB over samples.
      - minor
-     - The datasheet is to give the AGC start with its spread over 20
-       samples.
-     - the datasheet, listed in signoff/pending
-     - Open. The model prints the AGC start at each corner (-45.2 dBm at
-       tt), but its spread over 20 samples has no bench yet. S21 and back-off over 20 samples are held by s21_mismatch and
-       backoff_mismatch.
+     - The datasheet gives the AGC start with its spread over 20 samples.
+     - the agcstart bench over 20 fixed-seed samples at tt, with the
+       stretch rows agc_start_mismatch and agc_start_3sigma; datasheet
+       section 7
+     - Over the 20 samples the start has a mean of -44.9 dBm and a sigma
+       of 1.25 dB, from -47.5 to -43.1 dBm (``signoff sim`` of the agcstart
+       bench with 20 samples, 2026-12-23). The no-signal offset has a sigma
+       of 2.1 mV and moves the start by about 0.56 dB/mV. The lowest
+       start is 2.5 dB above the -50 dBm weak level. S21 and back-off over
+       20 samples are held by s21_mismatch and backoff_mismatch.
    * - F5
      - A deck run without ``ngbehavior=hsa`` reads SKY130 wrongly and prints
        no warning, and the block benches relied on the folder they ran from.

@@ -134,7 +134,8 @@ def write_sheet(tmp_path, starts=("tt", "ss_hot"), samples=(-44.0, -47.5, -45.0)
                                 for index, value in enumerate(samples, start=1)})
     write_logs(runs, "trim", {"tt": "trim_code = 14\niq_ma = 5.047\niq_untrimmed_ma = 4.210\niq_untrimmed_pct = 15.8\n",
                               "tt_iref_scale_0.8": "trim_code = 26\niq_ma = 5.01\niq_untrimmed_ma = 3.84\n"
-                                                   "iq_untrimmed_pct = 23.2\n"})
+                                                   "iq_untrimmed_pct = 23.2\n",
+                              "tt_iref_scale_0.8_sample_3": "trim_code = 27\n"})
     (runs / "bench" / "tt").mkdir()
     (runs / "bench" / "tt" / "cells.spice").write_text(results.EXTRACTED)
     sheet = tmp_path / "datasheet.rst"
@@ -206,3 +207,9 @@ def test_model_figures_name_the_model(tmp_path):
 def test_markup_in_cells_is_escaped():
     assert results.literal("|delta|, largest") == "\\|delta\\|, largest"
     assert results.list_table(["Row"], [["a*b"]], [10])[-1] == "   * - a\\*b"
+
+
+def test_trim_register_figures_name_the_rtl(tmp_path):
+    runs = write_runs(tmp_path, [])
+    assert results.source(runs, "logic.failures") == "RTL in Icarus"
+    assert results.source(runs, "flow.setup_slack_ns") == "RTL through ORFS"

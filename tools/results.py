@@ -50,6 +50,9 @@ CLOSED_LOOP = ("backoff_db", "filter_settled_strong_v", "filter_drift_mv", "sett
 TRANSISTOR_FIGURES = {"model.gain_slope_worst_db_per_mv"}
 COMPARED_FIGURES = {"model.gain_error_db", "model.settle_disagreement_pct"}
 
+# benches of the trim register, which simulate no circuit netlist
+LOGIC = {"logic": "RTL in Icarus", "flow": "RTL through ORFS"}
+
 
 def netlist(runs, bench):
     """What each run of a bench simulated: the extracted core, or schematics only."""
@@ -65,6 +68,8 @@ def netlist(runs, bench):
 def source(runs, figure):
     """Where a figure comes from: the model, the extracted core or schematics."""
     bench = figure.split(".")[0]
+    if bench in LOGIC:
+        return LOGIC[bench]
     simulated = netlist(runs, bench)
     if bench != "model" or figure in TRANSISTOR_FIGURES:
         return simulated
@@ -230,14 +235,15 @@ def untrimmed(runs, run):
     for corner in CORNERS:
         found = []
         for folder in Path(runs, "trim").glob(f"{corner}*"):
-            suffix = folder.name[len(corner):]
-            if suffix and not suffix.startswith("_iref_scale_"):
+            # the nominal sample at each reference; mismatch samples are rows of their own
+            scale = re.fullmatch(r"(?:_iref_scale_([0-9.]+))?", folder.name[len(corner):])
+            if scale is None:
                 continue
             figures = printed(folder / "command.log")
             missing = [name for name in UNTRIMMED if name not in figures]
             if missing:
                 raise ValueError(f"{folder / 'command.log'}: no {', '.join(missing)}")
-            found.append((float(suffix.removeprefix("_iref_scale_") or 1.0), figures))
+            found.append((float(scale[1] or 1.0), figures))
         for scale, figures in sorted(found, key=lambda item: item[0]):
             entries.append([corner, f"{scale:g}", f"{figures['iq_untrimmed_ma']:.2f}",
                             f"{figures['iq_untrimmed_pct']:.1f}", f"{figures['trim_code']:.0f}",

@@ -34,7 +34,7 @@ The coils Lg, Ls, Ld and Lsh are lumped models with a Q of 10 at 2.44 GHz
 
 <!-- results: begin -->
 <!-- written by tools/results.py from the run named below -->
-Figures of `signoff run signoff/tatgain.toml, from .ci/run in a fresh clone, 2026-12-23`, worst over samples and `at` values at each corner.
+Figures of `signoff run signoff/tatgain.toml in .ci/run at fd53cc5, fresh clone, 2026-12-23`, worst over samples and `at` values at each corner.
 
 | Row | Figure | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|---|---|---|
@@ -54,18 +54,29 @@ Figures of `signoff run signoff/tatgain.toml, from .ci/run in a fresh clone, 202
 | power | power.p_mw | ≤ 26 | mW | 20.1 |  |  |  | extracted core |
 | startup | startup.settle_us | ≤ 5 | us | 1.2 | 1.29 | 1.32 | 1.12 | extracted core |
 | stage2_pm | stage2.pm_deg | ≥ 45 | deg | 180 | 180 | 180 | 143 | schematic |
+| agc_pm | model.pm_deg | ≥ 45 | deg | 60 | 65.2 | 54.9 | 63.4 | model |
+| agc_settle | model.settle_us | ≤ 0.4 | us | 0.369 | 0.395 | 0.231 | 0.309 | model |
+| model_agreement | model.gain_error_db | ≤ 1 | dB | 0.072 | 0.0735 | 0.0776 | 0.0825 | model against extracted core |
+| iip3_rise (stretch) | model.iip3_rise_db | ≥ 8 | dB | 13.5 | 13.2 | 14.9 | 13.9 | model |
+| logic_bench | logic.failures | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
+| logic_reset | logic.unknown_outputs | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
+| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 41.6 |  |  |  | RTL through ORFS |
+| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.114 |  |  |  | RTL through ORFS |
+| flow_violations | flow.violations | ≤ 0 |  | 0 |  |  |  | RTL through ORFS |
 | settle_transistors | closedloop.settle_us | ≤ 0.4 | us | 0.321 | 0.335 | 0.265 | 0.31 | extracted core |
 | s21_iref | sparam.s21_db | ≥ 11 | dB | 26.3 | 26 | 27.3 | 26.4 | extracted core |
 | nf_iref | sparam.nf_db | ≤ 5 | dB | 2.34 | 3.04 | 1.97 | 1.74 | extracted core |
 | s11_iref | sparam.s11_db | ≤ -8 | dB | -13.2 | -10.7 | -11.9 | -17.3 | extracted core |
 | k_high_iref | sparam.k_min | ≥ 1 |  | 13.6 | 18.1 | 15.5 | 11.6 | extracted core |
 | backoff_iref | closedloop.backoff_db | ≥ 8 | dB | 19.6 | 19 | 20.8 | 19.7 | extracted core |
-| s21_mismatch | sparam.s21_db | ≥ 11 | dB | 25.9 |  |  |  | extracted core |
-| backoff_mismatch | closedloop.backoff_db | ≥ 8 | dB | 19.3 |  |  |  | extracted core |
+| s21_mismatch | sparam.s21_db | ≥ 11 | dB | 26.1 |  |  |  | extracted core |
+| backoff_mismatch | closedloop.backoff_db | ≥ 8 | dB | 19.1 |  |  |  | extracted core |
 | shunt_gate_pole | driver.gate_pole_mhz | ≥ 30 | MHz | 38.7 | 33 | 38.5 | 46.7 | schematic |
 | shunt_gate_pole_ff_hot | driver.gate_pole_mhz | ≥ 30 | MHz |  |  |  | 40.1 | schematic |
-
-No figure yet: agc_pm, agc_settle, model_agreement, iip3_rise, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations.
+| settle_agreement | model.settle_disagreement_pct | ≤ 30 | % | 15.1 | 17.9 | 13 | 0.306 | model against extracted core |
+| gain_slope | model.gain_slope_worst_db_per_mv | ≤ 0 | dB/mV | -0.0765 | -0.0572 | -0.0489 | -0.065 | extracted core |
+| agc_start_mismatch (stretch) | agcstart.start_dbm | ≥ -50 | dBm | -47.5 |  |  |  | extracted core |
+| agc_start_3sigma (stretch) | agcstart.start_dbm | ≥ -50 | dBm | -48.6 |  |  |  | extracted core |
 
 Closed-loop figures at each corner, with the reference at nominal.
 
@@ -277,11 +288,13 @@ the row shunt_gate_pole_ff_hot, which adds one run of a block deck.
 
 ## 10. Open items
 
-`signoff/pending` lists what is not met or not built. The project row
-settle_agreement misses at ss_cold and ff_cold, where the model settles in
-under 0.05 us and the transistors in about 0.3 us, because the transistors'
-gain dips further than the model's while the driver is saturated after the
-step (doc/failures.rst). The AGC start's spread over 20 mismatch samples has
-no bench yet, and the datasheet is not written. Every binding row of the
-specification that has a bench, the model's included, is met at every corner
-in the runs by hand of 2026-12-23, with the extracted core.
+`signoff/pending` is empty: every row of the specification has its bench and
+is met at every corner in the CI run named in section 2, and every part of
+the specification is built. Two results are recorded but gate nothing. The
+stretch rows agc_start_mismatch and agc_start_3sigma print the AGC start over
+20 mismatch samples (datasheet, section 7). The two-tone run `make iip3`,
+outside CI, finds the high-gain IM3 slope at 2.5 and the IIP3 6 dB under
+the model's, because the shunt at rest is left out of the model
+(doc/iip3.rst and doc/failures.rst).
+
+The datasheet is `doc/datasheet.rst`.
