@@ -81,31 +81,31 @@ def finish(fig, axes, path):
     plt.close(fig)
 
 
-def sparam_plot(curves, run, path):
-    fig, (gain, noise) = figure(2, run)
+def two_panels(curves, run, path, x, columns, titles, band=None):
+    """Two columns of every corner's curves against one, side by side."""
+    fig, axes = figure(2, run)
     for corner, data in curves.items():
-        gain.plot(data["frequency_ghz"], data["s21_db"], color=COLOURS.get(corner), label=corner, linewidth=1)
-        noise.plot(data["frequency_ghz"], data["nf_db"], color=COLOURS.get(corner), label=corner, linewidth=1)
-    for axis, label in ((gain, "S21 (dB)"), (noise, "Noise figure (dB)")):
-        axis.axvspan(*BAND_GHZ, color="0.92")
-        axis.set_xlabel("Frequency (GHz)", fontsize=8)
+        for axis, (column, _) in zip(axes, columns):
+            axis.plot(data[x[0]], data[column], color=COLOURS.get(corner), label=corner, linewidth=1)
+    for axis, (_, label), title in zip(axes, columns, titles):
+        if band:
+            axis.axvspan(*band, color="0.92")
+        axis.set_xlabel(x[1], fontsize=8)
         axis.set_ylabel(label, fontsize=8)
-    gain.set_title("High gain, no signal", fontsize=8)
-    noise.set_title("Source at 290 K", fontsize=8)
-    finish(fig, [gain, noise], path)
+        axis.set_title(title, fontsize=8)
+    finish(fig, list(axes), path)
+
+
+def sparam_plot(curves, run, path):
+    two_panels(curves, run, path, ("frequency_ghz", "Frequency (GHz)"),
+               (("s21_db", "S21 (dB)"), ("nf_db", "Noise figure (dB)")),
+               ("High gain, no signal", "Source at 290 K"), BAND_GHZ)
 
 
 def agc_plot(curves, run, path):
-    fig, (gain, linearity) = figure(2, run)
-    for corner, data in curves.items():
-        gain.plot(data["input_dbm"], data["gain_db"], color=COLOURS.get(corner), label=corner, linewidth=1)
-        linearity.plot(data["input_dbm"], data["iip3_dbm"], color=COLOURS.get(corner), label=corner, linewidth=1)
-    for axis, label in ((gain, "Gain (dB)"), (linearity, "IIP3 (dBm)")):
-        axis.set_xlabel("Input power (dBm)", fontsize=8)
-        axis.set_ylabel(label, fontsize=8)
-    gain.set_title("Settled gain with the AGC (model)", fontsize=8)
-    linearity.set_title("IIP3 with the AGC (model)", fontsize=8)
-    finish(fig, [gain, linearity], path)
+    two_panels(curves, run, path, ("input_dbm", "Input power (dBm)"),
+               (("gain_db", "Gain (dB)"), ("iip3_dbm", "IIP3 (dBm)")),
+               ("Settled gain with the AGC (model)", "IIP3 with the AGC (model)"))
 
 
 def step_plot(model, transistors, run, path):
