@@ -280,11 +280,11 @@ outside that mode.
 
 ## 9. Continuous integration
 
-`.ci/run` took 469 s of wall time on a machine with 8 cores, in a fresh
-clone with an empty HOME on 2026-12-23, and used 45.4 minutes of CPU time.
-The same `.ci/run` under `taskset -c 0,1`, so on two cores, took 1311 s,
-within CI's limit of 120 minutes. That run came one commit earlier, before
-the row shunt_gate_pole_ff_hot, which adds one run of a block deck.
+`.ci/run` at fd53cc5 took 1318 s of wall time on a machine with 8 cores, in
+a fresh clone with an empty HOME on 2026-12-23, and used 108 minutes of CPU
+time. The same commit under `taskset -c 0,1`, so on two cores, took 3716 s,
+within CI's limit of 120 minutes. The channel's rows took 670 s of the 8-core
+run and the three planted faults 580 s.
 
 ## 10. Open items
 
