@@ -119,8 +119,7 @@ for control in controls:
     columns["iq"].append(-1e3 * session.scalar("i(vsupply_lna)"))
     columns["vg"].append(session.scalar("v(xdut.vg_shunt)"))
     stage2_bias = session.scalar(f"v({m3.pins[1]})")
-    bench.carrier_ac(session, "vport1")
-    columns["gain"].append(float(measure.db(2 * session.vector("v(rf_out)")[0])))
+    columns["gain"].append(bench.carrier_gain_db(session))
     columns["gate"].append(abs(differential(session, m1.pins[1], m1.pins[2])))
     columns["stage2"].append(abs(differential(session, m3.pins[1], m3.pins[2])))
     session.command(f"noise v(rf_out) vport1 lin 1 {channel.FREQUENCY} {channel.FREQUENCY}")
@@ -133,8 +132,7 @@ for control in controls:
     bench.set_params(session, ishift=f"{STAGE2_SHIFT_UA}u")
     session.command("op")
     shifted_bias = session.scalar(f"v({m3.pins[1]})")
-    bench.carrier_ac(session, "vport1")
-    columns["stage2_slope"].append((float(measure.db(2 * session.vector("v(rf_out)")[0])) - columns["gain"][-1])
+    columns["stage2_slope"].append((bench.carrier_gain_db(session) - columns["gain"][-1])
                                    / (shifted_bias - stage2_bias))
     bench.set_params(session, ishift=0)
 
@@ -159,8 +157,7 @@ for forced in FORCED_BIAS_UA:
     session.command("op")
     bias_iq.append(-1e3 * session.scalar("i(vsupply_lna)"))
     bias_d1.append(session.scalar("v(xdut.d1)"))
-    bench.carrier_ac(session, "vport1")
-    bias_gain.append(float(measure.db(2 * session.vector("v(rf_out)")[0])))
+    bias_gain.append(bench.carrier_gain_db(session))
 if bias_iq[-1] < max(columns["iq"]):
     raise measure.MeasureError(f"the forced bias reached {bias_iq[-1]:.2f} mA, short of the "
                                f"{max(columns['iq']):.2f} mA that the control gives")

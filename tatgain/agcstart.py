@@ -214,7 +214,7 @@ def gain_sweep(session, replica_volts, rest_mv, step_mv=CONTROL_STEP_MV):
         hold(session, replica_volts + control / 1e3, replica_volts)
         controls.append(control)
         session.command("op")
-        gains.append(float(measure.db(2 * bench.carrier_ac(session, "vport1", "rf_out"))))
+        gains.append(bench.carrier_gain_db(session))
         if gains[-1] <= max(gains) - SWEEP_DROP_DB:
             return numpy.array(controls), numpy.array(gains)
 

@@ -34,6 +34,11 @@ def carrier_ac(session, source, node=None):
     return complex(session.vector(f"v({node})")[0]) if node else None
 
 
+def carrier_gain_db(session):
+    """Transducer gain at the carrier, port 1 driven from its 50 ohm source."""
+    return float(measure.db(2 * carrier_ac(session, "vport1", "rf_out")))
+
+
 def filter_inputs(cells):
     """The nodes on the far side of the filter resistors from vctl and vref."""
     circuits = netlist.channel_circuits(cells, [channel.ROOT / level for level in channel.LEVELS])
