@@ -556,8 +556,9 @@ class Channel:
             bias_lag.move(self.path_poles("bias", float(numpy.interp(iq, iq_rising, self.control))))
             gate = shunt_lag(float(numpy.interp(control, self.control, self._gate)))
             iq = bias_lag(self.iq_ma(control))
-            shift = coupling_decay * (shift + self.coupling_gain * (self._d1(iq) - drain))
-            drain = self._d1(iq)
+            moved = self._d1(iq)
+            shift = coupling_decay * (shift + self.coupling_gain * (moved - drain))
+            drain = moved
             shunt_db = float(numpy.interp(gate, self._gate, self._shunt_db))
             small = shunt_db + self._bias_gain(iq) - self._bias_gain(self.p.iq_ma[0]) \
                 + float(self._at(self.p.stage2_db_per_v, shunt_control)) * shift
