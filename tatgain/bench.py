@@ -83,7 +83,10 @@ def two_port(session, sweep):
         session.command(f"alter {quiet} acmag=0")
         session.command(f"ac {sweep}")
         columns.append((session.vector("frequency").real, session.vector("v(rf_in)"), session.vector("v(rf_out)")))
-    session.command("alter vport1 acmag=0")
+
+    # both ports quiet again, so that a later analysis sees port 2 as a plain 50 ohm load
+    for port in ("vport1", "vport2"):
+        session.command(f"alter {port} acmag=0")
     (frequency, v1_drive1, v2_drive1), (_, v1_drive2, v2_drive2) = columns
     return frequency, measure.s_matrix(v1_drive1, v2_drive1, v1_drive2, v2_drive2)
 
