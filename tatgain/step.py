@@ -11,7 +11,7 @@ from tatgain import bench, channel, measure
 
 WEAK_DBM, STRONG_DBM = -50.0, -20.0
 PERIOD = 1 / channel.FREQUENCY
-WEAK_RUN = round(150e-9 / PERIOD) * PERIOD
+WEAK_RUN = round(800e-9 / PERIOD) * PERIOD
 STEP_RUN = 1.2e-6
 WINDOW = 50e-9
 DRIFT_SPAN = 200e-9
@@ -20,9 +20,9 @@ SETTLE_BAND_DB = 1.0
 
 # A tighter reltol keeps the detector's rectified millivolts honest; the
 # back-off moved by 0.01 dB from 1e-3 to 1e-4 at tt.
-# The held state holds the replica's output as well as the filter, because a
-# -20 dBm tone pulls vref down by about 6 mV and the filter alone left the
-# shunt gate 0.14 V short of its settled value at tt.
+# The held state holds the replica's output as well as the filter. A -20 dBm
+# tone now moves vref by only about 0.3 mV, but a replica left free drifts
+# with the supply coupling of each state and moves the shunt gate with it.
 HOLD = f"""
 .option reltol=1e-4
 .param vfilt=0 vreplica=0 rhold=1e12
@@ -51,6 +51,7 @@ class Step:
     settled_filter: float
     settled_replica: float
     drift: float
+    weak_drift: float
     settled: bool
     centres: numpy.ndarray
     envelope_db: numpy.ndarray
@@ -59,7 +60,12 @@ class Step:
 
 
 def run(session):
-    """-50 dBm from the no-signal state, then the step to -20 dBm, long enough to settle."""
+    """-50 dBm from the no-signal state until the filter settles, then the step to -20 dBm.
+
+    The filter's time constant is about 250 ns, so the weak state runs for 800 ns and its
+    gain is read over the last 50 ns, with the filter's drift over its last 200 ns bounded
+    as after the step.
+    """
     weak, strong = source_amplitude(WEAK_DBM), source_amplitude(STRONG_DBM)
     session.command(f"alterparam rf_amp={weak}")
     session.command(f"alterparam step_amp={strong - weak}")
@@ -74,10 +80,13 @@ def run(session):
     replica_volts = session.vector(f"v({channel.REPLICA})")
     supply_lna = -session.vector("i(vsupply_lna)")
 
-    # weak signal: the loop at rest
+    # weak signal, settled
     gain_weak = measure.transducer_gain_db(
         measure.tone_amplitude(time, output, channel.FREQUENCY, WEAK_RUN - WINDOW, WEAK_RUN), weak)
-    bench.report("filter_weak_v", float(filter_volts[time <= WEAK_RUN][-1]))
+    before = time <= WEAK_RUN
+    weak_drift = measure.drift(time[before], filter_volts[before], DRIFT_SPAN, 5e-9)
+    bench.report("filter_weak_v", float(filter_volts[before][-1]))
+    bench.report("filter_drift_weak_mv", weak_drift * 1e3, "%.4f")
     bench.report("gain_weak_db", gain_weak)
 
     # settled state at -20 dBm: the filter must have stopped moving
@@ -87,7 +96,7 @@ def run(session):
     settled_replica = measure.time_average(time, replica_volts, stop - 10e-9)
     bench.report("filter_settled_strong_v", settled_filter)
     bench.report("filter_drift_mv", drift * 1e3, "%.4f")
-    settled = abs(drift) <= DRIFT_LIMIT
+    settled = abs(drift) <= DRIFT_LIMIT and abs(weak_drift) <= DRIFT_LIMIT
 
     # settling of the gain after the step
     centres, envelope = measure.gain_envelope_db(time, output, strong, channel.FREQUENCY, WEAK_RUN, stop)
@@ -96,13 +105,14 @@ def run(session):
     if settled:
         settle = (measure.settle_within(centres, envelope, final, SETTLE_BAND_DB) - WEAK_RUN) * 1e6
     return Step(time, output, filter_volts, replica_volts, supply_lna, gain_weak, settled_filter,
-                settled_replica, drift, settled, centres - WEAK_RUN, envelope, final, settle)
+                settled_replica, drift, weak_drift, settled, centres - WEAK_RUN, envelope, final, settle)
 
 
 def require_settled(settled):
-    if not settled.settled:
-        raise measure.MeasureError(f"the filter still moves {settled.drift * 1e3:.2f} mV over the last "
-                                   f"{DRIFT_SPAN * 1e9:.0f} ns, so the run has not settled")
+    for state, drift in (("-50 dBm", settled.weak_drift), ("-20 dBm", settled.drift)):
+        if abs(drift) > DRIFT_LIMIT:
+            raise measure.MeasureError(f"the filter still moves {drift * 1e3:.2f} mV over the last "
+                                       f"{DRIFT_SPAN * 1e9:.0f} ns at {state}, so the run has not settled")
 
 
 def hold(session, settled):

@@ -369,8 +369,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -1220 0 1 {name=l28 lab=vdd}
 C {lab_wire.sym} 1760 -760 0 0 {name=l29 lab=rest}
-T {0.38 uA, rest 80 to
-140 mV below threshold} 1700 -1060 0 0 0.2 0.2 {}
+T {0.38 uA, rest 150 to
+200 mV below threshold} 1700 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 -1220 0 0 {name=M18 W=6 L=0.35 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

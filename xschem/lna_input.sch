@@ -67,7 +67,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1290 -400 0 1 {name=l3 lab=vss}
 C {lab_wire.sym} 1220 -300 0 0 {name=l4 lab=mid}
-T {M2 as M1, so MBc:M2 = 1:10 keeps VDS(M1) = VDS(MB)} 1250 -360 0 0 0.2 0.2 {}
+T {M2 as M1. MBc at 1:6.7 of M2 puts VDS(MB) within 10 mV of VDS(M1)} 1250 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -370 0 0 {name=C6 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -370 0 0 {name=C7 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 T {2 pF holds the cascode gate at RF ground} 290 -450 0 0 0.2 0.2 {}
