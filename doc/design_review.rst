@@ -96,9 +96,10 @@ covers the fault and its result in the sign-off run named in section 4.
      - model.iip3_rise_db; ``make iip3`` (two tones on transistors)
      - The model gives a rise of 13.2 to 14.9 dB (``signoff sim`` of the
        model bench at each corner, 2026-12-23). The two-tone run at tt
-       (doc/iip3.rst) gives -19.4 and -3.4 dBm, a rise of 16 dB, where the
-       model gives -13.3 and 0.2 dBm. In high gain the shunt at rest, not
-       stage 2, limits IIP3 (doc/failures.rst).
+       (Tatgain two-tone IIP3, section 2) gives -19.4 and -3.4 dBm, a rise
+       of 16 dB, where the model gives -13.3 and 0.2 dBm. In high gain the shunt at rest, not
+       stage 2, limits IIP3 (Tatgain design failures, section 1). Section 4
+       below takes it further (G2).
    * - R9
      - M1's gate pole sits near 5 MHz.
      - minor
@@ -140,7 +141,8 @@ Each was worked on the design as it stands.
        detector's step response. The model and the transistors agree on
        the -20 dBm gain within 0.08 dB at every corner. Settling agreed at
        tt and ss_hot only until the model took in stage 2's input coupling
-       and the detector's release after overload (doc/failures.rst). It
+       and the detector's release after overload (Tatgain design failures,
+       section 1). It
        then agrees within 15, 18, 13 and 0.3% at tt, ss_hot, ss_cold and
        ff_cold (``signoff sim`` of the model bench at each corner,
        2026-12-23).

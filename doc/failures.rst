@@ -116,6 +116,17 @@ fix is in the sources named.
        in the held state against 37.0 mV in the transient.
      - The low state holds the replica's output at its settled value too.
        The shunt gate then lies within 13 mV of the transient's.
+   * - closedloop, weak state
+     - The -50 dBm gain was read 100 to 150 ns after the tone started, while
+       the filter still rose with its time constant of about 250 ns. At tt
+       vctl - vref was 1.5 mV at 150 ns against 3.5 mV at 1.5 us (one
+       transient of the -50 dBm tone, run apart from the benches on
+       2026-12-23), so a mismatch sample near the AGC start would read high
+       gain and overstate back-off.
+     - The weak state runs 800 ns and its gain is read over the last 50 ns.
+       The filter's drift over its last 200 ns is printed and bounded by
+       1 mV, as after the step. At tt the drift is 0.23 mV and the weak gain
+       26.27 dB (``signoff sim`` of closedloop at tt, 2026-12-23).
    * - agc_driver block bench
      - The shunt gate's load in the bench was a copy of Msh of 40 um, where
        the cell has 100 um, so the gate pole read 2.5 times too little gate
