@@ -844,6 +844,16 @@ The AGC start below comes from ``signoff run signoff/tatgain.toml in .ci/run at 
 
 .. agc start: end
 
+The loop raises the intercept as it lowers the gain. The twotone bench
+measures IIP3 on transistors at every corner in high gain with the loop at
+rest and in the -20 dBm state with the filter and replica held at their
+settled values, so that the tones do not move the loop. The model bench runs
+the same two-tone and its own at the same levels, and row iip3_agreement of
+section 4 holds the two within 1.5 dB.
+
+.. intercept: begin
+.. intercept: end
+
 8. Trim register
 ================
 

@@ -116,6 +116,9 @@ Between.
 .. agc start: begin
 .. agc start: end
 
+.. intercept: begin
+.. intercept: end
+
 Tail.
 """
 
@@ -126,11 +129,17 @@ def write_logs(runs, bench, logs):
         (runs / bench / folder / "command.log").write_text(text)
 
 
+TWOTONE = ("iip3_high_dbm = -18.90\niip3_high_level_dbm = -45.0\nim3_slope_high = 2.72\nim3_slope_high_missed = 1\n"
+           "iip3_low_dbm = -1.91\niip3_low_level_dbm = -32.0\nim3_slope_low = 3.05\nim3_slope_low_missed = 0\n")
+
+
 def write_sheet(tmp_path, starts=("tt", "ss_hot"), samples=(-44.0, -47.5, -45.0)):
     """Runs with the model at some corners and AGC starts over mismatch samples, and a datasheet to fill."""
     runs = write_runs(tmp_path, [results.EXTRACTED])
     write_logs(runs, "model", {corner: f"pm_deg = 60.0\nagc_start_dbm = {-45.16 + index}\n"
+                                       "model_iip3_high_dbm = -18.42\nmodel_iip3_low_dbm = -2.61\n"
                                for index, corner in enumerate(starts)})
+    write_logs(runs, "twotone", {corner: TWOTONE for corner in starts})
     write_logs(runs, "agcstart", {f"tt_sample_{index}": f"start_dbm = {value}\n"
                                 for index, value in enumerate(samples, start=1)})
     write_logs(runs, "trim", {"tt": "trim_code = 14\niq_ma = 5.047\niq_untrimmed_ma = 4.210\niq_untrimmed_pct = 15.8\n",
@@ -153,7 +162,7 @@ def test_datasheet_blocks(tmp_path, config):
     runs, sheet = write_sheet(tmp_path)
     assert fill(tmp_path, config, runs, sheet) == 0
     text = sheet.read_text()
-    assert text.startswith("Title\n\n.. results: begin\n") and text.endswith(".. agc start: end\n\nTail.\n")
+    assert text.startswith("Title\n\n.. results: begin\n") and text.endswith(".. intercept: end\n\nTail.\n")
     assert "\nold\n" not in text and "Between." in text
     assert ("   * - gain (project)\n     - bench.gain_db\n     - ≥ 11\n     - dB\n     - 26\n     - 25.1\n     -\n"
             in text)
@@ -161,6 +170,9 @@ def test_datasheet_blocks(tmp_path, config):
     assert "   * - tt\n     - -45.2\n     - 3\n     - -45.5\n     - -47.5\n     - -44.0\n     - 1.80\n" in text
     assert "   * - ss_hot\n     - -44.2\n     -\n" in text
     assert "   * - tt\n     - 0.8\n     - 3.84\n     - 23.2\n     - 26\n     - 5.01\n   * - tt\n     - 1\n" in text
+    assert ("   * - tt\n     - High gain, loop at rest\n     - -45\n     - -18.9\n     - 2.72\n     - -18.4\n"
+            "   * - tt\n     - -20 dBm state, loop held\n     - -32\n     - -1.9\n     - 3.05\n     - -2.6\n") in text
+    assert "outside 3 ± 0.3 in high gain at tt, high gain at ss_hot." in text
 
 
 def test_agc_spread_in_either_order(tmp_path, config):
@@ -188,6 +200,16 @@ def test_datasheet_without_its_inputs_fails_and_is_kept(tmp_path, config):
     runs, sheet = write_sheet(tmp_path / "trim")
     (runs / "trim" / "tt" / "command.log").write_text("trim_code = 14\n")
     with pytest.raises(ValueError, match="no iq_untrimmed_ma"):
+        fill(tmp_path, config, runs, sheet)
+
+    runs, sheet = write_sheet(tmp_path / "twotone")
+    (runs / "twotone" / "ss_hot" / "command.log").write_text(TWOTONE.replace("im3_slope_low =", "slope_low ="))
+    with pytest.raises(ValueError, match="no im3_slope_low"):
+        fill(tmp_path, config, runs, sheet)
+
+    runs, sheet = write_sheet(tmp_path / "twotone_model")
+    (runs / "model" / "tt" / "command.log").write_text("agc_start_dbm = -45.0\nmodel_iip3_high_dbm = garbled\n")
+    with pytest.raises(ValueError, match="garbled"):
         fill(tmp_path, config, runs, sheet)
 
     runs, sheet = write_sheet(tmp_path / "markers")

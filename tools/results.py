@@ -15,6 +15,7 @@ BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 SHEET_RESULTS = (".. results: begin", ".. results: end")
 SHEET_AGC = (".. agc start: begin", ".. agc start: end")
 SHEET_UNTRIMMED = (".. untrimmed: begin", ".. untrimmed: end")
+SHEET_INTERCEPT = (".. intercept: begin", ".. intercept: end")
 UNTRIMMED = ("iq_untrimmed_ma", "iq_untrimmed_pct", "trim_code", "iq_ma")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
@@ -257,6 +258,49 @@ def untrimmed(runs, run):
     return "\n".join(lines)
 
 
+INTERCEPT_STATES = {"high": "High gain, loop at rest", "low": "-20 dBm state, loop held"}
+
+
+def intercept(runs, run):
+    """IIP3 of both states on transistors at each corner, with its slope, level and the model beside it."""
+    entries, missed = [], []
+    for corner in CORNERS:
+        logs = {bench: Path(runs, bench, corner, "command.log") for bench in ("twotone", "model")}
+        if not logs["twotone"].parent.is_dir():
+            continue
+        figures = {}
+        for bench, log in logs.items():
+            if not log.exists():
+                raise ValueError(f"{log}: no such file")
+            figures[bench] = printed(log)
+        for state, name in INTERCEPT_STATES.items():
+            needed = {"twotone": [f"iip3_{state}_dbm", f"iip3_{state}_level_dbm", f"im3_slope_{state}",
+                                  f"im3_slope_{state}_missed"],
+                      "model": [f"model_iip3_{state}_dbm"]}
+            for bench, names in needed.items():
+                absent = [figure for figure in names if figure not in figures[bench]]
+                if absent:
+                    raise ValueError(f"{logs[bench]}: no {', '.join(absent)}")
+            found, model = figures["twotone"], figures["model"]
+            if found[f"im3_slope_{state}_missed"]:
+                missed.append(f"{name.split(',')[0].lower()} at {corner}")
+            entries.append([corner, name, f"{found[f'iip3_{state}_level_dbm']:g}", f"{found[f'iip3_{state}_dbm']:.1f}",
+                            f"{found[f'im3_slope_{state}']:.2f}", f"{model[f'model_iip3_{state}_dbm']:.1f}"])
+    if not entries:
+        raise ValueError(f"{runs}: no run of the twotone bench")
+    lines = [f"The intercepts below come from ``{run}``. Two equal tones 5 MHz apart at 2.435 and 2.44 GHz "
+             "drive the whole channel on transistors after trim, at two levels 6 dB apart in each state. "
+             "IIP3 is read at the lower level, on the worse of the two IM3 products, and the slope is the "
+             "rise of that product per dB of input between the two levels. The model's figure is read at "
+             "the same level.", ""]
+    lines += list_table(["Corner", "State", "Tone level (dBm)", "IIP3 (dBm)", "IM3 slope (dB/dB)",
+                         "Model IIP3 (dBm)"], entries, [10, 24, 10, 10, 10, 10])
+    if missed:
+        lines += ["", "The IM3 slope lies outside 3 ± 0.3 in " + ", ".join(missed) + ". There the intercept "
+                  "holds only at the tone level given and is not a small-signal figure."]
+    return "\n".join(lines)
+
+
 def replace_block(text, markers, body, path):
     begin, end = markers
     if begin not in text or end not in text:
@@ -302,6 +346,8 @@ def main(argv=None):
         text = replace_block(text, SHEET_UNTRIMMED, generated + untrimmed(runs, arguments.run) + "\n\n",
                              arguments.datasheet)
         text = replace_block(text, SHEET_AGC, generated + agc_start(runs, arguments.run) + "\n\n",
+                             arguments.datasheet)
+        text = replace_block(text, SHEET_INTERCEPT, generated + intercept(runs, arguments.run) + "\n\n",
                              arguments.datasheet)
         written[arguments.datasheet] = text
 
