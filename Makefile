@@ -115,15 +115,13 @@ crossings: venv netlists
 # ----------------------------------------------------------------------------
 # Two-tone IIP3
 # ----------------------------------------------------------------------------
-# Not part of make test or CI. The bench runs in build/iip3 beside a copy of
-# build/.spiceinit and writes doc/iip3.rst from its figures.
+# The sign-off runs the same bench at every corner. This target runs it at tt
+# in build/iip3 and writes doc/iip3.rst from its figures.
 .PHONY: iip3
 
 iip3: venv netlists extract
 	rm -rf build/iip3 && mkdir -p build/iip3
-	cp build/.spiceinit build/iip3/
-	cd build/iip3 && PYTHONPATH=$(CURDIR) python3 $(CURDIR)/benches/twotone.py --run "make iip3" \
-	    --document $(CURDIR)/doc/iip3.rst
+	SIGNOFF_DIR=build/iip3 PYTHONPATH=. python3 benches/twotone.py --run "make iip3" --document doc/iip3.rst
 
 # ----------------------------------------------------------------------------
 # Datasheet

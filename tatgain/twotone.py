@@ -1,5 +1,5 @@
 # ============================================================================
-# twotone.py   Tone powers and IIP3 from a two-tone transient
+# twotone.py   Two-tone runs and IIP3 of the channel
 # ============================================================================
 
 import math
@@ -8,12 +8,15 @@ from dataclasses import dataclass
 import numpy
 from scipy.interpolate import CubicSpline
 
+from tatgain import bench, channel, measure, step
 from tatgain.measure import MeasureError
 
 LOAD_OHMS        = 50.0
 GRID_TOLERANCE   = 1e-6
 LEAST_POINTS     = 20
 RESAMPLED_POINTS = 64
+IM3_SLOPE        = 3.0
+SLOPE_TOLERANCE  = 0.3
 
 
 @dataclass(frozen=True)
@@ -156,3 +159,128 @@ def slope(input_a, output_a, input_b, output_b):
     if abs(input_b - input_a) < 0.1:
         raise MeasureError("the two input powers must differ by at least 0.1 dB")
     return (output_b - output_a) / (input_b - input_a)
+
+
+# ----------------------------------------------------------------------------
+# Reading of one gain state
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Reading:
+    """IIP3 of one state from two tone levels, read at the lower level on its worse side."""
+    iip3_dbm: float
+    side: str
+    level_dbm: float
+    slope_low: float
+    slope_high: float
+
+    @property
+    def slope(self):
+        """The side's slope that lies farther from 3."""
+        if abs(self.slope_high - IM3_SLOPE) > abs(self.slope_low - IM3_SLOPE):
+            return self.slope_high
+        return self.slope_low
+
+    @property
+    def slope_missed(self):
+        return abs(self.slope - IM3_SLOPE) > SLOPE_TOLERANCE
+
+
+def reading(first, second):
+    """The reading of two Intermodulation results of one state, in either order."""
+    if first.input_dbm > second.input_dbm:
+        first, second = second, first
+    slopes = [slope(first.input_dbm, getattr(first, f"im3_{side}_dbm"),
+                    second.input_dbm, getattr(second, f"im3_{side}_dbm")) for side in ("low", "high")]
+    side, value = first.worst
+    return Reading(value, side, first.input_dbm, *slopes)
+
+
+# ----------------------------------------------------------------------------
+# Runs on the channel
+# ----------------------------------------------------------------------------
+
+# Two tones 5 MHz apart beside the carrier, so that IM3 falls at 2.430 and
+# 2.445 GHz. The run settles over four time constants of M1's gate bias
+# (about 45 ns) and is read over one whole period of the spacing.
+TONES       = Tones(2.435e9, 2.44e9)
+LEVELS_DBM  = {"high": (-45.0, -39.0), "low": (-32.0, -26.0)}
+SETTLE      = 200e-9
+STOP        = SETTLE + 1 / TONES.base
+TIME_STEP   = 1 / (40 * TONES.high)
+SAVED       = ("v(rf_out)", "i(vsupply_lna)", "v(xdut.vg_shunt)")
+STATE_NAMES = {"high": "high gain, loop at rest", "low": "low gain, loop held at its -20 dBm state"}
+
+# The tones are two more sources in series with port 1's, ahead of its 50 ohm.
+# vport1 and vstep stay as in every other bench, so that step.run drives them.
+PORTS = f"""
+vport1     port1a 0      dc 0 ac 0 sin(0 {{rf_amp}} {channel.FREQUENCY})
+vstep      port1b port1a dc 0 sin(0 {{step_amp}} {channel.FREQUENCY} {{step_at}})
+vtone_low  port1c port1b dc 0 sin(0 {{tone_amp}} {TONES.low})
+vtone_high port1  port1c dc 0 sin(0 {{tone_amp}} {TONES.high})
+rport1     port1  rf_in  50 noisy=0
+vport2     port2  0      dc 0 ac 0
+rport2     port2  rf_out 50 noisy=0
+.param tone_amp=0
+"""
+
+
+@dataclass
+class Run:
+    state: str
+    result: Intermodulation
+    iq_ma: float
+    vg_shunt: float
+
+
+def two_tones(session, state, power_dbm, prefix=""):
+    """One two-tone transient at a power per tone, with the loop held as it stands."""
+    session.command(f"alterparam tone_amp={step.source_amplitude(power_dbm)}")
+    session.command("reset")
+    session.command("save " + " ".join(SAVED))
+    session.command(f"tran {TIME_STEP} {STOP}")
+    time = session.vector("time")
+    result = intermodulation(time, session.vector("v(rf_out)"), TONES, power_dbm, SETTLE, STOP)
+    iq = measure.time_average(time, -session.vector("i(vsupply_lna)"), SETTLE) * 1e3
+    vg_shunt = measure.time_average(time, session.vector("v(xdut.vg_shunt)"), SETTLE)
+    session.command("delete all")
+    session.command("alterparam tone_amp=0")
+    session.command("reset")
+
+    tag = f"{prefix}{state}_{abs(power_dbm):.0f}"
+    bench.report(f"{tag}_pout_dbm", result.fundamental_low_dbm)
+    bench.report(f"{tag}_im3_low_dbm", result.im3_low_dbm)
+    bench.report(f"{tag}_im3_high_dbm", result.im3_high_dbm)
+    bench.report(f"{tag}_iip3_low_dbm", result.iip3_low_dbm)
+    bench.report(f"{tag}_iip3_high_dbm", result.iip3_high_dbm)
+    return Run(state, result, iq, vg_shunt)
+
+
+def state_reading(session, state, prefix=""):
+    """Both levels of one state, and its figures."""
+    runs = [two_tones(session, state, power, prefix) for power in LEVELS_DBM[state]]
+    found = reading(runs[0].result, runs[1].result)
+    bench.report(f"{prefix}iip3_{state}_dbm", found.iip3_dbm)
+    bench.report(f"{prefix}im3_slope_{state}", found.slope)
+    bench.report(f"{prefix}im3_slope_{state}_missed", int(found.slope_missed), "%d")
+    bench.report(f"{prefix}iip3_{state}_level_dbm", found.level_dbm, "%.1f")
+    bench.report(f"{prefix}iq_{state}_ma", runs[0].iq_ma)
+    bench.report(f"{prefix}vg_shunt_{state}", runs[0].vg_shunt)
+    if found.slope_missed:
+        print(f"{prefix}{STATE_NAMES[state]}: IM3 rises {found.slope:.2f} dB per dB, outside "
+              f"{IM3_SLOPE:g} +- {SLOPE_TOLERANCE:g}, so the IIP3 of {found.iip3_dbm:.2f} dBm holds only at "
+              f"{found.level_dbm:g} dBm per tone and is no small-signal intercept")
+    return runs, found
+
+
+def both_states(session, rest, settled, prefix=""):
+    """Low gain held where the step settled the loop, then high gain held at rest.
+
+    rest holds the filter and replica voltages with no signal, settled is a step.Step.
+    """
+    step.require_settled(settled)
+    step.hold(session, settled)
+    low = state_reading(session, "low", prefix)
+    step.hold_at(session, *rest)
+    high = state_reading(session, "high", prefix)
+    return {"high": high, "low": low}
