@@ -10,7 +10,7 @@ import textwrap
 import time as clock
 from pathlib import Path
 
-from tatgain import bench, channel, step, twotone
+from tatgain import bench, channel, measure, step, twotone
 from tatgain.document import list_table
 from tatgain.ngspice import Session
 
@@ -64,11 +64,14 @@ def document(record):
     paragraph(lines, f"Each transient runs {twotone.SETTLE * 1e9:.0f} ns for the bias nodes to settle, which "
                      "is over four time constants of M1's gate bias. The fundamentals and IM3 are then read "
                      f"by a DFT over {(twotone.STOP - twotone.SETTLE) * 1e9:.0f} ns, one period of the "
-                     f"{TONES.base / 1e6:.0f} MHz spacing, with a time step of {twotone.TIME_STEP * 1e12:.2f} ps. "
-                     "IIP3 per tone is the input power plus half the difference between the output "
-                     "fundamental and IM3, on each side against the tone beside it. Each state is read at "
-                     "its lower power on its worse side, and its intercept is a small-signal figure only "
-                     f"where IM3 rises {band} dB per dB between the two powers.")
+                     f"{TONES.base / 1e6:.0f} MHz spacing. The time step is limited to "
+                     f"{twotone.TIME_STEP * 1e12:.2f} ps, below what the truncation-error control asks for, "
+                     "because steps that the control shortens follow the envelope of the two tones and put "
+                     f"their error on the IM3 lines. In this run {record['short_steps_pct']:.2f}% of the steps "
+                     "were shorter than the limit. IIP3 per tone is the input power plus half the difference "
+                     "between the output fundamental and IM3, on each side against the tone beside it. Each "
+                     "state is read at its lower power on its worse side, and its intercept is a "
+                     f"small-signal figure only where IM3 rises {band} dB per dB between the two powers.")
     lines += ["2. Results", "==========", ""]
     paragraph(lines, "The runs are listed below, with powers per tone. The gain is the transducer gain "
                      f"at {TONES.low / 1e9:.3f} GHz.")
@@ -82,6 +85,11 @@ def document(record):
                        f"IM3 at {sides['high']} (dBm)", f"IIP3 at {sides['low']} (dBm)",
                        f"IIP3 at {sides['high']} (dBm)", "First-stage current (mA)", "Shunt gate (V)"],
                body, [14, 8, 8, 10, 10, 10, 10, 10, 8])
+    low = next(run for run in record["runs"] if run.state == "low")
+    paragraph(lines, f"The held low-gain state draws {low.iq_ma:.2f} mA in the first stage, against "
+                     f"{record['settled']['iq_ma']:.2f} mA at the end of the step transient with the -20 dBm "
+                     f"tone present, where the gain settles to {record['settled']['gain_db']:.2f} dB. The "
+                     "held state carries no -20 dBm tone, so its gain holds none of that tone's compression.")
     paragraph(lines, "The figures of the two states are listed below.")
     summary = []
     for state in ("high", "low"):
@@ -89,6 +97,9 @@ def document(record):
         summary += [[f"IIP3, {NAMES[state]}, at {found.level_dbm:g} dBm", f"{found.iip3_dbm:.2f}", "dBm"],
                     [f"IM3 slope, {NAMES[state]}, {sides['low']}", f"{found.slope_low:.2f}", "dB/dB"],
                     [f"IM3 slope, {NAMES[state]}, {sides['high']}", f"{found.slope_high:.2f}", "dB/dB"]]
+        lower, higher = sorted(twotone.LEVELS_DBM[state])
+        summary.append([f"Gain compression, {NAMES[state]}, {lower:g} to {higher:g} dBm",
+                        f"{record['compression'][state]:.2f}", "dB"])
     list_table(lines, ["Figure", "Value", "Unit"], summary, [40, 10, 8])
     misses = [NAMES[state] for state in ("high", "low") if record["readings"][state].slope_missed]
     if misses:
@@ -132,6 +143,9 @@ def main(argv=None):
 
     # the -20 dBm state, then both states held
     settled = step.run(session)
+    iq_settled = measure.time_average(settled.time, settled.supply_lna, settled.time[-1] - 10e-9) * 1e3
+    bench.report("gain_settled_strong_db", settled.final_db)
+    bench.report("iq_settled_strong_ma", iq_settled)
     tones_started = clock.process_time()
     states = twotone.both_states(session, rest, settled)
     tones_cpu = clock.process_time() - tones_started
@@ -143,6 +157,10 @@ def main(argv=None):
         record = {"core": "extracted core" if channel.defines(corner.cells, "lna_core") else "schematic core",
                   "code": code, "runs": states["high"][0] + states["low"][0],
                   "readings": {state: found for state, (_, found) in states.items()},
+                  "compression": {state: twotone.compression_db(*(run.result for run in runs))
+                                  for state, (runs, _) in states.items()},
+                  "settled": {"gain_db": settled.final_db, "iq_ma": iq_settled},
+                  "short_steps_pct": max(run.short_steps_pct for _, (runs, _) in states.items() for run in runs),
                   "command": arguments.run, "commit": commit(), "date": today, "cpu_s": cpu,
                   "tones_cpu_s": tones_cpu}
         arguments.document.write_text(document(record))

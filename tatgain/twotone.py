@@ -126,6 +126,11 @@ class Intermodulation:
     im3_low_dbm: float
     im3_high_dbm: float
 
+    def __post_init__(self):
+        for name, value in vars(self).items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise MeasureError(f"{name} is {value!r}, not a finite power in dBm")
+
     @property
     def iip3_low_dbm(self):
         return iip3_dbm(self.input_dbm, self.fundamental_low_dbm, self.im3_low_dbm)
@@ -159,6 +164,13 @@ def slope(input_a, output_a, input_b, output_b):
     if abs(input_b - input_a) < 0.1:
         raise MeasureError("the two input powers must differ by at least 0.1 dB")
     return (output_b - output_a) / (input_b - input_a)
+
+
+def compression_db(first, second):
+    """Fall of the gain on the low tone from the lower input power to the higher."""
+    if first.input_dbm > second.input_dbm:
+        first, second = second, first
+    return (first.fundamental_low_dbm - first.input_dbm) - (second.fundamental_low_dbm - second.input_dbm)
 
 
 # ----------------------------------------------------------------------------
@@ -203,11 +215,19 @@ def reading(first, second):
 # Two tones 5 MHz apart beside the carrier, so that IM3 falls at 2.430 and
 # 2.445 GHz. The run settles over four time constants of M1's gate bias
 # (about 45 ns) and is read over one whole period of the spacing.
+# The step limit of 80 points a period lies below what the truncation-error
+# control asks for at reltol 1e-4, so that nearly every step sits at the
+# limit. Steps that the control shortens follow the 5 MHz envelope and put
+# their error on the IM3 lines. At 40 points a period the high-gain IM3 at
+# -57 dBm read 6 dB high, and at -45 dBm it moved 0.9 dB from reltol 1e-4 to
+# 1e-5. At 80 points the same change moved IM3 at the bench's powers at tt by
+# 0.23 dB at most.
 TONES       = Tones(2.435e9, 2.44e9)
 LEVELS_DBM  = {"high": (-45.0, -39.0), "low": (-32.0, -26.0)}
 SETTLE      = 200e-9
 STOP        = SETTLE + 1 / TONES.base
-TIME_STEP   = 1 / (40 * TONES.high)
+TIME_STEP   = 1 / (80 * TONES.high)
+SHORT_STEP  = 0.99 * TIME_STEP
 SAVED       = ("v(rf_out)", "i(vsupply_lna)", "v(xdut.vg_shunt)")
 STATE_NAMES = {"high": "high gain, loop at rest", "low": "low gain, loop held at its -20 dBm state"}
 
@@ -231,6 +251,7 @@ class Run:
     result: Intermodulation
     iq_ma: float
     vg_shunt: float
+    short_steps_pct: float
 
 
 def two_tones(session, state, power_dbm, prefix=""):
@@ -243,6 +264,7 @@ def two_tones(session, state, power_dbm, prefix=""):
     result = intermodulation(time, session.vector("v(rf_out)"), TONES, power_dbm, SETTLE, STOP)
     iq = measure.time_average(time, -session.vector("i(vsupply_lna)"), SETTLE) * 1e3
     vg_shunt = measure.time_average(time, session.vector("v(xdut.vg_shunt)"), SETTLE)
+    short_steps = 100 * float(numpy.mean(numpy.diff(time[time >= SETTLE]) < SHORT_STEP))
     session.command("delete all")
     session.command("alterparam tone_amp=0")
     session.command("reset")
@@ -253,7 +275,8 @@ def two_tones(session, state, power_dbm, prefix=""):
     bench.report(f"{tag}_im3_high_dbm", result.im3_high_dbm)
     bench.report(f"{tag}_iip3_low_dbm", result.iip3_low_dbm)
     bench.report(f"{tag}_iip3_high_dbm", result.iip3_high_dbm)
-    return Run(state, result, iq, vg_shunt)
+    bench.report(f"{tag}_short_steps_pct", short_steps, "%.2f")
+    return Run(state, result, iq, vg_shunt, short_steps)
 
 
 def state_reading(session, state, prefix=""):
@@ -264,6 +287,7 @@ def state_reading(session, state, prefix=""):
     bench.report(f"{prefix}im3_slope_{state}", found.slope)
     bench.report(f"{prefix}im3_slope_{state}_missed", int(found.slope_missed), "%d")
     bench.report(f"{prefix}iip3_{state}_level_dbm", found.level_dbm, "%.1f")
+    bench.report(f"{prefix}compression_{state}_db", compression_db(*(run.result for run in runs)))
     bench.report(f"{prefix}iq_{state}_ma", runs[0].iq_ma)
     bench.report(f"{prefix}vg_shunt_{state}", runs[0].vg_shunt)
     if found.slope_missed:

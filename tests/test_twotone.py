@@ -2,12 +2,15 @@
 # test_twotone.py   Known answers for the two-tone measurement
 # ============================================================================
 
+import json
 import math
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy
 import pytest
 
-from tatgain import twotone
+from tatgain import step, twotone
 from tatgain.measure import MeasureError
 
 TONES = twotone.Tones(2.42e9, 2.44e9)
@@ -158,3 +161,162 @@ def test_missing_line_and_equal_powers_fail():
         twotone.slope(-40.0, -55.0, -40.0, -60.0)
     with pytest.raises(MeasureError):
         twotone.slope(-45.0, math.nan, -40.0, -55.0)
+
+
+# ----------------------------------------------------------------------------
+# Reading of one state
+# ----------------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases"
+
+
+def case(name):
+    record = json.loads((CASES / f"twotone_{name}.json").read_text())
+    return [twotone.Intermodulation(**run) for run in record["runs"]], record.get("expected")
+
+
+def swapped_sides(result):
+    """The same run with its low and high sides exchanged."""
+    return twotone.Intermodulation(result.input_dbm, result.fundamental_high_dbm, result.fundamental_low_dbm,
+                                   result.im3_high_dbm, result.im3_low_dbm)
+
+
+@pytest.mark.parametrize("name", ["cubic", "high_tt"])
+def test_reading_known_answer_in_either_order(name):
+    runs, expected = case(name)
+    for first, second in (runs, runs[::-1]):
+        found = twotone.reading(first, second)
+        assert found.iip3_dbm == pytest.approx(expected["iip3_dbm"], abs=1e-3)
+        assert found.side == expected["side"]
+        assert found.level_dbm == expected["level_dbm"]
+        assert found.slope_low == pytest.approx(expected["slope_low"], abs=1e-4)
+        assert found.slope_high == pytest.approx(expected["slope_high"], abs=1e-4)
+        assert found.slope == pytest.approx(expected["slope"], abs=1e-4)
+        assert found.slope_missed == expected["slope_missed"]
+
+
+def test_reading_takes_the_worse_side_of_the_lower_level():
+    runs, _ = case("cubic")
+    found = twotone.reading(*[swapped_sides(run) for run in runs])
+    assert (found.side, found.iip3_dbm) == ("high", pytest.approx(-10.0, abs=1e-9))
+    assert runs[0].worst == ("low", pytest.approx(-10.0, abs=1e-9))
+    assert runs[0].iip3_high_dbm == pytest.approx(-7.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high, picked", [
+    (2.6, 3.1, 2.6),
+    (3.1, 2.6, 2.6),
+    (3.2, 2.95, 3.2),
+    (2.95, 3.2, 3.2),
+])
+def test_slope_farther_from_three_is_taken(low, high, picked):
+    assert twotone.Reading(-18.0, "low", -45.0, low, high).slope == pytest.approx(picked)
+
+
+@pytest.mark.parametrize("value, missed", [(2.69, True), (2.71, False), (3.0, False), (3.29, False),
+                                           (3.31, True), (1.0, True), (-3.0, True)])
+def test_slope_qualification(value, missed):
+    assert twotone.Reading(-18.0, "low", -45.0, 3.0, value).slope_missed is missed
+    assert twotone.Reading(-18.0, "low", -45.0, value, 3.0).slope_missed is missed
+
+
+def test_compression_in_either_order():
+    runs, _ = case("high_tt")
+    assert twotone.compression_db(*runs) == pytest.approx(0.095, abs=1e-6)
+    assert twotone.compression_db(*runs[::-1]) == pytest.approx(0.095, abs=1e-6)
+
+
+def test_garbled_or_missing_runs_fail():
+    with pytest.raises(MeasureError, match="im3_low_dbm"):
+        case("garbled")
+    with pytest.raises(TypeError, match="im3_high_dbm"):
+        case("missing")
+    with pytest.raises(MeasureError):
+        twotone.Intermodulation(-45.0, -18.7, -18.7, math.nan, -72.9)
+    with pytest.raises(MeasureError):
+        twotone.Intermodulation(-45.0, -18.7, -18.7, None, -72.9)
+
+
+def test_reading_of_one_level_twice_fails():
+    runs, _ = case("cubic")
+    with pytest.raises(MeasureError):
+        twotone.reading(runs[0], runs[0])
+
+
+# ----------------------------------------------------------------------------
+# Runs on a stand-in session
+# ----------------------------------------------------------------------------
+# The stand-in answers the bench's commands with an ideal cubic channel, whose
+# gain follows the held filter voltage, so that the figures of both states can
+# be checked against their exact values.
+HIGH = {"gain": 20.0, "cubic": -400.0}
+LOW = {"gain": 2.0, "cubic": -2.0}
+REST_FILTER, SETTLED_FILTER = 0.29, 0.33
+
+
+class StandIn:
+    def __init__(self):
+        self.params = {"tone_amp": 0.0, "vfilt": 0.0}
+        self.vectors = {}
+        self.trans = []
+
+    def command(self, text):
+        words = text.split()
+        if words[0] == "alterparam":
+            name, value = words[1].split("=")
+            self.params[name] = float(value.rstrip("m")) * (1e-3 if value.endswith("m") else 1)
+        elif words[0] == "tran":
+            self.tran(float(words[1]), float(words[2]))
+        elif words[0] == "delete":
+            self.vectors = {}
+        return []
+
+    def tran(self, step_size, stop):
+        self.trans.append(self.params["vfilt"])
+        time = uneven_time(stop, seed=len(self.trans))
+        time = numpy.append(time[time < stop], stop)
+        circuit = LOW if self.params["vfilt"] > (REST_FILTER + SETTLED_FILTER) / 2 else HIGH
+        tone = self.params["tone_amp"] / 2 * (numpy.cos(2 * math.pi * twotone.TONES.low * time)
+                                               + numpy.cos(2 * math.pi * twotone.TONES.high * time))
+        self.vectors = {"time": time, "v(rf_out)": circuit["gain"] * tone + circuit["cubic"] * tone ** 3,
+                        "i(vsupply_lna)": numpy.full(time.size, -5e-3),
+                        "v(xdut.vg_shunt)": numpy.full(time.size, 0.5)}
+
+    def vector(self, name):
+        return self.vectors[name]
+
+
+def exact_iip3(circuit, power):
+    """IIP3 read at one power from the amplitudes of an ideal cubic channel."""
+    amplitude = step.source_amplitude(power) / 2
+    fundamental = abs(circuit["gain"] * amplitude + 9 / 4 * circuit["cubic"] * amplitude ** 3)
+    return power + 10 * math.log10(fundamental / (3 / 4 * abs(circuit["cubic"]) * amplitude ** 3))
+
+
+def test_both_states_on_a_cubic_channel(capsys):
+    session = StandIn()
+    settled = SimpleNamespace(settled=True, drift=0.0, settled_filter=SETTLED_FILTER, settled_replica=0.29)
+    states = twotone.both_states(session, (REST_FILTER, 0.29), settled, prefix="check_")
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+    assert session.trans == [SETTLED_FILTER, SETTLED_FILTER, REST_FILTER, REST_FILTER]
+    for state, circuit in (("high", HIGH), ("low", LOW)):
+        runs, found = states[state]
+        level = twotone.LEVELS_DBM[state][0]
+        assert [run.result.input_dbm for run in runs] == list(twotone.LEVELS_DBM[state])
+        assert found.level_dbm == level
+        assert found.iip3_dbm == pytest.approx(exact_iip3(circuit, level), abs=0.02)
+        assert found.slope == pytest.approx(3.0, abs=0.01)
+        assert float(figures[f"check_iip3_{state}_dbm"]) == pytest.approx(found.iip3_dbm, abs=1e-4)
+        assert figures[f"check_im3_slope_{state}_missed"] == "0"
+        assert float(figures[f"check_iip3_{state}_level_dbm"]) == level
+
+    # small-signal intercepts, sqrt(4/3 gain/|cubic|) across the matched input
+    assert states["high"][1].iip3_dbm == pytest.approx(dbm(math.sqrt(4 / 3 * 20 / 400)), abs=0.05)
+    assert states["low"][1].iip3_dbm == pytest.approx(dbm(math.sqrt(4 / 3 * 2 / 2)), abs=0.05)
+
+
+def test_unsettled_step_is_refused():
+    settled = SimpleNamespace(settled=False, drift=5e-3, settled_filter=SETTLED_FILTER, settled_replica=0.29)
+    with pytest.raises(MeasureError):
+        twotone.both_states(StandIn(), (REST_FILTER, 0.29), settled)
