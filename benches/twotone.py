@@ -67,8 +67,8 @@ def document(record):
                      f"{TONES.base / 1e6:.0f} MHz spacing. The time step is limited to "
                      f"{twotone.TIME_STEP * 1e12:.2f} ps, below what the truncation-error control asks for, "
                      "because steps that the control shortens follow the envelope of the two tones and put "
-                     f"their error on the IM3 lines. In this run {record['short_steps_pct']:.2f}% of the steps "
-                     "were shorter than the limit. IIP3 per tone is the input power plus half the difference "
+                     f"their error on the IM3 lines. In this run no transient had more than "
+                     f"{record['short_steps_pct']:.2f}% of its steps shorter than the limit. IIP3 per tone is the input power plus half the difference "
                      "between the output fundamental and IM3, on each side against the tone beside it. Each "
                      "state is read at its lower power on its worse side, and its intercept is a "
                      f"small-signal figure only where IM3 rises {band} dB per dB between the two powers.")
@@ -86,9 +86,11 @@ def document(record):
                        f"IIP3 at {sides['high']} (dBm)", "First-stage current (mA)", "Shunt gate (V)"],
                body, [14, 8, 8, 10, 10, 10, 10, 10, 8])
     low = next(run for run in record["runs"] if run.state == "low")
-    paragraph(lines, f"The held low-gain state draws {low.iq_ma:.2f} mA in the first stage, against "
-                     f"{record['settled']['iq_ma']:.2f} mA at the end of the step transient with the -20 dBm "
-                     f"tone present, where the gain settles to {record['settled']['gain_db']:.2f} dB. The "
+    settled = record["settled"]
+    paragraph(lines, f"The held low-gain state draws {low.iq_ma:.2f} mA in the first stage with the shunt "
+                     f"gate at {low.vg_shunt:.3f} V. At the end of the step transient, with the -20 dBm tone "
+                     f"present, the first stage draws {settled['iq_ma']:.2f} mA, the shunt gate sits at "
+                     f"{settled['vg_shunt']:.3f} V and the gain settles to {settled['gain_db']:.2f} dB. The "
                      "held state carries no -20 dBm tone, so its gain holds none of that tone's compression.")
     paragraph(lines, "The figures of the two states are listed below.")
     summary = []
@@ -133,19 +135,23 @@ def main(argv=None):
     deck = channel.deck(corner, "Tatgain two-tone IIP3", channel.SUPPLIES + twotone.PORTS + step.HOLD)
     session = Session(deck, bench.folder())
     code = bench.trimmed(session, corner)
-    bench.report("temp_c", session.temperature(), "%.1f")
 
     # rest of the loop with no signal
     session.command("op")
+    bench.report("temp_c", session.temperature(), "%.1f")
     rest = session.scalar(f"v({channel.FILTER})"), session.scalar(f"v({channel.REPLICA})")
     bench.report("filter_rest_v", rest[0])
     bench.report("replica_rest_v", rest[1])
 
     # the -20 dBm state, then both states held
     settled = step.run(session)
-    iq_settled = measure.time_average(settled.time, settled.supply_lna, settled.time[-1] - 10e-9) * 1e3
+    end = settled.time[-1] - 10e-9
+    iq_settled = measure.time_average(settled.time, settled.supply_lna, end) * 1e3
+    bench.report("replica_settled_strong_v", settled.settled_replica)
     bench.report("gain_settled_strong_db", settled.final_db)
     bench.report("iq_settled_strong_ma", iq_settled)
+    vg_shunt_settled = measure.time_average(settled.time, session.vector("v(xdut.vg_shunt)"), end)
+    bench.report("vg_shunt_settled_strong", vg_shunt_settled)
     tones_started = clock.process_time()
     states = twotone.both_states(session, rest, settled)
     tones_cpu = clock.process_time() - tones_started
@@ -159,7 +165,7 @@ def main(argv=None):
                   "readings": {state: found for state, (_, found) in states.items()},
                   "compression": {state: twotone.compression_db(*(run.result for run in runs))
                                   for state, (runs, _) in states.items()},
-                  "settled": {"gain_db": settled.final_db, "iq_ma": iq_settled},
+                  "settled": {"gain_db": settled.final_db, "iq_ma": iq_settled, "vg_shunt": vg_shunt_settled},
                   "short_steps_pct": max(run.short_steps_pct for _, (runs, _) in states.items() for run in runs),
                   "command": arguments.run, "commit": commit(), "date": today, "cpu_s": cpu,
                   "tones_cpu_s": tones_cpu}

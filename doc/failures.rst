@@ -116,6 +116,19 @@ fix is in the sources named.
        in the held state against 37.0 mV in the transient.
      - The low state holds the replica's output at its settled value too.
        The shunt gate then lies within 13 mV of the transient's.
+   * - twotone, time step
+     - At a step limit of 40 points a period of the 2.44 GHz tone, the
+       truncation-error control shortened some of the high-gain steps.
+       Shortened steps follow the 5 MHz envelope of the two tones and put
+       their error on the IM3 lines, so the high-gain IM3 at -57 dBm read
+       6 dB high and at -45 dBm it moved 0.9 dB from reltol 1e-4 to 1e-5.
+       A single tone left its neighbouring lines more than 109 dB down, and
+       a second and third window of the spacing read within 0.08 dB of the
+       first, so neither the DFT nor the settling was the cause.
+     - A step limit of 80 points a period, where almost every step sits at
+       the limit. IM3 at the bench's powers then moved 0.23 dB at most from
+       reltol 1e-4 to 1e-5 at tt, and the bench prints the share of
+       shortened steps in each run.
    * - agc_driver block bench
      - The shunt gate's load in the bench was a copy of Msh of 40 um, where
        the cell has 100 um, so the gate pole read 2.5 times too little gate
