@@ -126,13 +126,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Two-tone IIP3 of the channel in both gain states.")
     parser.add_argument("--document", type=Path, help="write the run's record to this file (tt only)")
     parser.add_argument("--run", default="make iip3", help="the command named in the record")
+    parser.add_argument("--reltol", type=float, help="a tighter reltol for the whole run, to check IM3 against")
     arguments = parser.parse_args(argv)
 
     started = clock.process_time()
     corner = channel.corner()
     if arguments.document and corner.name != "tt":
         raise SystemExit("twotone: the record is written at tt only")
-    deck = channel.deck(corner, "Tatgain two-tone IIP3", channel.SUPPLIES + twotone.PORTS + step.HOLD)
+    if arguments.document and arguments.reltol:
+        raise SystemExit("twotone: the record is written at the bench's own reltol only")
+    fixture = channel.SUPPLIES + twotone.PORTS + step.HOLD
+    # a later .option line takes the place of the hold's reltol
+    if arguments.reltol:
+        fixture += f".option reltol={arguments.reltol:g}\n"
+    deck = channel.deck(corner, "Tatgain two-tone IIP3", fixture)
     session = Session(deck, bench.folder())
     code = bench.trimmed(session, corner)
 
