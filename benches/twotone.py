@@ -67,11 +67,12 @@ def document(record):
                      f"{TONES.base / 1e6:.0f} MHz spacing. The time step is limited to "
                      f"{twotone.TIME_STEP * 1e12:.2f} ps, below what the truncation-error control asks for, "
                      "because steps that the control shortens follow the envelope of the two tones and put "
-                     f"their error on the IM3 lines. In this run no transient had more than "
-                     f"{record['short_steps_pct']:.2f}% of its steps shorter than the limit. IIP3 per tone is the input power plus half the difference "
-                     "between the output fundamental and IM3, on each side against the tone beside it. Each "
-                     "state is read at its lower power on its worse side, and its intercept is a "
-                     f"small-signal figure only where IM3 rises {band} dB per dB between the two powers.")
+                     "their error on the IM3 lines. In this run no transient had more than "
+                     f"{record['short_steps_pct']:.2f}% of its steps shorter than the limit. IIP3 per tone "
+                     "is the input power plus half the difference between the output fundamental and IM3, on "
+                     "each side against the tone beside it. Each state is read at its lower power on its "
+                     "worse side, and its intercept is a small-signal figure only where IM3 rises "
+                     f"{band} dB per dB between the two powers.")
     lines += ["2. Results", "==========", ""]
     paragraph(lines, "The runs are listed below, with powers per tone. The gain is the transducer gain "
                      f"at {TONES.low / 1e9:.3f} GHz.")
