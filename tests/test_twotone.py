@@ -295,7 +295,7 @@ def exact_iip3(circuit, power):
 
 def test_both_states_on_a_cubic_channel(capsys):
     session = StandIn()
-    settled = SimpleNamespace(settled=True, drift=0.0, settled_filter=SETTLED_FILTER, settled_replica=0.29)
+    settled = SimpleNamespace(settled=True, drift=0.0, weak_drift=0.0, settled_filter=SETTLED_FILTER, settled_replica=0.29)
     states = twotone.both_states(session, (REST_FILTER, 0.29), settled, prefix="check_")
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
 
@@ -317,6 +317,6 @@ def test_both_states_on_a_cubic_channel(capsys):
 
 
 def test_unsettled_step_is_refused():
-    settled = SimpleNamespace(settled=False, drift=5e-3, settled_filter=SETTLED_FILTER, settled_replica=0.29)
+    settled = SimpleNamespace(settled=False, drift=5e-3, weak_drift=0.0, settled_filter=SETTLED_FILTER, settled_replica=0.29)
     with pytest.raises(MeasureError):
         twotone.both_states(StandIn(), (REST_FILTER, 0.29), settled)
