@@ -3,11 +3,13 @@
 # ============================================================================
 
 import dataclasses
+import time as clock
 
 import numpy
 
-from tatgain import bench, channel, measure, netlist, step
+from tatgain import bench, channel, measure, netlist, nonlinear, step, twotone
 from tatgain import model as agc
+from tatgain.ngspice import Session
 
 CONTROL_SPAN_MV = (-5.0, 80.0)
 CONTROL_STEP_MV = 2.5
@@ -31,6 +33,8 @@ DETECTOR_RELEASE_TOP = 0.4
 POWERS_DBM = numpy.arange(-60.0, -9.5, 1.0)
 STEP_DURATION = 6e-6
 PERIOD = 1 / channel.FREQUENCY
+SMALL_BELOW_DB = 20.0
+IIP3_STATES = {"high": "high gain, loop at rest", "low": "low gain, loop held at its -20 dBm state"}
 
 corner = channel.corner()
 circuits = netlist.channel_circuits(corner.cells, [channel.ROOT / level for level in channel.LEVELS])
@@ -53,6 +57,7 @@ def _input_device():
 
 m1 = _input_device()
 m3 = max(netlist.find(circuits, "stage2", lambda device, pins: _nfet(device)), key=netlist.width)
+swinging = nonlinear.channel_devices(circuits)
 detector_bias = netlist.one(circuits, "detector", lambda device, pins: _nfet(device)
                             and pins[0] == pins[1] == "xdut.ibias_det", "diodes on ibias_det")
 
@@ -71,7 +76,7 @@ iinject_m3 {m3.pins[0]} {m3.pins[2]} dc 0 ac 0
 .param ishift=0
 ishift 0 {m3.pins[1]} dc {{ishift}}
 icouple 0 xdut.d1 dc 0 ac 0
-"""
+""" + nonlinear.injections(swinging)
 
 
 def differential(session, positive, negative):
@@ -93,7 +98,10 @@ def feedback(session, source, device):
 # ----------------------------------------------------------------------------
 # Channel: trim, rest, held control sweep
 # ----------------------------------------------------------------------------
-_, session = bench.start("Tatgain AGC model block simulations", FIXTURE)
+# the two-tone bench's ports, whose tone sources stand at zero until its runs
+started = clock.process_time()
+session = Session(channel.deck(corner, "Tatgain AGC model block simulations",
+                               channel.SUPPLIES + twotone.PORTS + FIXTURE), bench.folder())
 bench.trimmed(session, corner)
 session.command("op")
 bench.report("temp_c", session.temperature(), "%.1f")
@@ -201,6 +209,29 @@ if transistors.settled:
     bench.report("transistor_control_mv", 1e3 * (transistors.settled_filter - transistors.settled_replica))
 
 # ----------------------------------------------------------------------------
+# Transistors: two tones in both held states, and the channel linearised there
+# ----------------------------------------------------------------------------
+# Both states are held where the two-tone bench holds them, so that the model's
+# intercept is compared at the same bias as the transistors'. The low state
+# needs the settled step, so an unsettled run leaves the intercept unmeasured.
+spectrum = nonlinear.Spectrum(twotone.TONES)
+networks, transistor_readings = {}, {}
+if transistors.settled:
+    tones_started = clock.process_time()
+    for state, (_, found) in twotone.both_states(session, (rest_filter, rest_replica), transistors,
+                                                 prefix="transistor_").items():
+        transistor_readings[state] = found
+    bench.report("transistor_twotone_cpu_s", clock.process_time() - tones_started, "%.1f")
+step.hold_at(session, rest_filter, rest_replica)
+networks["high"] = nonlinear.measure_network(session, swinging, spectrum)
+if transistors.settled:
+    step.hold(session, transistors)
+    networks["low"] = nonlinear.measure_network(session, swinging, spectrum)
+for state, network in networks.items():
+    bench.report(f"{state}_gate_m1_v", network.bias[swinging[0][3]])
+    bench.report(f"{state}_gate_shunt_v", network.bias["xdut.vg_shunt"])
+
+# ----------------------------------------------------------------------------
 # Detector alone: settled output and step response against its input peak
 # ----------------------------------------------------------------------------
 DETECTOR = f"""
@@ -306,6 +337,53 @@ bench.report("m3_gm_ms", 1e3 * m3_taylor[0])
 bench.report("m3_gm3_ma_per_v3", 1e3 * m3_taylor[2])
 
 # ----------------------------------------------------------------------------
+# Swinging devices alone, tabulated about each held state
+# ----------------------------------------------------------------------------
+# Msh's drain sits at 0 V behind Rdc, so its table runs through zero drain-source
+# voltage. A device whose source moves gets planes of bulk-source voltage.
+session.load(nonlinear.table_deck(swinging, corner.header), "tables")
+tables = {}
+for state, network in networks.items():
+    for name, _, drain, gate, source in swinging:
+        bias = nonlinear.device_bias(network, drain, gate, source)
+        tables[state, name] = nonlinear.sweep_table(session, name, bias, source != "0")
+        bench.report(f"{state}_{name}_gds_ms", 1e3 * tables[state, name].gradient(*bias)[1])
+
+# ----------------------------------------------------------------------------
+# Intercept: two tones through the tables, at the bench's levels and small
+# ----------------------------------------------------------------------------
+model_iip3, small_iip3 = {}, {}
+model_started = clock.process_time()
+for state, network in networks.items():
+    devices = [nonlinear.Transistor(name, drain, gate, source, tables[state, name])
+               for name, _, drain, gate, source in swinging]
+    levels = twotone.LEVELS_DBM[state]
+    results = [nonlinear.intermodulation(network, devices, spectrum, power)[0] for power in levels]
+    found = twotone.reading(*results)
+    small = nonlinear.intermodulation(network, devices, spectrum, min(levels) - SMALL_BELOW_DB)[0]
+    model_iip3[state], small_iip3[state] = found.iip3_dbm, small.worst[1]
+    bench.report(f"model_iip3_{state}_dbm", found.iip3_dbm)
+    bench.report(f"model_im3_slope_{state}", found.slope)
+    bench.report(f"model_iip3_{state}_level_dbm", found.level_dbm, "%.1f")
+    bench.report(f"model_iip3_{state}_small_dbm", small.worst[1])
+    bench.report(f"model_iip3_{state}_small_level_dbm", small.input_dbm, "%.1f")
+    bench.report(f"model_gain_{state}_db", results[0].fundamental_low_dbm - results[0].input_dbm)
+bench.report("model_twotone_cpu_s", clock.process_time() - model_started, "%.1f")
+
+# Where the transistors' IM3 does not rise 3 dB per dB no single intercept
+# describes them, so both sides are read at the bench's lower level.
+if transistor_readings:
+    for state, found in transistor_readings.items():
+        if found.slope_missed:
+            print(f"{IIP3_STATES[state]}: the transistors' IM3 rises {found.slope:.2f} dB per dB, so model and "
+                  f"transistors are compared at {found.level_dbm:g} dBm per tone, the two-tone bench's own level, "
+                  f"and not as small-signal intercepts")
+    worst_state, error = nonlinear.worse_error(
+        model_iip3, {state: found.iip3_dbm for state, found in transistor_readings.items()})
+    print(f"the larger IIP3 error is in {IIP3_STATES[worst_state]}")
+    bench.report("iip3_error_db", error)
+
+# ----------------------------------------------------------------------------
 # Model
 # ----------------------------------------------------------------------------
 parameters = agc.Parameters(
@@ -362,19 +440,21 @@ times, gains = lna.step_response(step.WEAK_DBM, step.STRONG_DBM, STEP_DURATION)
 final = float(gains[times >= times[-1] - step.WINDOW].mean())
 model_settle = (measure.settle_within(times, gains, final, step.SETTLE_BAND_DB)) * 1e6
 gain_strong = lna.gain_db(step.STRONG_DBM, strong)
-iip3_weak = lna.iip3_dbm(lna.settled_mv(step.WEAK_DBM))
-iip3_strong = lna.iip3_dbm(strong)
 
 bench.report("control_strong_mv", strong)
 bench.report("agc_start_dbm", lna.agc_start_dbm())
 bench.report("gain_weak_db", lna.gain_db(step.WEAK_DBM, lna.settled_mv(step.WEAK_DBM)))
 bench.report("gain_strong_db", gain_strong)
-bench.report("iip3_weak_dbm", iip3_weak)
-bench.report("iip3_strong_dbm", iip3_strong)
 bench.report("nf_strong_db", lna.noise_figure_db(strong))
 bench.report("pm_deg", min(margin for margin, _ in margins))
 bench.report("settle_us", model_settle)
-bench.report("iip3_rise_db", iip3_strong - iip3_weak)
+
+# The -50 dBm state stands at rest, below the AGC start, and the rise takes the
+# small-signal intercepts of the two held states.
+bench.report("iip3_weak_dbm", small_iip3["high"])
+if "low" in small_iip3:
+    bench.report("iip3_strong_dbm", small_iip3["low"])
+    bench.report("iip3_rise_db", small_iip3["low"] - small_iip3["high"])
 if transistors.settled:
     bench.report("settle_disagreement_pct",
                  100 * abs(model_settle - transistors.settle_us) / transistors.settle_us)
@@ -389,3 +469,4 @@ numpy.savetxt(folder / "model_step.csv", numpy.column_stack([times * 1e6, gains]
 numpy.savetxt(folder / "transistor_step.csv", numpy.column_stack([transistors.centres * 1e6,
                                                                   transistors.envelope_db]),
               delimiter=",", fmt="%.5g", header="time_us,gain_db", comments="")
+bench.report("cpu_s", clock.process_time() - started, "%.1f")

@@ -1,0 +1,458 @@
+# ============================================================================
+# nonlinear.py   Quasi-static two-tone through tabulated device curves
+# ============================================================================
+
+import math
+from dataclasses import dataclass, field
+
+import numpy
+from scipy.interpolate import RectBivariateSpline
+
+from tatgain import netlist, twotone
+from tatgain.measure import MeasureError
+
+ORDER      = 5           # mixing products kept, |m| + |n| of m f1 + n f2
+HARMONICS  = 3           # highest carrier harmonic kept
+SAMPLES    = 16384       # points over one period of the spacing
+DC_PROXY   = 1.0         # Hz at which the AC analysis stands for DC
+TOLERANCE  = 1e-10
+ITERATIONS = 400
+
+
+# ----------------------------------------------------------------------------
+# Lines and waveforms
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Spectrum:
+    """The lines that a two-tone drive fills, as harmonics of the tone spacing."""
+    tones: twotone.Tones
+    order: int = ORDER
+    harmonics: int = HARMONICS
+    samples: int = SAMPLES
+
+    def __post_init__(self):
+        if self.order < 3 or self.harmonics < 1:
+            raise MeasureError("an intercept needs third-order products and the carrier")
+        if self.bins[-1] >= self.samples // 4:
+            raise MeasureError(f"{self.samples} points a period cannot hold harmonic {self.bins[-1]}")
+
+    @property
+    def bins(self):
+        low = twotone.on_grid(self.tones.low, self.tones.base)
+        found = set()
+        for m in range(-self.order, self.order + 1):
+            for n in range(-self.order, self.order + 1):
+                if abs(m) + abs(n) <= self.order and 0 <= m + n <= self.harmonics:
+                    found.add((m + n) * low + n)
+        return numpy.array(sorted(line for line in found if line >= 0))
+
+    @property
+    def frequencies(self):
+        return self.bins * self.tones.base
+
+    @property
+    def period(self):
+        return 1 / self.tones.base
+
+    def index(self, frequency):
+        where = numpy.nonzero(self.bins == twotone.on_grid(frequency, self.tones.base))[0]
+        if where.size != 1:
+            raise MeasureError(f"{frequency:g} Hz is not a kept line")
+        return int(where[0])
+
+    def clusters(self):
+        """Runs of neighbouring lines, each one AC sweep, with DC apart."""
+        bins = [int(line) for line in self.bins if line > 0]
+        runs = [[bins[0]]]
+        for line in bins[1:]:
+            if line == runs[-1][-1] + 1:
+                runs[-1].append(line)
+            else:
+                runs.append([line])
+        return runs
+
+    def waveform(self, phasors):
+        """Samples over one period of x(t) = Re sum X exp(j 2 pi f t), for phasors on the last axis."""
+        phasors = numpy.asarray(phasors, dtype=complex)
+        coefficients = numpy.zeros(phasors.shape[:-1] + (self.samples // 2 + 1,), dtype=complex)
+        scale = numpy.where(self.bins == 0, self.samples, self.samples / 2)
+        coefficients[..., self.bins] = phasors * scale
+        if self.bins[0] == 0:
+            coefficients[..., 0] = coefficients[..., 0].real
+        return numpy.fft.irfft(coefficients, self.samples)
+
+    def phasors(self, samples):
+        """The kept lines of samples over one period, the inverse of waveform."""
+        coefficients = numpy.fft.rfft(samples) / self.samples
+        scale = numpy.where(self.bins == 0, 1.0, 2.0)
+        return coefficients[..., self.bins] * scale
+
+    def time(self):
+        return numpy.arange(self.samples + 1) * (self.period / self.samples)
+
+
+# ----------------------------------------------------------------------------
+# Device curves
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Table:
+    """Drain current (A) against gate-source and drain-source voltage, on planes of bulk-source voltage.
+
+    Each plane is a quintic spline through a two-dimensional DC sweep. Between planes the
+    current follows the polynomial through all of them, so a table of one plane serves
+    only a device whose source sits on the bulk.
+    """
+    gate: numpy.ndarray
+    drain: numpy.ndarray
+    bulk: numpy.ndarray
+    current: numpy.ndarray
+    splines: list = field(init=False, repr=False)
+
+    def __post_init__(self):
+        self.gate = _axis(self.gate, "gate")
+        self.drain = _axis(self.drain, "drain")
+        self.bulk = numpy.atleast_1d(numpy.asarray(self.bulk, dtype=float))
+        if self.bulk.size > 1:
+            self.bulk = _axis(self.bulk, "bulk", least=2)
+        self.current = numpy.asarray(self.current, dtype=float)
+        if self.current.shape != (self.bulk.size, self.gate.size, self.drain.size):
+            raise MeasureError(f"the current table is {self.current.shape}, not "
+                               f"{(self.bulk.size, self.gate.size, self.drain.size)}")
+        if not numpy.all(numpy.isfinite(self.current)):
+            raise MeasureError("the current table holds a value that is not finite")
+        self.splines = [RectBivariateSpline(self.gate, self.drain, plane, kx=5, ky=5, s=0)
+                        for plane in self.current]
+
+    def _weights(self, vbs, slope=False):
+        """Lagrange weights of the planes at vbs, or their slopes."""
+        if self.bulk.size == 1:
+            if numpy.any(numpy.abs(vbs - self.bulk[0]) > 1e-9):
+                raise MeasureError("a table of one plane met a moving bulk-source voltage")
+            return [numpy.zeros_like(vbs) if slope else numpy.ones_like(vbs)]
+        weights = []
+        for k, node in enumerate(self.bulk):
+            others = [other for j, other in enumerate(self.bulk) if j != k]
+            factors = [(vbs - other) / (node - other) for other in others]
+            if not slope:
+                weights.append(numpy.prod(factors, axis=0))
+                continue
+            total = numpy.zeros_like(vbs)
+            for skip, other in enumerate(others):
+                rest = [factor for j, factor in enumerate(factors) if j != skip]
+                total = total + (numpy.prod(rest, axis=0) if rest else 1.0) / (node - other)
+            weights.append(total)
+        return weights
+
+    def _inside(self, vgs, vds, vbs):
+        for values, axis, name in ((vgs, self.gate, "gate-source"), (vds, self.drain, "drain-source"),
+                                   (vbs, self.bulk, "bulk-source")):
+            if axis.size == 1:
+                continue
+            if numpy.min(values) < axis[0] - 1e-9 or numpy.max(values) > axis[-1] + 1e-9:
+                raise MeasureError(f"the {name} voltage swings from {numpy.min(values):.3f} to "
+                                   f"{numpy.max(values):.3f} V, past the table's {axis[0]:.3f} to {axis[-1]:.3f} V")
+
+    def __call__(self, vgs, vds, vbs):
+        vgs, vds, vbs = numpy.broadcast_arrays(*(numpy.asarray(value, dtype=float) for value in (vgs, vds, vbs)))
+        self._inside(vgs, vds, vbs)
+        weights = self._weights(vbs)
+        return sum(weight * spline.ev(vgs, vds) for weight, spline in zip(weights, self.splines))
+
+    def gradient(self, vgs, vds, vbs):
+        """gm, gds and gmb (A/V) at one point."""
+        point = [numpy.array([float(value)]) for value in (vgs, vds, vbs)]
+        self._inside(*point)
+        weights, slopes = self._weights(point[2]), self._weights(point[2], slope=True)
+        gm = sum(w * s.ev(point[0], point[1], dx=1) for w, s in zip(weights, self.splines))
+        gds = sum(w * s.ev(point[0], point[1], dy=1) for w, s in zip(weights, self.splines))
+        gmb = sum(w * s.ev(point[0], point[1]) for w, s in zip(slopes, self.splines))
+        return float(gm[0]), float(gds[0]), float(gmb[0])
+
+
+def _axis(values, name, least=6):
+    values = numpy.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least or not numpy.all(numpy.isfinite(values)):
+        raise MeasureError(f"the {name} axis needs at least {least} finite points")
+    if numpy.any(numpy.diff(values) <= 0):
+        raise MeasureError(f"the {name} axis must rise")
+    return values
+
+
+@dataclass
+class Transistor:
+    """One tabulated device on the channel's nodes, its bulk on ground."""
+    name: str
+    drain: str
+    gate: str
+    source: str
+    table: Table
+
+
+# ----------------------------------------------------------------------------
+# Linear network
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Network:
+    """The channel linearised at one held state.
+
+    transfer[node, source, line] is the phasor at a node for a unit phasor of port 1's
+    open-circuit voltage (source 0) or of a current injected from drain to source across
+    each transistor (sources 1 on), at each kept line. bias holds each node's DC voltage.
+    """
+    nodes: list
+    transfer: numpy.ndarray
+    bias: dict
+
+    def __post_init__(self):
+        self.transfer = numpy.asarray(self.transfer, dtype=complex)
+        if self.transfer.ndim != 3 or self.transfer.shape[0] != len(self.nodes):
+            raise MeasureError("the transfer array does not match the nodes")
+        if not numpy.all(numpy.isfinite(self.transfer)):
+            raise MeasureError("the transfer array holds a value that is not finite")
+        missing = [node for node in self.nodes if node not in self.bias]
+        if missing:
+            raise MeasureError(f"no bias for {', '.join(missing)}")
+
+    def row(self, node):
+        if node == "0":
+            return None
+        if node not in self.nodes:
+            raise MeasureError(f"the network has no node {node}")
+        return self.nodes.index(node)
+
+
+@dataclass
+class Solution:
+    time: numpy.ndarray
+    voltages: dict          # node -> samples over one period, DC included
+    iterations: int
+
+
+def _node_samples(network, spectrum, waveforms, node):
+    row = network.row(node)
+    if row is None:
+        return numpy.zeros(spectrum.samples)
+    return network.bias[node] + waveforms[row]
+
+
+def solve(network, transistors, spectrum, source_amplitude, tolerance=TOLERANCE, limit=ITERATIONS):
+    """Periodic steady state of two equal tones of an open-circuit amplitude at port 1.
+
+    Each transistor is its linearised self inside the network plus a current source that
+    carries the rest of its tabulated current. The node voltages are found by substitution:
+    the lines that those currents give, through the network, are added to the linear
+    response until they stop moving.
+    """
+    count = len(spectrum.bins)
+    if network.transfer.shape != (len(network.nodes), 1 + len(transistors), count):
+        raise MeasureError(f"the network has {network.transfer.shape[1]} sources and {network.transfer.shape[2]} "
+                           f"lines, not {1 + len(transistors)} and {count}")
+    if not source_amplitude > 0:
+        raise MeasureError("the tone amplitude must be positive")
+    drive = numpy.zeros(count, dtype=complex)
+    drive[spectrum.index(spectrum.tones.low)] = source_amplitude
+    drive[spectrum.index(spectrum.tones.high)] = source_amplitude
+    linear = network.transfer[:, 0, :] * drive
+    scale = numpy.abs(linear).max()
+
+    # the bias point and the linear part of each table
+    points = []
+    for device in transistors:
+        bias = [_bias(network, device.gate) - _bias(network, device.source),
+                _bias(network, device.drain) - _bias(network, device.source), -_bias(network, device.source)]
+        points.append((bias, float(device.table(*bias)), device.table.gradient(*bias)))
+
+    voltages = linear.copy()
+    for iteration in range(1, limit + 1):
+        waveforms = spectrum.waveform(voltages)
+        currents = numpy.empty((len(transistors), count), dtype=complex)
+        for k, (device, (bias, current, slopes)) in enumerate(zip(transistors, points)):
+            gate, drain, source = (_node_samples(network, spectrum, waveforms, node)
+                                   for node in (device.gate, device.drain, device.source))
+            vgs, vds, vbs = gate - source, drain - source, -source
+            rest = device.table(vgs, vds, vbs) - current - slopes[0] * (vgs - bias[0]) \
+                - slopes[1] * (vds - bias[1]) - slopes[2] * (vbs - bias[2])
+            currents[k] = spectrum.phasors(rest)
+        updated = linear + numpy.einsum("nsl,sl->nl", network.transfer[:, 1:, :], currents)
+        change = numpy.abs(updated - voltages).max() / scale
+        voltages = updated
+        if not math.isfinite(change):
+            raise MeasureError("the substitution gave a value that is not finite")
+        if change <= tolerance:
+            break
+    else:
+        raise MeasureError(f"the substitution still moves {change:.1e} of the drive after {limit} steps")
+
+    waveforms = spectrum.waveform(voltages)
+    found = {}
+    for row, node in enumerate(network.nodes):
+        samples = network.bias[node] + waveforms[row]
+        found[node] = numpy.append(samples, samples[0])
+    return Solution(spectrum.time(), found, iteration)
+
+
+def _bias(network, node):
+    return 0.0 if node == "0" else network.bias[node]
+
+
+def intermodulation(network, transistors, spectrum, power_dbm, output="rf_out"):
+    """The two-tone result at the output, read by the transistor bench's own DFT."""
+    amplitude = math.sqrt(8 * twotone.LOAD_OHMS * 1e-3 * 10 ** (power_dbm / 10))
+    solution = solve(network, transistors, spectrum, amplitude)
+    return twotone.intermodulation(solution.time, solution.voltages[output], spectrum.tones, power_dbm,
+                                   0.0, spectrum.period), solution
+
+
+def worse_error(model, transistors):
+    """The larger magnitude of model less transistors over the states, and its state."""
+    states = sorted(model)
+    if not states or sorted(transistors) != states:
+        raise MeasureError("model and transistors must cover the same states")
+    errors = {}
+    for state in states:
+        values = (model[state], transistors[state])
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise MeasureError(f"the {state} intercept is missing or not finite")
+        errors[state] = model[state] - transistors[state]
+    state = max(states, key=lambda name: abs(errors[name]))
+    return state, abs(errors[state])
+
+
+# ----------------------------------------------------------------------------
+# Devices of the channel
+# ----------------------------------------------------------------------------
+# The extraction names the terminals of a symmetric device as it finds them,
+# so a device with one terminal on ground takes that terminal as its source.
+
+def _single(circuits, cells, predicate, what):
+    for cell in cells:
+        found = netlist.find(circuits, cell, predicate)
+        if len(found) == 1:
+            return found[0]
+    raise netlist.NetlistError(f"no single device is {what}")
+
+
+def _model(name):
+    return lambda device: device.model == f"sky130_fd_pr__{name}"
+
+
+def channel_devices(circuits):
+    """The transistors that the signal swings, as (name, kit device, drain, gate, source)."""
+    nfet, lvt, mim = _model("nfet_01v8"), _model("nfet_01v8_lvt"), _model("cap_mim_m3_1")
+    core = ("lna_core", "lna_input")
+    m1 = _single(circuits, core, lambda d, p: nfet(d) and p[2] == "xdut.src", "M1, its source on src")
+    m2 = _single(circuits, core, lambda d, p: nfet(d) and p[0] == "xdut.d1", "M2, its drain on d1")
+    shunt = _single(circuits, ("lna_core", "gain_shunt"), lambda d, p: nfet(d) and p[1] == "xdut.vg_shunt",
+                    "Msh, its gate on vg_shunt")
+    m3 = max(netlist.find(circuits, "stage2", lambda d, p: nfet(d)), key=netlist.width)
+    coupling = _single(circuits, ("detector",), lambda d, p: mim(d) and "rf_out" in p[:2],
+                       "the detector's input capacitor")
+    pump = next(pin for pin in coupling.pins[:2] if pin != "rf_out")
+    m7 = _single(circuits, ("detector",), lambda d, p: lvt(d) and p[2] == pump, "the diode into the pump node")
+    m8 = _single(circuits, ("detector",), lambda d, p: lvt(d) and p[0] == pump, "the diode out of the pump node")
+
+    found = []
+    for name, device in (("m1", m1), ("m2", m2), ("msh", shunt), ("m3", m3), ("m7", m7), ("m8", m8)):
+        drain, gate, source, bulk = device.pins[:4]
+        if bulk != "0":
+            raise netlist.NetlistError(f"{device.path} has its bulk on {bulk}, not ground")
+        if drain == "0" and source != "0":
+            drain, source = source, drain
+        found.append((name, device, drain, gate, source))
+    return found
+
+
+def injections(devices):
+    """A zero current source across each device, drain to source, for the transfer runs."""
+    return "".join(f"inl_{name} {drain} {source} dc 0 ac 0\n" for name, _, drain, _, source in devices)
+
+
+def network_nodes(devices, output="rf_out"):
+    nodes = [output]
+    for _, _, drain, gate, source in devices:
+        nodes += [node for node in (drain, gate, source) if node != "0" and node not in nodes]
+    return nodes
+
+
+# ----------------------------------------------------------------------------
+# Block simulations
+# ----------------------------------------------------------------------------
+
+def measure_network(session, devices, spectrum, port="vport1", output="rf_out"):
+    """The channel linearised where it is held now: DC of each node, then one AC run a cluster a source."""
+    nodes = network_nodes(devices, output)
+    session.command("delete all")
+    session.command("op")
+    bias = {node: session.scalar(f"v({node})") for node in nodes}
+    sources = [port] + [f"inl_{name}" for name, *_ in devices]
+    transfer = numpy.zeros((len(nodes), len(sources), spectrum.bins.size), dtype=complex)
+    for column, source in enumerate(sources):
+        session.command(f"alter {source} acmag=1")
+        # ngspice returns one point for "ac lin 2", so short runs go a line at a time
+        runs = [[line] for line in spectrum.bins if line == 0]
+        for cluster in spectrum.clusters():
+            runs += [cluster] if len(cluster) > 2 else [[line] for line in cluster]
+        for lines in runs:
+            low, high = (lines[0] * spectrum.tones.base or DC_PROXY), lines[-1] * spectrum.tones.base
+            session.command(f"ac lin {len(lines)} {low} {high}")
+            frequency = session.vector("frequency").real
+            if frequency.size != len(lines) or numpy.abs(frequency - numpy.linspace(low, high, len(lines))).max() \
+                    > 1e-6 * high:
+                raise MeasureError(f"the AC run from {low:g} to {high:g} Hz gave other frequencies")
+            where = numpy.searchsorted(spectrum.bins, lines)
+            for row, node in enumerate(nodes):
+                values = session.vector(f"v({node})")
+                transfer[row, column, where] = values.real if lines == [0] else values
+        session.command(f"alter {source} acmag=0")
+    return Network(nodes, transfer, bias)
+
+
+GATE_SPAN  = 0.3
+GATE_STEP  = 0.005
+DRAIN_SPAN = 0.8
+DRAIN_STEP = 0.01
+BULK_STEP  = 0.1
+BULK_PLANES = 7
+
+
+def table_deck(devices, header):
+    """Each device alone, its source on ground and its bulk at a parameter."""
+    lines = ["* Tatgain devices for the two-tone tables", header]
+    for name, device, drain, gate, source in devices:
+        swapped = device.pins[0] != drain
+        nodes = [f"t{name}_d", f"t{name}_g", "0", f"t{name}_b"]
+        if swapped:
+            nodes[0], nodes[2] = nodes[2], nodes[0]
+        lines += [f".param vbulk_{name}=0",
+                  f"vd_{name} t{name}_d 0 0", f"vg_{name} t{name}_g 0 0", f"vb_{name} t{name}_b 0 {{vbulk_{name}}}",
+                  device.line(f"x{name}", nodes)]
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def sweep_table(session, name, bias, moving_bulk):
+    """A table of one device of the loaded table deck about its bias (vgs, vds, vbs)."""
+    vgs, vds, vbs = bias
+    planes = vbs + BULK_STEP * (numpy.arange(BULK_PLANES) - BULK_PLANES // 2) if moving_bulk else [vbs]
+    gate_count = int(round(2 * GATE_SPAN / GATE_STEP)) + 1
+    currents = []
+    for plane in planes:
+        session.command(f"alterparam vbulk_{name}={plane:.6f}")
+        session.command("reset")
+        session.command(f"dc vg_{name} {vgs - GATE_SPAN:.6f} {vgs + GATE_SPAN:.6f} {GATE_STEP} "
+                        f"vd_{name} {vds - DRAIN_SPAN:.6f} {vds + DRAIN_SPAN:.6f} {DRAIN_STEP}")
+        gate, drain = session.vector(f"v(t{name}_g)"), session.vector(f"v(t{name}_d)")
+        current = -session.vector(f"i(vd_{name})")
+        if gate.size % gate_count:
+            raise MeasureError(f"the sweep of {name} gave {gate.size} points, not a multiple of {gate_count}")
+        shape = (gate.size // gate_count, gate_count)
+        currents.append(current.reshape(shape).T)
+    session.command(f"alterparam vbulk_{name}=0")
+    return Table(gate[:gate_count], drain.reshape(shape)[:, 0], numpy.array(planes), numpy.array(currents))
+
+
+def device_bias(network, drain, gate, source):
+    level = {node: (0.0 if node == "0" else network.bias[node]) for node in (drain, gate, source)}
+    return level[gate] - level[source], level[drain] - level[source], -level[source]
