@@ -344,9 +344,9 @@ bench.report("m3_gm3_ma_per_v3", 1e3 * m3_taylor[2])
 session.load(nonlinear.table_deck(swinging, corner.header), "tables")
 tables = {}
 for state, network in networks.items():
-    for name, _, drain, gate, source in swinging:
+    for name, device, drain, gate, source in swinging:
         bias = nonlinear.device_bias(network, drain, gate, source)
-        tables[state, name] = nonlinear.sweep_table(session, name, bias, source != "0")
+        tables[state, name] = nonlinear.sweep_table(session, name, device, drain, bias, source != "0")
         bench.report(f"{state}_{name}_gds_ms", 1e3 * tables[state, name].gradient(*bias)[1])
 
 # ----------------------------------------------------------------------------
@@ -449,12 +449,13 @@ bench.report("nf_strong_db", lna.noise_figure_db(strong))
 bench.report("pm_deg", min(margin for margin, _ in margins))
 bench.report("settle_us", model_settle)
 
-# The -50 dBm state stands at rest, below the AGC start, and the rise takes the
-# small-signal intercepts of the two held states.
-bench.report("iip3_weak_dbm", small_iip3["high"])
-if "low" in small_iip3:
-    bench.report("iip3_strong_dbm", small_iip3["low"])
-    bench.report("iip3_rise_db", small_iip3["low"] - small_iip3["high"])
+# The -50 dBm state stands at rest, below the AGC start. Msh's charge bends at
+# zero drain-source voltage, so the high-gain intercept keeps falling with the
+# tones and the rise takes both states at the two-tone bench's levels.
+bench.report("iip3_weak_dbm", model_iip3["high"])
+if "low" in model_iip3:
+    bench.report("iip3_strong_dbm", model_iip3["low"])
+    bench.report("iip3_rise_db", model_iip3["low"] - model_iip3["high"])
 if transistors.settled:
     bench.report("settle_disagreement_pct",
                  100 * abs(model_settle - transistors.settle_us) / transistors.settle_us)

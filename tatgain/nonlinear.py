@@ -17,6 +17,7 @@ SAMPLES    = 16384       # points over one period of the spacing
 DC_PROXY   = 1.0         # Hz at which the AC analysis stands for DC
 TOLERANCE  = 1e-10
 ITERATIONS = 400
+QUANTITIES = ("current", "drain_charge", "gate_charge", "source_charge")
 
 
 # ----------------------------------------------------------------------------
@@ -98,17 +99,19 @@ class Spectrum:
 
 @dataclass
 class Table:
-    """Drain current (A) against gate-source and drain-source voltage, on planes of bulk-source voltage.
+    """Drain current (A) and terminal charges (C) against gate-source and drain-source voltage.
 
-    Each plane is a quintic spline through a two-dimensional DC sweep. Between planes the
-    current follows the polynomial through all of them, so a table of one plane serves
-    only a device whose source sits on the bulk.
+    The values stand on planes of bulk-source voltage, each plane a quintic spline through a
+    two-dimensional DC sweep. Between planes they follow the polynomial through all of them,
+    so a table of one plane serves only a device whose source sits on the bulk. charges
+    holds the drain, gate and source charge tables, or None for a device of current alone.
     """
     gate: numpy.ndarray
     drain: numpy.ndarray
     bulk: numpy.ndarray
     current: numpy.ndarray
-    splines: list = field(init=False, repr=False)
+    charges: tuple = None
+    splines: dict = field(init=False, repr=False)
 
     def __post_init__(self):
         self.gate = _axis(self.gate, "gate")
@@ -116,14 +119,26 @@ class Table:
         self.bulk = numpy.atleast_1d(numpy.asarray(self.bulk, dtype=float))
         if self.bulk.size > 1:
             self.bulk = _axis(self.bulk, "bulk", least=2)
+        values = {"current": self.current}
+        if self.charges is not None:
+            if len(self.charges) != 3:
+                raise MeasureError("a table needs the drain, gate and source charges")
+            values.update(zip(QUANTITIES[1:], self.charges))
+        self.splines = {}
+        for quantity, table in values.items():
+            table = numpy.asarray(table, dtype=float)
+            if table.shape != (self.bulk.size, self.gate.size, self.drain.size):
+                raise MeasureError(f"the {quantity} table is {table.shape}, not "
+                                   f"{(self.bulk.size, self.gate.size, self.drain.size)}")
+            if not numpy.all(numpy.isfinite(table)):
+                raise MeasureError(f"the {quantity} table holds a value that is not finite")
+            self.splines[quantity] = [RectBivariateSpline(self.gate, self.drain, plane, kx=5, ky=5, s=0)
+                                      for plane in table]
         self.current = numpy.asarray(self.current, dtype=float)
-        if self.current.shape != (self.bulk.size, self.gate.size, self.drain.size):
-            raise MeasureError(f"the current table is {self.current.shape}, not "
-                               f"{(self.bulk.size, self.gate.size, self.drain.size)}")
-        if not numpy.all(numpy.isfinite(self.current)):
-            raise MeasureError("the current table holds a value that is not finite")
-        self.splines = [RectBivariateSpline(self.gate, self.drain, plane, kx=5, ky=5, s=0)
-                        for plane in self.current]
+
+    @property
+    def quantities(self):
+        return list(self.splines)
 
     def _weights(self, vbs, slope=False):
         """Lagrange weights of the planes at vbs, or their slopes."""
@@ -154,21 +169,22 @@ class Table:
                 raise MeasureError(f"the {name} voltage swings from {numpy.min(values):.3f} to "
                                    f"{numpy.max(values):.3f} V, past the table's {axis[0]:.3f} to {axis[-1]:.3f} V")
 
-    def __call__(self, vgs, vds, vbs):
+    def __call__(self, vgs, vds, vbs, quantity="current"):
         vgs, vds, vbs = numpy.broadcast_arrays(*(numpy.asarray(value, dtype=float) for value in (vgs, vds, vbs)))
         self._inside(vgs, vds, vbs)
         weights = self._weights(vbs)
-        return sum(weight * spline.ev(vgs, vds) for weight, spline in zip(weights, self.splines))
+        return sum(weight * spline.ev(vgs, vds) for weight, spline in zip(weights, self.splines[quantity]))
 
-    def gradient(self, vgs, vds, vbs):
-        """gm, gds and gmb (A/V) at one point."""
+    def gradient(self, vgs, vds, vbs, quantity="current"):
+        """Slopes against vgs, vds and vbs at one point: gm, gds and gmb for the current."""
         point = [numpy.array([float(value)]) for value in (vgs, vds, vbs)]
         self._inside(*point)
+        splines = self.splines[quantity]
         weights, slopes = self._weights(point[2]), self._weights(point[2], slope=True)
-        gm = sum(w * s.ev(point[0], point[1], dx=1) for w, s in zip(weights, self.splines))
-        gds = sum(w * s.ev(point[0], point[1], dy=1) for w, s in zip(weights, self.splines))
-        gmb = sum(w * s.ev(point[0], point[1]) for w, s in zip(slopes, self.splines))
-        return float(gm[0]), float(gds[0]), float(gmb[0])
+        gate = sum(w * s.ev(point[0], point[1], dx=1) for w, s in zip(weights, splines))
+        drain = sum(w * s.ev(point[0], point[1], dy=1) for w, s in zip(weights, splines))
+        bulk = sum(w * s.ev(point[0], point[1]) for w, s in zip(slopes, splines))
+        return float(gate[0]), float(drain[0]), float(bulk[0])
 
 
 def _axis(values, name, least=6):
@@ -199,57 +215,53 @@ class Network:
     """The channel linearised at one held state.
 
     transfer[node, source, line] is the phasor at a node for a unit phasor of port 1's
-    open-circuit voltage (source 0) or of a current injected from drain to source across
-    each transistor (sources 1 on), at each kept line. bias holds each node's DC voltage.
+    open-circuit voltage (source 0) or of a current drawn from each injected node to ground
+    (sources 1 on), at each kept line. bias holds each node's DC voltage.
     """
     nodes: list
+    injected: list
     transfer: numpy.ndarray
     bias: dict
 
     def __post_init__(self):
         self.transfer = numpy.asarray(self.transfer, dtype=complex)
-        if self.transfer.ndim != 3 or self.transfer.shape[0] != len(self.nodes):
-            raise MeasureError("the transfer array does not match the nodes")
+        if self.transfer.ndim != 3 or self.transfer.shape[:2] != (len(self.nodes), 1 + len(self.injected)):
+            raise MeasureError("the transfer array does not match the nodes and injected nodes")
         if not numpy.all(numpy.isfinite(self.transfer)):
             raise MeasureError("the transfer array holds a value that is not finite")
         missing = [node for node in self.nodes if node not in self.bias]
         if missing:
             raise MeasureError(f"no bias for {', '.join(missing)}")
+        strays = [node for node in self.injected if node not in self.nodes]
+        if strays:
+            raise MeasureError(f"the injected nodes {', '.join(strays)} are not observed")
 
-    def row(self, node):
-        if node == "0":
-            return None
-        if node not in self.nodes:
-            raise MeasureError(f"the network has no node {node}")
-        return self.nodes.index(node)
+    def level(self, node):
+        return 0.0 if node == "0" else self.bias[node]
 
 
 @dataclass
 class Solution:
     time: numpy.ndarray
-    voltages: dict          # node -> samples over one period, DC included
+    voltages: dict          # node -> samples over one period, DC included, first sample repeated
     iterations: int
-
-
-def _node_samples(network, spectrum, waveforms, node):
-    row = network.row(node)
-    if row is None:
-        return numpy.zeros(spectrum.samples)
-    return network.bias[node] + waveforms[row]
 
 
 def solve(network, transistors, spectrum, source_amplitude, tolerance=TOLERANCE, limit=ITERATIONS):
     """Periodic steady state of two equal tones of an open-circuit amplitude at port 1.
 
-    Each transistor is its linearised self inside the network plus a current source that
-    carries the rest of its tabulated current. The node voltages are found by substitution:
-    the lines that those currents give, through the network, are added to the linear
-    response until they stop moving.
+    Each transistor is its linearised self inside the network plus current sources that
+    carry the rest of its tabulated current and the time derivative of the rest of its
+    charges. The node voltages are found by substitution: the lines that those currents
+    give, through the network, are added to the linear response until they stop moving.
     """
-    count = len(spectrum.bins)
-    if network.transfer.shape != (len(network.nodes), 1 + len(transistors), count):
-        raise MeasureError(f"the network has {network.transfer.shape[1]} sources and {network.transfer.shape[2]} "
-                           f"lines, not {1 + len(transistors)} and {count}")
+    count = spectrum.bins.size
+    if network.transfer.shape[2] != count:
+        raise MeasureError(f"the network holds {network.transfer.shape[2]} lines, not {count}")
+    for device in transistors:
+        for node in (device.drain, device.gate, device.source):
+            if node != "0" and node not in network.injected:
+                raise MeasureError(f"{device.name} has a terminal on {node}, which the network does not inject")
     if not source_amplitude > 0:
         raise MeasureError("the tone amplitude must be positive")
     drive = numpy.zeros(count, dtype=complex)
@@ -257,26 +269,41 @@ def solve(network, transistors, spectrum, source_amplitude, tolerance=TOLERANCE,
     drive[spectrum.index(spectrum.tones.high)] = source_amplitude
     linear = network.transfer[:, 0, :] * drive
     scale = numpy.abs(linear).max()
+    rows = {node: network.nodes.index(node) for node in network.nodes}
+    columns = {node: index for index, node in enumerate(network.injected)}
+    derivative = 2j * math.pi * spectrum.frequencies
 
-    # the bias point and the linear part of each table
+    # each table's value and slopes at the bias point
     points = []
     for device in transistors:
-        bias = [_bias(network, device.gate) - _bias(network, device.source),
-                _bias(network, device.drain) - _bias(network, device.source), -_bias(network, device.source)]
-        points.append((bias, float(device.table(*bias)), device.table.gradient(*bias)))
+        bias = numpy.array([network.level(device.gate) - network.level(device.source),
+                            network.level(device.drain) - network.level(device.source),
+                            -network.level(device.source)])
+        points.append((bias, {quantity: (float(device.table(*bias, quantity)),
+                                         numpy.array(device.table.gradient(*bias, quantity)))
+                              for quantity in device.table.quantities}))
 
     voltages = linear.copy()
     for iteration in range(1, limit + 1):
         waveforms = spectrum.waveform(voltages)
-        currents = numpy.empty((len(transistors), count), dtype=complex)
-        for k, (device, (bias, current, slopes)) in enumerate(zip(transistors, points)):
-            gate, drain, source = (_node_samples(network, spectrum, waveforms, node)
-                                   for node in (device.gate, device.drain, device.source))
-            vgs, vds, vbs = gate - source, drain - source, -source
-            rest = device.table(vgs, vds, vbs) - current - slopes[0] * (vgs - bias[0]) \
-                - slopes[1] * (vds - bias[1]) - slopes[2] * (vbs - bias[2])
-            currents[k] = spectrum.phasors(rest)
-        updated = linear + numpy.einsum("nsl,sl->nl", network.transfer[:, 1:, :], currents)
+        injected = numpy.zeros((len(network.injected), count), dtype=complex)
+        for device, (bias, linearised) in zip(transistors, points):
+            level = {node: (numpy.zeros(spectrum.samples) if node == "0"
+                            else network.bias[node] + waveforms[rows[node]])
+                     for node in (device.drain, device.gate, device.source)}
+            swing = numpy.array([level[device.gate] - level[device.source], level[device.drain] - level[device.source],
+                                 -level[device.source]])
+            rest = {}
+            for quantity, (value, slopes) in linearised.items():
+                remainder = device.table(*swing, quantity) - value - numpy.tensordot(slopes, swing - bias[:, None], 1)
+                rest[quantity] = spectrum.phasors(remainder)
+            charge = {name: derivative * rest[f"{name}_charge"] if f"{name}_charge" in rest else 0.0
+                      for name in ("drain", "gate", "source")}
+            for node, current in ((device.drain, rest["current"] + charge["drain"]), (device.gate, charge["gate"]),
+                                  (device.source, -rest["current"] + charge["source"])):
+                if node != "0":
+                    injected[columns[node]] += current
+        updated = linear + numpy.einsum("nsl,sl->nl", network.transfer[:, 1:, :], injected)
         change = numpy.abs(updated - voltages).max() / scale
         voltages = updated
         if not math.isfinite(change):
@@ -292,10 +319,6 @@ def solve(network, transistors, spectrum, source_amplitude, tolerance=TOLERANCE,
         samples = network.bias[node] + waveforms[row]
         found[node] = numpy.append(samples, samples[0])
     return Solution(spectrum.time(), found, iteration)
-
-
-def _bias(network, node):
-    return 0.0 if node == "0" else network.bias[node]
 
 
 def intermodulation(network, transistors, spectrum, power_dbm, output="rf_out"):
@@ -365,16 +388,21 @@ def channel_devices(circuits):
     return found
 
 
-def injections(devices):
-    """A zero current source across each device, drain to source, for the transfer runs."""
-    return "".join(f"inl_{name} {drain} {source} dc 0 ac 0\n" for name, _, drain, _, source in devices)
-
-
-def network_nodes(devices, output="rf_out"):
-    nodes = [output]
+def injected_nodes(devices):
+    """Every node that a terminal of a swinging device stands on, ground left out."""
+    nodes = []
     for _, _, drain, gate, source in devices:
         nodes += [node for node in (drain, gate, source) if node != "0" and node not in nodes]
     return nodes
+
+
+def injections(devices):
+    """A zero current source from each injected node to ground, for the transfer runs."""
+    return "".join(f"inl_{index} {node} 0 dc 0 ac 0\n" for index, node in enumerate(injected_nodes(devices)))
+
+
+def network_nodes(devices, output="rf_out"):
+    return [output] + [node for node in injected_nodes(devices) if node != output]
 
 
 # ----------------------------------------------------------------------------
@@ -383,11 +411,11 @@ def network_nodes(devices, output="rf_out"):
 
 def measure_network(session, devices, spectrum, port="vport1", output="rf_out"):
     """The channel linearised where it is held now: DC of each node, then one AC run a cluster a source."""
-    nodes = network_nodes(devices, output)
+    nodes, injected = network_nodes(devices, output), injected_nodes(devices)
     session.command("delete all")
     session.command("op")
     bias = {node: session.scalar(f"v({node})") for node in nodes}
-    sources = [port] + [f"inl_{name}" for name, *_ in devices]
+    sources = [port] + [f"inl_{index}" for index in range(len(injected))]
     transfer = numpy.zeros((len(nodes), len(sources), spectrum.bins.size), dtype=complex)
     for column, source in enumerate(sources):
         session.command(f"alter {source} acmag=1")
@@ -407,14 +435,16 @@ def measure_network(session, devices, spectrum, port="vport1", output="rf_out"):
                 values = session.vector(f"v({node})")
                 transfer[row, column, where] = values.real if lines == [0] else values
         session.command(f"alter {source} acmag=0")
-    return Network(nodes, transfer, bias)
+    return Network(nodes, injected, transfer, bias)
 
 
-GATE_SPAN  = 0.3
-GATE_STEP  = 0.005
-DRAIN_SPAN = 0.8
-DRAIN_STEP = 0.01
-BULK_STEP  = 0.1
+GATE_SPAN   = 0.3
+GATE_STEP   = 0.005
+DRAIN_SPAN  = 0.6
+DRAIN_STEP  = 0.01
+ZERO_STEP   = 0.002     # drain step of a device biased near zero drain-source voltage
+ZERO_NEAR   = 0.1
+BULK_STEP   = 0.1
 BULK_PLANES = 7
 
 
@@ -422,9 +452,8 @@ def table_deck(devices, header):
     """Each device alone, its source on ground and its bulk at a parameter."""
     lines = ["* Tatgain devices for the two-tone tables", header]
     for name, device, drain, gate, source in devices:
-        swapped = device.pins[0] != drain
         nodes = [f"t{name}_d", f"t{name}_g", "0", f"t{name}_b"]
-        if swapped:
+        if device.pins[0] != drain:
             nodes[0], nodes[2] = nodes[2], nodes[0]
         lines += [f".param vbulk_{name}=0",
                   f"vd_{name} t{name}_d 0 0", f"vg_{name} t{name}_g 0 0", f"vb_{name} t{name}_b 0 {{vbulk_{name}}}",
@@ -432,25 +461,37 @@ def table_deck(devices, header):
     return "\n".join(lines + [".end"]) + "\n"
 
 
-def sweep_table(session, name, bias, moving_bulk):
-    """A table of one device of the loaded table deck about its bias (vgs, vds, vbs)."""
+def sweep_table(session, name, device, drain, bias, moving_bulk):
+    """A table of one device of the loaded table deck about its bias (vgs, vds, vbs).
+
+    BSIM4's charges come from the same sweep. Where the device was taken with its
+    terminals swapped, its own source charge is the table's drain charge.
+    """
     vgs, vds, vbs = bias
     planes = vbs + BULK_STEP * (numpy.arange(BULK_PLANES) - BULK_PLANES // 2) if moving_bulk else [vbs]
+    step = ZERO_STEP if abs(vds) < ZERO_NEAR else DRAIN_STEP
     gate_count = int(round(2 * GATE_SPAN / GATE_STEP)) + 1
-    currents = []
+    instance = f"@m.x{name}.m{device.model}"
+    terminals = ("qs", "qg", "qd") if device.pins[0] != drain else ("qd", "qg", "qs")
+    currents, charges = [], []
     for plane in planes:
         session.command(f"alterparam vbulk_{name}={plane:.6f}")
         session.command("reset")
+        session.command("save " + " ".join([f"v(t{name}_g)", f"v(t{name}_d)", f"i(vd_{name})"]
+                                           + [f"{instance}[{terminal}]" for terminal in terminals]))
         session.command(f"dc vg_{name} {vgs - GATE_SPAN:.6f} {vgs + GATE_SPAN:.6f} {GATE_STEP} "
-                        f"vd_{name} {vds - DRAIN_SPAN:.6f} {vds + DRAIN_SPAN:.6f} {DRAIN_STEP}")
-        gate, drain = session.vector(f"v(t{name}_g)"), session.vector(f"v(t{name}_d)")
-        current = -session.vector(f"i(vd_{name})")
+                        f"vd_{name} {vds - DRAIN_SPAN:.6f} {vds + DRAIN_SPAN:.6f} {step}")
+        gate, drain_volts = session.vector(f"v(t{name}_g)"), session.vector(f"v(t{name}_d)")
         if gate.size % gate_count:
             raise MeasureError(f"the sweep of {name} gave {gate.size} points, not a multiple of {gate_count}")
         shape = (gate.size // gate_count, gate_count)
-        currents.append(current.reshape(shape).T)
+        currents.append(-session.vector(f"i(vd_{name})").reshape(shape).T)
+        charges.append([session.vector(f"{instance}[{terminal}]").reshape(shape).T for terminal in terminals])
+        session.command("delete all")
     session.command(f"alterparam vbulk_{name}=0")
-    return Table(gate[:gate_count], drain.reshape(shape)[:, 0], numpy.array(planes), numpy.array(currents))
+    charges = numpy.array(charges)
+    return Table(gate[:gate_count], drain_volts.reshape(shape)[:, 0], numpy.array(planes), numpy.array(currents),
+                 tuple(charges[:, k] for k in range(3)))
 
 
 def device_bias(network, drain, gate, source):
