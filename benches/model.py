@@ -34,7 +34,6 @@ POWERS_DBM = numpy.arange(-60.0, -9.5, 1.0)
 STEP_DURATION = 6e-6
 PERIOD = 1 / channel.FREQUENCY
 SMALL_BELOW_DB = 20.0
-IIP3_STATES = {"high": "high gain, loop at rest", "low": "low gain, loop held at its -20 dBm state"}
 
 corner = channel.corner()
 circuits = netlist.channel_circuits(corner.cells, [channel.ROOT / level for level in channel.LEVELS])
@@ -228,7 +227,6 @@ if transistors.settled:
     step.hold(session, transistors)
     networks["low"] = nonlinear.measure_network(session, swinging, spectrum)
 for state, network in networks.items():
-    bench.report(f"{state}_gate_m1_v", network.bias[swinging[0][3]])
     bench.report(f"{state}_gate_shunt_v", network.bias["xdut.vg_shunt"])
 
 # ----------------------------------------------------------------------------
@@ -352,7 +350,7 @@ for state, network in networks.items():
 # ----------------------------------------------------------------------------
 # Intercept: two tones through the tables, at the bench's levels and small
 # ----------------------------------------------------------------------------
-model_iip3, small_iip3 = {}, {}
+model_iip3 = {}
 model_started = clock.process_time()
 for state, network in networks.items():
     devices = [nonlinear.Transistor(name, drain, gate, source, tables[state, name])
@@ -361,7 +359,7 @@ for state, network in networks.items():
     results = [nonlinear.intermodulation(network, devices, spectrum, power)[0] for power in levels]
     found = twotone.reading(*results)
     small = nonlinear.intermodulation(network, devices, spectrum, min(levels) - SMALL_BELOW_DB)[0]
-    model_iip3[state], small_iip3[state] = found.iip3_dbm, small.worst[1]
+    model_iip3[state] = found.iip3_dbm
     bench.report(f"model_iip3_{state}_dbm", found.iip3_dbm)
     bench.report(f"model_im3_slope_{state}", found.slope)
     bench.report(f"model_iip3_{state}_level_dbm", found.level_dbm, "%.1f")
@@ -375,12 +373,12 @@ bench.report("model_twotone_cpu_s", clock.process_time() - model_started, "%.1f"
 if transistor_readings:
     for state, found in transistor_readings.items():
         if found.slope_missed:
-            print(f"{IIP3_STATES[state]}: the transistors' IM3 rises {found.slope:.2f} dB per dB, so model and "
+            print(f"{twotone.STATE_NAMES[state]}: the transistors' IM3 rises {found.slope:.2f} dB per dB, so model and "
                   f"transistors are compared at {found.level_dbm:g} dBm per tone, the two-tone bench's own level, "
                   f"and not as small-signal intercepts")
     worst_state, error = nonlinear.worse_error(
         model_iip3, {state: found.iip3_dbm for state, found in transistor_readings.items()})
-    print(f"the larger IIP3 error is in {IIP3_STATES[worst_state]}")
+    print(f"the larger IIP3 error is in {twotone.STATE_NAMES[worst_state]}")
     bench.report("iip3_error_db", error)
 
 # ----------------------------------------------------------------------------

@@ -202,6 +202,22 @@ fix is in the sources named.
        a margin near 174 degrees. The onset state at ss_cold showed it.
      - The margin comes from the phase unwrapped from DC, and each path's
        chain is taken from a control where the path acts.
+   * - AGC model, intercept
+     - The model's IIP3 came from power series of M1 and M3 alone and read
+       -13.3 dBm in high gain at tt, against -18.6 dBm from the channel's
+       two-tone at -45 dBm per tone. A quasi-static two-tone through DC
+       tables of M1, M2, Msh, M3 and the detector's diodes, with the
+       channel's linear network around them, still read -17.0 dBm (1.63 dB
+       off, ``signoff sim`` at tt, 2026-12-23). The tables held current
+       only, and Msh's intrinsic drain charge bends sharply at zero
+       drain-source voltage (Cdd about 45 fF there and 25 fF at 30 mV
+       either side, at its gate's rest point). At 2.44 GHz that charge
+       gives about seven times the third-order current of Msh's conduction.
+     - The tables carry BSIM4's drain, gate and source charges from the
+       same sweeps, each terminal's remainder injected at its node, and
+       Msh's table steps 2 mV through zero drain voltage. The model reads
+       -17.9 dBm in high gain and -1.9 dBm in low gain at tt, 0.68 dB
+       from the transistors at worst.
    * - Shunt at rest, high-gain linearity
      - The two-tone run (`make iip3`) found the high-gain IM3 slope at 2.5
        instead of 3 and the IIP3 at -19.4 dBm against the model's -13.3
