@@ -424,7 +424,7 @@ def measure_network(session, devices, spectrum, port="vport1", output="rf_out"):
         for cluster in spectrum.clusters():
             runs += [cluster] if len(cluster) > 2 else [[line] for line in cluster]
         for lines in runs:
-            low, high = (lines[0] * spectrum.tones.base or DC_PROXY), lines[-1] * spectrum.tones.base
+            low, high = (line * spectrum.tones.base or DC_PROXY for line in (lines[0], lines[-1]))
             session.command(f"ac lin {len(lines)} {low} {high}")
             frequency = session.vector("frequency").real
             if frequency.size != len(lines) or numpy.abs(frequency - numpy.linspace(low, high, len(lines))).max() \
@@ -485,8 +485,14 @@ def sweep_table(session, name, device, drain, bias, moving_bulk):
         if gate.size % gate_count:
             raise MeasureError(f"the sweep of {name} gave {gate.size} points, not a multiple of {gate_count}")
         shape = (gate.size // gate_count, gate_count)
-        currents.append(-session.vector(f"i(vd_{name})").reshape(shape).T)
-        charges.append([session.vector(f"{instance}[{terminal}]").reshape(shape).T for terminal in terminals])
+        found = [-session.vector(f"i(vd_{name})")] + [session.vector(f"{instance}[{terminal}]")
+                                                      for terminal in terminals]
+        if any(values.size != gate.size for values in [drain_volts] + found):
+            raise MeasureError(f"the sweep of {name} gave vectors of unequal length")
+        if numpy.ptp(drain_volts.reshape(shape), axis=1).max() > 1e-9:
+            raise MeasureError(f"the sweep of {name} did not step the drain in the outer loop")
+        currents.append(found[0].reshape(shape).T)
+        charges.append([values.reshape(shape).T for values in found[1:]])
         session.command("delete all")
     session.command(f"alterparam vbulk_{name}=0")
     charges = numpy.array(charges)

@@ -686,3 +686,96 @@ def test_worse_error_in_either_order():
 def test_worse_error_of_missing_states_fails(model, transistors):
     with pytest.raises(MeasureError):
         nonlinear.worse_error(model, transistors)
+
+
+class FakeSession:
+    """Answers the commands of the network and table runs from known functions."""
+
+    def __init__(self, response, current, garble=None):
+        self.response, self.current, self.garble = response, current, garble
+        self.driven, self.vectors, self.params = None, {}, {}
+
+    def command(self, text):
+        words = text.split()
+        if words[0] == "alter" and words[-1] == "acmag=1":
+            self.driven = words[1]
+        elif words[0] == "alterparam":
+            name, value = words[1].split("=")
+            self.params[name] = float(value)
+        elif words[0] == "ac":
+            count, low, high = int(words[2]), float(words[3]), float(words[4])
+            frequency = numpy.linspace(low, high, count)
+            if self.garble == "frequency":
+                frequency = frequency * 1.01
+            self.vectors = {"frequency": frequency.astype(complex)}
+        elif words[0] == "dc":
+            gate = numpy.arange(float(words[2]), float(words[3]) + 1e-9, float(words[4]))
+            drain = numpy.arange(float(words[6]), float(words[7]) + 1e-9, float(words[8]))
+            inner, outer = numpy.meshgrid(gate, drain)
+            name = words[1][3:]
+            bulk = self.params.get(f"vbulk_{name}", 0.0)
+            current = self.current(inner, outer, bulk).ravel()
+            if self.garble == "sweep":
+                current = current[:-1]
+            self.vectors = {f"v(t{name}_g)": inner.ravel(), f"v(t{name}_d)": outer.ravel(),
+                            f"i(vd_{name})": -current}
+            for terminal, scale in (("qd", 1.0), ("qg", 2.0), ("qs", 3.0)):
+                self.vectors[f"@m.x{name}.msky130_fd_pr__nfet_01v8[{terminal}]"] = scale * 1e-15 * current
+        return []
+
+    def scalar(self, expression):
+        return 0.5
+
+    def vector(self, name):
+        if name in self.vectors:
+            return self.vectors[name]
+        node = name[2:-1]
+        return numpy.array([self.response(self.driven, node, frequency)
+                            for frequency in self.vectors["frequency"].real])
+
+
+class FakeDevice:
+    model = "sky130_fd_pr__nfet_01v8"
+    pins = ["d", "g", "0", "0"]
+
+
+FAKE_DEVICES = [("m", FakeDevice(), "d", "g", "0")]
+
+
+def fake_response(source, node, frequency):
+    return (1 + 1j * frequency / 1e9) * (2.0 if node == "d" else 1.0) * (3.0 if source == "vport1" else 1.0)
+
+
+def test_network_from_ac_runs():
+    session = FakeSession(fake_response, None)
+    network = nonlinear.measure_network(session, FAKE_DEVICES, SPECTRUM, output="d")
+    assert network.nodes == ["d", "g"] and network.injected == ["d", "g"]
+    line = SPECTRUM.index(twotone.TONES.high)
+    assert network.transfer[0, 0, line] == pytest.approx(6 * (1 + 2.44j))
+    assert network.transfer[1, 2, line] == pytest.approx(1 + 2.44j)
+    assert network.transfer[0, 1, 0] == pytest.approx(2.0)
+    assert network.bias == {"d": 0.5, "g": 0.5}
+
+
+def test_network_from_other_frequencies_fails():
+    with pytest.raises(MeasureError, match="other frequencies"):
+        nonlinear.measure_network(FakeSession(fake_response, None, "frequency"), FAKE_DEVICES, SPECTRUM, output="d")
+
+
+def square_law(gate, drain, bulk):
+    return 1e-3 * (gate - 0.4) ** 2 * (1 + 0.1 * drain) * (1 + bulk)
+
+
+def test_table_from_dc_sweeps():
+    session = FakeSession(None, square_law)
+    table = nonlinear.sweep_table(session, "m", FakeDevice(), "d", (0.8, 1.0, 0.0), moving_bulk=False)
+    assert float(table(0.85, 1.2, 0.0)) == pytest.approx(square_law(0.85, 1.2, 0.0), rel=1e-6)
+    assert float(table(0.85, 1.2, 0.0, "gate_charge")) == pytest.approx(2e-15 * square_law(0.85, 1.2, 0.0), rel=1e-6)
+    moving = nonlinear.sweep_table(session, "m", FakeDevice(), "d", (0.8, 1.0, -0.2), moving_bulk=True)
+    assert float(moving(0.85, 1.2, -0.15)) == pytest.approx(square_law(0.85, 1.2, -0.15), rel=1e-6)
+
+
+def test_table_from_a_short_sweep_fails():
+    with pytest.raises(MeasureError, match="unequal length"):
+        nonlinear.sweep_table(FakeSession(None, square_law, "sweep"), "m", FakeDevice(), "d", (0.8, 1.0, 0.0),
+                              moving_bulk=False)
