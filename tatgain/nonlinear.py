@@ -438,14 +438,17 @@ def measure_network(session, devices, spectrum, port="vport1", output="rf_out"):
     return Network(nodes, injected, transfer, bias)
 
 
-GATE_SPAN   = 0.3
+# The detector's diodes clamp the pump node, whose mean moves by about its
+# peak swing (0.14 V at -39 dBm in high gain at ff_cold), so the tables reach
+# well beyond the bias in gate and bulk.
+GATE_SPAN   = 0.45
 GATE_STEP   = 0.005
 DRAIN_SPAN  = 0.6
 DRAIN_STEP  = 0.01
 ZERO_STEP   = 0.002     # drain step of a device biased near zero drain-source voltage
 ZERO_NEAR   = 0.1
 BULK_STEP   = 0.1
-BULK_PLANES = 7
+BULK_PLANES = 9
 
 
 def table_deck(devices, header):
