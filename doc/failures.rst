@@ -218,6 +218,14 @@ fix is in the sources named.
        Msh's table steps 2 mV through zero drain voltage. The model reads
        -17.9 dBm in high gain and -1.9 dBm in low gain at tt, 0.68 dB
        from the transistors at worst.
+   * - AGC model, intercept tables at ff_cold
+     - Tables reaching 0.3 V in gate and bulk about the bias stopped the
+       bench at ff_cold: at -39 dBm in high gain the detector's diodes
+       clamp the pump node, whose mean moves by about its peak swing, and
+       M7's gate-source voltage reached 0.24 V against a table from 0.27 V.
+     - The tables reach 0.45 V in gate and 0.4 V in bulk. The IIP3 error is
+       0.68 dB at tt, 0.80 dB at ss_hot, 0.59 dB at ss_cold and 0.59 dB at
+       ff_cold (``signoff sim`` of each corner at 685866a, 2026-12-23).
    * - Shunt at rest, high-gain linearity
      - The two-tone run (`make iip3`) found the high-gain IM3 slope at 2.5
        instead of 3 and the IIP3 at -19.4 dBm against the model's -13.3
