@@ -226,6 +226,30 @@ fix is in the sources named.
        a margin near 174 degrees. The onset state at ss_cold showed it.
      - The margin comes from the phase unwrapped from DC, and each path's
        chain is taken from a control where the path acts.
+   * - AGC model, intercept
+     - The model's IIP3 came from power series of M1 and M3 alone and read
+       -13.3 dBm in high gain at tt, against -18.6 dBm from the channel's
+       two-tone at -45 dBm per tone. A quasi-static two-tone through DC
+       tables of M1, M2, Msh, M3 and the detector's diodes, with the
+       channel's linear network around them, still read -17.0 dBm (1.63 dB
+       off, ``signoff sim`` at tt, 2026-12-23). The tables held current
+       only, and Msh's intrinsic drain charge bends sharply at zero
+       drain-source voltage (Cdd about 45 fF there and 25 fF at 30 mV
+       either side, at its gate's rest point). At 2.44 GHz that charge
+       gives about seven times the third-order current of Msh's conduction.
+     - The tables carry BSIM4's drain, gate and source charges from the
+       same sweeps, each terminal's remainder injected at its node, and
+       Msh's table steps 2 mV through zero drain voltage. The model reads
+       -17.9 dBm in high gain and -1.9 dBm in low gain at tt, 0.68 dB
+       from the transistors at worst.
+   * - AGC model, intercept tables at ff_cold
+     - Tables reaching 0.3 V in gate and bulk about the bias stopped the
+       bench at ff_cold: at -39 dBm in high gain the detector's diodes
+       clamp the pump node, whose mean moves by about its peak swing, and
+       M7's gate-source voltage reached 0.24 V against a table from 0.27 V.
+     - The tables reach 0.45 V in gate and 0.4 V in bulk. The IIP3 error is
+       0.68 dB at tt, 0.80 dB at ss_hot, 0.59 dB at ss_cold and 0.59 dB at
+       ff_cold (``signoff sim`` of each corner at 685866a, 2026-12-23).
    * - Shunt at rest, high-gain linearity
      - The two-tone run (`make iip3`) found the high-gain IM3 slope at 2.5
        instead of 3 and the IIP3 at -19.4 dBm against the model's -13.3
