@@ -291,7 +291,8 @@ def state_reading(session, state, prefix=""):
     bench.report(f"{prefix}iq_{state}_ma", runs[0].iq_ma)
     bench.report(f"{prefix}vg_shunt_{state}", runs[0].vg_shunt)
     if found.slope_missed:
-        print(f"{prefix}{STATE_NAMES[state]}: IM3 rises {found.slope:.2f} dB per dB, outside "
+        source = f" ({prefix.rstrip('_')})" if prefix else ""
+        print(f"{STATE_NAMES[state]}{source}: IM3 rises {found.slope:.2f} dB per dB, outside "
               f"{IM3_SLOPE:g} +- {SLOPE_TOLERANCE:g}, so the IIP3 of {found.iip3_dbm:.2f} dBm holds only at "
               f"{found.level_dbm:g} dBm per tone and is no small-signal intercept")
     return runs, found
