@@ -16,6 +16,8 @@ CASES = ROOT / "tests" / "cases"
 FILES = {("sparam", "sparam_curves.csv"): "curves_sparam.csv", ("model", "model_curves.csv"): "curves_model.csv",
          ("model", "model_step.csv"): "curves_step.csv", ("model", "transistor_step.csv"): "curves_step.csv"}
 PLOTS = ("curve_sparam.png", "curve_agc.png", "curve_step.png")
+INTERCEPTS = ("model_iip3_high_dbm = -17.93\nmodel_iip3_low_dbm = -1.92\n"
+              "transistor_iip3_high_dbm = -18.61\ntransistor_iip3_low_dbm = -1.96\n")
 
 
 def write_runs(tmp_path, corners=("tt", "ss_hot"), replace=None):
@@ -30,6 +32,7 @@ def write_runs(tmp_path, corners=("tt", "ss_hot"), replace=None):
                     continue
                 case = replace[1]
             shutil.copy(CASES / case, folder / name)
+        (runs / "model" / corner / "command.log").write_text(INTERCEPTS)
     return runs
 
 
@@ -64,3 +67,24 @@ def test_named_corner_without_a_folder_fails(tmp_path):
     assert plot(runs, tmp_path, corners="tt ss_cold") == 1
     assert curves.main([str(runs), "--run", "a test run", "--output", str(tmp_path / "doc")]) == 1
     assert plot(runs, tmp_path, corners="tt") == 0
+
+
+def test_intercepts_by_state_and_source(tmp_path):
+    found = curves.intercepts(write_runs(tmp_path), ("tt",))
+    assert found["tt"] == {"model": [(-50.0, -17.93), (-20.0, -1.92)],
+                           "transistors": [(-50.0, -18.61), (-20.0, -1.96)]}
+
+
+@pytest.mark.parametrize("text", [INTERCEPTS.replace("transistor_iip3_low_dbm", "transistor_iip3_low"),
+                                  INTERCEPTS.replace("-17.93", "nan"), INTERCEPTS.replace("-1.92", "garbled"), None],
+                         ids=["missing figure", "not finite", "garbled number", "missing log"])
+def test_bad_intercepts_fail_and_write_nothing(tmp_path, capsys, text):
+    runs = write_runs(tmp_path)
+    log = runs / "model" / "ss_hot" / "command.log"
+    if text is None:
+        log.unlink()
+    else:
+        log.write_text(text)
+    assert plot(runs, tmp_path) == 1
+    assert "curves:" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()

@@ -6,6 +6,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -24,6 +25,11 @@ SPARAM = ("sparam", "sparam_curves.csv", ("frequency_ghz", "s21_db", "nf_db"))
 AGC = ("model", "model_curves.csv", ("input_dbm", "gain_db", "iip3_dbm"))
 STEP_MODEL = ("model", "model_step.csv", ("time_us", "gain_db"))
 STEP_TRANSISTORS = ("model", "transistor_step.csv", ("time_us", "gain_db"))
+
+# The model bench's two-tone of both held states, drawn at the input of the
+# state it holds: high gain at the -50 dBm weak level, low gain at -20 dBm.
+INTERCEPT_STATES = {"high": -50.0, "low": -20.0}
+INTERCEPT_SOURCES = {"model": "model_iip3_{state}_dbm", "transistors": "transistor_iip3_{state}_dbm"}
 
 
 class CurveError(Exception):
@@ -65,6 +71,36 @@ def gather(runs, corners, source):
     return found
 
 
+def intercepts(runs, corners):
+    """IIP3 of both held states from the model bench's log, for the model and for the transistors."""
+    found = {}
+    for corner in corners:
+        log = Path(runs, "model", corner, "command.log")
+        if not log.is_file():
+            raise CurveError(f"{log}: no such file")
+        printed = {}
+        for line in log.read_text().splitlines():
+            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+            if match:
+                printed[match[1]] = match[2]
+        found[corner] = {}
+        for source, pattern in INTERCEPT_SOURCES.items():
+            points = []
+            for state, input_dbm in INTERCEPT_STATES.items():
+                name = pattern.format(state=state)
+                try:
+                    value = float(printed[name])
+                except KeyError:
+                    raise CurveError(f"{log}: no {name}") from None
+                except ValueError:
+                    raise CurveError(f"{log}: {name} is {printed[name]!r}, not a number") from None
+                if not math.isfinite(value):
+                    raise CurveError(f"{log}: {name} is not finite")
+                points.append((input_dbm, value))
+            found[corner][source] = points
+    return found
+
+
 def figure(panels, run):
     fig, axes = plt.subplots(1, panels, figsize=SIZE, dpi=DPI, squeeze=False)
     fig.text(0.01, 0.01, f"Run: {run}", fontsize=6, color="0.4")
@@ -102,10 +138,27 @@ def sparam_plot(curves, run, path):
                ("High gain, no signal", "Source at 290 K"), BAND_GHZ)
 
 
-def agc_plot(curves, run, path):
-    two_panels(curves, run, path, ("input_dbm", "Input power (dBm)"),
-               (("gain_db", "Gain (dB)"), ("iip3_dbm", "IIP3 (dBm)")),
-               ("Settled gain with the AGC (model)", "IIP3 with the AGC (model)"))
+def agc_plot(curves, points, run, path):
+    """Settled gain and IIP3 against input, with the two-tone of each held state marked on the IIP3 panel."""
+    fig, axes = figure(2, run)
+    for corner, data in curves.items():
+        colour = COLOURS.get(corner)
+        axes[0].plot(data["input_dbm"], data["gain_db"], color=colour, label=corner, linewidth=1)
+        axes[1].plot(data["input_dbm"], data["iip3_dbm"], color=colour, linewidth=1, linestyle=":")
+        for source, marker in (("transistors", "o"), ("model", "x")):
+            inputs, values = zip(*points[corner][source])
+            axes[1].plot(inputs, values, color=colour, linestyle="none", marker=marker, markersize=4,
+                         markerfacecolor="none" if marker == "o" else colour)
+    axes[1].plot([], [], color="0.3", linestyle=":", label="power series")
+    axes[1].plot([], [], color="0.3", linestyle="none", marker="o", markerfacecolor="none", label="transistors")
+    axes[1].plot([], [], color="0.3", linestyle="none", marker="x", label="two-tone model")
+    axes[1].legend(fontsize=6, frameon=False)
+    for axis, label, title in zip(axes, ("Gain (dB)", "IIP3 (dBm)"),
+                                  ("Settled gain with the AGC (model)", "IIP3 with the AGC")):
+        axis.set_xlabel("Input power (dBm)", fontsize=8)
+        axis.set_ylabel(label, fontsize=8)
+        axis.set_title(title, fontsize=8)
+    finish(fig, list(axes), path)
 
 
 def step_plot(model, transistors, run, path):
@@ -139,6 +192,7 @@ def main(argv=None):
     try:
         sparam = gather(arguments.runs, corners, SPARAM)
         agc = gather(arguments.runs, corners, AGC)
+        points = intercepts(arguments.runs, corners)
         model = gather(arguments.runs, corners, STEP_MODEL)
         transistors = gather(arguments.runs, corners, STEP_TRANSISTORS)
     except CurveError as error:
@@ -147,7 +201,7 @@ def main(argv=None):
 
     output.mkdir(parents=True, exist_ok=True)
     sparam_plot(sparam, arguments.run, output / "curve_sparam.png")
-    agc_plot(agc, arguments.run, output / "curve_agc.png")
+    agc_plot(agc, points, arguments.run, output / "curve_agc.png")
     step_plot(model, transistors, arguments.run, output / "curve_step.png")
     for name in ("curve_sparam.png", "curve_agc.png", "curve_step.png"):
         print(f"curves: wrote {output / name}")

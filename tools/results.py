@@ -50,7 +50,7 @@ CLOSED_LOOP = ("gain_weak_db", "filter_weak_v", "filter_drift_weak_mv", "backoff
 # The model bench prints figures of its model, of the transistor sweeps that
 # feed it, and of the model held against the transistors.
 TRANSISTOR_FIGURES = {"model.gain_slope_worst_db_per_mv"}
-COMPARED_FIGURES = {"model.gain_error_db", "model.settle_disagreement_pct"}
+COMPARED_FIGURES = {"model.gain_error_db", "model.settle_disagreement_pct", "model.iip3_error_db"}
 
 # benches of the trim register, which simulate no circuit netlist
 LOGIC = {"logic": "RTL in Icarus", "flow": "RTL through ORFS"}
