@@ -10,6 +10,8 @@ dict set rule via_margin  0.06   ;# metal beyond a via area, covers every direct
 dict set rule via1_min    0.26   ;# smallest via1 area Magic accepts, cut and enclosure
 dict set rule via2_min    0.28   ;# smallest via2 area
 dict set rule via3_min    0.32   ;# smallest via3 area
+dict set rule via4_min    1.18   ;# smallest via4 area
+dict set rule via4_margin 0.12   ;# m5 beyond a via4 area
 dict set rule stub        0.38   ;# m2 stub from a unit's column, one via1 with enclosure
 dict set rule track       0.44   ;# m3 track, one via3 with enclosure
 dict set rule track_pitch 0.74   ;# track plus m3 spacing
@@ -22,8 +24,8 @@ proc rule {key} { dict get $::rule $key }
 # ----------------------------------------------------------------------------
 # Drawing procedures
 # ----------------------------------------------------------------------------
-set metals {li m1 m2 m3 m4}
-set vias   {mcon via1 via2 via3}
+set metals {li m1 m2 m3 m4 m5}
+set vias   {mcon via1 via2 via3 via4}
 
 proc rect {layer x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
@@ -42,7 +44,6 @@ proc stack {bottom top x1 y1 x2 y2} {
     if {$first < 0 || $last <= $first} {
         error "stack: bad layers $bottom $top"
     }
-    set m [rule via_margin]
     for {set i $first} {$i <= $last} {incr i} {
         rect [lindex $::metals $i] $x1 $y1 $x2 $y2
     }
@@ -51,6 +52,10 @@ proc stack {bottom top x1 y1 x2 y2} {
         if {$via eq "mcon"} {
             rect $via [expr {$x1 + 0.03}] [expr {$y1 + 0.03}] [expr {$x2 - 0.03}] [expr {$y2 - 0.03}]
             continue
+        }
+        set m [rule via_margin]
+        if {$via eq "via4"} {
+            set m [rule via4_margin]
         }
         set need [rule ${via}_min]
         if {$x2 - $x1 - 2 * $m < $need - 1e-6 || $y2 - $y1 - 2 * $m < $need - 1e-6} {
@@ -238,9 +243,11 @@ proc unit_array {unit rows cols grid nets gate kind x0 y0} {
     set ytop [expr {$y0 + $rows * $row_pitch}]
 
     set y_rows {}
+    set y_rails {}
     for {set r 0} {$r < $rows} {incr r} {
         set yc [expr {$y0 - $rail_low + $r * $row_pitch}]
         lappend y_rows $yc
+        lappend y_rails [expr {$yc + $rail_low}] [expr {$yc + $rail_high}]
 
         # units
         for {set s 0} {$s < $spans} {incr s} {
@@ -304,7 +311,7 @@ proc unit_array {unit rows cols grid nets gate kind x0 y0} {
         rect m4 [expr {$sx - $spine_w / 2}] $y0 [expr {$sx + $spine_w / 2}] $ytop
         dict set spines [lindex $nets $k] $sx
     }
-    return [dict create rows $y_rows pitch $pitch width $width top $ytop \
+    return [dict create rows $y_rows rails $y_rails pitch $pitch width $width top $ytop \
         right [expr {$spine0 + ($ntracks - 1) * $spine_pitch + $spine_w / 2}] \
         spines $spines spine_w $spine_w gate_y [expr {$pad_low + $gh / 2}] rail [expr {$x0 - 2.6}]]
 }
@@ -390,6 +397,49 @@ proc ring_side {dev x y side} {
     error "ring_side: no side $side"
 }
 
+# outer edges of a generated device's guard ring
+proc ring_box {dev x y} {
+    lassign [dict get $dev bbox] bx1 by1 bx2 by2
+    set o 0.125
+    return [list [expr {$x + $bx1 + $o}] [expr {$y + $by1 + $o}] [expr {$x + $bx2 - $o}] [expr {$y + $by2 - $o}]]
+}
+
+# m1 over every side of a tap ring. Where m1 of another net crosses a side
+# (y ranges in left and right), that side is tied in pieces clear of it;
+# returns the right side's pieces as m1 y ranges.
+proc ring_tie {x1 y1 x2 y2 {left {}} {right {}}} {
+    set t [rule tap]
+    tap_tie $x1 $y1 $x2 [expr {$y1 + $t}]
+    tap_tie $x1 [expr {$y2 - $t}] $x2 $y2
+    set pieces {}
+    foreach {xa xb gaps} [list $x1 [expr {$x1 + $t}] $left [expr {$x2 - $t}] $x2 $right] {
+        set pieces {}
+        set low $y1
+        foreach {g1 g2} [concat [lsort -real -stride 2 -index 0 $gaps] [list [expr {$y2 + 0.26}] $y2]] {
+            set high [expr {$g1 - 0.26}]
+            if {$high - $low >= 0.17} {
+                tap_tie $xa $low $xb $high
+                lappend pieces [expr {$low - 0.06}] [expr {$high + 0.06}]
+            }
+            set low [expr {$g2 + 0.26}]
+        }
+    }
+    return $pieces
+}
+
+# a piece of a ring's right side, joined on m2 from its lower end to the
+# ring's bottom corner, below the drain line that leaves over that side
+proc ring_jumper {x2 y1 low high} {
+    if {$high - $low < 0.38} {
+        error "ring_jumper: piece $low $high too short for a via"
+    }
+    set xa [expr {$x2 - 0.275}]
+    set xb [expr {$x2 + 0.105}]
+    stack m1 m2 $xa [expr {$y1 - 0.06}] $xb [expr {$y1 + 0.32}]
+    stack m1 m2 $xa $low $xb [expr {$low + 0.38}]
+    rect m2 $xa [expr {$y1 - 0.06}] $xb [expr {$low + 0.38}]
+}
+
 proc mosfet {generator args} {
     set dev [device $generator {*}$args]
     dict set dev nf [dict get $args nf]
@@ -435,7 +485,7 @@ foreach {name net nf gate} $switches {
 
     # gate, joined at the right
     set bar [expr {$x + $bx2 + 0.4}]
-    lassign [dict get $dev pads] px1
+    lassign [dict get $dev pads] px1 py1 px2 py2
     lassign [gate_strips $dev $x $y [expr {$px1 - 0.06}] [expr {$bx2 + 0.7}]] glow ghigh
     rect m1 $bar $glow [expr {$bar + 0.3}] $ghigh
     if {$gate eq "vdd"} {
@@ -445,13 +495,14 @@ foreach {name net nf gate} $switches {
         port_label $gate m1 $bar $glow [expr {$bar + 0.3}] $ghigh
     }
 
-    # guard ring to the vss line at the left
-    lassign [ring_side $dev $x $y l] tx1 ty1 tx2 ty2
-    tap_tie $tx1 $ty1 $tx2 $ty2
-    rect m1 [expr {$vss_x - 0.2}] [expr {$y - 0.2}] [expr {$tx2 + 0.06}] [expr {$y + 0.2}]
+    # guard ring on all sides, to the vss line at the left
+    lassign [ring_box $dev $x $y] gx1 gy1 gx2 gy2
+    set strips [list $glow [expr {$y - $py2 + 0.2}] [expr {$y + $py2 - 0.2}] $ghigh]
+    set pieces [ring_tie $gx1 $gy1 $gx2 $gy2 {} $strips]
+    ring_jumper $gx2 $gy1 {*}[lrange $pieces 2 3]
+    rect m1 [expr {$vss_x - 0.2}] [expr {$y - 0.2}] [expr {$gx1 + 0.23}] [expr {$y + 0.2}]
     incr r
 }
-port_label vss m2 1.0 1.0 1.8 3.0
 rect m4 [expr {[dict get $spines iref] - 0.3}] 0 [expr {[dict get $spines iref] + 0.3}] [dict get $narray top]
 port_label iref m4 [expr {[dict get $spines iref] - 0.3}] 1 [expr {[dict get $spines iref] + 0.3}] 3
 
@@ -520,15 +571,18 @@ lassign [finger_strips $mbdev $XB $Y1 1 0.2] lb rb xb1 xb2 vss1 vss2
 lassign [finger_strips $mbcdev $XB $Y2 1 0.2] lc rc vb1 vb2 xb3 xb4
 rect m2 [expr {min($lb, $lc)}] $xb3 [expr {max($rb, $rc)}] $xb2
 
-# M1 gate, fed from both sides
+# M1 gate, fed from both sides; the bars leave the tap ring on m2, so that
+# its top side can be tied along its whole length
 set bar_l [expr {$X1 + $ax1 - 1.0}]
 set bar_r [expr {$X1 + $ax2 + 0.7}]
 set bus_lo [expr {$Y1 + $strip + 0.6}]
 set bus_hi [expr {$bus_lo + 0.8}]
 gate_strips $m1dev $X1 $Y1 [expr {$ax1 - 1.0}] [expr {$ax2 + 1.0}]
 foreach bar [list $bar_l $bar_r] {
-    rect m1 $bar [expr {$Y1 - $strip}] [expr {$bar + 0.3}] $bus_hi
-    stack m1 m4 [expr {$bar - 0.15}] $bus_lo [expr {$bar + 0.45}] $bus_hi
+    rect m1 $bar [expr {$Y1 - $strip}] [expr {$bar + 0.3}] [expr {$Y1 + $strip}]
+    stack m1 m2 [expr {$bar - 0.15}] [expr {$Y1 + $strip - 0.6}] [expr {$bar + 0.45}] [expr {$Y1 + $strip}]
+    rect m2 [expr {$bar - 0.15}] [expr {$Y1 + $strip - 0.6}] [expr {$bar + 0.45}] $bus_hi
+    stack m2 m4 [expr {$bar - 0.15}] $bus_lo [expr {$bar + 0.45}] $bus_hi
 }
 
 # M2 and MBc gates (vcas), one pair of strips through both
@@ -558,7 +612,8 @@ stack m3 m4 [expr {$pvb - 0.3}] [expr {$yvb - 0.4}] [expr {$pvb + 0.3}] [expr {$
 rect m3 [expr {$pvcas - 0.3}] [expr {$Y2 - 0.3}] [expr {$bar_l + 0.45}] [expr {$Y2 + 0.3}]
 stack m3 m4 [expr {$pvcas - 0.3}] [expr {$Y2 - 0.3}] [expr {$pvcas + 0.3}] [expr {$Y2 + 0.3}]
 
-# tap ring over the vss bus
+# tap ring over the vss bus, tied on every side; the vb line crosses its
+# right side on m1
 set t [rule tap]
 set ring_l [expr {$X1 + $ax1 - 1.6}]
 set ring_r [expr {$vssc + 1.2}]
@@ -570,7 +625,7 @@ tap_line p $ring_l $ring_b [expr {$ring_l + $t}] $ring_t
 tap_line p [expr {$ring_r - $t}] $ring_b $ring_r $ring_t
 set vss_lo [expr {$ring_b - 1.7}]
 set vss_hi [expr {$ring_b - 0.1}]
-tap_tie [expr {$l2 + 1.0}] $ring_b [expr {$rc - 1.0}] [expr {$ring_b + $t}]
+ring_tie $ring_l $ring_b $ring_r $ring_t {} [list [expr {$yvb - 0.25}] [expr {$yvb + 0.25}]]
 stack m1 m3 [expr {$l2 + 1.0}] [expr {$ring_b - 0.5}] [expr {$rc - 1.0}] [expr {$ring_b + $t + 0.06}]
 rect m3 $vssc $vss_lo [expr {$vssc + 0.6}] $vss2
 
@@ -690,8 +745,10 @@ rect m1 [expr {$xmv + 0.105}] [expr {$yrow - 0.3}] [expr {$xmv + 0.75}] [expr {$
 rect m1 [expr {$xmv - 0.145}] [expr {$yrow + 0.46}] [expr {$xmv + 0.145}] [expr {$yrow + 0.76}]
 rect m1 [expr {$xmv + 0.45}] [expr {$yrow - 0.3}] [expr {$xmv + 0.75}] [expr {$vss_lo + 0.5}]
 stack m1 m3 [expr {$xmv + 0.3}] $vss_lo [expr {$xmv + 0.9}] [expr {$vss_lo + 0.6}]
-lassign [ring_side $mvdev $xmv $yrow t] tx1 ty1 tx2 ty2
-tap_tie $tx1 $ty1 $tx2 $ty2
+
+# MV's ring on all sides, its left side in pieces clear of the gate and drain
+lassign [ring_box $mvdev $xmv $yrow] gx1 gy1 gx2 gy2
+ring_tie $gx1 $gy1 $gx2 $gy2 [list [expr {$yrow - 0.69}] $yrow] {}
 
 # Cvcas on the bus, its top plates reached by the vcas line on m4
 set cvx [expr {max($xmv + 5.0, $dx2 + 3.0)}]
@@ -723,8 +780,13 @@ set hbar [expr {$xsh + $hx2 + 0.4}]
 lassign [gate_strips $shdev $xsh $ysh [expr {$hpx1 - 0.06}] [expr {$hx2 + 0.7}]] hg1 hg2
 rect m1 $hbar $hg1 [expr {$hbar + 0.3}] $hg2
 port_label vg_shunt m1 $hbar $hg1 [expr {$hbar + 0.3}] $hg2
+
+# Msh's ring on all sides, its right side in pieces between the gate strips
+lassign [ring_box $shdev $xsh $ysh] gx1 gy1 gx2 gy2
+set strips [list $hg1 [expr {$ysh - $hpy2 + 0.2}] [expr {$ysh + $hpy2 - 0.2}] $hg2]
+set pieces [ring_tie $gx1 $gy1 $gx2 $gy2 {} $strips]
+ring_jumper $gx2 $gy1 {*}[lrange $pieces 2 3]
 lassign [ring_side $shdev $xsh $ysh b] tx1 ty1 tx2 ty2
-tap_tie $tx1 $ty1 $tx2 $ty2
 stack m1 m3 $tx1 [expr {$ty1 - 0.7}] $tx2 [expr {$ty2 + 0.06}]
 
 # vss bus
@@ -744,6 +806,47 @@ rect m2 4.0 0.0 [expr {$vss_x + 0.3}] 0.8
 stack m1 m2 [expr {$vss_x - 0.3}] 0.0 [expr {$vss_x + 0.3}] 0.8
 rect m1 [expr {$vss_x - 0.2}] 0.0 [expr {$vss_x + 0.2}] $vss_hi
 stack m1 m3 [expr {$vss_x - 0.3}] $vss_lo [expr {$vss_x + 0.3}] $vss_hi
+
+# ----------------------------------------------------------------------------
+# Ground straps
+# ----------------------------------------------------------------------------
+# The returns of MB, Msh and the mirror array run on m5 to the RF ground
+# beside M1, where the vss pin sits. On thin m1 and a row rail they once
+# added 63 ohm under MB's source, which raised the first-stage current by a
+# quarter.
+set plane_l  $ring_l
+set plane_r  [expr {$hr + 0.5}]
+set plane_lo [expr {[dict get $narray top] + 0.4}]
+rect m5 $plane_l $plane_lo $plane_r $vss_hi
+port_label vss m5 [expr {$plane_l + 1.0}] [expr {$plane_lo + 1.0}] [expr {$plane_l + 9.0}] [expr {$vss_hi - 1.0}]
+
+# bus up to the plane, clear of Cvcas and the m4 that crosses the bus
+foreach {xa xb} [list [expr {$ring_l + 0.6}] [expr {$vssc - 0.4}] \
+                      [expr {$ring_r + 0.4}] [expr {$cvx - 0.1}] \
+                      [expr {$vx2 + 1.0}] [expr {$rd_r - $pad_len - 0.4}] \
+                      [expr {$rd_r + 0.4}] $hl] {
+    stack m3 m5 $xa $vss_lo $xb $vss_hi
+}
+
+# MB's source out over the ring's right side and up to the plane
+rect m2 $rb $vss1 [expr {$ring_r + 3.2}] $vss2
+stack m2 m5 [expr {$ring_r + 0.4}] $vss1 [expr {$ring_r + 3.2}] $vss2
+rect m5 [expr {$ring_r + 0.4}] $vss_lo [expr {$ring_r + 3.2}] $vss2
+
+# Msh's source plate
+stack m3 m5 $hl $vss_lo $hr [expr {$hs2 - 0.2}]
+
+# mirror array rails, through four columns and a strap along the array's top
+set width [dict get $narray width]
+rect m5 4.0 $plane_lo [expr {$plane_l + 1.0}] [expr {$plane_lo + 2.4}]
+foreach k {0 1 2 3} {
+    set xc [expr {4.0 + ($k + 0.5) * $width / 4}]
+    rect m5 [expr {$xc - 1.5}] 0.0 [expr {$xc + 1.5}] [expr {$plane_lo + 2.4}]
+    foreach {low high} [dict get $narray rails] {
+        stack m2 m4 [expr {$xc - 1.5}] $low [expr {$xc + 1.5}] $high
+        stack m4 m5 [expr {$xc - 1.5}] $low [expr {$xc + 1.5}] [expr {$low + 1.6}]
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Output
