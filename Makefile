@@ -162,12 +162,14 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null >build/layout/magic.log 2>&1
 	test -s $@
 
-# the core's extraction with its parallel fingers merged, which the channel
-# benches simulate
+# the core's capacitance-only extraction with its parallel fingers merged,
+# which the channel benches simulate; the core's own sign-off extracts with
+# resistance
 extract: build/extracted/lna_core_fingers.spice
 
-build/extracted/lna_core_fingers.spice: build/layout/lna_core.gds $(NETLISTS) tools/fingers.py
-	signoff extract signoff/lna_core.toml lna_core >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+build/extracted/lna_core_fingers.spice: build/layout/lna_core.gds $(NETLISTS) tools/fingers.py signoff/lna_core.toml
+	signoff extract signoff/lna_core.toml lna_core -D parasitics=c --out build/layout/extract \
+	    >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	python3 tools/fingers.py build/extracted/lna_core.spice $@
 
 # the datasheet's picture of the core

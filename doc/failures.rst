@@ -78,6 +78,19 @@ fix is in the sources named.
        to vss, so the series resonance moved off the band.
      - Cex of 12.8 um on a side (0.34 pF) in place of 14 um. S11 on the
        extracted core is -13.4 dB at tt and -10.8 dB at ss_hot.
+   * - lna_core layout
+     - On the core's resistance extraction iq_reset read 21.5 to 30.7%
+       against 15% at tt, ss_hot and ff_cold (design review, G1). MB and
+       MBc reached the core's one vss pin at the mirror array's corner
+       through a 0.4 um m1 line and a row rail, 63 ohm in all, so MB's source
+       sat about 32 mV up and M1 took a quarter more current. Msh returned
+       through 53 ohm. The capacitance-only extraction could not show it.
+     - The vss pin sits at the RF ground beside M1, on an m5 plane that
+       takes the vss bus, MB's source, Msh's source plate and the mirror
+       array's rails on wide straps (``layout/lna_core.tcl``, Ground
+       straps). MB's return is 9.3 ohm, most of it in its own diffusion
+       contacts, and Msh's 2.0 ohm. Every tap ring is tied to m1 on all of
+       its sides. The core's configuration extracts with resistance.
    * - stage2 loop deck
      - The loop deck first drove stage 2 from a 3 nH tank that resonates near
        3.6 GHz, away from the channel's d1 node.

@@ -818,7 +818,7 @@ set plane_l  $ring_l
 set plane_r  [expr {$hr + 0.5}]
 set plane_lo [expr {[dict get $narray top] + 0.4}]
 rect m5 $plane_l $plane_lo $plane_r $vss_hi
-port_label vss m5 [expr {$plane_l + 1.0}] [expr {$plane_lo + 1.0}] [expr {$plane_l + 9.0}] [expr {$vss_hi - 1.0}]
+port_label vss m5 [expr {$plane_l + 1.0}] [expr {$vss_hi - 1.6}] [expr {$plane_l + 9.0}] $vss_hi
 
 # bus up to the plane, clear of Cvcas and the m4 that crosses the bus
 foreach {xa xb} [list [expr {$ring_l + 0.6}] [expr {$vssc - 0.4}] \

@@ -76,7 +76,7 @@ def corner(name="tt", iref_scale=None):
 
 
 def gate_device(cells, subckt, gate):
-    """Name of the first nfet_01v8 in a subcircuit whose gate is on the given net."""
+    """Name of the first nfet_01v8 in a subcircuit whose gate is on the given net or one of its pieces."""
     text = re.sub(r"\n\+", " ", cells)
     body = re.search(rf"^\.subckt\s+{subckt}\b.*?$(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if body is None:
@@ -84,7 +84,7 @@ def gate_device(cells, subckt, gate):
     for line in body[1].splitlines():
         words = line.split()
         if len(words) > 5 and words[0][0] in "xX" and words[5].lower() == "sky130_fd_pr__nfet_01v8" \
-                and words[2].lower() == gate.lower():
+                and words[2].lower().partition("__")[0] == gate.lower():
             return words[0].lower()
     raise ValueError(f"{subckt} has no nfet_01v8 whose gate is {gate}")
 

@@ -35,6 +35,19 @@ def test_extracted_shunt_skips_other_gates_and_kinds():
         "@m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8[vth]"
 
 
+# a resistance extraction names each piece of a net after the net
+RESISTIVE = """.subckt lna_core g src d1 lsh iref vg_shunt vdd vss
+X0 vss__label7xt1 vg_shuntx iref vss sky130_fd_pr__nfet_01v8 w=2 l=8
+X1 xshunt_drain__a_3t2 vg_shunt__label6xt4 vss__label7xt9 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+.ends
+"""
+
+
+def test_resistive_extraction_shunt_by_net_piece():
+    assert channel.shunt_threshold(corner_with(RESISTIVE)) == \
+        "@m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8[vth]"
+
+
 HIERARCHICAL = """.subckt lna_core g src d1 lsh iref vg_shunt vdd vss
 xshunt lsh vg_shunt vss gain_shunt
 .ends lna_core
