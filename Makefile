@@ -126,6 +126,30 @@ iip3: venv netlists extract
 	    --document $(CURDIR)/doc/iip3.rst
 
 # ----------------------------------------------------------------------------
+# Core extractions compared
+# ----------------------------------------------------------------------------
+# Not part of make test or CI. The trim, sparam and closedloop benches run
+# once at tt on the capacitance-only core and on the resistance extraction,
+# prepared by tools/extraction.py, and doc/extraction.rst gets both. Each
+# run of signoff sim empties its own folder; the closed loop on the
+# resistance extraction takes about half an hour.
+.PHONY: extraction
+
+EXTRACTION := build/extraction
+COMPARED   := trim sparam closedloop --corner tt --samples 0 --at iref_scale=1.0 -j 2
+
+extraction: venv netlists extract
+	mkdir -p $(EXTRACTION)
+	signoff extract signoff/lna_core.toml lna_core --out $(EXTRACTION)/extract --to $(EXTRACTION) \
+	    >$(EXTRACTION)/extract.log 2>&1 || { cat $(EXTRACTION)/extract.log; exit 1; }
+	python3 tools/extraction.py core $(EXTRACTION)/lna_core.spice $(EXTRACTION)/lna_core_rc.spice
+	signoff sim signoff/tatgain.toml $(COMPARED) --out $(EXTRACTION)/c
+	signoff sim signoff/tatgain.toml $(COMPARED) -D core_extraction=$(EXTRACTION)/lna_core_rc.spice \
+	    --out $(EXTRACTION)/rc
+	python3 tools/extraction.py table $(EXTRACTION)/c $(EXTRACTION)/rc --reduced $(EXTRACTION)/lna_core_rc.spice \
+	    --run "make extraction at $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" --output doc/extraction.rst
+
+# ----------------------------------------------------------------------------
 # Datasheet
 # ----------------------------------------------------------------------------
 # Not part of make test. Both targets read the run folders of a finished

@@ -404,14 +404,13 @@ proc ring_box {dev x y} {
     return [list [expr {$x + $bx1 + $o}] [expr {$y + $by1 + $o}] [expr {$x + $bx2 - $o}] [expr {$y + $by2 - $o}]]
 }
 
-# m1 over every side of a tap ring. Where m1 of another net crosses a side
-# (y ranges in left and right), that side is tied in pieces clear of it;
-# returns the right side's pieces as m1 y ranges.
+# m1 over every side of a tap ring. Where m1 of another net crosses the left
+# or right side, given as y ranges, that side is tied in pieces clear of it.
+# The right side's pieces come back as m1 y ranges.
 proc ring_tie {x1 y1 x2 y2 {left {}} {right {}}} {
     set t [rule tap]
     tap_tie $x1 $y1 $x2 [expr {$y1 + $t}]
     tap_tie $x1 [expr {$y2 - $t}] $x2 $y2
-    set pieces {}
     foreach {xa xb gaps} [list $x1 [expr {$x1 + $t}] $left [expr {$x2 - $t}] $x2 $right] {
         set pieces {}
         set low $y1
@@ -571,8 +570,8 @@ lassign [finger_strips $mbdev $XB $Y1 1 0.2] lb rb xb1 xb2 vss1 vss2
 lassign [finger_strips $mbcdev $XB $Y2 1 0.2] lc rc vb1 vb2 xb3 xb4
 rect m2 [expr {min($lb, $lc)}] $xb3 [expr {max($rb, $rc)}] $xb2
 
-# M1 gate, fed from both sides; the bars leave the tap ring on m2, so that
-# its top side can be tied along its whole length
+# M1 gate, fed from both sides. The bars leave the tap ring on m2, so that
+# its top side can be tied along its whole length.
 set bar_l [expr {$X1 + $ax1 - 1.0}]
 set bar_r [expr {$X1 + $ax2 + 0.7}]
 set bus_lo [expr {$Y1 + $strip + 0.6}]
@@ -612,8 +611,8 @@ stack m3 m4 [expr {$pvb - 0.3}] [expr {$yvb - 0.4}] [expr {$pvb + 0.3}] [expr {$
 rect m3 [expr {$pvcas - 0.3}] [expr {$Y2 - 0.3}] [expr {$bar_l + 0.45}] [expr {$Y2 + 0.3}]
 stack m3 m4 [expr {$pvcas - 0.3}] [expr {$Y2 - 0.3}] [expr {$pvcas + 0.3}] [expr {$Y2 + 0.3}]
 
-# tap ring over the vss bus, tied on every side; the vb line crosses its
-# right side on m1
+# tap ring over the vss bus, tied on every side around the vb line, which
+# crosses its right side on m1
 set t [rule tap]
 set ring_l [expr {$X1 + $ax1 - 1.6}]
 set ring_r [expr {$vssc + 1.2}]

@@ -1,0 +1,398 @@
+#!/usr/bin/env python3
+# ============================================================================
+# extraction.py   The channel on both core extractions, compared
+# ============================================================================
+
+import argparse
+import heapq
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fingers  # noqa: E402
+
+# figure, bench, printed name, unit, bound on the difference and its unit
+FIGURES = (
+    ("Trim code", "trim", "trim_code", "", None, ""),
+    ("Iq after trim", "trim", "iq_ma", "mA", 1.0, "%"),
+    ("Iq at code 11", "trim", "iq_untrimmed_ma", "mA", 1.0, "%"),
+    ("S21", "sparam", "s21_db", "dB", 0.3, "dB"),
+    ("NF", "sparam", "nf_db", "dB", None, "dB"),
+    ("Back-off", "closedloop", "backoff_db", "dB", 0.3, "dB"),
+)
+TRIMMED = "Iq after trim"
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+class ExtractionError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Resistor network reduction
+# ----------------------------------------------------------------------------
+# Magic's resistance extraction splits every net into pieces joined by
+# resistors. A piece that only resistors touch carries no charge, so it is
+# removed by the star-mesh transform, which is exact at DC and at every
+# frequency. Only pieces with three neighbours or fewer go, so no net gains
+# resistors.
+def resistance(text, line):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise ExtractionError(f"a resistor value that is not a number: {line}") from error
+    if not value > 0:
+        raise ExtractionError(f"a resistor that is not positive: {line}")
+    return value
+
+
+def reduce_network(text):
+    """The netlist with resistor-only pieces removed; returns it and the resistor counts before and after."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    header = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    if len(header) != 1:
+        raise ExtractionError("the netlist must hold one .subckt")
+    ports = set(lines[header[0]].split()[2:])
+
+    graph = defaultdict(lambda: defaultdict(float))
+    kept = set(ports)
+    body = []
+    before = 0
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "rR" and not line.startswith("*"):
+            if len(words) < 4:
+                raise ExtractionError(f"a resistor without two nodes and a value: {line}")
+            before += 1
+            a, b = words[1], words[2]
+            if a != b:
+                g = 1 / resistance(words[3], line)
+                graph[a][b] += g
+                graph[b][a] += g
+            continue
+        body.append(line)
+        if words and words[0][0] in "xXcCvViImM":
+            kept.update(word for word in words[1:] if "=" not in word)
+
+    queue = [(len(graph[node]), node) for node in graph if node not in kept]
+    heapq.heapify(queue)
+    while queue:
+        degree, node = heapq.heappop(queue)
+        if node not in graph or degree != len(graph[node]) or degree > 3:
+            continue
+        neighbours = graph.pop(node)
+        total = sum(neighbours.values())
+        for other in neighbours:
+            del graph[other][node]
+        names = list(neighbours)
+        for i, a in enumerate(names):
+            for b in names[i + 1:]:
+                g = neighbours[a] * neighbours[b] / total
+                graph[a][b] += g
+                graph[b][a] += g
+        for other in names:
+            if other not in kept:
+                heapq.heappush(queue, (len(graph[other]), other))
+
+    resistors = []
+    for a in sorted(graph):
+        for b, g in sorted(graph[a].items()):
+            if a < b and g > 0:
+                resistors.append(f"Rr{len(resistors)} {a} {b} {1 / g:.6g}")
+    end = max(i for i, line in enumerate(body) if line.lower().startswith(".ends"))
+    return "\n".join(body[:end] + resistors + body[end:]) + "\n", before, len(resistors)
+
+
+# ----------------------------------------------------------------------------
+# Fingers
+# ----------------------------------------------------------------------------
+# Each finger of a device ends on pieces of its own, so tools/fingers.py
+# cannot merge them, and a closed-loop transient on the 444 fingers advanced
+# about six hundred times slower than on the merged capacitance-only core.
+# The pieces that the fingers of one device reach on the same net are joined
+# into one node, which takes the fingers as equal, and the fingers are then
+# merged. The wiring from those nodes to the ports is kept.
+def base(node):
+    return node.partition("__")[0]
+
+
+def collapse_fingers(text):
+    """The netlist with the fingers of each device on shared nodes; returns it and the nodes joined."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    groups = defaultdict(list)
+    for line in lines:
+        match = fingers.TRANSISTOR.match(line)
+        if match:
+            _, drain, gate, source, body, model, rest = match.groups()
+            values = fingers.parameters(rest, line)
+            key = (model.lower(), base(gate), base(body), frozenset((base(drain), base(source))),
+                   values["w"], values["l"])
+            groups[key].append((drain, gate, source, body))
+
+    joined = {}
+    for members in groups.values():
+        if len(members) < 2:
+            continue
+        first = {}
+        for finger in members:
+            for role, node in zip(("d", "g", "s", "b"), finger):
+                role = "g" if role == "g" else "b" if role == "b" else base(node)
+                joined.setdefault(node, first.setdefault(role, node))
+    if not joined:
+        raise ExtractionError("the netlist holds no device of several fingers")
+
+    kept = []
+    for line in lines:
+        words = line.split()
+        if not words or line.startswith("*") or words[0].lower().startswith((".subckt", ".ends")):
+            kept.append(line)
+            continue
+        words = [joined.get(word, word) for word in words]
+        if words[0][0] in "rR" and words[1] == words[2]:
+            continue
+        kept.append(" ".join(words))
+    return "\n".join(kept) + "\n", sum(1 for node, to in joined.items() if node != to)
+
+
+# The tap lines and supply meshes come out as dense webs of resistors up to
+# 1e15 ohm, which still kept the transient a hundred times slower. A
+# resistor is dropped where a path of lower resistors joins its ends with
+# less than a hundredth of its value, so that the conductance lost between
+# them is under 1%. The path is the one through the spanning tree of lowest
+# resistors.
+def sparsify(text, ratio=100.0):
+    """The netlist without resistors shunted by a path of under 1/ratio of their value."""
+    lines = text.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0][0] in "rR" and not line.startswith("*"):
+            if len(words) < 4:
+                raise ExtractionError(f"a resistor without two nodes and a value: {line}")
+            found.append((resistance(words[3], line), index, words[1], words[2]))
+    found.sort()
+
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    tree = defaultdict(list)
+    spanning = set()
+    for value, index, a, b in found:
+        if root(a) != root(b):
+            parent[root(a)] = root(b)
+            spanning.add(index)
+            tree[a].append((b, value))
+            tree[b].append((a, value))
+
+    distance, depth, up = {}, {}, {}
+    for start in tree:
+        if start in distance:
+            continue
+        distance[start], depth[start], up[start] = 0.0, 0, None
+        stack = [start]
+        while stack:
+            node = stack.pop()
+            for other, value in tree[node]:
+                if other not in distance:
+                    distance[other] = distance[node] + value
+                    depth[other] = depth[node] + 1
+                    up[other] = node
+                    stack.append(other)
+
+    def path(a, b):
+        total = distance[a] + distance[b]
+        while depth[a] > depth[b]:
+            a = up[a]
+        while depth[b] > depth[a]:
+            b = up[b]
+        while a != b:
+            a, b = up[a], up[b]
+        return total - 2 * distance[a]
+
+    dropped = {index for value, index, a, b in found
+               if index not in spanning and a != b and value > ratio * path(a, b)}
+    return "\n".join(line for index, line in enumerate(lines) if index not in dropped) + "\n", len(dropped)
+
+
+def merged_core(text):
+    """The resistance extraction with fingers merged, shunted resistors dropped and resistor-only pieces removed."""
+    collapsed, _ = collapse_fingers(text)
+    merged, devices, count = fingers.merge(collapsed)
+    sparse, _ = sparsify(merged)
+    reduced, before, after = reduce_network(sparse)
+    resistors = sum(1 for line in merged.splitlines() if line[:1] in "rR")
+    return reduced, (count, devices, resistors, after)
+
+
+# ----------------------------------------------------------------------------
+# Figures and the document
+# ----------------------------------------------------------------------------
+def printed(log):
+    """The figures that a bench printed as name = number."""
+    found = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError as error:
+                raise ExtractionError(f"a figure that is not a number: {line.strip()}") from error
+    return found
+
+
+def bench_figures(run):
+    """Each bench's figures from the one run of each bench under a signoff sim folder."""
+    figures = {}
+    for bench in sorted({bench for _, bench, _, _, _, _ in FIGURES}):
+        logs = sorted(Path(run).glob(f"spec/{bench}/*/command.log"))
+        if len(logs) != 1:
+            raise ExtractionError(f"{run}: {len(logs)} runs of {bench}, one expected")
+        figures[bench] = printed(logs[0].read_text())
+    return figures
+
+
+# One trim code moves Iq by about 2%, so where the two trims settle on
+# different codes, Iq after trim is not judged and Iq at the reset code
+# carries the comparison.
+def compare(capacitive, resistive):
+    """Rows of figure, unit, both values, difference, bound and verdict."""
+    rows = []
+    for title, bench, name, unit, bound, unit_of_bound in FIGURES:
+        try:
+            c, rc = capacitive[bench][name], resistive[bench][name]
+        except KeyError as error:
+            raise ExtractionError(f"{bench} printed no {name}") from error
+        difference = 100 * (rc / c - 1) if unit_of_bound == "%" else rc - c
+        verdict = "" if bound is None else ("within" if abs(difference) <= bound else "outside")
+        if title == TRIMMED and capacitive["trim"]["trim_code"] != resistive["trim"]["trim_code"]:
+            verdict = "other code"
+        rows.append((title, unit, c, rc, difference, unit_of_bound, bound, verdict))
+    return rows
+
+
+def number(value):
+    return f"{value:.0f}" if value == int(value) and abs(value) >= 1 else f"{value:.3f}"
+
+
+def document(rows, run, reduction):
+    count, devices, before, after = reduction
+    table = []
+    for title, unit, c, rc, difference, unit_of_bound, bound, verdict in rows:
+        name = f"{title} ({unit})" if unit else title
+        limit = "" if bound is None else f"{bound:g} {unit_of_bound}"
+        shown = f"{difference:+.2f} {unit_of_bound}".strip() if unit_of_bound else f"{difference:+.0f}"
+        table += [f"   * - {name}", f"     - {number(c)}", f"     - {number(rc)}", f"     - {shown}",
+                  f"     - {limit}", f"     - {verdict}"]
+    outside = [row[0] for row in rows if row[7] == "outside"]
+    verdict = ("Every bounded difference is within its bound." if not outside
+               else f"Outside their bounds: {', '.join(outside)}.")
+    return f""".. ============================================================================
+.. extraction.rst   Channel figures on the two core extractions
+.. ============================================================================
+
+==================================
+Tatgain core extractions compared
+==================================
+
+This document is generated by ``make extraction`` (tools/extraction.py).
+
+1. Design
+=========
+
+The drawn core is extracted twice from one layout. The channel benches use
+the capacitance-only extraction with parallel fingers merged. The core's own
+sign-off uses the extraction with wiring resistance, which shows the ground
+returns of the bias devices. Both are simulated here in the same channel
+benches at tt, so that a difference in the figures points at the resistance
+of the wiring.
+
+2. Method
+=========
+
+The trim, sparam and closedloop benches run once each at tt with the
+reference at nominal, first on the capacitance-only core and then on the
+resistance extraction. Iq should differ by no more than 1%, and S21 and
+back-off by no more than 0.3 dB. One trim code moves Iq by about 2%, so
+where the two trims settle on different codes, Iq at the reset code 11
+carries the comparison of the current.
+
+On the resistance extraction as Magic writes it, with every finger a device
+of its own, the closed-loop transient advanced about six hundred times slower
+than on the merged core. It is therefore prepared in three steps. The net
+pieces that the fingers of one device reach are joined, so that the
+{count} fingers merge into {devices} transistors as in the capacitance-only
+core, with the wiring from those pieces to the ports kept. A resistor is
+dropped where a path of lower resistors joins its ends with less than a
+hundredth of its value. Net pieces that only resistors touch are then
+removed by the star-mesh transform, which is exact at DC and at every
+frequency. The core goes from {before} resistors to {after}.
+
+3. Results
+==========
+
+The figures of both extractions are listed below, with their difference
+(resistance less capacitance-only, Iq as a ratio).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14 14 18
+
+   * - Figure
+     - Capacitance only
+     - With resistance
+     - Difference
+     - Bound
+     - Verdict
+{chr(10).join(table)}
+
+{verdict}
+
+Run: {run}.
+"""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    core_parser = commands.add_parser("core", help="the resistance extraction made fit for the channel benches")
+    core_parser.add_argument("netlist")
+    core_parser.add_argument("output")
+    table_parser = commands.add_parser("table")
+    table_parser.add_argument("capacitive")
+    table_parser.add_argument("resistive")
+    table_parser.add_argument("--reduced", required=True, help="the reduced netlist, whose header holds the counts")
+    table_parser.add_argument("--run", required=True)
+    table_parser.add_argument("--output", required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "core":
+            text, (count, devices, before, after) = merged_core(Path(args.netlist).read_text())
+            summary = f"{count} fingers into {devices} transistors, {before} resistors into {after}"
+            Path(args.output).write_text(f"* {summary}\n" + text)
+            print(f"{args.output}: {summary}")
+            return 0
+        counts = re.match(r"\* (\d+) fingers into (\d+) transistors, (\d+) resistors into (\d+)",
+                          Path(args.reduced).read_text())
+        if counts is None:
+            raise ExtractionError(f"{args.reduced} is not a reduced netlist")
+        rows = compare(bench_figures(args.capacitive), bench_figures(args.resistive))
+        Path(args.output).write_text(document(rows, args.run, tuple(int(value) for value in counts.groups())))
+        for row in rows:
+            print(f"{row[0]:16s} {number(row[2]):>10s} {number(row[3]):>10s} {row[4]:+8.3f} {row[5]} {row[7]}")
+        return 1 if any(row[7] == "outside" for row in rows) else 0
+    except (ExtractionError, OSError) as error:
+        print(f"extraction: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
