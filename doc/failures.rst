@@ -90,7 +90,22 @@ fix is in the sources named.
        array's rails on wide straps (``layout/lna_core.tcl``, Ground
        straps). MB's return is 9.3 ohm, most of it in its own diffusion
        contacts, and Msh's 2.0 ohm. Every tap ring is tied to m1 on all of
-       its sides. The core's configuration extracts with resistance.
+       its sides. The core's configuration extracts with resistance, and
+       iq_reset reads 5.1% at tt, 5.9% at ss_hot and 2.1% at ff_cold
+       (``signoff run signoff/lna_core.toml``, 2026-12-23).
+   * - lna_core layout (open)
+     - On the core's resistance extraction the channel's S21 at tt is
+       0.78 dB lower and NF 0.70 dB higher than on the capacitance-only
+       core (25.56 against 26.34 dB and 3.04 against 2.34 dB, ``signoff
+       sim`` of sparam on the full extraction, 2026-12-23). Magic gives
+       M1's gate 30 ohm from Cdc's plate, 25.6 ohm of it in the poly of the
+       5 um fingers, which it lumps at about 1 kohm a finger. Back-off is
+       1.15 dB less (``make extraction`` at 65e841c), because the gain at
+       -20 dBm rises 0.34 dB: Msh reaches Cblk through 2.8 ohm and the vss
+       pin through 2.0 ohm, most of it in its diffusion contacts.
+     - Open. A trial with M1 and M2 as 80 fingers of 2.5 um, MB as 8 and
+       MBc as 12, took the gate to 12.7 ohm and passed LVS, but the parts
+       right of the tap ring need respacing for DRC.
    * - stage2 loop deck
      - The loop deck first drove stage 2 from a 3 nH tank that resonates near
        3.6 GHz, away from the channel's d1 node.

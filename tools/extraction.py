@@ -289,8 +289,9 @@ def document(rows, run, reduction):
         name = f"{title} ({unit})" if unit else title
         limit = "" if bound is None else f"{bound:g} {unit_of_bound}"
         shown = f"{difference:+.2f} {unit_of_bound}".strip() if unit_of_bound else f"{difference:+.0f}"
-        table += [f"   * - {name}", f"     - {number(c)}", f"     - {number(rc)}", f"     - {shown}",
-                  f"     - {limit}", f"     - {verdict}"]
+        cells = [f"   * - {name}", f"     - {number(c)}", f"     - {number(rc)}", f"     - {shown}",
+                 f"     - {limit}", f"     - {verdict}"]
+        table += [cell.rstrip() for cell in cells]
     outside = [row[0] for row in rows if row[7] == "outside"]
     verdict = ("Every bounded difference is within its bound." if not outside
                else f"Outside their bounds: {', '.join(outside)}.")
