@@ -124,6 +124,30 @@ iip3: venv netlists extract
 	SIGNOFF_DIR=build/iip3 PYTHONPATH=. python3 benches/twotone.py --run "make iip3" --document doc/iip3.rst
 
 # ----------------------------------------------------------------------------
+# Core extractions compared
+# ----------------------------------------------------------------------------
+# Not part of make test or CI. The trim, sparam and closedloop benches run
+# once at tt on the capacitance-only core and on the resistance extraction,
+# prepared by tools/extraction.py, and doc/extraction.rst gets both. Each
+# run of signoff sim empties its own folder; the closed loop on the
+# resistance extraction takes about half an hour.
+.PHONY: extraction
+
+EXTRACTION := build/extraction
+COMPARED   := trim sparam closedloop --corner tt --samples 0 --at iref_scale=1.0 -j 2
+
+extraction: venv netlists extract
+	mkdir -p $(EXTRACTION)
+	signoff extract signoff/lna_core.toml lna_core --out $(EXTRACTION)/extract --to $(EXTRACTION) \
+	    >$(EXTRACTION)/extract.log 2>&1 || { cat $(EXTRACTION)/extract.log; exit 1; }
+	python3 tools/extraction.py core $(EXTRACTION)/lna_core.spice $(EXTRACTION)/lna_core_rc.spice
+	signoff sim signoff/tatgain.toml $(COMPARED) --out $(EXTRACTION)/c
+	signoff sim signoff/tatgain.toml $(COMPARED) -D core_extraction=$(EXTRACTION)/lna_core_rc.spice \
+	    --out $(EXTRACTION)/rc
+	python3 tools/extraction.py table $(EXTRACTION)/c $(EXTRACTION)/rc --reduced $(EXTRACTION)/lna_core_rc.spice \
+	    --run "make extraction at $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" --output doc/extraction.rst
+
+# ----------------------------------------------------------------------------
 # Datasheet
 # ----------------------------------------------------------------------------
 # Not part of make test. Both targets read the run folders of a finished
@@ -160,12 +184,14 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null >build/layout/magic.log 2>&1
 	test -s $@
 
-# the core's extraction with its parallel fingers merged, which the channel
-# benches simulate
+# the core's capacitance-only extraction with its parallel fingers merged,
+# which the channel benches simulate; the core's own sign-off extracts with
+# resistance
 extract: build/extracted/lna_core_fingers.spice
 
-build/extracted/lna_core_fingers.spice: build/layout/lna_core.gds $(NETLISTS) tools/fingers.py
-	signoff extract signoff/lna_core.toml lna_core >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+build/extracted/lna_core_fingers.spice: build/layout/lna_core.gds $(NETLISTS) tools/fingers.py signoff/lna_core.toml
+	signoff extract signoff/lna_core.toml lna_core -D parasitics=c --out build/layout/extract \
+	    >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	python3 tools/fingers.py build/extracted/lna_core.spice $@
 
 # the datasheet's picture of the core
