@@ -256,7 +256,132 @@ fresh clone. The cases below were found and worked as follows.
      - The 30 crossing runs all ran in hsa mode. The deck run without the
        .spiceinit printed its error and exited with status 1.
 
-4. Run
+4. Review of the signed-off channel
+===================================
+
+The channel signed off with the core drawn was read again as a whole: the
+cells, the benches, the layout script, the model and the documents. Runs were
+made apart from the project on the extracted core, among them a two-tone of
+the whole channel from an independent deck and the core's configuration with
+wiring resistance. The cases below were found and worked as follows. G3 and
+G4 need the gain plan (Tatgain architecture, section 10) and stay open for
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - G1
+     - MB and MBc reached the core's one vss pin through a 0.4 um metal-1
+       line and a row rail, 63 ohm in all, and Msh through 53 ohm. On the
+       resistance extraction iq_reset read 21.5 to 30.7% against 15%, and
+       even code 0 left Iq high at 1.2 times the reference. The
+       capacitance-only extraction hid it.
+     - serious
+     - A metal-5 plane along the vss bus takes MB's source, Msh's source
+       and the mirror array's rails on wide straps, and the vss pin sits on
+       it at the RF ground beside M1. MB's return is 9.3 ohm and Msh's
+       2.0 ohm.
+     - iq_reset on the core's resistance extraction at tt, ss_hot and
+       ff_cold; the planted fault layout_vss_strap; ``make extraction``
+     - iq_reset reads 5.1% at tt, 5.9% at ss_hot and 2.1% at ff_cold
+       (``signoff run`` of the core, 2026-12-23). The planted fault takes
+       the straps out and moves the pin back to the array's corner, and
+       reads 18.8 to 27.5%. The straps narrowed to 0.4 um alone left MB
+       36 to 38 ohm and iq_reset at most 14.0% (ff_cold), within the limit,
+       so narrowing alone is no fault that the row can catch. The channel's
+       figures on both extractions are in Tatgain core extractions
+       compared, section 3.
+   * - G2
+     - The model printed a high-gain IIP3 of -13.3 dBm at tt against
+       -19.4 dBm from two tones on transistors, because it left out Msh,
+       M2, the drain terms of M1 and M3 and the detector's loading, and the
+       datasheet plotted it.
+     - serious
+     - The model bench tabulates M1, M2, Msh, M3 and the detector's diodes
+       from two-dimensional DC sweeps, with BSIM4's charges, and runs a
+       quasi-static two-tone of the channel through them and the linear
+       network from AC runs, which carry the detector's loading. It runs
+       the transistor two-tone in the same session at the same levels.
+     - the project row iip3_agreement at every corner; the datasheet's
+       intercept table and AGC curve
+     - At tt the model reads -17.9 dBm in high gain and -1.9 dBm in the
+       -20 dBm state, against -18.9 and -1.9 dBm on transistors, 0.96 dB
+       apart at worst (``signoff sim`` of the model bench at tt,
+       2026-12-23). The transistors' slope is 2.67 in high gain, so there
+       the two are compared at -45 dBm per tone. The AGC curve's IIP3 line
+       is still the power series, which reads about 4.7 dB high in high
+       gain, and the datasheet marks both held states beside it.
+   * - G3
+     - High-gain IM3 rises about 2.5 dB per dB because Msh at rest
+       conducts, and the channel spends on gain what its technique exists
+       to buy.
+     - serious
+     - Open for the gain plan. The twotone bench now measures both states
+       on transistors at every corner, with stretch rows iip3_high and
+       iip3_low at the gain plan's figures.
+     - twotone at every corner, stretch rows iip3_high and iip3_low
+     - At tt high-gain IIP3 is -18.9 dBm at -45 dBm per tone with a slope
+       of 2.67, and the -20 dBm state -1.9 dBm at -32 dBm with a slope of
+       3.42 (``signoff sim`` of the model bench at tt, 2026-12-23). Both
+       stretch rows are missed.
+   * - G4
+     - S21 peaks at 2.20 to 2.26 GHz, so it falls 0.45 dB across the band,
+       and S11 at ss_hot is 0.8 dB from the stretch row.
+     - minor
+     - Open for the gain plan, which retunes the load and the match.
+     - sparam curve; s11_tight at ss_hot
+     - Unchanged in this issue.
+   * - G5
+     - The stage-gain printout left port 2 driven, so stage 2's gain held
+       port 2's wave on rf_out.
+     - minor
+     - Both ports are set to zero after the S-parameter loop.
+     - tests/test_bench.py, which fails on the old code
+     - At tt stage 1 gives 22.26 dB and stage 2 4.78 dB (``signoff sim`` of
+       sparam at tt, 2026-12-23), against 22.5 and 4.5 dB with port 2
+       driven.
+   * - G6
+     - The -50 dBm gain was read at 100 to 150 ns, while the filter still
+       rose with its 250 ns time constant.
+     - minor
+     - The weak state runs 800 ns, and its gain is read over its last 50 ns
+       with the filter's drift over its last 200 ns bounded by 1 mV.
+     - closedloop, model and twotone at every corner
+       (filter_drift_weak_mv); tests/test_step.py
+     - At tt the filter drifts 0.23 mV over the weak state's last 200 ns,
+       the weak gain is 26.27 dB and back-off 19.62 dB as before
+       (``signoff sim`` of closedloop at tt, 2026-12-23).
+   * - G7
+     - Three notes disagreed with the circuit: MBc:M2, Msh's rest below
+       threshold, and the replica's pull by a -20 dBm tone.
+     - minor
+     - The notes follow the circuit. MBc is 1:6.7 of M2 and puts MB's
+       drain-source voltage 7 mV under M1's at tt. Msh rests 150 to 200 mV
+       under threshold. A -20 dBm tone moves vref by about 0.3 mV.
+     - reading of lna_input, agc_driver and the closed-loop bench against
+       an operating point at tt
+     - Done.
+   * - G8
+     - The ring around M1, M2, MB and MBc reached metal along its bottom
+       only, and so did the rings of Msh and MV.
+     - minor
+     - Every tap ring around the RF devices, Msh, MV and the switches is
+       tied to metal on all of its sides, in pieces where another net's
+       metal crosses a side.
+     - DRC and LVS of the core, and iq_reset on its resistance extraction
+     - DRC and LVS of the core are clean in its sign-off. The n-well ring
+       between the pfet array and the RF devices is not drawn, and the
+       mirror array's tap lines are tied at their left ends only. Both
+       stay on the pending list.
+
+5. Run
 ======
 
 The results above come from ``signoff run signoff/tatgain.toml`` in

@@ -119,16 +119,26 @@ of 26. Each unit is paired with its mirror image about the array's centre,
 and pairs are filled from the centre outwards. M1 and M2 are 40-finger
 devices with M1's gate fed from both sides, and MB and its cascode lie beside
 them on the same axes with the same 5 um fingers. The RF nets g, src, d1 and
-lsh are labelled on metal 4.
+lsh are labelled on metal 4. A metal-5 plane runs along the vss bus, and the
+sources of MB and Msh and four columns over the mirror array's rails are
+strapped up to it, so that every bias device returns to the RF ground beside
+M1, where the one vss pin sits. Every tap ring around the RF devices, Msh
+and the switches is tied to metal on all of its sides.
 
 The core has its own sign-off configuration, `signoff/lna_core.toml`, of kind
 analog: zero DRC errors in the KLayout and Magic decks, an LVS match against
 the three leaf schematics, and the first-stage current at the reset code on
-the extracted netlist at tt, ss_hot and ff_cold. Every channel bench then
-simulates the core's extraction (capacitance only). Magic writes each finger
-as its own device, so `tools/fingers.py` merges the fingers of one size on
-the same nets before the channel benches load it, which made a closed-loop
-run eight times faster. The wiring capacitors are kept as extracted.
+the extraction with wiring resistance at tt, ss_hot and ff_cold. Two planted
+faults are caught there: a swap of two binary groups (by LVS) and the ground
+straps taken out with the pin moved back to the array's corner (by
+iq_reset). Every channel bench simulates a capacitance-only extraction of
+the same layout (`make extract`, signoff's extraction with
+`-D parasitics=c`). Magic writes each finger as its own device, so
+`tools/fingers.py` merges the fingers of one size on the same nets before
+the channel benches load it, which made a closed-loop run eight times
+faster. The wiring capacitors are kept as extracted. `make extraction`
+compares the channel at tt on both extractions (Tatgain core extractions
+compared).
 
 ## 5. Trim register
 
@@ -226,14 +236,16 @@ The commands below do all of the set-up and work, from a clone.
 |---|---|
 | `make typical` | the whole channel at the typical corner, every bench, printing its figures and the rows they meet |
 | `make layout` | the core's GDS in build/layout |
-| `make extract` | the core's extraction with merged fingers, as the channel benches take it |
+| `make extract` | the core's capacitance-only extraction with merged fingers, as the channel benches take it |
+| `make extraction` | trim, sparam and closedloop at tt on both extractions of the core, then doc/extraction.rst (outside `make test` and CI) |
 | `make blocks CORNER=tt` | every block bench under benches/blocks at one corner, beside the project's .spiceinit |
 | `make crossings` | the block benches at tt and the four crossings, then doc/crossings.rst |
 | `make logic` | the trim register's testbench and reset test in Icarus |
 | `make flow` | the trim register through the ORFS sky130hd flow, with its slack and violations |
 | `signoff sim signoff/tatgain.toml model --corner tt` | the AGC model at one corner: block simulations, the model's figures and the step on transistors beside it |
 | `signoff sim signoff/tatgain.toml agcstart --corner tt --samples 20` | the AGC start on transistors over 20 fixed-seed mismatch samples |
-| `make iip3` | the two-tone IIP3 of the whole channel at tt in both gain states, then doc/iip3.rst (outside `make test` and CI) |
+| `signoff sim signoff/tatgain.toml twotone --corner tt` | the two-tone IIP3 of the whole channel in both gain states at one corner, as CI runs it at every corner |
+| `make iip3` | the same two-tone at tt, then doc/iip3.rst |
 | `make datasheet RUN="..."` | the datasheet's tables (doc/datasheet.rst), the results table above and the curves (`make curves`) from a finished `signoff run` in build/signoff/tatgain, with RUN naming that run |
 | `.ci/run` | installs the packages, builds the netlists and the layout, runs the unit tests, both sign-offs and prints the open items |
 
