@@ -282,7 +282,11 @@ fix is in the sources named.
      - The two-tone run (`make iip3`) found the high-gain IM3 slope at 2.5
        instead of 3 and the IIP3 at -19.4 dBm against the model's -13.3
        dBm. With the shunt gate forced to 0 V the slope is 2.92 and the
-       IIP3 about -17.2 dBm, so Msh at rest, 0.11 V under threshold at
-       zero drain-source voltage, sets it. The model leaves Msh out.
-     - Open, recorded in doc/iip3.rst. A lower rest point of Msh's gate
-       trades against the R3 rest point of the design review.
+       IIP3 about -17.2 dBm, so Msh at rest, 0.15 to 0.2 V under
+       threshold at zero drain-source voltage, sets it. The model left Msh
+       out.
+     - The model now carries Msh (AGC model, intercept, above), and the
+       twotone bench measures both states at every corner (Tatgain two-tone
+       IIP3). The slope stays open for the gain plan, since a lower rest
+       point of Msh's gate trades against the R3 rest point of the design
+       review.
