@@ -300,13 +300,19 @@ run and the three planted faults 580 s.
 
 ## 10. Open items
 
-`signoff/pending` is empty: every row of the specification has its bench and
-is met at every corner in the CI run named in section 2, and every part of
-the specification is built. Two results are recorded but gate nothing. The
-stretch rows agc_start_mismatch and agc_start_3sigma print the AGC start over
-20 mismatch samples (datasheet, section 7). The two-tone run `make iip3`,
-outside CI, finds the high-gain IM3 slope at 2.5 and the IIP3 6 dB under
-the model's, because the shunt at rest is left out of the model
-(doc/iip3.rst and doc/failures.rst).
+Every row of the specification has its bench and is met at every corner in
+the CI run named in section 2, and every part of the specification is built.
+`signoff/pending`, which `make test` prints, holds the project's own open
+items. The stretch rows iip3_high and iip3_low, at the intercepts that the
+gain plan asks for (Tatgain architecture, section 10), are missed in both
+states at every corner. In high gain Msh still conducts at rest and IM3
+rises 2.6 to 2.8 dB per dB, so where the slope misses 3 ± 0.3 the bench's
+intercept holds only at its tone level (Tatgain two-tone IIP3). The gain plan also takes up the band's
+centre (design review, G4). Two parts of the review's G8 are not drawn: an
+n-well ring between the core's pfet array and its RF devices, and ties at
+both ends of the mirror array's tap lines.
+
+The stretch rows agc_start_mismatch and agc_start_3sigma print the AGC start
+over 20 mismatch samples (datasheet, section 7).
 
 The datasheet is `doc/datasheet.rst`.
