@@ -1055,8 +1055,9 @@ footer. Each plot holds the corners named in its legend.
    Settled gain and IIP3 against input power with the AGC closed, from the
    model bench (model_curves.csv). The dotted IIP3 line is the model's power
    series of the input stage and stage 2 at each settled state. It leaves
-   out Msh's charge and conduction at rest and reads about 4.5 dB above the
-   transistors in high gain, so it does not agree with them there. The
+   out Msh's charge and conduction and, at tt, reads 5.6 dB above the
+   transistors in high gain and 2.2 dB above them in the -20 dBm state, so
+   it does not agree with them. The
    markers are the two-tone of the two held states at the levels of
    section 7, on transistors (circles) and in the model's quasi-static
    two-tone (crosses), drawn at -50 and -20 dBm. Those two agree within
