@@ -147,6 +147,7 @@ extraction: venv netlists extract
 	signoff sim signoff/tatgain.toml $(COMPARED) -D core_extraction=$(EXTRACTION)/lna_core_rc.spice \
 	    --out $(EXTRACTION)/rc
 	python3 tools/extraction.py table $(EXTRACTION)/c $(EXTRACTION)/rc --reduced $(EXTRACTION)/lna_core_rc.spice \
+	    --full $(EXTRACTION)/lna_core.spice \
 	    --run "make extraction at $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" --output doc/extraction.rst
 
 # ----------------------------------------------------------------------------

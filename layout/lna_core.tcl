@@ -380,6 +380,30 @@ proc gate_strips {dev x y x1 x2} {
     return [list [expr {$y - $high}] [expr {$y + $high}]]
 }
 
+# At a finger pitch of 0.48 um the generator contacts each finger at one end
+# only, alternately top and bottom, so a finger's gate current crosses its
+# whole width. A poly bar with a row of contacts across each end ties every
+# finger at both ends to the gate strips drawn over it.
+proc gate_bars {dev x y} {
+    lassign [dict get $dev pads] px1 py1 px2 py2
+    set xs [columns $dev $x $y]
+    set first [expr {([lindex $xs 0] + [lindex $xs 1]) / 2}]
+    set last  [expr {([lindex $xs end-1] + [lindex $xs end]) / 2}]
+    foreach sign {1 -1} {
+        set inner [expr {$y + $sign * ($py2 - 0.17)}]
+        set outer [expr {$y + $sign * $py2}]
+        set lo [expr {min($inner, $outer)}]
+        set hi [expr {max($inner, $outer)}]
+        rect poly [expr {$first - 0.165}] [expr {$lo - 0.08}] [expr {$last + 0.165}] [expr {$hi + 0.08}]
+        rect li [expr {$first - 0.165}] $lo [expr {$last + 0.165}] $hi
+        for {set j 1} {$j < [llength $xs]} {incr j} {
+            set xc [expr {([lindex $xs $j-1] + [lindex $xs $j]) / 2}]
+            rect pc [expr {$xc - 0.085}] $lo [expr {$xc + 0.085}] $hi
+            rect mcon [expr {$xc - 0.085}] $lo [expr {$xc + 0.085}] $hi
+        }
+    }
+}
+
 # guard ring line of a generated device: side l r t b, as x1 y1 x2 y2
 proc ring_side {dev x y side} {
     lassign [dict get $dev bbox] bx1 by1 bx2 by2
@@ -577,6 +601,7 @@ set bar_r [expr {$X1 + $ax2 + 0.7}]
 set bus_lo [expr {$Y1 + $strip + 0.6}]
 set bus_hi [expr {$bus_lo + 0.8}]
 gate_strips $m1dev $X1 $Y1 [expr {$ax1 - 1.0}] [expr {$ax2 + 1.0}]
+gate_bars $m1dev $X1 $Y1
 foreach bar [list $bar_l $bar_r] {
     rect m1 $bar [expr {$Y1 - $strip}] [expr {$bar + 0.3}] [expr {$Y1 + $strip}]
     stack m1 m2 [expr {$bar - 0.15}] [expr {$Y1 + $strip - 0.6}] [expr {$bar + 0.45}] [expr {$Y1 + $strip}]
@@ -586,6 +611,8 @@ foreach bar [list $bar_l $bar_r] {
 
 # M2 and MBc gates (vcas), one pair of strips through both
 gate_strips $m1dev $X1 $Y2 [expr {$ax1 - 1.0}] [expr {$XB - $X1 + $cpx2 + 0.06}]
+gate_bars $m1dev $X1 $Y2
+gate_bars $mbcdev $XB $Y2
 rect m1 $bar_l [expr {$Y2 - $strip}] [expr {$bar_l + 0.3}] [expr {$Y2 + $strip}]
 stack m1 m3 [expr {$bar_l - 0.15}] [expr {$Y2 - 0.3}] [expr {$bar_l + 0.45}] [expr {$Y2 + 0.3}]
 
@@ -593,6 +620,7 @@ stack m1 m3 [expr {$bar_l - 0.15}] [expr {$Y2 - 0.3}] [expr {$bar_l + 0.45}] [ex
 set vbc [expr {$XB + $cx2 + 0.7}]
 set yvb [expr {($Y1 + $Y2) / 2}]
 gate_strips $mbdev $XB $Y1 [expr {$bpx1 - 0.06}] [expr {$vbc - $XB + 0.42}]
+gate_bars $mbdev $XB $Y1
 rect m1 $vbc [expr {$Y2 - 2.5}] [expr {$vbc + 0.42}] [expr {$Y1 + $strip}]
 rect m2 $rc $vb1 [expr {$vbc + 0.42}] $vb2
 stack m1 m2 $vbc $vb1 [expr {$vbc + 0.42}] $vb2

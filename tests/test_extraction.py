@@ -112,10 +112,12 @@ def test_missing_or_garbled_figures_fail(tmp_path):
 
 def test_document_names_its_run():
     rows = [("S21", "dB", 26.0, 25.9, -0.1, "dB", 0.3, "within")]
-    text = extraction.document(rows, "make extraction at abc1234, 2026-12-23", (444, 28, 100, 10))
+    text = extraction.document(rows, "make extraction at abc1234, 2026-12-23", (444, 28, 100, 10),
+                               [("M1 gate from Cdc", 40, 17.22)])
     assert "Run: make extraction at abc1234, 2026-12-23." in text
     assert "from 100 resistors to 10" in text
     assert "444 fingers merge into 28 transistors" in text.replace("\n", " ")
+    assert "     - 17.22" in text
 
 
 def test_shunted_resistor_dropped_and_bridge_kept():
@@ -156,3 +158,26 @@ def test_fingers_join_on_shared_pieces():
                                ("s", "s__t1"): pytest.approx(0.25)}
     with pytest.raises(extraction.ExtractionError):
         extraction.collapse_fingers(".subckt core a\n.ends\n")
+
+
+def test_paths_to_all_fingers():
+    paths = {path: (count, value) for path, count, value in
+             extraction.series_paths((ROOT / "tests/cases/extraction_paths.spice").read_text())}
+    # 2 ohm, then two fingers of 100 ohm in parallel
+    assert paths["M1 gate from Cdc"] == (2, pytest.approx(52))
+    assert paths["Msh drain from Cblk"] == (2, pytest.approx(2))
+    assert paths["Msh source to the vss pin"] == (2, pytest.approx(2.5))
+
+
+def test_path_resistance_in_both_directions_and_without_path():
+    netlist = ".subckt core a b\nR1 a n 3\nR2 n b 6\nR3 n b 3\nR4 c d 1\n.ends\n"
+    assert extraction.net_resistance(netlist, {"a"}, {"b"}) == pytest.approx(5)
+    assert extraction.net_resistance(netlist, {"b"}, {"a"}) == pytest.approx(5)
+    with pytest.raises(extraction.ExtractionError):
+        extraction.net_resistance(netlist, {"a"}, {"c"})
+    with pytest.raises(extraction.ExtractionError):
+        extraction.net_resistance(netlist, {"a"}, {"a", "b"})
+    with pytest.raises(extraction.ExtractionError):
+        extraction.net_resistance(".subckt core a b\nR1 a b one\n.ends\n", {"a"}, {"b"})
+    with pytest.raises(extraction.ExtractionError):
+        extraction.series_paths(".subckt core a b\nR1 a b 1\n.ends\n")

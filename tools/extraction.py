@@ -10,6 +10,10 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+import numpy as np
+from scipy import sparse
+from scipy.sparse import linalg
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fingers  # noqa: E402
 
@@ -233,6 +237,88 @@ def merged_core(text):
 
 
 # ----------------------------------------------------------------------------
+# Series resistance at the RF devices
+# ----------------------------------------------------------------------------
+# Read on Magic's netlist before the fingers are joined. Each path runs from
+# a plate or port to every finger's terminal on that net, all fingers taken
+# together.
+MIM = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_\d", re.IGNORECASE)
+
+
+def net_resistance(text, starts, ends):
+    """Resistance between two sets of nodes, each set joined, over the resistors of the netlist."""
+    starts, ends = set(starts), set(ends)
+    if not starts or not ends or starts & ends:
+        raise ExtractionError("a path needs two separate, non-empty sets of nodes")
+    group = {node: "start" for node in starts} | {node: "end" for node in ends}
+    graph = defaultdict(lambda: defaultdict(float))
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "rR" or line.startswith("*"):
+            continue
+        if len(words) < 4:
+            raise ExtractionError(f"a resistor without two nodes and a value: {line}")
+        a, b = (group.get(node, node) for node in words[1:3])
+        if a != b:
+            g = 1 / resistance(words[3], line)
+            graph[a][b] += g
+            graph[b][a] += g
+
+    # the piece of the netlist that the end reaches
+    reached = {"end"}
+    stack = ["end"]
+    while stack:
+        for other in graph[stack.pop()]:
+            if other not in reached:
+                reached.add(other)
+                stack.append(other)
+    if "start" not in reached:
+        raise ExtractionError("no resistive path between the two sets of nodes")
+
+    # end held at zero, one ampere into start
+    index = {node: i for i, node in enumerate(sorted(reached - {"end"}))}
+    rows, cols, values = [], [], []
+    for a in index:
+        for b, g in graph[a].items():
+            rows.append(index[a])
+            cols.append(index[a])
+            values.append(g)
+            if b in index:
+                rows.append(index[a])
+                cols.append(index[b])
+                values.append(-g)
+    laplacian = sparse.csc_matrix((values, (rows, cols)), shape=(len(index), len(index)))
+    current = np.zeros(len(index))
+    current[index["start"]] = 1.0
+    value = float(np.atleast_1d(linalg.spsolve(laplacian, current))[index["start"]])
+    if not np.isfinite(value) or value <= 0:
+        raise ExtractionError("the resistance between the two sets of nodes is not a positive number")
+    return value
+
+
+def series_paths(text):
+    """Rows of path, finger count and resistance for M1's gate and Msh's drain and source."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    devices = [match.groups()[1:5] for match in map(fingers.TRANSISTOR.match, lines) if match]
+    plates = [match.groups() for match in map(MIM.match, lines) if match]
+
+    m1 = [device for device in devices if "src" in (base(device[0]), base(device[2]))]
+    shunt = [device for device in devices if base(device[1]) == "vg_shunt"]
+    if not m1 or not shunt:
+        raise ExtractionError("the netlist holds no M1 (source on src) or no Msh (gate on vg_shunt)")
+    gate = {device[1] for device in m1}
+    cdc = {a if base(b) == "g" else b for a, b in plates if "g" in (base(a), base(b))} - {"g"}
+    drain = {node for device in shunt for node in (device[0], device[2]) if base(node) != "vss"}
+    cblk = {a if base(b) == "lsh" else b for a, b in plates if "lsh" in (base(a), base(b))} - {"lsh"}
+    source = {node for device in shunt for node in (device[0], device[2]) if base(node) == "vss"}
+    return [
+        ("M1 gate from Cdc", len(m1), net_resistance(text, cdc, gate)),
+        ("Msh drain from Cblk", len(shunt), net_resistance(text, cblk, drain)),
+        ("Msh source to the vss pin", len(shunt), net_resistance(text, {"vss"}, source)),
+    ]
+
+
+# ----------------------------------------------------------------------------
 # Figures and the document
 # ----------------------------------------------------------------------------
 def printed(log):
@@ -282,7 +368,12 @@ def number(value):
     return f"{value:.0f}" if value == int(value) and abs(value) >= 1 else f"{value:.3f}"
 
 
-def document(rows, run, reduction):
+# How Magic lumps the gate of a finger, and what the drawn gate amounts to
+DISCUSSION = """Magic joins the gate terminal of each finger to the middle of the finger.
+"""
+
+
+def document(rows, run, reduction, paths):
     count, devices, before, after = reduction
     table = []
     for title, unit, c, rc, difference, unit_of_bound, bound, verdict in rows:
@@ -295,6 +386,9 @@ def document(rows, run, reduction):
     outside = [row[0] for row in rows if row[7] == "outside"]
     verdict = ("Every bounded difference is within its bound." if not outside
                else f"Outside their bounds: {', '.join(outside)}.")
+    series = []
+    for path, count_of_fingers, value in paths:
+        series += [f"   * - {path}", f"     - {count_of_fingers}", f"     - {value:.2f}"]
     return f""".. ============================================================================
 .. extraction.rst   Channel figures on the two core extractions
 .. ============================================================================
@@ -356,6 +450,24 @@ The figures of both extractions are listed below, with their difference
 
 {verdict}
 
+4. Series resistance at the RF devices
+======================================
+
+The paths that carry the signal current are read from the resistance
+extraction before its fingers are joined. Each runs from a capacitor plate
+or the vss pin to the terminals of all the device's fingers, which are taken
+as one node. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Path
+     - Fingers
+     - Resistance (ohm)
+{chr(10).join(series)}
+
+{DISCUSSION}
 Run: {run}.
 """
 
@@ -370,6 +482,7 @@ def main(argv=None):
     table_parser.add_argument("capacitive")
     table_parser.add_argument("resistive")
     table_parser.add_argument("--reduced", required=True, help="the reduced netlist, whose header holds the counts")
+    table_parser.add_argument("--full", required=True, help="Magic's resistance extraction before reduction")
     table_parser.add_argument("--run", required=True)
     table_parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
@@ -386,9 +499,12 @@ def main(argv=None):
         if counts is None:
             raise ExtractionError(f"{args.reduced} is not a reduced netlist")
         rows = compare(bench_figures(args.capacitive), bench_figures(args.resistive))
-        Path(args.output).write_text(document(rows, args.run, tuple(int(value) for value in counts.groups())))
+        paths = series_paths(Path(args.full).read_text())
+        Path(args.output).write_text(document(rows, args.run, tuple(int(value) for value in counts.groups()), paths))
         for row in rows:
             print(f"{row[0]:16s} {number(row[2]):>10s} {number(row[3]):>10s} {row[4]:+8.3f} {row[5]} {row[7]}")
+        for path, count_of_fingers, value in paths:
+            print(f"{path:26s} {count_of_fingers:3d} fingers {value:8.2f} ohm")
         return 1 if any(row[7] == "outside" for row in rows) else 0
     except (ExtractionError, OSError) as error:
         print(f"extraction: {error}", file=sys.stderr)
