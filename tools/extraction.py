@@ -369,7 +369,39 @@ def number(value):
 
 
 # How Magic lumps the gate of a finger, and what the drawn gate amounts to
-DISCUSSION = """Magic joins the gate terminal of each finger to the middle of the finger.
+DISCUSSION = """5. Discussion
+=============
+
+Magic joins the gate terminal of each finger to the middle of the finger,
+so the poly over the channel enters from each contacted end as one resistor
+of half the finger's end-to-end value. The kit's poly has 48.2 ohm per
+square, which gives a finger of 5 by 0.15 um 1607 ohm from end to end. At a
+finger pitch of 0.48 um the device generator contacts the fingers
+alternately at the top and at the bottom, one end each.
+
+In the first layout M1 had 40 fingers of 5 um, each contacted at one end.
+Magic gave each finger about 1025 ohm, 25.6 ohm for the 40 together, and
+30.3 ohm from Cdc's plates. Of a finger's 1025 ohm, 803 ohm is poly over the
+channel up to its middle, 152 ohm the single poly contact and about 70 ohm
+the poly neck, the li pad and the mcon. About 20 ohm of the 25.6 ohm is thus
+the gate itself and 5.5 ohm real series resistance outside the active area.
+The other 4.7 ohm lay in the wiring from Cdc's plates along the gate
+strips. A gate fed from one end acts as a third of its end-to-end value,
+536 ohm a finger or 13.4 ohm for 40, so the lumped figure overstated it by
+about 7 ohm. Fed from both ends it acts as a twelfth.
+
+Every finger of M1, M2, MB and MBc is now contacted at both ends, through a
+poly bar with a contact on each finger under the gate strips, and the
+fingers are 2.5 um wide: 80 for M1 and M2, 8 for MB and 12 for MBc, so that
+MB keeps M1's finger. Magic gives each of M1's fingers about 240 ohm, 3.0 ohm
+for the 80 (the table in section 4 has the whole path from Cdc). Acting as a
+twelfth, the poly over the channel is 67 ohm a finger, and the two contacts
+in parallel about 110 ohm, about 2.2 ohm for the 80 fingers.
+
+Msh's drain and source paths are mostly its diffusion contacts, 185 ohm
+each, one every 0.34 um along each diffusion column. The count grows only
+with the device's width, so they were left as drawn.
+
 """
 
 
@@ -467,8 +499,7 @@ as one node. They are listed below.
      - Resistance (ohm)
 {chr(10).join(series)}
 
-{DISCUSSION}
-Run: {run}.
+{DISCUSSION}Run: {run}.
 """
 
 
