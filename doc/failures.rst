@@ -93,7 +93,7 @@ fix is in the sources named.
        its sides. The core's configuration extracts with resistance, and
        iq_reset reads 5.1% at tt, 5.9% at ss_hot and 2.1% at ff_cold
        (``signoff run signoff/lna_core.toml``, 2026-12-23).
-   * - lna_core layout (open)
+   * - lna_core layout, S21 and back-off, attempt 1 (open)
      - On the core's resistance extraction the channel's S21 at tt is
        0.78 dB lower and NF 0.70 dB higher than on the capacitance-only
        core (25.56 against 26.34 dB and 3.04 against 2.34 dB, ``signoff
@@ -103,9 +103,38 @@ fix is in the sources named.
        1.15 dB less (``make extraction`` at 65e841c), because the gain at
        -20 dBm rises 0.34 dB: Msh reaches Cblk through 2.8 ohm and the vss
        pin through 2.0 ohm, most of it in its diffusion contacts.
-     - Open. A trial with M1 and M2 as 80 fingers of 2.5 um, MB as 8 and
-       MBc as 12, took the gate to 12.7 ohm and passed LVS, but the parts
-       right of the tap ring need respacing for DRC.
+     - Open. Of each finger's 1025 ohm, 803 ohm is poly over the channel
+       up to the middle of the finger, where Magic puts the gate terminal,
+       and 222 ohm is the one poly contact, neck and pad. The generator
+       contacts the fingers at one end only, alternately top and bottom.
+   * - lna_core layout, S21 and back-off, attempt 2 (open)
+     - Every finger of M1, M2, MB and MBc was contacted at both ends through
+       a poly bar with a contact on each finger. M1's gate path from Cdc
+       fell from 30.3 to 17.2 ohm. On the resistance extraction S21 is
+       0.80 dB lower, NF 0.52 dB higher and back-off 1.09 dB less than on
+       the capacitance-only core (``make extraction`` at 392af0d,
+       2026-12-24), against 0.93, 0.75 and 1.15 dB before. The
+       capacitance-only core lost 0.05 dB of S21, and its S11 rose from
+       -13.3 to -13.0 dB. iq_reset reads 5.1% at tt, 5.9% at ss_hot and
+       2.1% at ff_cold.
+     - Kept. Sparam runs on the resistance extraction with the resistors
+       of one net at a time set to 1 mohm put 0.29 dB of the S21
+       difference in M1's gate and 0.16 dB in M1's source wiring, and
+       leave 0.18 dB with g, src, the gate, mid and d1 all shorted. No
+       change of the gate alone can bring S21 within 0.3 dB.
+   * - lna_core layout, S21 and back-off, attempt 3 (not kept)
+     - M1 and M2 as 80 fingers of 2.5 um, MB as 8 and MBc as 12, each
+       contacted at both ends, with Cvcas moved clear of RA. DRC, LVS and
+       the core's sign-off passed (iq_reset 6.2% at tt, 6.5% at ss_hot and
+       5.9% at ff_cold), and M1's gate path from Cdc fell to 8.7 ohm. On the
+       capacitance-only core, in the model bin of 2.5 um, S21 fell from
+       26.35 to 25.59 dB, S11 rose from -13.3 to -11.4 dB, NF rose from
+       2.33 to 2.46 dB and back-off fell from 19.62 to 19.23 dB (``signoff
+       sim`` of sparam and closedloop at 75cc3d7, 2026-12-24).
+     - Not kept, as the channel loses more than the extraction gains. Its
+       resistance extraction was not simulated: sparam stopped because the
+       network reduction had removed the vcas node that the bench probes,
+       and tools/extraction.py now keeps each net's own node.
    * - stage2 loop deck
      - The loop deck first drove stage 2 from a 3 nH tank that resonates near
        3.6 GHz, away from the channel's d1 node.

@@ -561,10 +561,10 @@ rect m2 [dict get $pspines dac] [expr {$dac_y - 0.23}] [expr {$dac_x + 0.4}] [ex
 # M2 is placed below M1 so that Cex and Cdc can sit above M1, and both are
 # drawn with drains in the lower half so that mid is one m2 plate between
 # them. MB and MBc, the bias replica, lie beside M1 and M2 on the same axes
-# with the same 2.5 um fingers. One tap ring holds all four.
-set m1dev  [mosfet sky130_fd_pr__nfet_01v8 w 2.5 l 0.15 nf 80 guard 0]
-set mbdev  [mosfet sky130_fd_pr__nfet_01v8 w 2.5 l 0.15 nf 8 guard 0]
-set mbcdev [mosfet sky130_fd_pr__nfet_01v8 w 2.5 l 0.15 nf 12 guard 0]
+# with the same 5 um fingers. One tap ring holds all four.
+set m1dev  [mosfet sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 40 guard 0]
+set mbdev  [mosfet sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 4 guard 0]
+set mbcdev [mosfet sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 6 guard 0]
 lassign [dict get $m1dev bbox] ax1 ay1 ax2 ay2
 lassign [dict get $m1dev pads] apx1 apy1 apx2 apy2
 lassign [dict get $mbdev bbox] bx1 by1 bx2 by2
@@ -621,7 +621,7 @@ set vbc [expr {$XB + $cx2 + 0.7}]
 set yvb [expr {($Y1 + $Y2) / 2}]
 gate_strips $mbdev $XB $Y1 [expr {$bpx1 - 0.06}] [expr {$vbc - $XB + 0.42}]
 gate_bars $mbdev $XB $Y1
-rect m1 $vbc $vb1 [expr {$vbc + 0.42}] [expr {$Y1 + $strip}]
+rect m1 $vbc [expr {$Y2 - 2.5}] [expr {$vbc + 0.42}] [expr {$Y1 + $strip}]
 rect m2 $rc $vb1 [expr {$vbc + 0.42}] $vb2
 stack m1 m2 $vbc $vb1 [expr {$vbc + 0.42}] $vb2
 stack m1 m3 $vbc [expr {$yvb - 0.4}] [expr {$vbc + 0.42}] [expr {$yvb + 0.4}]
@@ -777,9 +777,8 @@ stack m1 m3 [expr {$xmv + 0.3}] $vss_lo [expr {$xmv + 0.9}] [expr {$vss_lo + 0.6
 lassign [ring_box $mvdev $xmv $yrow] gx1 gy1 gx2 gy2
 ring_tie $gx1 $gy1 $gx2 $gy2 [list [expr {$yrow - 0.69}] $yrow] {}
 
-# Cvcas on the bus, its top plates reached by the vcas line on m4. It stands
-# clear of RA, which also keeps Rdc's right end off the switches' vss line.
-set cvx [expr {max($xmv + 5.0, $dx2 + 3.0, $xra + 8.0)}]
+# Cvcas on the bus, its top plates reached by the vcas line on m4
+set cvx [expr {max($xmv + 5.0, $dx2 + 3.0)}]
 lassign [cap_array $c22 1 2 $cvx $vss_hi [rule cap_gap]] vx1 vy1 vx2 vy2 vcentres
 rect m4 [expr {$rv_l + 0.2}] [expr {$yrow - 0.3}] [expr {$cvx + 1.0}] [expr {$yrow + 0.3}]
 rect m4 [expr {$cvx + 0.2}] [expr {$yrow - 0.3}] [expr {$cvx + 1.0}] [expr {$vss_hi + 2.0}]
@@ -856,11 +855,9 @@ foreach {xa xb} [list [expr {$ring_l + 0.6}] [expr {$vssc - 0.4}] \
     stack m3 m5 $xa $vss_lo $xb $vss_hi
 }
 
-# MB's source out over the ring's right side and up to the plane. The stack
-# reaches below the source strip of the 2.5 um fingers, which is too short
-# for a via4.
+# MB's source out over the ring's right side and up to the plane
 rect m2 $rb $vss1 [expr {$ring_r + 3.2}] $vss2
-stack m2 m5 [expr {$ring_r + 0.4}] [expr {min($vss1, $vss2 - 1.5)}] [expr {$ring_r + 3.2}] $vss2
+stack m2 m5 [expr {$ring_r + 0.4}] $vss1 [expr {$ring_r + 3.2}] $vss2
 rect m5 [expr {$ring_r + 0.4}] $vss_lo [expr {$ring_r + 3.2}] $vss2
 
 # Msh's source plate

@@ -26,7 +26,7 @@ def test_series_pieces_add_up():
 
 def test_star_becomes_delta():
     text, _, after = extraction.reduce_network(
-        ".subckt core a b c\nR1 a s 1\nR2 b s 2\nR3 c s 4\n.ends\n")
+        ".subckt core a b c\nR1 a a__s 1\nR2 b a__s 2\nR3 c a__s 4\n.ends\n")
     assert after == 3
     # star-mesh: R_ab = (Ra Rb + Rb Rc + Rc Ra) / Rc = 14 / 4
     assert resistors(text) == {("a", "b"): pytest.approx(3.5), ("a", "c"): pytest.approx(7),
@@ -181,3 +181,10 @@ def test_path_resistance_in_both_directions_and_without_path():
         extraction.net_resistance(".subckt core a b\nR1 a b one\n.ends\n", {"a"}, {"b"})
     with pytest.raises(extraction.ExtractionError):
         extraction.series_paths(".subckt core a b\nR1 a b 1\n.ends\n")
+
+
+def test_named_net_node_stays():
+    text, _, after = extraction.reduce_network(
+        ".subckt core a b\nR1 a vcas 2\nR2 vcas vcas__n1 3\nR3 vcas__n1 b 5\n.ends\n")
+    assert after == 2
+    assert resistors(text) == {("a", "vcas"): pytest.approx(2), ("b", "vcas"): pytest.approx(8)}

@@ -80,6 +80,8 @@ def reduce_network(text):
         if words and words[0][0] in "xXcCvViImM":
             kept.update(word for word in words[1:] if "=" not in word)
 
+    # a net keeps its own node, which the benches probe by name
+    kept.update(node for node in graph if "__" not in node)
     queue = [(len(graph[node]), node) for node in graph if node not in kept]
     heapq.heapify(queue)
     while queue:
@@ -391,12 +393,20 @@ strips. A gate fed from one end acts as a third of its end-to-end value,
 about 7 ohm. Fed from both ends it acts as a twelfth.
 
 Every finger of M1, M2, MB and MBc is now contacted at both ends, through a
-poly bar with a contact on each finger under the gate strips, and the
-fingers are 2.5 um wide: 80 for M1 and M2, 8 for MB and 12 for MBc, so that
-MB keeps M1's finger. Magic gives each of M1's fingers about 240 ohm, 3.0 ohm
-for the 80 (the table in section 4 has the whole path from Cdc). Acting as a
-twelfth, the poly over the channel is 67 ohm a finger, and the two contacts
-in parallel about 110 ohm, about 2.2 ohm for the 80 fingers.
+poly bar with a contact on each finger under the gate strips. Magic then
+gives each of M1's fingers about 440 ohm, 11.0 ohm for the 40, and 17.2 ohm
+from Cdc's plates. Acting as a twelfth, the poly over the channel is
+134 ohm a finger and the two contacts in parallel about 110 ohm, about
+6.1 ohm for the 40 fingers, so about 5 ohm of the extracted path is still
+the lumping. M1 and M2 as 80 fingers of 2.5 um with both ends contacted
+brought the extracted path to 8.7 ohm, but cost 0.76 dB of S21 and 1.9 dB
+of S11 on the capacitance-only core, and were not kept.
+
+With the resistors of one net at a time set to 1 mohm in the resistance
+extraction, the sparam bench puts about 0.29 dB of the remaining S21
+difference in M1's gate and 0.16 dB in the wiring of M1's sources. With
+the nets g, src, M1's gate, mid and d1 all shorted, S21 is still 0.18 dB
+under the capacitance-only core, which is the share of the other nets.
 
 Msh's drain and source paths are mostly its diffusion contacts, 185 ohm
 each, one every 0.34 um along each diffusion column. The count grows only

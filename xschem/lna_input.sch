@@ -55,13 +55,13 @@ T {Cex 0.34 pF, less the drawn gate wiring, so Lg stays near 7.5 nH} 935 -135 0 
 C {sky130_fd_pr/res_high_po.sym} 740 -150 2 1 {name=R1 W=0.69 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -150 0 0 {name=l1 lab=vss}
 T {Rb 10 kohm, noise under 0.2 dB, gate pole near 5 MHz} 760 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=M1 W=200 L=0.15 nf=80 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=M1 W=200 L=0.15 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1290 -200 0 1 {name=l2 lab=vss}
-T {M1 80 x 2.5 um, 49 mS at 5 mA, Re(Zin) = gm Ls / Ct} 1250 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=M2 W=200 L=0.15 nf=80 mult=1
+T {M1 40 x 5 um, 49 mS at 5 mA, Re(Zin) = gm Ls / Ct} 1250 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=M2 W=200 L=0.15 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -279,16 +279,16 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {3 units for the cascode bias} 1630 -860 0 0 0.2 0.2 {}
 T {First-stage replica
 -------------------} 1760 -270 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -580 0 0 {name=MBc W=30 L=0.15 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -580 0 0 {name=MBc W=30 L=0.15 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1890 -580 0 1 {name=l8 lab=vss}
-T {12 fingers, not 8. The lower
+T {6 fingers, not 4. The lower
 density offsets the DIBL of
 M2 at its higher VDS and
 gives MB the VDS of M1.} 1830 -545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 -400 0 1 {name=MB W=20 L=0.15 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1840 -400 0 1 {name=MB W=20 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -42,11 +42,11 @@ Xdut iref trim4 trim3 trim2 trim1 trim0 i_adapt vb vcas ibias2 ibias_det
 
 * first stage: M1 through its gate resistor, M2 on vcas
 XRg  vb  g1  0  sky130_fd_pr__res_high_po W=1.41 L=40 mult=1 m=1
-XM1  s2     g1    0  0  sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=80
+XM1  s2     g1    0  0  sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40
 +    ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
 +    pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 +    nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-XM2  vddlna vcas  s2 0  sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=80
+XM2  vddlna vcas  s2 0  sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40
 +    ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
 +    pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 +    nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
