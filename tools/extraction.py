@@ -10,6 +10,10 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+import numpy as np
+from scipy import sparse
+from scipy.sparse import linalg
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fingers  # noqa: E402
 
@@ -76,6 +80,8 @@ def reduce_network(text):
         if words and words[0][0] in "xXcCvViImM":
             kept.update(word for word in words[1:] if "=" not in word)
 
+    # a net keeps its own node, which the benches probe by name
+    kept.update(node for node in graph if "__" not in node)
     queue = [(len(graph[node]), node) for node in graph if node not in kept]
     heapq.heapify(queue)
     while queue:
@@ -233,6 +239,88 @@ def merged_core(text):
 
 
 # ----------------------------------------------------------------------------
+# Series resistance at the RF devices
+# ----------------------------------------------------------------------------
+# Read on Magic's netlist before the fingers are joined. Each path runs from
+# a plate or port to every finger's terminal on that net, all fingers taken
+# together.
+MIM = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_\d", re.IGNORECASE)
+
+
+def net_resistance(text, starts, ends):
+    """Resistance between two sets of nodes, each set joined, over the resistors of the netlist."""
+    starts, ends = set(starts), set(ends)
+    if not starts or not ends or starts & ends:
+        raise ExtractionError("a path needs two separate, non-empty sets of nodes")
+    group = {node: "start" for node in starts} | {node: "end" for node in ends}
+    graph = defaultdict(lambda: defaultdict(float))
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "rR" or line.startswith("*"):
+            continue
+        if len(words) < 4:
+            raise ExtractionError(f"a resistor without two nodes and a value: {line}")
+        a, b = (group.get(node, node) for node in words[1:3])
+        if a != b:
+            g = 1 / resistance(words[3], line)
+            graph[a][b] += g
+            graph[b][a] += g
+
+    # the piece of the netlist that the end reaches
+    reached = {"end"}
+    stack = ["end"]
+    while stack:
+        for other in graph[stack.pop()]:
+            if other not in reached:
+                reached.add(other)
+                stack.append(other)
+    if "start" not in reached:
+        raise ExtractionError("no resistive path between the two sets of nodes")
+
+    # end held at zero, one ampere into start
+    index = {node: i for i, node in enumerate(sorted(reached - {"end"}))}
+    rows, cols, values = [], [], []
+    for a in index:
+        for b, g in graph[a].items():
+            rows.append(index[a])
+            cols.append(index[a])
+            values.append(g)
+            if b in index:
+                rows.append(index[a])
+                cols.append(index[b])
+                values.append(-g)
+    laplacian = sparse.csc_matrix((values, (rows, cols)), shape=(len(index), len(index)))
+    current = np.zeros(len(index))
+    current[index["start"]] = 1.0
+    value = float(np.atleast_1d(linalg.spsolve(laplacian, current))[index["start"]])
+    if not np.isfinite(value) or value <= 0:
+        raise ExtractionError("the resistance between the two sets of nodes is not a positive number")
+    return value
+
+
+def series_paths(text):
+    """Rows of path, finger count and resistance for M1's gate and Msh's drain and source."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    devices = [match.groups()[1:5] for match in map(fingers.TRANSISTOR.match, lines) if match]
+    plates = [match.groups() for match in map(MIM.match, lines) if match]
+
+    m1 = [device for device in devices if "src" in (base(device[0]), base(device[2]))]
+    shunt = [device for device in devices if base(device[1]) == "vg_shunt"]
+    if not m1 or not shunt:
+        raise ExtractionError("the netlist holds no M1 (source on src) or no Msh (gate on vg_shunt)")
+    gate = {device[1] for device in m1}
+    cdc = {a if base(b) == "g" else b for a, b in plates if "g" in (base(a), base(b))} - {"g"}
+    drain = {node for device in shunt for node in (device[0], device[2]) if base(node) != "vss"}
+    cblk = {a if base(b) == "lsh" else b for a, b in plates if "lsh" in (base(a), base(b))} - {"lsh"}
+    source = {node for device in shunt for node in (device[0], device[2]) if base(node) == "vss"}
+    return [
+        ("M1 gate from Cdc", len(m1), net_resistance(text, cdc, gate)),
+        ("Msh drain from Cblk", len(shunt), net_resistance(text, cblk, drain)),
+        ("Msh source to the vss pin", len(shunt), net_resistance(text, {"vss"}, source)),
+    ]
+
+
+# ----------------------------------------------------------------------------
 # Figures and the document
 # ----------------------------------------------------------------------------
 def printed(log):
@@ -282,7 +370,52 @@ def number(value):
     return f"{value:.0f}" if value == int(value) and abs(value) >= 1 else f"{value:.3f}"
 
 
-def document(rows, run, reduction):
+# How Magic lumps the gate of a finger, and what the drawn gate amounts to
+DISCUSSION = """5. Discussion
+=============
+
+Magic joins the gate terminal of each finger to the middle of the finger,
+so the poly over the channel enters from each contacted end as one resistor
+of half the finger's end-to-end value. The kit's poly has 48.2 ohm per
+square, which gives a finger of 5 by 0.15 um 1607 ohm from end to end. At a
+finger pitch of 0.48 um the device generator contacts the fingers
+alternately at the top and at the bottom, one end each.
+
+In the first layout M1 had 40 fingers of 5 um, each contacted at one end.
+Magic gave each finger about 1025 ohm, 25.6 ohm for the 40 together, and
+30.3 ohm from Cdc's plates. Of a finger's 1025 ohm, 803 ohm is poly over the
+channel up to its middle, 152 ohm the single poly contact and about 70 ohm
+the poly neck, the li pad and the mcon. About 20 ohm of the 25.6 ohm is thus
+the gate itself and 5.5 ohm real series resistance outside the active area.
+The other 4.7 ohm lay in the wiring from Cdc's plates along the gate
+strips. A gate fed from one end acts as a third of its end-to-end value,
+536 ohm a finger or 13.4 ohm for 40, so the lumped figure overstated it by
+about 7 ohm. Fed from both ends it acts as a twelfth.
+
+Every finger of M1, M2, MB and MBc is now contacted at both ends, through a
+poly bar with a contact on each finger under the gate strips. Magic then
+gives each of M1's fingers about 440 ohm, 11.0 ohm for the 40, and 17.2 ohm
+from Cdc's plates. Acting as a twelfth, the poly over the channel is
+134 ohm a finger and the two contacts in parallel about 110 ohm, about
+6.1 ohm for the 40 fingers, so about 5 ohm of the extracted path is still
+the lumping. M1 and M2 as 80 fingers of 2.5 um with both ends contacted
+brought the extracted path to 8.7 ohm, but cost 0.76 dB of S21 and 1.9 dB
+of S11 on the capacitance-only core, and were not kept.
+
+With the resistors of one net at a time set to 1 mohm in the resistance
+extraction, the sparam bench puts about 0.29 dB of the remaining S21
+difference in M1's gate and 0.16 dB in the wiring of M1's sources. With
+the nets g, src, M1's gate, mid and d1 all shorted, S21 is still 0.18 dB
+under the capacitance-only core, which is the share of the other nets.
+
+Msh's drain and source paths are mostly its diffusion contacts, 185 ohm
+each, one every 0.34 um along each diffusion column. The count grows only
+with the device's width, so they were left as drawn.
+
+"""
+
+
+def document(rows, run, reduction, paths):
     count, devices, before, after = reduction
     table = []
     for title, unit, c, rc, difference, unit_of_bound, bound, verdict in rows:
@@ -295,6 +428,9 @@ def document(rows, run, reduction):
     outside = [row[0] for row in rows if row[7] == "outside"]
     verdict = ("Every bounded difference is within its bound." if not outside
                else f"Outside their bounds: {', '.join(outside)}.")
+    series = []
+    for path, count_of_fingers, value in paths:
+        series += [f"   * - {path}", f"     - {count_of_fingers}", f"     - {value:.2f}"]
     return f""".. ============================================================================
 .. extraction.rst   Channel figures on the two core extractions
 .. ============================================================================
@@ -356,7 +492,24 @@ The figures of both extractions are listed below, with their difference
 
 {verdict}
 
-Run: {run}.
+4. Series resistance at the RF devices
+======================================
+
+The paths that carry the signal current are read from the resistance
+extraction before its fingers are joined. Each runs from a capacitor plate
+or the vss pin to the terminals of all the device's fingers, which are taken
+as one node. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Path
+     - Fingers
+     - Resistance (ohm)
+{chr(10).join(series)}
+
+{DISCUSSION}Run: {run}.
 """
 
 
@@ -370,6 +523,7 @@ def main(argv=None):
     table_parser.add_argument("capacitive")
     table_parser.add_argument("resistive")
     table_parser.add_argument("--reduced", required=True, help="the reduced netlist, whose header holds the counts")
+    table_parser.add_argument("--full", required=True, help="Magic's resistance extraction before reduction")
     table_parser.add_argument("--run", required=True)
     table_parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
@@ -386,9 +540,12 @@ def main(argv=None):
         if counts is None:
             raise ExtractionError(f"{args.reduced} is not a reduced netlist")
         rows = compare(bench_figures(args.capacitive), bench_figures(args.resistive))
-        Path(args.output).write_text(document(rows, args.run, tuple(int(value) for value in counts.groups())))
+        paths = series_paths(Path(args.full).read_text())
+        Path(args.output).write_text(document(rows, args.run, tuple(int(value) for value in counts.groups()), paths))
         for row in rows:
             print(f"{row[0]:16s} {number(row[2]):>10s} {number(row[3]):>10s} {row[4]:+8.3f} {row[5]} {row[7]}")
+        for path, count_of_fingers, value in paths:
+            print(f"{path:26s} {count_of_fingers:3d} fingers {value:8.2f} ohm")
         return 1 if any(row[7] == "outside" for row in rows) else 0
     except (ExtractionError, OSError) as error:
         print(f"extraction: {error}", file=sys.stderr)
