@@ -295,9 +295,11 @@ it.
        the straps out and moves the pin back to the array's corner, and
        reads 18.8 to 27.5%. The straps narrowed to 0.4 um alone left MB
        36 to 38 ohm and iq_reset at most 14.0% (ff_cold), within the limit,
-       so narrowing alone is no fault that the row can catch. The channel's
-       figures on both extractions are in Tatgain core extractions
-       compared, section 3.
+       so narrowing alone is no fault that the row can catch. On the
+       resistance extraction at tt Iq at code 11 moves 0.05%, but S21 is
+       0.80 dB and back-off 1.09 dB lower, outside the 0.3 dB bound after
+       three attempts on M1's gate (Tatgain core extractions compared,
+       sections 3 to 5). Both stay on the pending list.
    * - G2
      - The model printed a high-gain IIP3 of -13.3 dBm at tt against
        -19.4 dBm from two tones on transistors, because it left out Msh,

@@ -308,7 +308,10 @@ gain plan asks for (Tatgain architecture, section 10), are missed in both
 states at every corner. In high gain Msh still conducts at rest and IM3
 rises 2.6 to 2.8 dB per dB, so where the slope misses 3 ± 0.3 the bench's
 intercept holds only at its tone level (Tatgain two-tone IIP3). The gain plan also takes up the band's
-centre (design review, G4). Two parts of the review's G8 are not drawn: an
+centre (design review, G4). On the core's resistance extraction S21 at tt is
+0.80 dB and back-off 1.09 dB lower than on the capacitance-only core that the
+channel's rows simulate, outside the 0.3 dB bound of the comparison after
+three attempts (Tatgain core extractions compared). Two parts of the review's G8 are not drawn: an
 n-well ring between the core's pfet array and its RF devices, and ties at
 both ends of the mirror array's tap lines.
 
