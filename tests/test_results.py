@@ -181,36 +181,31 @@ def test_agc_spread_in_either_order(tmp_path, config):
     assert "   * - tt\n     - -45.2\n     - 3\n     - -45.5\n     - -47.5\n     - -44.0\n" in sheet.read_text()
 
 
-def test_datasheet_without_its_inputs_fails_and_is_kept(tmp_path, config):
+BROKEN_LOGS = {
+    "model without its start": ("model/ss_hot", "pm_deg = 60.0\n", "no agc_start_dbm"),
+    "agcstart sample without its start": ("agcstart/tt_sample_2", "rest_control_mv = 1.0\n", "no start_dbm"),
+    "trim without the untrimmed current": ("trim/tt", "trim_code = 14\n", "no iq_untrimmed_ma"),
+    "twotone without a slope": ("twotone/ss_hot", TWOTONE.replace("im3_slope_low =", "slope_low ="),
+                                "no im3_slope_low"),
+    "model with a garbled intercept": ("model/tt", "agc_start_dbm = -45.0\nmodel_iip3_high_dbm = garbled\n",
+                                       "garbled"),
+}
+
+
+@pytest.mark.parametrize("folder, text, match", BROKEN_LOGS.values(), ids=BROKEN_LOGS.keys())
+def test_datasheet_with_a_broken_log_fails_and_is_kept(tmp_path, config, folder, text, match):
     runs, sheet = write_sheet(tmp_path)
-    (runs / "model" / "ss_hot" / "command.log").write_text("pm_deg = 60.0\n")
-    with pytest.raises(ValueError, match="no agc_start_dbm"):
+    (runs / folder / "command.log").write_text(text)
+    with pytest.raises(ValueError, match=match):
         fill(tmp_path, config, runs, sheet)
     assert sheet.read_text() == SHEET
 
+
+def test_datasheet_without_its_inputs_fails_and_is_kept(tmp_path, config):
     runs, sheet = write_sheet(tmp_path / "none", starts=())
     with pytest.raises(ValueError, match="no run of the model bench"):
         fill(tmp_path, config, runs, sheet)
-
-    runs, sheet = write_sheet(tmp_path / "sample")
-    (runs / "agcstart" / "tt_sample_2" / "command.log").write_text("rest_control_mv = 1.0\n")
-    with pytest.raises(ValueError, match="no start_dbm"):
-        fill(tmp_path, config, runs, sheet)
-
-    runs, sheet = write_sheet(tmp_path / "trim")
-    (runs / "trim" / "tt" / "command.log").write_text("trim_code = 14\n")
-    with pytest.raises(ValueError, match="no iq_untrimmed_ma"):
-        fill(tmp_path, config, runs, sheet)
-
-    runs, sheet = write_sheet(tmp_path / "twotone")
-    (runs / "twotone" / "ss_hot" / "command.log").write_text(TWOTONE.replace("im3_slope_low =", "slope_low ="))
-    with pytest.raises(ValueError, match="no im3_slope_low"):
-        fill(tmp_path, config, runs, sheet)
-
-    runs, sheet = write_sheet(tmp_path / "twotone_model")
-    (runs / "model" / "tt" / "command.log").write_text("agc_start_dbm = -45.0\nmodel_iip3_high_dbm = garbled\n")
-    with pytest.raises(ValueError, match="garbled"):
-        fill(tmp_path, config, runs, sheet)
+    assert sheet.read_text() == SHEET
 
     runs, sheet = write_sheet(tmp_path / "markers")
     sheet.write_text(SHEET.replace(".. agc start: end", ""))
