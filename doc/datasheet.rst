@@ -183,7 +183,7 @@ the two.
 .. results: begin
 .. written by tools/results.py from the run named below
 
-The figures below come from ``signoff run signoff/tatgain.toml in .ci/run at fd53cc5, fresh clone, 2026-12-23``. Each is the worst over the samples and reference values of its row at that corner.
+The figures below come from ``signoff run signoff/tatgain.toml in .ci/run at d751740, fresh clone, 2026-12-24``. Each is the worst over the samples and reference values of its row at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +202,7 @@ The figures below come from ``signoff run signoff/tatgain.toml in .ci/run at fd5
      - sparam.s21_db
      - ≥ 11
      - dB
-     - 26.4
+     - 26.3
      - 26
      - 27.3
      - 26.4
@@ -211,28 +211,28 @@ The figures below come from ``signoff run signoff/tatgain.toml in .ci/run at fd5
      - sparam.nf_db
      - ≤ 5
      - dB
-     - 2.33
-     - 3.02
-     - 1.96
-     - 1.74
+     - 2.35
+     - 3.05
+     - 1.98
+     - 1.75
      - extracted core
    * - s11
      - sparam.s11_db
      - ≤ -8
      - dB
-     - -13.3
-     - -10.8
-     - -12
-     - -17.3
+     - -13
+     - -10.5
+     - -11.7
+     - -16.7
      - extracted core
    * - s11_tight (stretch)
      - sparam.s11_db
      - ≤ -10
      - dB
-     - -13.3
-     - -10.8
-     - -12
-     - -17.3
+     - -13
+     - -10.5
+     - -11.7
+     - -16.7
      - extracted core
    * - k_high
      - sparam.k_min
@@ -240,7 +240,7 @@ The figures below come from ``signoff run signoff/tatgain.toml in .ci/run at fd5
      -
      - 13.5
      - 18
-     - 15.4
+     - 15.5
      - 11.6
      - extracted core
    * - delta_high
@@ -248,18 +248,18 @@ The figures below come from ``signoff run signoff/tatgain.toml in .ci/run at fd5
      - ≤ 1
      -
      - 0.65
-     - 0.685
-     - 0.683
+     - 0.705
+     - 0.705
      - 0.687
      - extracted core
    * - k_low
      - closedloop.k_min_low
      - ≥ 1
      -
-     - 16.5
-     - 31.6
-     - 15
-     - 9.03
+     - 16.6
+     - 32
+     - 15.1
+     - 9.1
      - extracted core
    * - delta_low
      - closedloop.delta_max_low
@@ -267,7 +267,7 @@ The figures below come from ``signoff run signoff/tatgain.toml in .ci/run at fd5
      -
      - 0.65
      - 0.625
-     - 0.662
+     - 0.661
      - 0.688
      - extracted core
    * - backoff_typical
@@ -284,8 +284,8 @@ The figures below come from ``signoff run signoff/tatgain.toml in .ci/run at fd5
      - ≥ 8
      - dB
      - 19.6
-     - 19.1
-     - 20.8
+     - 19
+     - 20.7
      - 19.7
      - extracted core
    * - iq_trim
@@ -346,37 +346,37 @@ The figures below come from ``signoff run signoff/tatgain.toml in .ci/run at fd5
      - model.pm_deg
      - ≥ 45
      - deg
-     - 60
-     - 65.2
-     - 54.9
-     - 63.4
+     - 60.1
+     - 65.3
+     - 55
+     - 63.3
      - model
    * - agc_settle
      - model.settle_us
      - ≤ 0.4
      - us
-     - 0.369
-     - 0.395
-     - 0.231
-     - 0.309
+     - 0.37
+     - 0.396
+     - 0.235
+     - 0.311
      - model
    * - model_agreement
      - model.gain_error_db
      - ≤ 1
      - dB
-     - 0.072
-     - 0.0735
-     - 0.0776
-     - 0.0825
+     - 0.0723
+     - 0.0732
+     - 0.0774
+     - 0.0817
      - model against extracted core
    * - iip3_rise (stretch)
      - model.iip3_rise_db
      - ≥ 8
      - dB
-     - 13.5
-     - 13.2
+     - 15.9
+     - 16
+     - 17.6
      - 14.9
-     - 13.9
      - model
    * - logic_bench
      - logic.failures
@@ -423,41 +423,59 @@ The figures below come from ``signoff run signoff/tatgain.toml in .ci/run at fd5
      -
      -
      - RTL through ORFS
+   * - iip3_high (stretch) (project)
+     - twotone.iip3_high_dbm
+     - ≥ -15
+     - dBm
+     - -18.8
+     - -19.3
+     - -20
+     - -18.4
+     - extracted core
+   * - iip3_low (stretch) (project)
+     - twotone.iip3_low_dbm
+     - ≥ 0
+     - dBm
+     - -1.91
+     - -2.31
+     - -1.36
+     - -2.71
+     - extracted core
    * - settle_transistors (project)
      - closedloop.settle_us
      - ≤ 0.4
      - us
-     - 0.321
-     - 0.335
-     - 0.265
-     - 0.31
+     - 0.312
+     - 0.329
+     - 0.261
+     - 0.304
      - extracted core
    * - s21_iref (project)
      - sparam.s21_db
      - ≥ 11
      - dB
-     - 26.3
-     - 26
-     - 27.3
+     - 26.2
+     - 25.9
+     - 27.2
      - 26.4
      - extracted core
    * - nf_iref (project)
      - sparam.nf_db
      - ≤ 5
      - dB
-     - 2.34
-     - 3.04
-     - 1.97
-     - 1.74
+     - 2.37
+     - 3.06
+     - 1.99
+     - 1.75
      - extracted core
    * - s11_iref (project)
      - sparam.s11_db
      - ≤ -8
      - dB
-     - -13.2
-     - -10.7
-     - -11.9
-     - -17.3
+     - -12.9
+     - -10.5
+     - -11.6
+     - -16.7
      - extracted core
    * - k_high_iref (project)
      - sparam.k_min
@@ -472,16 +490,16 @@ The figures below come from ``signoff run signoff/tatgain.toml in .ci/run at fd5
      - closedloop.backoff_db
      - ≥ 8
      - dB
-     - 19.6
+     - 19.5
      - 19
-     - 20.8
+     - 20.7
      - 19.7
      - extracted core
    * - s21_mismatch (project)
      - sparam.s21_db
      - ≥ 11
      - dB
-     - 26.1
+     - 26
      -
      -
      -
@@ -490,7 +508,7 @@ The figures below come from ``signoff run signoff/tatgain.toml in .ci/run at fd5
      - closedloop.backoff_db
      - ≥ 8
      - dB
-     - 19.1
+     - 19
      -
      -
      -
@@ -517,25 +535,34 @@ The figures below come from ``signoff run signoff/tatgain.toml in .ci/run at fd5
      - model.settle_disagreement_pct
      - ≤ 30
      - %
-     - 15.1
-     - 17.9
-     - 13
-     - 0.306
+     - 18.4
+     - 20.4
+     - 9.86
+     - 2.2
      - model against extracted core
    * - gain_slope (project)
      - model.gain_slope_worst_db_per_mv
      - ≤ 0
      - dB/mV
-     - -0.0765
-     - -0.0572
-     - -0.0489
+     - -0.0766
+     - -0.0573
+     - -0.0488
      - -0.065
      - extracted core
+   * - iip3_agreement (project)
+     - model.iip3_error_db
+     - ≤ 1.5
+     - dB
+     - 0.959
+     - 0.985
+     - 0.865
+     - 0.735
+     - model against extracted core
    * - agc_start_mismatch (stretch) (project)
      - agcstart.start_dbm
      - ≥ -50
      - dBm
-     - -47.5
+     - -47.4
      -
      -
      -
@@ -608,6 +635,10 @@ The conditions of every row are listed below.
      - worst hold slack of the routed trim logic, slow and fast corners
    * - flow_violations
      - routing DRC and antenna violations of the routed trim logic
+   * - iip3_high
+     - high-gain IIP3 per tone, two tones 5 MHz apart at 2.435 and 2.44 GHz, loop at rest, whole channel on transistors, read at -45 dBm per tone
+   * - iip3_low
+     - low-gain IIP3 per tone, two tones 5 MHz apart at 2.435 and 2.44 GHz, loop held at its settled -20 dBm state, whole channel on transistors, read at -32 dBm per tone
    * - settle_transistors
      - time after a -50 to -20 dBm step until the gain stays within 1 dB of its settled value, whole channel on transistors
    * - s21_iref
@@ -632,6 +663,8 @@ The conditions of every row are listed below.
      - 1-dB settling after the -50 to -20 dBm step, model against transistors at the same corner
    * - gain_slope
      - largest slope of small-signal gain against vctl - vref over the driver's range
+   * - iip3_agreement
+     - IIP3 in both states, model against the transistors' two-tone at the same corner and tone level
    * - agc_start_mismatch
      - input for 1 dB of gain reduction by the settled loop, lowest of 20 fixed-seed mismatch samples, against the -50 dBm weak level
    * - agc_start_3sigma
@@ -694,7 +727,7 @@ of its target.
 .. untrimmed: begin
 .. written by tools/results.py from the run named below
 
-The currents below come from the trim bench of ``signoff run signoff/tatgain.toml in .ci/run at fd53cc5, fresh clone, 2026-12-23``.
+The currents below come from the trim bench of ``signoff run signoff/tatgain.toml in .ci/run at d751740, fresh clone, 2026-12-24``.
 
 .. list-table::
    :header-rows: 1
@@ -800,7 +833,7 @@ level at which the channel must still be in high gain.
 .. agc start: begin
 .. written by tools/results.py from the run named below
 
-The AGC start below comes from ``signoff run signoff/tatgain.toml in .ci/run at fd53cc5, fresh clone, 2026-12-23``, from the model at each corner and from the agcstart bench over the run's mismatch samples.
+The AGC start below comes from ``signoff run signoff/tatgain.toml in .ci/run at d751740, fresh clone, 2026-12-24``, from the model at each corner and from the agcstart bench over the run's mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -814,14 +847,14 @@ The AGC start below comes from ``signoff run signoff/tatgain.toml in .ci/run at 
      - Greatest (dBm)
      - Sigma (dB)
    * - tt
-     - -45.2
+     - -45.1
      - 20
-     - -44.9
-     - -47.5
+     - -44.8
+     - -47.4
      - -43.1
      - 1.25
    * - ss_hot
-     - -44.2
+     - -44.1
      -
      -
      -
@@ -835,7 +868,7 @@ The AGC start below comes from ``signoff run signoff/tatgain.toml in .ci/run at 
      -
      -
    * - ff_cold
-     - -45.8
+     - -45.7
      -
      -
      -
@@ -852,6 +885,71 @@ the same two-tone and its own at the same levels, and row iip3_agreement of
 section 4 holds the two within 1.5 dB.
 
 .. intercept: begin
+.. written by tools/results.py from the run named below
+
+The intercepts below come from ``signoff run signoff/tatgain.toml in .ci/run at d751740, fresh clone, 2026-12-24``. Two equal tones 5 MHz apart at 2.435 and 2.44 GHz drive the whole channel on transistors after trim, at two levels 6 dB apart in each state. IIP3 is read at the lower level, on the worse of the two IM3 products, and the slope is the rise of that product per dB of input between the two levels. The model's figure is read at the same level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 24 10 10 10 10
+
+   * - Corner
+     - State
+     - Tone level (dBm)
+     - IIP3 (dBm)
+     - IM3 slope (dB/dB)
+     - Model IIP3 (dBm)
+   * - tt
+     - High gain, loop at rest
+     - -45
+     - -18.8
+     - 2.67
+     - -17.9
+   * - tt
+     - -20 dBm state, loop held
+     - -32
+     - -1.9
+     - 3.42
+     - -1.9
+   * - ss_hot
+     - High gain, loop at rest
+     - -45
+     - -19.3
+     - 2.63
+     - -18.3
+   * - ss_hot
+     - -20 dBm state, loop held
+     - -32
+     - -2.3
+     - 3.36
+     - -2.4
+   * - ss_cold
+     - High gain, loop at rest
+     - -45
+     - -20.0
+     - 2.74
+     - -19.2
+   * - ss_cold
+     - -20 dBm state, loop held
+     - -32
+     - -1.4
+     - 3.47
+     - -1.5
+   * - ff_cold
+     - High gain, loop at rest
+     - -45
+     - -18.4
+     - 2.77
+     - -17.7
+   * - ff_cold
+     - -20 dBm state, loop held
+     - -32
+     - -2.7
+     - 3.38
+     - -2.8
+
+The IM3 slope lies outside 3 ± 0.3 in high gain at tt, the -20 dBm state at tt, high gain at ss_hot, the -20 dBm state at ss_hot, the -20 dBm state at ss_cold, the -20 dBm state at ff_cold. There the intercept holds only at the tone level given and is not a small-signal figure.
+
 .. intercept: end
 
 8. Trim register

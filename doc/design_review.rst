@@ -94,12 +94,13 @@ covers the fault and its result in the sign-off run named in section 4.
      - minor
      - The model cascades stage 2's gm3 from a DC sweep of M3.
      - model.iip3_rise_db; ``make iip3`` (two tones on transistors)
-     - The model gives a rise of 13.2 to 14.9 dB (``signoff sim`` of the
-       model bench at each corner, 2026-12-23). The two-tone run at tt
-       (Tatgain two-tone IIP3, section 2) gives -19.4 and -3.4 dBm, a rise
-       of 16 dB, where the model gives -13.3 and 0.2 dBm. In high gain the shunt at rest, not
-       stage 2, limits IIP3 (Tatgain design failures, section 1). Section 4
-       below takes it further (G2).
+     - The model first gave a rise of 13.2 to 14.9 dB (``signoff sim`` of
+       the model bench at each corner, 2026-12-23), and gives 14.9 to
+       17.6 dB since it carries the shunt (section 5's run). A two-tone
+       run at tt with tones 20 MHz apart gave -19.4 and -3.4 dBm, a rise of
+       16 dB, where the model gave -13.3 and 0.2 dBm. In high gain the
+       shunt at rest, not stage 2, limits IIP3 (Tatgain design failures,
+       section 1). Section 4 below takes it further (G2).
    * - R9
      - M1's gate pole sits near 5 MHz.
      - minor
@@ -314,10 +315,10 @@ it.
      - the project row iip3_agreement at every corner; the datasheet's
        intercept table and AGC curve
      - At tt the model reads -17.9 dBm in high gain and -1.9 dBm in the
-       -20 dBm state, against -18.9 and -1.9 dBm on transistors, 0.96 dB
-       apart at worst (``signoff sim`` of the model bench at tt,
-       2026-12-23). The transistors' slope is 2.67 in high gain, so there
-       the two are compared at -45 dBm per tone. The AGC curve's IIP3 line
+       -20 dBm state, against -18.8 and -1.9 dBm on transistors, 0.96 dB
+       apart. Over the corners the two lie 0.73 to 0.99 dB apart, always
+       in high gain. The transistors' slope is 2.63 to 2.77 there, so the
+       two are compared at -45 dBm per tone. The AGC curve's IIP3 line
        is still the power series, which reads about 4.7 dB high in high
        gain, and the datasheet marks both held states beside it.
    * - G3
@@ -329,10 +330,10 @@ it.
        on transistors at every corner, with stretch rows iip3_high and
        iip3_low at the gain plan's figures.
      - twotone at every corner, stretch rows iip3_high and iip3_low
-     - At tt high-gain IIP3 is -18.9 dBm at -45 dBm per tone with a slope
-       of 2.67, and the -20 dBm state -1.9 dBm at -32 dBm with a slope of
-       3.42 (``signoff sim`` of the model bench at tt, 2026-12-23). Both
-       stretch rows are missed.
+     - High-gain IIP3 is -18.4 to -20.0 dBm at -45 dBm per tone with
+       slopes of 2.63 to 2.77, and the -20 dBm state -1.4 to -2.7 dBm at
+       -32 dBm with slopes of 3.36 to 3.47. Both stretch rows are missed
+       at every corner.
    * - G4
      - S21 peaks at 2.20 to 2.26 GHz, so it falls 0.45 dB across the band,
        and S11 at ss_hot is 0.8 dB from the stretch row.
@@ -357,9 +358,9 @@ it.
        with the filter's drift over its last 200 ns bounded by 1 mV.
      - closedloop, model and twotone at every corner
        (filter_drift_weak_mv); tests/test_step.py
-     - At tt the filter drifts 0.23 mV over the weak state's last 200 ns,
-       the weak gain is 26.27 dB and back-off 19.62 dB as before
-       (``signoff sim`` of closedloop at tt, 2026-12-23).
+     - The filter drifts 0.20 to 0.39 mV over the weak state's last
+       200 ns. The weak gain is 25.85 to 27.16 dB and back-off 19.0 to
+       20.7 dB, within 0.05 dB of the signed-off figures.
    * - G7
      - Three notes disagreed with the circuit: MBc:M2, Msh's rest below
        threshold, and the replica's pull by a -20 dBm tone.
@@ -386,9 +387,12 @@ it.
 5. Run
 ======
 
-The results above come from ``signoff run signoff/tatgain.toml`` in
-``.ci/run`` on 2026-12-23, in a fresh clone with an empty HOME, with the core
-simulated from its extraction. The crossing results come from
+The results of sections 1 to 3 come from ``signoff run
+signoff/tatgain.toml`` in ``.ci/run`` on 2026-12-23, in a fresh clone with an
+empty HOME, with the core simulated from its extraction. Those of section 4
+come from the same command in ``.ci/run`` at d751740 on 2026-12-24, with
+``signoff run signoff/lna_core.toml`` for the core's rows, where a row does
+not name another run. The crossing results come from
 ``make crossings`` on the same day (Tatgain crossing runs, section 2).
 The two-core time comes from the same ``.ci/run`` under ``taskset -c 0,1``,
 which took 1311 s, against 469 s for ``.ci/run`` on eight cores.

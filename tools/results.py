@@ -259,6 +259,7 @@ def untrimmed(runs, run):
 
 
 INTERCEPT_STATES = {"high": "High gain, loop at rest", "low": "-20 dBm state, loop held"}
+INTERCEPT_MISSES = {"high": "high gain", "low": "the -20 dBm state"}
 
 
 def intercept(runs, run):
@@ -283,7 +284,7 @@ def intercept(runs, run):
                     raise ValueError(f"{logs[bench]}: no {', '.join(absent)}")
             found, model = figures["twotone"], figures["model"]
             if found[f"im3_slope_{state}_missed"]:
-                missed.append(f"{name.split(',')[0].lower()} at {corner}")
+                missed.append(f"{INTERCEPT_MISSES[state]} at {corner}")
             entries.append([corner, name, f"{found[f'iip3_{state}_level_dbm']:g}", f"{found[f'iip3_{state}_dbm']:.1f}",
                             f"{found[f'im3_slope_{state}']:.2f}", f"{model[f'model_iip3_{state}_dbm']:.1f}"])
     if not entries:

@@ -34,58 +34,64 @@ The coils Lg, Ls, Ld and Lsh are lumped models with a Q of 10 at 2.44 GHz
 
 <!-- results: begin -->
 <!-- written by tools/results.py from the run named below -->
-Figures of `signoff run signoff/tatgain.toml in .ci/run at fd53cc5, fresh clone, 2026-12-23`, worst over samples and `at` values at each corner.
+Figures of `signoff run signoff/tatgain.toml in .ci/run at d751740, fresh clone, 2026-12-24`, worst over samples and `at` values at each corner.
 
 | Row | Figure | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|---|---|---|
-| s21 | sparam.s21_db | ≥ 11 | dB | 26.4 | 26 | 27.3 | 26.4 | extracted core |
-| nf | sparam.nf_db | ≤ 5 | dB | 2.33 | 3.02 | 1.96 | 1.74 | extracted core |
-| s11 | sparam.s11_db | ≤ -8 | dB | -13.3 | -10.8 | -12 | -17.3 | extracted core |
-| s11_tight (stretch) | sparam.s11_db | ≤ -10 | dB | -13.3 | -10.8 | -12 | -17.3 | extracted core |
-| k_high | sparam.k_min | ≥ 1 |  | 13.5 | 18 | 15.4 | 11.6 | extracted core |
-| delta_high | sparam.delta_max | ≤ 1 |  | 0.65 | 0.685 | 0.683 | 0.687 | extracted core |
-| k_low | closedloop.k_min_low | ≥ 1 |  | 16.5 | 31.6 | 15 | 9.03 | extracted core |
-| delta_low | closedloop.delta_max_low | ≤ 1 |  | 0.65 | 0.625 | 0.662 | 0.688 | extracted core |
+| s21 | sparam.s21_db | ≥ 11 | dB | 26.3 | 26 | 27.3 | 26.4 | extracted core |
+| nf | sparam.nf_db | ≤ 5 | dB | 2.35 | 3.05 | 1.98 | 1.75 | extracted core |
+| s11 | sparam.s11_db | ≤ -8 | dB | -13 | -10.5 | -11.7 | -16.7 | extracted core |
+| s11_tight (stretch) | sparam.s11_db | ≤ -10 | dB | -13 | -10.5 | -11.7 | -16.7 | extracted core |
+| k_high | sparam.k_min | ≥ 1 |  | 13.5 | 18 | 15.5 | 11.6 | extracted core |
+| delta_high | sparam.delta_max | ≤ 1 |  | 0.65 | 0.705 | 0.705 | 0.687 | extracted core |
+| k_low | closedloop.k_min_low | ≥ 1 |  | 16.6 | 32 | 15.1 | 9.1 | extracted core |
+| delta_low | closedloop.delta_max_low | ≤ 1 |  | 0.65 | 0.625 | 0.661 | 0.688 | extracted core |
 | backoff_typical | closedloop.backoff_db | ≥ 8 | dB | 19.6 |  |  |  | extracted core |
-| backoff | closedloop.backoff_db | ≥ 8 | dB | 19.6 | 19.1 | 20.8 | 19.7 | extracted core |
+| backoff | closedloop.backoff_db | ≥ 8 | dB | 19.6 | 19 | 20.7 | 19.7 | extracted core |
 | iq_trim | trim.iq_error_pct | ≤ 5 | % | 0.941 | 1.03 | 2.45 | 0.358 | extracted core |
 | iq_trim_mismatch | trim.iq_error_pct | ≤ 5 | % | 1.16 |  |  |  | extracted core |
 | iq_untrimmed (stretch) | trim.iq_untrimmed_pct | ≤ 30 | % | 23.2 | 23.7 | 24.7 | 21.1 | extracted core |
 | power | power.p_mw | ≤ 26 | mW | 20.1 |  |  |  | extracted core |
 | startup | startup.settle_us | ≤ 5 | us | 1.2 | 1.29 | 1.32 | 1.12 | extracted core |
 | stage2_pm | stage2.pm_deg | ≥ 45 | deg | 180 | 180 | 180 | 143 | schematic |
-| agc_pm | model.pm_deg | ≥ 45 | deg | 60 | 65.2 | 54.9 | 63.4 | model |
-| agc_settle | model.settle_us | ≤ 0.4 | us | 0.369 | 0.395 | 0.231 | 0.309 | model |
-| model_agreement | model.gain_error_db | ≤ 1 | dB | 0.072 | 0.0735 | 0.0776 | 0.0825 | model against extracted core |
-| iip3_rise (stretch) | model.iip3_rise_db | ≥ 8 | dB | 13.5 | 13.2 | 14.9 | 13.9 | model |
+| agc_pm | model.pm_deg | ≥ 45 | deg | 60.1 | 65.3 | 55 | 63.3 | model |
+| agc_settle | model.settle_us | ≤ 0.4 | us | 0.37 | 0.396 | 0.235 | 0.311 | model |
+| model_agreement | model.gain_error_db | ≤ 1 | dB | 0.0723 | 0.0732 | 0.0774 | 0.0817 | model against extracted core |
+| iip3_rise (stretch) | model.iip3_rise_db | ≥ 8 | dB | 15.9 | 16 | 17.6 | 14.9 | model |
 | logic_bench | logic.failures | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
 | logic_reset | logic.unknown_outputs | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
 | flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 41.6 |  |  |  | RTL through ORFS |
 | flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.114 |  |  |  | RTL through ORFS |
 | flow_violations | flow.violations | ≤ 0 |  | 0 |  |  |  | RTL through ORFS |
-| settle_transistors | closedloop.settle_us | ≤ 0.4 | us | 0.321 | 0.335 | 0.265 | 0.31 | extracted core |
-| s21_iref | sparam.s21_db | ≥ 11 | dB | 26.3 | 26 | 27.3 | 26.4 | extracted core |
-| nf_iref | sparam.nf_db | ≤ 5 | dB | 2.34 | 3.04 | 1.97 | 1.74 | extracted core |
-| s11_iref | sparam.s11_db | ≤ -8 | dB | -13.2 | -10.7 | -11.9 | -17.3 | extracted core |
+| iip3_high (stretch) | twotone.iip3_high_dbm | ≥ -15 | dBm | -18.8 | -19.3 | -20 | -18.4 | extracted core |
+| iip3_low (stretch) | twotone.iip3_low_dbm | ≥ 0 | dBm | -1.91 | -2.31 | -1.36 | -2.71 | extracted core |
+| settle_transistors | closedloop.settle_us | ≤ 0.4 | us | 0.312 | 0.329 | 0.261 | 0.304 | extracted core |
+| s21_iref | sparam.s21_db | ≥ 11 | dB | 26.2 | 25.9 | 27.2 | 26.4 | extracted core |
+| nf_iref | sparam.nf_db | ≤ 5 | dB | 2.37 | 3.06 | 1.99 | 1.75 | extracted core |
+| s11_iref | sparam.s11_db | ≤ -8 | dB | -12.9 | -10.5 | -11.6 | -16.7 | extracted core |
 | k_high_iref | sparam.k_min | ≥ 1 |  | 13.6 | 18.1 | 15.5 | 11.6 | extracted core |
-| backoff_iref | closedloop.backoff_db | ≥ 8 | dB | 19.6 | 19 | 20.8 | 19.7 | extracted core |
-| s21_mismatch | sparam.s21_db | ≥ 11 | dB | 26.1 |  |  |  | extracted core |
-| backoff_mismatch | closedloop.backoff_db | ≥ 8 | dB | 19.1 |  |  |  | extracted core |
+| backoff_iref | closedloop.backoff_db | ≥ 8 | dB | 19.5 | 19 | 20.7 | 19.7 | extracted core |
+| s21_mismatch | sparam.s21_db | ≥ 11 | dB | 26 |  |  |  | extracted core |
+| backoff_mismatch | closedloop.backoff_db | ≥ 8 | dB | 19 |  |  |  | extracted core |
 | shunt_gate_pole | driver.gate_pole_mhz | ≥ 30 | MHz | 38.7 | 33 | 38.5 | 46.7 | schematic |
 | shunt_gate_pole_ff_hot | driver.gate_pole_mhz | ≥ 30 | MHz |  |  |  | 40.1 | schematic |
-| settle_agreement | model.settle_disagreement_pct | ≤ 30 | % | 15.1 | 17.9 | 13 | 0.306 | model against extracted core |
-| gain_slope | model.gain_slope_worst_db_per_mv | ≤ 0 | dB/mV | -0.0765 | -0.0572 | -0.0489 | -0.065 | extracted core |
-| agc_start_mismatch (stretch) | agcstart.start_dbm | ≥ -50 | dBm | -47.5 |  |  |  | extracted core |
+| settle_agreement | model.settle_disagreement_pct | ≤ 30 | % | 18.4 | 20.4 | 9.86 | 2.2 | model against extracted core |
+| gain_slope | model.gain_slope_worst_db_per_mv | ≤ 0 | dB/mV | -0.0766 | -0.0573 | -0.0488 | -0.065 | extracted core |
+| iip3_agreement | model.iip3_error_db | ≤ 1.5 | dB | 0.959 | 0.985 | 0.865 | 0.735 | model against extracted core |
+| agc_start_mismatch (stretch) | agcstart.start_dbm | ≥ -50 | dBm | -47.4 |  |  |  | extracted core |
 | agc_start_3sigma (stretch) | agcstart.start_dbm | ≥ -50 | dBm | -48.6 |  |  |  | extracted core |
 
 Closed-loop figures at each corner, with the reference at nominal.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| backoff_db | 19.62 | 19.06 | 20.78 | 19.7 |
-| filter_settled_strong_v | 0.3269 | 0.348 | 0.2911 | 0.3014 |
-| filter_drift_mv | 0.002 | 0.1968 | 0.1136 | -0.1039 |
-| settle_us | 0.3207 | 0.335 | 0.2654 | 0.3105 |
+| gain_weak_db | 26.2 | 25.85 | 27.16 | 26.31 |
+| filter_weak_v | 0.2957 | 0.3179 | 0.258 | 0.2677 |
+| filter_drift_weak_mv | 0.2305 | 0.2335 | 0.3852 | 0.1973 |
+| backoff_db | 19.58 | 19.01 | 20.74 | 19.67 |
+| filter_settled_strong_v | 0.3267 | 0.3479 | 0.291 | 0.3013 |
+| filter_drift_mv | -0.0053 | 0.1825 | 0.1104 | -0.0992 |
+| settle_us | 0.3125 | 0.3289 | 0.2613 | 0.3043 |
 <!-- results: end -->
 
 ## 3. Pins
@@ -292,11 +298,15 @@ outside that mode.
 
 ## 9. Continuous integration
 
-`.ci/run` at fd53cc5 took 1318 s of wall time on a machine with 8 cores, in
-a fresh clone with an empty HOME on 2026-12-23, and used 108 minutes of CPU
-time. The same commit under `taskset -c 0,1`, so on two cores, took 3716 s,
-within CI's limit of 120 minutes. The channel's rows took 670 s of the 8-core
-run and the three planted faults 580 s.
+`.ci/run` at d751740 took 2053 s of wall time on a machine with 8 cores, in
+a fresh clone with an empty HOME on 2026-12-24, and used 164 minutes of CPU
+time. The core's sign-off took about 3 minutes of it, the channel's rows
+972 s and its three planted faults 870 s. The model bench is the longest
+run, about 10 minutes of one core at each corner, since it runs the
+transistor step and two-tone beside its own block simulations. The two-core
+time was not run at this commit. At fd53cc5, 108 minutes of CPU took
+3716 s under `taskset -c 0,1`, and the same ratio puts this commit near
+95 minutes on two cores, within CI's limit of 120 minutes.
 
 ## 10. Open items
 
