@@ -6,11 +6,11 @@
 import argparse
 import csv
 import math
-import re
 import sys
 from pathlib import Path
 
 import matplotlib
+from results import printed
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -78,25 +78,20 @@ def intercepts(runs, corners):
         log = Path(runs, "model", corner, "command.log")
         if not log.is_file():
             raise CurveError(f"{log}: no such file")
-        printed = {}
-        for line in log.read_text().splitlines():
-            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-            if match:
-                printed[match[1]] = match[2]
+        try:
+            figures = printed(log)
+        except ValueError as error:
+            raise CurveError(f"{log}: {error}") from None
         found[corner] = {}
         for source, pattern in INTERCEPT_SOURCES.items():
             points = []
             for state, input_dbm in INTERCEPT_STATES.items():
                 name = pattern.format(state=state)
-                try:
-                    value = float(printed[name])
-                except KeyError:
-                    raise CurveError(f"{log}: no {name}") from None
-                except ValueError:
-                    raise CurveError(f"{log}: {name} is {printed[name]!r}, not a number") from None
-                if not math.isfinite(value):
+                if name not in figures:
+                    raise CurveError(f"{log}: no {name}")
+                if not math.isfinite(figures[name]):
                     raise CurveError(f"{log}: {name} is not finite")
-                points.append((input_dbm, value))
+                points.append((input_dbm, figures[name]))
             found[corner][source] = points
     return found
 
