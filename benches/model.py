@@ -441,7 +441,7 @@ gain_strong = lna.gain_db(step.STRONG_DBM, strong)
 
 bench.report("control_strong_mv", strong)
 bench.report("agc_start_dbm", lna.agc_start_dbm())
-bench.report("gain_weak_db", lna.gain_db(step.WEAK_DBM, lna.settled_mv(step.WEAK_DBM)))
+bench.report("model_gain_weak_db", lna.gain_db(step.WEAK_DBM, lna.settled_mv(step.WEAK_DBM)))
 bench.report("gain_strong_db", gain_strong)
 bench.report("nf_strong_db", lna.noise_figure_db(strong))
 bench.report("pm_deg", min(margin for margin, _ in margins))
