@@ -16,6 +16,7 @@ from scipy.sparse import linalg
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fingers  # noqa: E402
+import results  # noqa: E402
 
 # figure, bench, printed name, unit, bound on the difference and its unit
 FIGURES = (
@@ -27,7 +28,6 @@ FIGURES = (
     ("Back-off", "closedloop", "backoff_db", "dB", 0.3, "dB"),
 )
 TRIMMED = "Iq after trim"
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class ExtractionError(ValueError):
@@ -325,15 +325,10 @@ def series_paths(text):
 # ----------------------------------------------------------------------------
 def printed(log):
     """The figures that a bench printed as name = number."""
-    found = {}
-    for line in log.splitlines():
-        match = PRINTED.match(line)
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError as error:
-                raise ExtractionError(f"a figure that is not a number: {line.strip()}") from error
-    return found
+    try:
+        return results.figures(log)
+    except ValueError as error:
+        raise ExtractionError(f"a figure that is not a number: {error}") from error
 
 
 def bench_figures(run):

@@ -80,14 +80,19 @@ def source(runs, figure):
     return "model"
 
 
-def printed(path):
-    """The 'name = value' lines that a bench printed."""
+def figures(text):
+    """The 'name = value' lines of a bench's output, as numbers."""
     found = {}
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
         if match:
             found[match[1]] = float(match[2])
     return found
+
+
+def printed(path):
+    """The 'name = value' lines that a bench printed into its log."""
+    return figures(Path(path).read_text())
 
 
 def closed_loop(runs):
