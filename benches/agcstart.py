@@ -27,7 +27,11 @@ bench.report("rest_control_mv", rest_mv)
 # Gain against the held control
 # ----------------------------------------------------------------------------
 controls, gains = agcstart.gain_sweep(session, rest_replica, rest_mv)
-bench.report("gain_rest_db", agcstart.gain_at(controls, gains, rest_mv))
+gain_rest = agcstart.gain_at(controls, gains, rest_mv)
+bench.report("gain_rest_db", gain_rest)
+# the driver's threshold: the control at which the gain has fallen by a tenth of a dB
+bench.report("control_threshold_mv", agcstart.falling_control(controls, gains, gain_rest - agcstart.THRESHOLD_DB,
+                                                              rest_mv))
 
 # ----------------------------------------------------------------------------
 # Detector with the control held where the gain is 1 dB down

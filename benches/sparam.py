@@ -7,6 +7,7 @@ import numpy
 from tatgain import bench, channel, measure
 
 CURVE = (2.0e9, 2.9e9)
+CURVE_POINTS = 91
 
 corner, session = bench.start("Tatgain high-gain S-parameters and noise")
 bench.trimmed(session, corner)
@@ -30,9 +31,11 @@ bench.report("nf_db", float(measure.noise_figure_db(session.noise_spectrum())[0]
 # stability
 bench.stability(session)
 
-# curves for the datasheet
-frequency, s = bench.two_port(session, f"lin 46 {CURVE[0]} {CURVE[1]}")
-session.command(f"noise v(rf_out) vport1 lin 46 {CURVE[0]} {CURVE[1]}")
+# curves for the datasheet, and the band's centre: the S21 peak and the S11 minimum
+frequency, s = bench.two_port(session, f"lin {CURVE_POINTS} {CURVE[0]} {CURVE[1]}")
+bench.report("s21_peak_ghz", measure.extreme_frequency(frequency, measure.db(s[:, 1, 0]), largest=True) / 1e9)
+bench.report("s11_min_ghz", measure.extreme_frequency(frequency, measure.db(s[:, 0, 0]), largest=False) / 1e9)
+session.command(f"noise v(rf_out) vport1 lin {CURVE_POINTS} {CURVE[0]} {CURVE[1]}")
 numpy.savetxt(bench.folder() / "sparam_curves.csv",
               numpy.column_stack([frequency / 1e9, measure.db(s[:, 1, 0]), measure.db(s[:, 0, 0]),
                                   measure.db(s[:, 1, 1]), measure.noise_figure_db(session.noise_spectrum())]),

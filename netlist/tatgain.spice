@@ -10,7 +10,7 @@ xdetector rf_out vctl vref ibias_det vdd vss detector
 xdriver vctl vref i_adapt vg_shunt ibias_agc vdd vss agc_driver
 
 * coils, Q = 10 at 2.44 GHz
-xlg  rf_in g     ind_q10 l=7.5n
+xlg  rf_in g     ind_q10 l=6.7n
 xls  src   vss   ind_q10 l=0.6n
 xld  vddlna d1   ind_q10 l=5.8n
 xlsh d1    lsh   ind_q10 l=2n

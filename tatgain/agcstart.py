@@ -14,6 +14,7 @@ from tatgain.model import output_amplitude
 
 LOW_DBM       = -60.0
 REDUCTION_DB  = 1.0
+THRESHOLD_DB  = 0.1
 Z0            = 50.0
 PERIOD        = 1 / channel.FREQUENCY
 

@@ -115,6 +115,10 @@ def operating_point(session, corner, suffix=""):
     report(f"vdd_minus_vcas{suffix}", corner.vdd - session.scalar("v(xdut.xcore.vcas)"))
     report(f"vg_shunt{suffix}", session.scalar("v(xdut.vg_shunt)"))
     report(f"vg_shunt_minus_vth{suffix}", session.scalar(f"v(xdut.vg_shunt) - {channel.shunt_threshold(corner)}"))
+    # Msh's depth under its threshold and its channel conductance: at rest it must add no conductance
+    # that the drain's swing could modulate
+    report(f"shunt_depth_v{suffix}", session.scalar(f"{channel.shunt_threshold(corner)} - v(xdut.vg_shunt)"))
+    report(f"shunt_gds_us{suffix}", 1e6 * session.scalar(channel.shunt_parameter(corner, "gds")), "%.6f")
     report(f"vctl_minus_vref_mv{suffix}", 1e3 * session.scalar("v(xdut.vctl) - v(xdut.vref)"))
 
 

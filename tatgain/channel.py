@@ -89,13 +89,18 @@ def gate_device(cells, subckt, gate):
     raise ValueError(f"{subckt} has no nfet_01v8 whose gate is {gate}")
 
 
-def shunt_threshold(corner):
-    """The vector expression of Msh's threshold, on the extracted core or on the schematic."""
+def shunt_parameter(corner, name):
+    """The vector expression of one of Msh's operating-point parameters, on the extracted core or on the schematic."""
     try:
         path = f"xdut.xcore.{gate_device(corner.cells, 'lna_core', 'vg_shunt')}"
     except ValueError:
         path = f"xdut.xcore.xshunt.{gate_device(corner.cells, 'gain_shunt', 'vg_shunt')}"
-    return f"@m.{path}.msky130_fd_pr__nfet_01v8[vth]"
+    return f"@m.{path}.msky130_fd_pr__nfet_01v8[{name}]"
+
+
+def shunt_threshold(corner):
+    """The vector expression of Msh's threshold."""
+    return shunt_parameter(corner, "vth")
 
 
 def code_params(code):

@@ -76,6 +76,28 @@ def worst(values, largest):
     return float(array.max() if largest else array.min())
 
 
+def extreme_frequency(frequency, values, largest):
+    """Frequency of a sweep's highest value, or its lowest, from a parabola through the three points about it.
+
+    An extreme at either end of the sweep is that end's frequency, so a peak beyond the
+    sweep reads as its edge and fails a band row rather than reading as a peak.
+    """
+    frequency, values = _array(frequency, "frequency"), _array(values, "values")
+    if frequency.shape != values.shape or frequency.ndim != 1 or frequency.size < 3:
+        raise MeasureError("a sweep of three or more points, each with its value, is needed")
+    steps = numpy.diff(frequency)
+    if numpy.any(steps <= 0) or numpy.ptp(steps) > 1e-6 * steps.mean():
+        raise MeasureError("the sweep's frequencies must rise in equal steps")
+    signed = values if largest else -values
+    index = int(numpy.argmax(signed))
+    if index in (0, frequency.size - 1):
+        return float(frequency[index])
+    before, here, after = signed[index - 1:index + 2]
+    bend = before - 2 * here + after
+    shift = 0.0 if bend == 0 else 0.5 * (before - after) / bend
+    return float(frequency[index] + shift * steps.mean())
+
+
 def noise_figure_db(input_noise, source_ohms=50.0):
     """Noise figure from the input-referred noise density of a noiseless source (V/rtHz), against 290 K."""
     density = _array(input_noise, "input noise")

@@ -86,6 +86,41 @@ def test_worst_rejects_empty_and_nan():
         measure.worst([1.0, math.nan], largest=False)
 
 
+def test_extreme_frequency_known_answer():
+    # a parabola whose top lies 3 MHz above a point of a 10 MHz grid
+    frequency = numpy.arange(2.30e9, 2.60e9 + 1, 10e6)
+    peak = 2.433e9
+    values = 20.0 - ((frequency - peak) / 50e6) ** 2
+    assert measure.extreme_frequency(frequency, values, largest=True) == pytest.approx(peak, abs=1e5)
+    assert measure.extreme_frequency(frequency, -values, largest=False) == pytest.approx(peak, abs=1e5)
+
+
+def test_extreme_frequency_picks_the_side_asked_for():
+    frequency = numpy.array([2.40e9, 2.42e9, 2.44e9, 2.46e9, 2.48e9])
+    values = numpy.array([-10.0, -20.0, -12.0, -8.0, -11.0])
+    assert measure.extreme_frequency(frequency, values, largest=False) < 2.44e9
+    assert measure.extreme_frequency(frequency, values, largest=True) > 2.44e9
+    # the same values in the other order put the lowest point above the middle
+    assert measure.extreme_frequency(frequency, values[::-1], largest=False) > 2.44e9
+
+
+def test_extreme_frequency_at_an_edge_is_the_edge():
+    frequency = numpy.array([2.0e9, 2.1e9, 2.2e9, 2.3e9])
+    assert measure.extreme_frequency(frequency, [1.0, 2.0, 3.0, 4.0], largest=True) == 2.3e9
+    assert measure.extreme_frequency(frequency, [1.0, 2.0, 3.0, 4.0], largest=False) == 2.0e9
+
+
+def test_extreme_frequency_rejects_garbled_sweeps():
+    with pytest.raises(MeasureError):
+        measure.extreme_frequency([2.0e9, 2.1e9, 2.2e9], [1.0, math.nan, 0.5], largest=True)
+    with pytest.raises(MeasureError):
+        measure.extreme_frequency([2.0e9, 2.1e9, 2.2e9], [1.0, 2.0], largest=True)
+    with pytest.raises(MeasureError):
+        measure.extreme_frequency([2.2e9, 2.1e9, 2.0e9], [1.0, 2.0, 0.5], largest=True)
+    with pytest.raises(MeasureError):
+        measure.extreme_frequency([2.0e9, 2.1e9, 2.5e9], [1.0, 2.0, 0.5], largest=True)
+
+
 def test_db():
     assert measure.db([10.0])[0] == pytest.approx(20.0)
     assert measure.db([0.5j])[0] == pytest.approx(-6.0206, abs=1e-4)

@@ -7,8 +7,9 @@ E {}
 T {============================================================
 agc_driver.sch   AGC control to shunt gate and bias current
 ============================================================} 0 -1800 0 0 0.4 0.4 {}
-T {The threshold current makes the no-signal output zero, and vg_shunt then rests on M21 about 100 mV below the threshold of Msh.
-The copy into i_adapt starts later than the shunt.} 0 -1700 0 0 0.25 0.25 {}
+T {The threshold current makes the no-signal output zero. R5 then holds vg_shunt at ground, over 0.6 V under the threshold
+of Msh, so that Msh adds no intermodulation at rest; about 2 uA of output lifts the gate to M21 and R3, which shape the
+shunt's control as before. The copy into i_adapt starts later than the shunt.} 0 -1700 0 0 0.25 0.25 {}
 N 200 -310 200 -160 {}
 N 200 -340 160 -340 {}
 N 40 -420 200 -420 {}
@@ -115,12 +116,7 @@ N 1600 -340 1640 -340 {}
 N 1600 -370 1600 -480 {}
 N 1600 -480 1460 -480 {}
 N 1560 -340 1560 -260 {}
-N 1680 -1250 1680 -1300 {}
-N 1680 -1220 1720 -1220 {}
-N 1640 -1220 1640 -1140 {}
-N 1680 -1190 1680 -760 {}
-N 1680 -760 1760 -760 {}
-N 1760 -760 2000 -760 {}
+N 1900 -760 2000 -760 {}
 N 1840 -1250 1840 -1300 {}
 N 1840 -1220 1880 -1220 {}
 N 1800 -1220 1800 -1100 {}
@@ -135,6 +131,10 @@ N 1960 -1220 1960 -1100 {}
 N 2000 -1190 2000 -960 {}
 N 2000 -960 2000 -910 {}
 N 2000 -960 2060 -960 {}
+N 2060 -960 2120 -960 {}
+N 2120 -960 2120 -910 {}
+N 2100 -880 2080 -880 {}
+N 2120 -850 2120 -820 {}
 N 1980 -880 1960 -880 {}
 N 2000 -850 2000 -760 {}
 N 2000 -760 2000 -700 {}
@@ -206,7 +206,6 @@ N 360 -1140 520 -1140 {}
 N 520 -1140 680 -1140 {}
 N 680 -1140 880 -1140 {}
 N 880 -1140 1080 -1140 {}
-N 1080 -1140 1640 -1140 {}
 N 240 -260 320 -260 {}
 N 320 -260 980 -260 {}
 N 980 -260 1560 -260 {}
@@ -363,14 +362,7 @@ about 7 mV of
 vctl - vref} 1620 -420 0 0 0.2 0.2 {}
 T {Output mirror and shunt gate
 ----------------------------} 1640 -1420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 -1220 0 0 {name=M22 W=0.42 L=6 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 -1220 0 1 {name=l28 lab=vdd}
-C {lab_wire.sym} 1760 -760 0 0 {name=l29 lab=rest}
-T {0.38 uA, rest 150 to
-200 mV below threshold} 1700 -1060 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1900 -760 0 0 {name=l29 lab=rest}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 -1220 0 0 {name=M18 W=6 L=0.35 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -387,8 +379,14 @@ T {x4.3 into the
 gate resistor} 2020 -1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -880 0 0 {name=R3 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1960 -880 0 0 {name=l32 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2120 -880 0 0 {name=R5 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 -880 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 2120 -820 0 0 {name=l39 lab=vss}
+T {150 kohm rest pull-down,
+2 uA lifts the gate
+to M21} 2060 -790 0 0 0.2 0.2 {}
 T {20 kohm, gate pole
-above 30 MHz when hot} 2020 -835 0 0 0.2 0.2 {}
+above 30 MHz when hot} 1850 -930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 -640 0 0 {name=M21 W=5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -406,13 +404,14 @@ C {lab_pin.sym} 2280 -1220 0 1 {name=l34 lab=vdd}
 T {x3.3 copy
 for i_adapt} 2260 -1170 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2240 -700 0 0 {name=l35 lab=adapt_sum}
-C {sky130_fd_pr/nfet_01v8.sym} 2060 -340 0 0 {name=M23 W=1.7 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2060 -340 0 0 {name=M23 W=2.3 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -340 0 1 {name=l36 lab=vss}
 T {adapt threshold,
-4 uA} 2100 -300 0 0 0.2 0.2 {}
+6 uA, after the
+shunt's lift} 2100 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 -340 0 1 {name=M24 W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

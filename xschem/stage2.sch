@@ -7,7 +7,8 @@ E {}
 T {============================================================
 stage2.sch   Shunt-feedback common-source second stage
 ============================================================} 0 -1000 0 0 0.4 0.4 {}
-T {Iq 5.0 mA from 50 uA on ibias, about 3 dB into 50 ohm from an input near 180 ohm} 0 -900 0 0 0.25 0.25 {}
+T {Iq 4.0 mA from 53 uA on ibias through a 75 to 1 mirror. Stage 2 sets the high-gain intercept, and the channel has gain to spare,
+so Rs trades stage 2's gain for linearity: IIP3 is stage 2's OIP3 (about +6 dBm at 4 mA) less the whole S21.} 0 -900 0 0 0.25 0.25 {}
 N 40 -760 820 -760 {}
 N 820 -760 980 -760 {}
 N 820 -760 820 -690 {}
@@ -26,7 +27,9 @@ N 530 -560 590 -560 {}
 N 40 -560 410 -560 {}
 N 820 -470 820 -560 {}
 N 820 -440 860 -440 {}
-N 820 -410 820 -120 {}
+N 820 -410 820 -330 {}
+N 820 -270 820 -120 {}
+N 800 -300 780 -300 {}
 N 40 -440 370 -440 {}
 N 430 -440 540 -440 {}
 N 540 -440 780 -440 {}
@@ -40,7 +43,9 @@ N 320 -270 320 -320 {}
 N 280 -240 260 -240 {}
 N 260 -240 260 -320 {}
 N 320 -240 360 -240 {}
-N 320 -210 320 -120 {}
+N 320 -210 320 -200 {}
+N 320 -140 320 -120 {}
+N 300 -170 280 -170 {}
 N 40 -120 320 -120 {}
 N 320 -120 820 -120 {}
 C {ipin.sym} 40 -440 0 0 {name=p1 lab=in}
@@ -55,28 +60,37 @@ C {lab_wire.sym} 540 -440 0 0 {name=l1 lab=gate}
 C {sky130_fd_pr/res_high_po.sym} 540 -370 2 1 {name=R1 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -370 0 0 {name=l2 lab=vss}
 T {21 kohm gate feed} 560 -315 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=M4 W=3 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=M4 W=4 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 -240 0 1 {name=l3 lab=vss}
-T {one M3 finger, 100 to 1 mirror} 340 -195 0 0 0.2 0.2 {}
+T {one 4 um finger, 75 to 1 mirror} 340 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 -170 0 0 {name=R6 W=0.69 L=2.1 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 280 -170 0 0 {name=l11 lab=vss}
+T {Rs4 1.5 kohm, 75 x Rs,
+same 80 mV drop} 345 -185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -440 0 0 {name=M3 W=300 L=0.15 nf=100 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 -440 0 1 {name=l4 lab=vss}
-T {gm 60 mS at 5 mA, 100 fingers of 3 um like M4} 840 -395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 -660 0 0 {name=R2 W=5.73 L=5.3 model=res_high_po spiceprefix=X mult=1}
+T {100 fingers of 3 um at 4.0 mA: near weak inversion,
+gm/I highest for the degeneration} 840 -395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 -300 0 0 {name=R5[5:0] W=5.73 L=0.85 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 -300 0 0 {name=l10 lab=vss}
+T {Rs 20 ohm, six 120 ohm strips: gm Rs near 1,
+so IM3 falls faster than the gain} 845 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 -660 0 0 {name=R2 W=5.73 L=7.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 -660 0 0 {name=l5 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 980 -660 0 0 {name=R3 W=5.73 L=5.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 980 -660 0 0 {name=R3 W=5.73 L=7.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 940 -660 0 0 {name=l6 lab=vss}
-T {RL 186 ohm as two 370 ohm halves,
-0.44 mA per um of width} 1060 -680 0 0 0.2 0.2 {}
+T {RL 236 ohm as two 470 ohm halves, drain
+near 0.88 V like M4's, 0.35 mA per um of width} 1060 -680 0 0 0.2 0.2 {}
 C {lab_wire.sym} 980 -560 0 0 {name=l7 lab=drain}
-C {sky130_fd_pr/res_high_po.sym} 620 -560 1 1 {name=R4 W=2.85 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 -560 1 1 {name=R4 W=2.85 L=2.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 620 -520 0 0 {name=l8 lab=vss}
-T {Rf 540 ohm for Rin near 180 ohm} 640 -530 0 0 0.2 0.2 {}
+T {Rf 390 ohm} 640 -530 0 0 0.2 0.2 {}
 C {lab_wire.sym} 530 -560 0 0 {name=l9 lab=feedback}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -560 1 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 T {Cf 2 pF, 33 ohm at 2.44 GHz} 170 -590 0 0 0.2 0.2 {}
