@@ -319,3 +319,71 @@ fix is in the sources named.
        IIP3). The slope stays open for the gain plan, since a lower rest
        point of Msh's gate trades against the R3 rest point of the design
        review.
+
+3. Gain plan
+============
+
+The runs below are the whole channel at tt, trimmed, with the core's merged
+extraction, made by ``tools/variant.py`` at the commit named. Each row gives
+the circuit change as the tool's substitution describes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - agc_driver, shunt gate at rest
+     - A divider from M21 to ground held Msh's gate 0.3 to 0.5 V under its
+       threshold with no signal, the plan's bar, and still the high-gain
+       IM3 rose only 2.4 to 2.7 dB per dB and IIP3 fell 1.1 to 2.1 dB
+       against a gate at 0 V. d1 swings about 65 mV per tone at -39 dBm in
+       high gain, and Msh's drain follows it through Lsh and Cblk. In the
+       negative half the drain is Msh's source, and with the gate following
+       about half of the swing through Cgd the device sees its gate a
+       further 30 to 60 mV up, where a few tens of nA of weak-inversion
+       current already reach the IM3 lines at -80 dBm on rf_out.
+     - The pre-bias source M22 is gone, and R5 (150 kohm) pulls the gate to
+       ground with no driver output, 0.63 to 0.71 V under threshold. About
+       2 uA of driver output lifts the gate onto M21 and R3, which shape
+       the control as before. The adaptive copy's threshold M23 rose from
+       4 to 6 uA to stay behind the lift.
+   * - stage2, degeneration
+     - A first cut took the 6 dB of surplus gain out of stage 2 alone
+       (20 ohm of degeneration, Rf 540 ohm). Stage 2's input impedance
+       rose and stage 1's voltage gain into d1 went up from 22.5 to
+       25.5 dB, so d1 swung more and the shunt at rest added more IM3.
+     - Rf of 390 ohm loads d1 again. Stage 1 gives 24.3 dB and stage 2
+       -3.6 dB of voltage gain at tt, S21 19.3 dB.
+   * - iip3_low, attempt 1 (not met)
+     - The drawn channel gives -5.17 dBm at tt in the -20 dBm state, with
+       an IM3 slope of 2.4 (twotone bench, ``signoff sim`` at db376c9).
+       Msh's gate settles at 0.90 V, only about 0.2 V over threshold,
+       because d1 is a higher impedance than before the plan and a smaller
+       conductance takes the gain down. Rf of 250 ohm in place of 390 ohm
+       (``--sub 'stage2|^(XR4 .* L=)2.2|\g<1>1.2'``) lowers d1's impedance,
+       but gave -6.07 dBm with a slope of 2.2 and Msh's gate at 0.87 V.
+     - Not adopted.
+   * - iip3_low, attempt 2 (not met)
+     - The first stage's adaptive output 1.5 times larger (M27 of 270 um,
+       ``--sub 'agc_driver|^(XM27 .* W=)180 nf=36|\g<1>270 nf=54'``) took
+       the first stage from 6.66 to 7.49 mA in the -20 dBm state and gave
+       -4.63 dBm.
+     - Not adopted: 0.5 dB for 0.8 mA.
+   * - iip3_low, attempt 3 (not met)
+     - A second adaptive output, M28 of 24 um beside M27, into stage 2's
+       bias (``--sub 'agc_driver|^(\.subckt agc_driver .* vss)$|\1
+       i_adapt2\nXM28 i_adapt2 adapt_gate vdd vdd
+       sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4' --top '^(xdriver .* vss)
+       agc_driver|\1 ibias2 agc_driver'``) raised stage 2's current in the
+       -20 dBm state and gave -3.95 dBm, and with attempt 2 beside it
+       -3.24 dBm, the best. An earlier run of the same output at twice the
+       width gave -6.6 dBm and settled in 0.45 us.
+     - Not adopted, and the row stays pending. Cause: with Msh on, stage 2
+       at 4.0 mA works from a low source impedance and loses most of its
+       shunt feedback, so its OIP3 falls from about +6 dBm in high gain to
+       about 0 dBm, against a held gain near 5 dB. Reaching 0 dBm needs
+       about 4 dB more OIP3 in the -20 dBm state, which the power row
+       leaves only to a stage 2 that raises its current with the loop, a
+       change of the driver's ports that the plan does not hold.

@@ -8,7 +8,7 @@ T {============================================================
 agc_driver.sch   AGC control to shunt gate and bias current
 ============================================================} 0 -1800 0 0 0.4 0.4 {}
 T {The threshold current makes the no-signal output zero. R5 then holds vg_shunt at ground, over 0.6 V under the threshold
-of Msh, so that Msh adds no intermodulation at rest; about 2 uA of output lifts the gate to M21 and R3, which shape the
+of Msh, so that Msh adds no intermodulation at rest; about 3 uA of output lifts the gate to M21 and R3, which shape the
 shunt's control as before. The copy into i_adapt starts later than the shunt.} 0 -1700 0 0 0.25 0.25 {}
 N 200 -310 200 -160 {}
 N 200 -340 160 -340 {}
@@ -370,20 +370,21 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 -1220 0 1 {name=l30 lab=vdd}
 T {output diode,
 3 fingers} 1860 -1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 -1220 0 0 {name=M19 W=26 L=0.35 nf=13 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1980 -1220 0 0 {name=M19 W=18 L=0.35 nf=9 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 -1220 0 1 {name=l31 lab=vdd}
-T {x4.3 into the
-gate resistor} 2020 -1170 0 0 0.2 0.2 {}
+T {x3 into the gate:
+more gave the loop
+35 deg at -25 dBm} 2020 -1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -880 0 0 {name=R3 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1960 -880 0 0 {name=l32 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2120 -880 0 0 {name=R5 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 -880 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 2120 -820 0 0 {name=l39 lab=vss}
 T {150 kohm rest pull-down,
-2 uA lifts the gate
+3 uA lifts the gate
 to M21} 2060 -790 0 0 0.2 0.2 {}
 T {20 kohm, gate pole
 above 30 MHz when hot} 1850 -930 0 0 0.2 0.2 {}
@@ -404,13 +405,13 @@ C {lab_pin.sym} 2280 -1220 0 1 {name=l34 lab=vdd}
 T {x3.3 copy
 for i_adapt} 2260 -1170 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2240 -700 0 0 {name=l35 lab=adapt_sum}
-C {sky130_fd_pr/nfet_01v8.sym} 2060 -340 0 0 {name=M23 W=2.3 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2060 -340 0 0 {name=M23 W=3.2 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -340 0 1 {name=l36 lab=vss}
 T {adapt threshold,
-6 uA, after the
+8.5 uA, after the
 shunt's lift} 2100 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 -340 0 1 {name=M24 W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
