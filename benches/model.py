@@ -213,13 +213,22 @@ if transistors.settled:
 # Both states are held where the two-tone bench holds them, so that the model's
 # intercept is compared at the same bias as the transistors'. The low state
 # needs the settled step, so an unsettled run leaves the intercept unmeasured.
+# The comparison is made at the two-tone bench's lower level in each state,
+# where that bench reads its intercept, so the transistors run that level
+# alone here; the twotone bench runs both levels and prints the IM3 slope.
 spectrum = nonlinear.Spectrum(twotone.TONES)
-networks, transistor_readings = {}, {}
+networks, transistor_iip3 = {}, {}
 if transistors.settled:
     tones_started = clock.process_time()
-    for state, (_, found) in twotone.both_states(session, (rest_filter, rest_replica), transistors,
-                                                 prefix="transistor_").items():
-        transistor_readings[state] = found
+    step.require_settled(transistors)
+    for state in ("low", "high"):
+        if state == "low":
+            step.hold(session, transistors)
+        else:
+            step.hold_at(session, rest_filter, rest_replica)
+        run = twotone.two_tones(session, state, min(twotone.LEVELS_DBM[state]), prefix="transistor_")
+        transistor_iip3[state] = run.result.worst[1]
+        bench.report(f"transistor_iip3_{state}_dbm", transistor_iip3[state])
     bench.report("transistor_twotone_cpu_s", clock.process_time() - tones_started, "%.1f")
 step.hold_at(session, rest_filter, rest_replica)
 networks["high"] = nonlinear.measure_network(session, swinging, spectrum)
@@ -368,16 +377,10 @@ for state, network in networks.items():
     bench.report(f"model_gain_{state}_db", results[0].fundamental_low_dbm - results[0].input_dbm)
 bench.report("model_twotone_cpu_s", clock.process_time() - model_started, "%.1f")
 
-# Where the transistors' IM3 does not rise 3 dB per dB no single intercept
-# describes them, so both sides are read at the bench's lower level.
-if transistor_readings:
-    for state, found in transistor_readings.items():
-        if found.slope_missed:
-            print(f"{twotone.STATE_NAMES[state]}: the transistors' IM3 rises {found.slope:.2f} dB per dB, so model and "
-                  f"transistors are compared at {found.level_dbm:g} dBm per tone, the two-tone bench's own level, "
-                  f"and not as small-signal intercepts")
-    worst_state, error = nonlinear.worse_error(
-        model_iip3, {state: found.iip3_dbm for state, found in transistor_readings.items()})
+# Both are read at the two-tone bench's lower level on the worse side, which is
+# no small-signal intercept where IM3 does not rise 3 dB per dB.
+if transistor_iip3:
+    worst_state, error = nonlinear.worse_error(model_iip3, transistor_iip3)
     print(f"the larger IIP3 error is in {twotone.STATE_NAMES[worst_state]}")
     bench.report("iip3_error_db", error)
 

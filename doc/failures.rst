@@ -356,6 +356,20 @@ the circuit change as the tool's substitution describes it.
        25.5 dB, so d1 swung more and the shunt at rest added more IM3.
      - Rf of 390 ohm loads d1 again. Stage 1 gives 24.3 dB and stage 2
        -3.6 dB of voltage gain at tt, S21 19.3 dB.
+   * - agc_driver, loop margin
+     - With the gate held at ground and the shunt working on the higher
+       impedance of d1, the model's loop margin fell to 34.6 degrees at
+       -25 dBm at tt and 45.0 degrees at ff_cold, and its settling to
+       0.406 us at tt and 0.419 us at ss_hot (``signoff sim`` of the model
+       bench at db376c9). The shunt's gain now falls over a higher span of
+       control, where the detector gives more millivolts per dB, and the
+       adaptive copy began while the shunt's slope was steepest. Moving
+       the copy's threshold alone (M23 of 4.2 um) left 36.3 degrees.
+     - M19 gives three times the output diode's current (18 um) in place
+       of 4.3 times, and M23 takes 8.5 uA (3.2 um). The model gives 57.4
+       degrees and 0.340 us at tt and 55.6 degrees and 0.273 us at
+       ff_cold (``signoff sim`` of the model bench on db376c9 with those
+       two devices changed, committed as 7e2dbda).
    * - iip3_low, attempt 1 (not met)
      - The drawn channel gives -5.17 dBm at tt in the -20 dBm state, with
        an IM3 slope of 2.4 (twotone bench, ``signoff sim`` at db376c9).

@@ -1,9 +1,10 @@
 # Tatgain
 
 Tatgain is a 2.44 GHz variable-gain low-noise amplifier macro for SKY130 at
-1.8 V. For weak signals it is a two-stage LNA with about 26 dB of gain and a
+1.8 V. For weak signals it is a two-stage LNA with about 19 dB of gain and a
 noise figure of 2.3 dB at typical, with the core simulated from its extracted
-layout. When a nearby transmitter drives the output
+layout. The gain plan spends the gain that the receiver does not need on
+intercept and power: about -13.5 dBm of high-gain IIP3 at 17.6 mW. When a nearby transmitter drives the output
 past about -20 dBm, an RF detector on the output closes a triode shunt on the first
 stage's load and then raises the input stage's bias, so the gain falls by more
 than 8 dB without any signal from baseband. This adaptive bias is the part of
@@ -252,6 +253,7 @@ The commands below do all of the set-up and work, from a clone.
 | `signoff sim signoff/tatgain.toml agcstart --corner tt --samples 20` | the AGC start on transistors over 20 fixed-seed mismatch samples |
 | `signoff sim signoff/tatgain.toml twotone --corner tt` | the two-tone IIP3 of the whole channel in both gain states at one corner, as CI runs it at every corner |
 | `make iip3` | the same two-tone at tt, then doc/iip3.rst |
+| `PYTHONPATH=. python3 tools/variant.py --corner tt --sub 'CELL\|REGEX\|REPLACEMENT'` | a design tool outside sign-off: the channel at one corner with netlist substitutions, printing the sparam figures and, with `--sweep`, `--low` and `--two`, the held-control sweep, the step and both two-tone states |
 | `make datasheet RUN="..."` | the datasheet's tables (doc/datasheet.rst), the results table above and the curves (`make curves`) from a finished `signoff run` in build/signoff/tatgain, with RUN naming that run |
 | `.ci/run` | installs the packages, builds the netlists and the layout, runs the unit tests, both sign-offs and prints the open items |
 
