@@ -314,20 +314,17 @@ time was not run at this commit. At fd53cc5, 108 minutes of CPU took
 
 Every row of the specification has its bench and is met at every corner in
 the CI run named in section 2, and every part of the specification is built.
-`signoff/pending`, which `make test` prints, holds the project's own open
-items. The stretch rows iip3_high and iip3_low, at the intercepts that the
-gain plan asks for (Tatgain architecture, section 10), are missed in both
-states at every corner. In high gain Msh still conducts at rest and IM3
-rises 2.6 to 2.8 dB per dB, so where the slope misses 3 ± 0.3 the bench's
-intercept holds only at its tone level (Tatgain two-tone IIP3). The gain plan also takes up the band's
-centre (design review, G4). On the core's resistance extraction S21 at tt is
-0.80 dB and back-off 1.09 dB lower than on the capacitance-only core that the
-channel's rows simulate, outside the 0.3 dB bound of the comparison after
-three attempts (Tatgain core extractions compared). Two parts of the review's G8 are not drawn: an
-n-well ring between the core's pfet array and its RF devices, and ties at
+`signoff/pending`, which `make test` prints, holds the open items. The gain
+plan's low-gain intercept (row iip3_low, at least 0 dBm in the -20 dBm state)
+is missed at every corner after three recorded attempts (Tatgain design
+failures, section 3): with Msh on, stage 2 at its 4.0 mA loses most of its
+shunt feedback; the best attempt, a stage 2 whose current rises with the
+loop, reached -3.24 dBm at tt. On the core's resistance extraction S21 at tt was 0.80 dB and back-off
+1.09 dB lower than on the capacitance-only core that the channel's rows
+simulate, outside the 0.3 dB bound of the comparison after three attempts
+(Tatgain core extractions compared); that comparison was made before the gain
+plan and has not been run again. Two parts of the review's G8 are not drawn:
+an n-well ring between the core's pfet array and its RF devices, and ties at
 both ends of the mirror array's tap lines.
-
-The stretch rows agc_start_mismatch and agc_start_3sigma print the AGC start
-over 20 mismatch samples (datasheet, section 7).
 
 The datasheet is `doc/datasheet.rst`.
