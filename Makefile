@@ -62,10 +62,14 @@ signoff: venv netlists extract
 	signoff run signoff/lna_core.toml -j $(JOBS)
 	signoff run signoff/tatgain.toml -j $(JOBS)
 
-# the project's test command: unit tests, sign-off, then what is still open
+# the project's test command: unit tests, sign-off, then what is still open.
+# The channel takes the core's extraction from make extract, not from the
+# core's sign-off, so the two sign-offs run side by side and the core's log
+# is printed after the channel's.
 test: venv netlists extract unit
-	signoff run signoff/lna_core.toml -j $(JOBS); core=$$?; \
+	signoff run signoff/lna_core.toml -j $(JOBS) >build/lna_core.signoff.log 2>&1 & core_run=$$!; \
 	signoff run signoff/tatgain.toml -j $(JOBS); channel=$$?; \
+	wait $$core_run; core=$$?; cat build/lna_core.signoff.log; \
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || echo "none"; \
 	[ $$core -eq 0 ] && [ $$channel -eq 0 ]
 

@@ -46,7 +46,7 @@ held = agcstart.falling_control(controls, gains, agcstart.gain_at(controls, gain
 agcstart.hold(session, rest_replica + held / 1e3, rest_replica)
 session.command("op")
 ohms = abs(bench.carrier_ac(session, "itone", "rf_out"))
-count, previous = 0, None
+count, long_runs, previous = 0, 0, None
 for _ in range(2):
     runs, detector = [], None
     while detector is None or not detector.brackets(held):
@@ -61,6 +61,10 @@ for _ in range(2):
         else:
             peak = agcstart.GUESS_PEAK * (rise / agcstart.GUESS_RISE_MV) ** 0.5
         run = agcstart.tone_run(session, nodes, rest_replica + held / 1e3, rest_replica, peak / ohms)
+        if abs(run.drift_mv) > agcstart.DRIFT_LIMIT_MV:
+            run = agcstart.tone_run(session, nodes, rest_replica + held / 1e3, rest_replica, peak / ohms,
+                                    length=agcstart.LONG_TONE_RUN)
+            long_runs += 1
         if abs(run.drift_mv) > agcstart.DRIFT_LIMIT_MV:
             raise MeasureError(f"the detector output still moved {run.drift_mv:.3f} mV over the last "
                                f"{agcstart.TONE_WINDOW * 1e9:.0f} ns of its run")
@@ -81,6 +85,7 @@ else:
 # ----------------------------------------------------------------------------
 nearest = min(runs, key=lambda run: abs(run.output_mv - found.control_mv))
 bench.report("detector_runs", count, "%d")
+bench.report("detector_long_runs", long_runs, "%d")
 bench.report("replica_pull_mv", 1e3 * (nearest.replica_volts - rest_replica))
 bench.report("gain_low_db", found.low_gain_db)
 bench.report("control_low_mv", found.low_control_mv)

@@ -215,7 +215,7 @@ if transistors.settled:
 # needs the settled step, so an unsettled run leaves the intercept unmeasured.
 # The comparison is made at the two-tone bench's lower level in each state,
 # where that bench reads its intercept, so the transistors run that level
-# alone here; the twotone bench runs both levels and prints the IM3 slope.
+# alone here; the twotone benches run both levels and print the IM3 slope.
 spectrum = nonlinear.Spectrum(twotone.TONES)
 networks, transistor_iip3 = {}, {}
 if transistors.settled:

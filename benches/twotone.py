@@ -115,7 +115,7 @@ def document(record):
                      f"{record['date']}. The bench ran in one ngspice session on one thread, in hsa "
                      f"compatibility mode, and took {record['cpu_s']:.0f} s of CPU time, of which "
                      f"{record['tones_cpu_s']:.0f} s were the four two-tone transients. The same bench is "
-                     "the twotone bench of the channel's sign-off, which runs it at every corner.")
+                     "the twotone_high and twotone_low benches of the channel's sign-off, which run it one state at a time at every corner.")
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -128,7 +128,11 @@ def main(argv=None):
     parser.add_argument("--document", type=Path, help="write the run's record to this file (tt only)")
     parser.add_argument("--run", default="make iip3", help="the command named in the record")
     parser.add_argument("--reltol", type=float, help="a tighter reltol for the whole run, to check IM3 against")
+    parser.add_argument("--state", choices=("high", "low", "both"), default="both",
+                        help="the gain state to run; sign-off runs each state as a bench of its own")
     arguments = parser.parse_args(argv)
+    if arguments.document and arguments.state != "both":
+        raise SystemExit("twotone: the record holds both states")
 
     started = clock.process_time()
     corner = channel.corner()
@@ -151,7 +155,12 @@ def main(argv=None):
     bench.report("filter_rest_v", rest[0])
     bench.report("replica_rest_v", rest[1])
 
-    # the -20 dBm state, then both states held
+    # high gain needs only the rest; the -20 dBm state needs the settled step
+    if arguments.state == "high":
+        step.hold_at(session, *rest)
+        twotone.state_reading(session, "high")
+        bench.report("cpu_s", clock.process_time() - started, "%.1f")
+        return 0
     settled = step.run(session)
     end = settled.time[-1] - 10e-9
     iq_settled = measure.time_average(settled.time, settled.supply_lna, end) * 1e3
@@ -161,6 +170,12 @@ def main(argv=None):
     vg_shunt_settled = measure.time_average(settled.time, session.vector("v(xdut.vg_shunt)"), end)
     bench.report("vg_shunt_settled_strong", vg_shunt_settled)
     tones_started = clock.process_time()
+    if arguments.state == "low":
+        step.require_settled(settled)
+        step.hold(session, settled)
+        twotone.state_reading(session, "low")
+        bench.report("cpu_s", clock.process_time() - started, "%.1f")
+        return 0
     states = twotone.both_states(session, rest, settled)
     tones_cpu = clock.process_time() - tones_started
     cpu = clock.process_time() - started

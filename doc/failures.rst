@@ -323,9 +323,10 @@ fix is in the sources named.
 3. Gain plan
 ============
 
-The runs below are the whole channel at tt, trimmed, with the core's merged
-extraction, made by ``tools/variant.py`` at the commit named. Each row gives
-the circuit change as the tool's substitution describes it.
+The whole channel was run at tt, trimmed, with the core's merged extraction.
+Each row names its run. A record is the output of ``tools/variant.py`` kept
+under doc/attempts, whose header holds the tool's command, with the circuit
+change as its substitutions, and the commit it ran at.
 
 .. list-table::
    :header-rows: 1
@@ -371,33 +372,31 @@ the circuit change as the tool's substitution describes it.
        ff_cold (``signoff sim`` of the model bench on db376c9 with those
        two devices changed, committed as 7e2dbda).
    * - iip3_low, attempt 1 (not met)
-     - The drawn channel gives -5.17 dBm at tt in the -20 dBm state, with
-       an IM3 slope of 2.4 (twotone bench, ``signoff sim`` at db376c9).
-       Msh's gate settles at 0.90 V, only about 0.2 V over threshold,
-       because d1 is a higher impedance than before the plan and a smaller
+     - The drawn channel gives -5.86 dBm at tt in the -20 dBm state, with
+       an IM3 slope of 2.07 (twotone bench, ``.ci/run`` at 383efb0). Msh's
+       gate settles at 0.88 V, only about 0.2 V over threshold, because
+       d1 is a higher impedance than before the plan and a smaller
        conductance takes the gain down. Rf of 250 ohm in place of 390 ohm
-       (``--sub 'stage2|^(XR4 .* L=)2.2|\g<1>1.2'``) lowers d1's impedance,
-       but gave -6.07 dBm with a slope of 2.2 and Msh's gate at 0.87 V.
+       lowers d1's impedance so that Msh works at more overdrive, but gave
+       -6.57 dBm with a slope of 1.8 (record doc/attempts/iip3_low_1.txt).
      - Not adopted.
    * - iip3_low, attempt 2 (not met)
-     - The first stage's adaptive output 1.5 times larger (M27 of 270 um,
-       ``--sub 'agc_driver|^(XM27 .* W=)180 nf=36|\g<1>270 nf=54'``) took
-       the first stage from 6.66 to 7.49 mA in the -20 dBm state and gave
-       -4.63 dBm.
-     - Not adopted: 0.5 dB for 0.8 mA.
+     - The first stage's adaptive output 1.5 times larger (M27 of 270 um)
+       took the first stage from 7.06 to 8.10 mA in the -20 dBm state and
+       gave -5.41 dBm (record doc/attempts/iip3_low_2.txt).
+     - Not adopted: 0.45 dB for 1.04 mA.
    * - iip3_low, attempt 3 (not met)
      - A second adaptive output, M28 of 24 um beside M27, into stage 2's
-       bias (``--sub 'agc_driver|^(\.subckt agc_driver .* vss)$|\1
-       i_adapt2\nXM28 i_adapt2 adapt_gate vdd vdd
-       sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4' --top '^(xdriver .* vss)
-       agc_driver|\1 ibias2 agc_driver'``) raised stage 2's current in the
-       -20 dBm state and gave -3.95 dBm, and with attempt 2 beside it
-       -3.24 dBm, the best. An earlier run of the same output at twice the
-       width gave -6.6 dBm and settled in 0.45 us.
+       bias raised stage 2's current in the -20 dBm state. With attempt 2
+       beside it the channel gave -4.39 dBm, the best of the three (record
+       doc/attempts/iip3_low_3.txt), and -4.75 dBm without it (the same
+       tool and commit, no record kept). A run of M28 at twice the width,
+       on the driver before its loop-margin fix, gave -6.6 dBm and settled
+       in 0.45 us.
      - Not adopted, and the row stays pending. Cause: with Msh on, stage 2
        at 4.0 mA works from a low source impedance and loses most of its
        shunt feedback, so its OIP3 falls from about +6 dBm in high gain to
        about 0 dBm, against a held gain near 5 dB. Reaching 0 dBm needs
-       about 4 dB more OIP3 in the -20 dBm state, which the power row
-       leaves only to a stage 2 that raises its current with the loop, a
-       change of the driver's ports that the plan does not hold.
+       about 4 to 6 dB more OIP3 in the -20 dBm state, which the power row
+       leaves only to a stage 2 that raises its current with the loop, and
+       that change of the driver's ports gave 1.5 dB here.

@@ -35,9 +35,11 @@ HELD_TOLERANCE_MV = 0.05
 # The tone's peak at rf_out grows as the time step shrinks. That moved the
 # start at tt by 0.12 dB from a period/40 step to period/80, and by 0.04 dB
 # more to period/160. A 200 ns run in place of 140 ns moved it by 0.01 dB at
-# tt; since the gain plan put the start at a higher control, a 140 ns run at
-# ss_hot still moved 0.073 mV over its last 15 ns, so the run is 200 ns.
-TONE_RUN       = round(200e-9 / PERIOD) * PERIOD
+# tt. Since the gain plan put the start at a higher control, a 140 ns run at
+# ss_hot still moved 0.073 mV over its last 15 ns, so a run that has not
+# settled is made again at 200 ns, and fails if it still moves.
+TONE_RUN       = round(140e-9 / PERIOD) * PERIOD
+LONG_TONE_RUN  = round(200e-9 / PERIOD) * PERIOD
 TONE_WINDOW    = round(15e-9 / PERIOD) * PERIOD
 TIME_DIVISION  = 80
 DRIFT_LIMIT_MV = 0.05

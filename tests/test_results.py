@@ -129,8 +129,8 @@ def write_logs(runs, bench, logs):
         (runs / bench / folder / "command.log").write_text(text)
 
 
-TWOTONE = ("iip3_high_dbm = -18.90\niip3_high_level_dbm = -45.0\nim3_slope_high = 2.72\nim3_slope_high_missed = 1\n"
-           "iip3_low_dbm = -1.91\niip3_low_level_dbm = -32.0\nim3_slope_low = 3.05\nim3_slope_low_missed = 0\n")
+TWOTONE_HIGH = "iip3_high_dbm = -18.90\niip3_high_level_dbm = -45.0\nim3_slope_high = 2.72\nim3_slope_high_missed = 1\n"
+TWOTONE_LOW = "iip3_low_dbm = -1.91\niip3_low_level_dbm = -32.0\nim3_slope_low = 3.05\nim3_slope_low_missed = 0\n"
 
 
 def write_sheet(tmp_path, starts=("tt", "ss_hot"), samples=(-44.0, -47.5, -45.0)):
@@ -139,7 +139,8 @@ def write_sheet(tmp_path, starts=("tt", "ss_hot"), samples=(-44.0, -47.5, -45.0)
     write_logs(runs, "model", {corner: f"pm_deg = 60.0\nagc_start_dbm = {-45.16 + index}\n"
                                        "model_iip3_high_dbm = -18.42\nmodel_iip3_low_dbm = -2.61\n"
                                for index, corner in enumerate(starts)})
-    write_logs(runs, "twotone", {corner: TWOTONE for corner in starts})
+    write_logs(runs, "twotone_high", {corner: TWOTONE_HIGH for corner in starts})
+    write_logs(runs, "twotone_low", {corner: TWOTONE_LOW for corner in starts})
     write_logs(runs, "agcstart", {f"tt_sample_{index}": f"start_dbm = {value}\n"
                                 for index, value in enumerate(samples, start=1)})
     write_logs(runs, "trim", {"tt": "trim_code = 14\niq_ma = 5.047\niq_untrimmed_ma = 4.210\niq_untrimmed_pct = 15.8\n",
@@ -185,8 +186,9 @@ BROKEN_LOGS = {
     "model without its start": ("model/ss_hot", "pm_deg = 60.0\n", "no agc_start_dbm"),
     "agcstart sample without its start": ("agcstart/tt_sample_2", "rest_control_mv = 1.0\n", "no start_dbm"),
     "trim without the untrimmed current": ("trim/tt", "trim_code = 14\n", "no iq_untrimmed_ma"),
-    "twotone without a slope": ("twotone/ss_hot", TWOTONE.replace("im3_slope_low =", "slope_low ="),
+    "twotone without a slope": ("twotone_low/ss_hot", TWOTONE_LOW.replace("im3_slope_low =", "slope_low ="),
                                 "no im3_slope_low"),
+    "twotone of one state missing": ("twotone_high/tt", None, "no such file"),
     "model with a garbled intercept": ("model/tt", "agc_start_dbm = -45.0\nmodel_iip3_high_dbm = garbled\n",
                                        "garbled"),
 }
@@ -195,7 +197,10 @@ BROKEN_LOGS = {
 @pytest.mark.parametrize("folder, text, match", BROKEN_LOGS.values(), ids=BROKEN_LOGS.keys())
 def test_datasheet_with_a_broken_log_fails_and_is_kept(tmp_path, config, folder, text, match):
     runs, sheet = write_sheet(tmp_path)
-    (runs / folder / "command.log").write_text(text)
+    if text is None:
+        (runs / folder / "command.log").unlink()
+    else:
+        (runs / folder / "command.log").write_text(text)
     with pytest.raises(ValueError, match=match):
         fill(tmp_path, config, runs, sheet)
     assert sheet.read_text() == SHEET

@@ -265,14 +265,17 @@ def untrimmed(runs, run):
 
 INTERCEPT_STATES = {"high": "High gain, loop at rest", "low": "-20 dBm state, loop held"}
 INTERCEPT_MISSES = {"high": "high gain", "low": "the -20 dBm state"}
+INTERCEPT_BENCHES = {"high": "twotone_high", "low": "twotone_low"}
 
 
 def intercept(runs, run):
     """IIP3 of both states on transistors at each corner, with its slope, level and the model beside it."""
     entries, missed = [], []
     for corner in CORNERS:
-        logs = {bench: Path(runs, bench, corner, "command.log") for bench in ("twotone", "model")}
-        if not logs["twotone"].parent.is_dir():
+        # each state is a bench of its own
+        logs = {bench: Path(runs, bench, corner, "command.log") for bench in INTERCEPT_BENCHES.values()}
+        logs["model"] = Path(runs, "model", corner, "command.log")
+        if not any(logs[bench].parent.is_dir() for bench in INTERCEPT_BENCHES.values()):
             continue
         figures = {}
         for bench, log in logs.items():
@@ -280,20 +283,21 @@ def intercept(runs, run):
                 raise ValueError(f"{log}: no such file")
             figures[bench] = printed(log)
         for state, name in INTERCEPT_STATES.items():
-            needed = {"twotone": [f"iip3_{state}_dbm", f"iip3_{state}_level_dbm", f"im3_slope_{state}",
-                                  f"im3_slope_{state}_missed"],
+            tones = INTERCEPT_BENCHES[state]
+            needed = {tones: [f"iip3_{state}_dbm", f"iip3_{state}_level_dbm", f"im3_slope_{state}",
+                              f"im3_slope_{state}_missed"],
                       "model": [f"model_iip3_{state}_dbm"]}
             for bench, names in needed.items():
                 absent = [figure for figure in names if figure not in figures[bench]]
                 if absent:
                     raise ValueError(f"{logs[bench]}: no {', '.join(absent)}")
-            found, model = figures["twotone"], figures["model"]
+            found, model = figures[tones], figures["model"]
             if found[f"im3_slope_{state}_missed"]:
                 missed.append(f"{INTERCEPT_MISSES[state]} at {corner}")
             entries.append([corner, name, f"{found[f'iip3_{state}_level_dbm']:g}", f"{found[f'iip3_{state}_dbm']:.1f}",
                             f"{found[f'im3_slope_{state}']:.2f}", f"{model[f'model_iip3_{state}_dbm']:.1f}"])
     if not entries:
-        raise ValueError(f"{runs}: no run of the twotone bench")
+        raise ValueError(f"{runs}: no run of the twotone benches")
     lines = [f"The intercepts below come from ``{run}``. Two equal tones 5 MHz apart at 2.435 and 2.44 GHz "
              "drive the whole channel on transistors after trim, at two levels 6 dB apart in each state. "
              "IIP3 is read at the lower level, on the worse of the two IM3 products, and the slope is the "

@@ -251,7 +251,7 @@ The commands below do all of the set-up and work, from a clone.
 | `make flow` | the trim register through the ORFS sky130hd flow, with its slack and violations |
 | `signoff sim signoff/tatgain.toml model --corner tt` | the AGC model at one corner: block simulations, the model's figures and the step on transistors beside it |
 | `signoff sim signoff/tatgain.toml agcstart --corner tt --samples 20` | the AGC start on transistors over 20 fixed-seed mismatch samples |
-| `signoff sim signoff/tatgain.toml twotone --corner tt` | the two-tone IIP3 of the whole channel in both gain states at one corner, as CI runs it at every corner |
+| `signoff sim signoff/tatgain.toml twotone_high twotone_low --corner tt` | the two-tone IIP3 of the whole channel in high gain and in the held -20 dBm state at one corner, as CI runs them at every corner |
 | `make iip3` | the same two-tone at tt, then doc/iip3.rst |
 | `PYTHONPATH=. python3 tools/variant.py --corner tt --sub 'CELL\|REGEX\|REPLACEMENT'` | a design tool outside sign-off: the channel at one corner with netlist substitutions, printing the sparam figures and, with `--sweep`, `--low` and `--two`, the held-control sweep, the step and both two-tone states |
 | `make datasheet RUN="..."` | the datasheet's tables (doc/datasheet.rst), the results table above and the curves (`make curves`) from a finished `signoff run` in build/signoff/tatgain, with RUN naming that run |
@@ -319,7 +319,7 @@ plan's low-gain intercept (row iip3_low, at least 0 dBm in the -20 dBm state)
 is missed at every corner after three recorded attempts (Tatgain design
 failures, section 3): with Msh on, stage 2 at its 4.0 mA loses most of its
 shunt feedback; the best attempt, a stage 2 whose current rises with the
-loop, reached -3.24 dBm at tt. On the core's resistance extraction S21 at tt was 0.80 dB and back-off
+loop, reached -4.39 dBm at tt against -5.86 dBm as drawn. On the core's resistance extraction S21 at tt was 0.80 dB and back-off
 1.09 dB lower than on the capacitance-only core that the channel's rows
 simulate, outside the 0.3 dB bound of the comparison after three attempts
 (Tatgain core extractions compared); that comparison was made before the gain
