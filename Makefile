@@ -12,7 +12,10 @@ CORNERS  := tt ss ff sf fs
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 HEADERS  := $(patsubst %,build/models_%.spice,$(CORNERS))
 
-JOBS     ?= $(shell nproc)
+# Twice the cores: signoff shares its jobs among the planted faults, so with
+# one job a core the model bench's four corners under the detector fault ran
+# two at a time, which alone took 16 of CI's 37 minutes on eight cores.
+JOBS     ?= $(shell echo $$(( 2 * $$(nproc) )))
 
 # the project's Python, built from requirements.txt
 PYTHON   ?= python3.11
