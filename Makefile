@@ -12,10 +12,9 @@ CORNERS  := tt ss ff sf fs
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 HEADERS  := $(patsubst %,build/models_%.spice,$(CORNERS))
 
-# Twice the cores: signoff shares its jobs among the planted faults, so with
-# one job a core the model bench's four corners under the detector fault ran
-# two at a time, which alone took 16 of CI's 37 minutes on eight cores.
-JOBS     ?= $(shell echo $$(( 2 * $$(nproc) )))
+# One job a core. Twice as many let the model bench pass its 20-minute
+# limit at every corner (Tatgain design failures, section 2).
+JOBS     ?= $(shell nproc)
 
 # the project's Python, built from requirements.txt
 PYTHON   ?= python3.11

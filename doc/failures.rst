@@ -207,6 +207,15 @@ fix is in the sources named.
        came out as 0.6 mV instead of 5 mV.
      - The block benches run at reltol 1e-5 with a 20 ps step. The
        closed-loop bench, which works at larger levels, runs at 1e-4.
+   * - CI, jobs
+     - Under the planted detector fault signoff ran the model bench's four
+       corners two at a time, 16 of CI's 37 minutes on eight cores
+       (``.ci/run`` at a802bde). With twice as many jobs as cores
+       (``.ci/run`` at 6a05ea6) the channel's rows shared each core between
+       two runs, the model bench passed its 20-minute limit at every corner
+       and the sign-off failed.
+     - One job a core again. CI stays over its 30 minutes (README,
+       section 9).
    * - measure.settle_time
      - The first version could not report a signal that never settles,
        because the last point always equals the final value.
