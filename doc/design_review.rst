@@ -472,7 +472,7 @@ empty HOME, with the core simulated from its extraction. Those of section 4
 come from the same command in ``.ci/run`` at d751740 on 2026-12-24, with
 ``signoff run signoff/lna_core.toml`` for the core's rows, where a row does
 not name another run. Those of section 5 come from the same command in
-``.ci/run`` at 6a05ea6 on 2026-12-24, the run that the README and the
+``.ci/run`` at a6ddd1f on 2026-12-24, the run that the README and the
 datasheet name. The crossing results come from ``make crossings`` on
 2026-12-23 (Tatgain crossing runs, section 2), before the gain plan changed
 stage 2 and the driver.

@@ -35,64 +35,77 @@ The coils Lg, Ls, Ld and Lsh are lumped models with a Q of 10 at 2.44 GHz
 
 <!-- results: begin -->
 <!-- written by tools/results.py from the run named below -->
-Figures of `signoff run signoff/tatgain.toml in .ci/run at d751740, fresh clone, 2026-12-24`, worst over samples and `at` values at each corner.
+Figures of `signoff run signoff/tatgain.toml in .ci/run at a6ddd1f, fresh clone, 2026-12-24`, worst over samples and `at` values at each corner.
 
 | Row | Figure | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|---|---|---|
-| s21 | sparam.s21_db | ≥ 11 | dB | 26.3 | 26 | 27.3 | 26.4 | extracted core |
-| nf | sparam.nf_db | ≤ 5 | dB | 2.35 | 3.05 | 1.98 | 1.75 | extracted core |
-| s11 | sparam.s11_db | ≤ -8 | dB | -13 | -10.5 | -11.7 | -16.7 | extracted core |
-| s11_tight (stretch) | sparam.s11_db | ≤ -10 | dB | -13 | -10.5 | -11.7 | -16.7 | extracted core |
-| k_high | sparam.k_min | ≥ 1 |  | 13.5 | 18 | 15.5 | 11.6 | extracted core |
-| delta_high | sparam.delta_max | ≤ 1 |  | 0.65 | 0.705 | 0.705 | 0.687 | extracted core |
-| k_low | closedloop.k_min_low | ≥ 1 |  | 16.6 | 32 | 15.1 | 9.1 | extracted core |
-| delta_low | closedloop.delta_max_low | ≤ 1 |  | 0.65 | 0.625 | 0.661 | 0.688 | extracted core |
-| backoff_typical | closedloop.backoff_db | ≥ 8 | dB | 19.6 |  |  |  | extracted core |
-| backoff | closedloop.backoff_db | ≥ 8 | dB | 19.6 | 19 | 20.7 | 19.7 | extracted core |
+| s21 | sparam.s21_db | ≥ 11 | dB | 19.3 | 18.8 | 20 | 19.4 | extracted core |
+| nf | sparam.nf_db | ≤ 5 | dB | 2.27 | 2.91 | 1.87 | 1.72 | extracted core |
+| s11 | sparam.s11_db | ≤ -8 | dB | -15.9 | -13.4 | -15.3 | -14.5 | extracted core |
+| s11_tight (stretch) | sparam.s11_db | ≤ -10 | dB | -15.9 | -13.4 | -15.3 | -14.5 | extracted core |
+| k_high | sparam.k_min | ≥ 1 |  | 21.6 | 29 | 24.7 | 18.5 | extracted core |
+| delta_high | sparam.delta_max | ≤ 1 |  | 0.679 | 0.679 | 0.67 | 0.688 | extracted core |
+| k_low | closedloop.k_min_low | ≥ 1 |  | 69.6 | 140 | 76.7 | 35.9 | extracted core |
+| delta_low | closedloop.delta_max_low | ≤ 1 |  | 0.68 | 0.679 | 0.671 | 0.688 | extracted core |
+| backoff_typical | closedloop.backoff_db | ≥ 8 | dB | 13.5 |  |  |  | extracted core |
+| backoff | closedloop.backoff_db | ≥ 8 | dB | 13.5 | 12.7 | 15 | 13.8 | extracted core |
 | iq_trim | trim.iq_error_pct | ≤ 5 | % | 0.941 | 1.03 | 2.45 | 0.358 | extracted core |
 | iq_trim_mismatch | trim.iq_error_pct | ≤ 5 | % | 1.16 |  |  |  | extracted core |
 | iq_untrimmed (stretch) | trim.iq_untrimmed_pct | ≤ 30 | % | 23.2 | 23.7 | 24.7 | 21.1 | extracted core |
-| power | power.p_mw | ≤ 26 | mW | 20.1 |  |  |  | extracted core |
+| power | power.p_mw | ≤ 26 | mW | 17.6 |  |  |  | extracted core |
 | startup | startup.settle_us | ≤ 5 | us | 1.2 | 1.29 | 1.32 | 1.12 | extracted core |
-| stage2_pm | stage2.pm_deg | ≥ 45 | deg | 180 | 180 | 180 | 143 | schematic |
-| agc_pm | model.pm_deg | ≥ 45 | deg | 60.1 | 65.3 | 55 | 63.3 | model |
-| agc_settle | model.settle_us | ≤ 0.4 | us | 0.37 | 0.396 | 0.235 | 0.311 | model |
-| model_agreement | model.gain_error_db | ≤ 1 | dB | 0.0723 | 0.0732 | 0.0774 | 0.0817 | model against extracted core |
-| iip3_rise (stretch) | model.iip3_rise_db | ≥ 8 | dB | 15.9 | 16 | 17.6 | 14.9 | model |
+| stage2_pm | stage2.pm_deg | ≥ 45 | deg | 180 | 180 | 180 | 180 | schematic |
+| agc_pm | model.pm_deg | ≥ 45 | deg | 57.4 | 60.4 | 54.4 | 55.6 | model |
+| agc_settle | model.settle_us | ≤ 0.4 | us | 0.34 | 0.377 | 0.354 | 0.273 | model |
+| model_agreement | model.gain_error_db | ≤ 1 | dB | 0.0592 | 0.108 | 0.0054 | 0.0028 | model against extracted core |
+| iip3_rise (stretch) | model.iip3_rise_db | ≥ 8 | dB | 8.15 | 6.55 | 11.3 | 12.1 | model |
 | logic_bench | logic.failures | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
 | logic_reset | logic.unknown_outputs | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
 | flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 41.6 |  |  |  | RTL through ORFS |
 | flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.114 |  |  |  | RTL through ORFS |
 | flow_violations | flow.violations | ≤ 0 |  | 0 |  |  |  | RTL through ORFS |
-| iip3_high (stretch) | twotone.iip3_high_dbm | ≥ -15 | dBm | -18.8 | -19.3 | -20 | -18.4 | extracted core |
-| iip3_low (stretch) | twotone.iip3_low_dbm | ≥ 0 | dBm | -1.91 | -2.31 | -1.36 | -2.71 | extracted core |
-| settle_transistors | closedloop.settle_us | ≤ 0.4 | us | 0.312 | 0.329 | 0.261 | 0.304 | extracted core |
-| s21_iref | sparam.s21_db | ≥ 11 | dB | 26.2 | 25.9 | 27.2 | 26.4 | extracted core |
-| nf_iref | sparam.nf_db | ≤ 5 | dB | 2.37 | 3.06 | 1.99 | 1.75 | extracted core |
-| s11_iref | sparam.s11_db | ≤ -8 | dB | -12.9 | -10.5 | -11.6 | -16.7 | extracted core |
-| k_high_iref | sparam.k_min | ≥ 1 |  | 13.6 | 18.1 | 15.5 | 11.6 | extracted core |
-| backoff_iref | closedloop.backoff_db | ≥ 8 | dB | 19.5 | 19 | 20.7 | 19.7 | extracted core |
-| s21_mismatch | sparam.s21_db | ≥ 11 | dB | 26 |  |  |  | extracted core |
-| backoff_mismatch | closedloop.backoff_db | ≥ 8 | dB | 19 |  |  |  | extracted core |
-| shunt_gate_pole | driver.gate_pole_mhz | ≥ 30 | MHz | 38.7 | 33 | 38.5 | 46.7 | schematic |
-| shunt_gate_pole_ff_hot | driver.gate_pole_mhz | ≥ 30 | MHz |  |  |  | 40.1 | schematic |
-| settle_agreement | model.settle_disagreement_pct | ≤ 30 | % | 18.4 | 20.4 | 9.86 | 2.2 | model against extracted core |
-| gain_slope | model.gain_slope_worst_db_per_mv | ≤ 0 | dB/mV | -0.0766 | -0.0573 | -0.0488 | -0.065 | extracted core |
-| iip3_agreement | model.iip3_error_db | ≤ 1.5 | dB | 0.959 | 0.985 | 0.865 | 0.735 | model against extracted core |
-| agc_start_mismatch (stretch) | agcstart.start_dbm | ≥ -50 | dBm | -47.4 |  |  |  | extracted core |
-| agc_start_3sigma (stretch) | agcstart.start_dbm | ≥ -50 | dBm | -48.6 |  |  |  | extracted core |
+| s21_floor | sparam.s21_db | ≥ 16 | dB | 19.3 | 18.8 | 20 | 19.4 | extracted core |
+| s21_plan | sparam.s21_db | ≥ 19 and ≤ 21 | dB | 19.3 |  |  |  | extracted core |
+| nf_margin | sparam.nf_db | ≤ 3.5 | dB | 2.27 | 2.91 | 1.87 | 1.72 | extracted core |
+| iip3_high | twotone_high.iip3_high_dbm | ≥ -15 | dBm | -13.5 | -14 | -13.7 | -14.4 | extracted core |
+| iip3_low | twotone_low.iip3_low_dbm | ≥ 0 | dBm | -5.86 | -7.48 | -1.68 | -2.9 | extracted core |
+| power_target | power.p_mw | ≤ 18 | mW | 17.6 |  |  |  | extracted core |
+| shunt_rest_depth | sparam.shunt_depth_v | ≥ 0.3 | V | 0.708 | 0.675 | 0.78 | 0.743 | extracted core |
+| shunt_rest_conductance | sparam.shunt_gds_us | ≤ 10 | uS | 0.000198 | 0.00398 | 0 | 1e-06 | extracted core |
+| s21_peak | sparam.s21_peak_ghz | ≥ 2.4 and ≤ 2.48 | GHz | 2.46 |  |  |  | extracted core |
+| s11_minimum | sparam.s11_min_ghz | ≥ 2.4 and ≤ 2.48 | GHz | 2.43 |  |  |  | extracted core |
+| s11_hot | sparam.s11_db | ≤ -11 | dB |  | -13.4 |  |  | extracted core |
+| backoff_hot | closedloop.backoff_db | ≥ 9 | dB |  | 12.7 |  |  | extracted core |
+| settle_transistors | closedloop.settle_us | ≤ 0.4 | us | 0.296 | 0.302 | 0.315 | 0.261 | extracted core |
+| s21_iref | sparam.s21_db | ≥ 11 | dB | 19.2 | 18.7 | 20 | 19.4 | extracted core |
+| nf_iref | sparam.nf_db | ≤ 5 | dB | 2.29 | 2.92 | 1.88 | 1.72 | extracted core |
+| s11_iref | sparam.s11_db | ≤ -8 | dB | -15.8 | -13.2 | -15.2 | -14.5 | extracted core |
+| k_high_iref | sparam.k_min | ≥ 1 |  | 21.7 | 29.1 | 24.9 | 18.5 | extracted core |
+| backoff_iref | closedloop.backoff_db | ≥ 8 | dB | 13.4 | 12.6 | 15 | 13.8 | extracted core |
+| s21_mismatch | sparam.s21_db | ≥ 11 | dB | 18.8 |  |  |  | extracted core |
+| backoff_mismatch | closedloop.backoff_db | ≥ 8 | dB | 12.6 |  |  |  | extracted core |
+| shunt_gate_pole | driver.gate_pole_mhz | ≥ 30 | MHz | 41.9 | 34.5 | 41.4 | 51.5 | schematic |
+| shunt_gate_pole_ff_hot | driver.gate_pole_mhz | ≥ 30 | MHz |  |  |  | 42.2 | schematic |
+| settle_agreement | model.settle_disagreement_pct | ≤ 30 | % | 14.7 | 24.7 | 12.5 | 4.49 | model against extracted core |
+| gain_slope | model.gain_slope_worst_db_per_mv | ≤ 0 | dB/mV | -0.0025 | -0.0032 | -0.0042 | -0.0011 | extracted core |
+| iip3_agreement | model.iip3_error_db | ≤ 1.5 | dB | 0.503 | 0.593 | 0.88 | 0.51 | model against extracted core |
+| agc_start | agcstart.start_dbm | ≥ -50 | dBm | -35.5 | -34.5 | -36.9 | -36 | extracted core |
+| agc_start_mismatch | agcstart.start_dbm | ≥ -50 | dBm | -37.3 |  |  |  | extracted core |
+| agc_start_3sigma (stretch) | agcstart.start_dbm | ≥ -50 | dBm | -38 |  |  |  | extracted core |
+| driver_threshold | agcstart.control_threshold_mv | ≥ 9.6 | mV | 12.3 | 12.5 | 13.3 | 12.4 | extracted core |
+| detector_offset_sigma | agcstart.rest_control_mv | ≤ 2.4 | mV | 2.35 |  |  |  | extracted core |
 
 Closed-loop figures at each corner, with the reference at nominal.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| gain_weak_db | 26.2 | 25.85 | 27.16 | 26.31 |
-| filter_weak_v | 0.2957 | 0.3179 | 0.258 | 0.2677 |
-| filter_drift_weak_mv | 0.2305 | 0.2335 | 0.3852 | 0.1973 |
-| backoff_db | 19.58 | 19.01 | 20.74 | 19.67 |
-| filter_settled_strong_v | 0.3267 | 0.3479 | 0.291 | 0.3013 |
-| filter_drift_mv | -0.0053 | 0.1825 | 0.1104 | -0.0992 |
-| settle_us | 0.3125 | 0.3289 | 0.2613 | 0.3043 |
+| gain_weak_db | 19.29 | 18.81 | 20 | 19.38 |
+| filter_weak_v | 0.2932 | 0.316 | 0.2544 | 0.2647 |
+| filter_drift_weak_mv | 0.0412 | 0.0431 | 0.0672 | 0.0367 |
+| backoff_db | 13.48 | 12.68 | 15.04 | 13.79 |
+| filter_settled_strong_v | 0.3211 | 0.3431 | 0.281 | 0.2941 |
+| filter_drift_mv | 0.1399 | 0.2959 | 0.147 | 0.0353 |
+| settle_us | 0.2961 | 0.3023 | 0.3145 | 0.2613 |
 <!-- results: end -->
 
 ## 3. Pins
@@ -300,21 +313,25 @@ outside that mode.
 
 ## 9. Continuous integration
 
-`.ci/run` at d751740 took 2053 s of wall time on a machine with 8 cores, in
-a fresh clone with an empty HOME on 2026-12-24, and used 164 minutes of CPU
-time. The core's sign-off took about 3 minutes of it, the channel's rows
-972 s and its three planted faults 870 s. The model bench is the longest
-run, about 10 minutes of one core at each corner, since it runs the
-transistor step and two-tone beside its own block simulations. The two-core
-time was not run at this commit. At fd53cc5, 108 minutes of CPU took
-3716 s under `taskset -c 0,1`, and the same ratio puts this commit near
-95 minutes on two cores, within CI's limit of 120 minutes.
+`.ci/run` at a6ddd1f took 2022 s of wall time on a machine with 8 cores, in
+a fresh clone with an empty HOME on 2026-12-24, and used 184 minutes of CPU
+time, read from the machine's counters over the run. The core's sign-off
+runs beside the channel's. The channel's rows took 1154 s and its four
+planted faults 813 s. At 34 minutes it is over the 30 minutes that the gain plan's issue
+asks for. signoff shares its jobs among the planted faults, so the detector
+fault's four model runs, about 8 minutes of one core each, go two at a time.
+Twice as many jobs as cores made the model bench pass its 20-minute limit
+(Tatgain design failures, section 2). The two-core time was not run. At
+fd53cc5, 108 minutes of CPU took 3716 s under `taskset -c 0,1`, and the same
+ratio puts this commit near 106 minutes on two cores, within CI's limit of 120
+minutes.
 
 ## 10. Open items
 
 Every row of the specification has its bench and is met at every corner in
 the CI run named in section 2, and every part of the specification is built.
-`signoff/pending`, which `make test` prints, holds the open items. The gain
+`signoff/pending`, which `make test` prints, holds the open items. The
+channel's sign-off therefore ends in SIGNOFF OPEN, not SIGNOFF PASS: the gain
 plan's low-gain intercept (row iip3_low, at least 0 dBm in the -20 dBm state)
 is missed at every corner after three recorded attempts (Tatgain design
 failures, section 3): with Msh on, stage 2 at its 4.0 mA loses most of its
@@ -326,5 +343,9 @@ simulate, outside the 0.3 dB bound of the comparison after three attempts
 plan and has not been run again. Two parts of the review's G8 are not drawn:
 an n-well ring between the core's pfet array and its RF devices, and ties at
 both ends of the mirror array's tap lines.
+
+The block benches' crossing table (doc/crossings.rst, `make crossings`) was
+made before the gain plan changed stage 2 and the driver, and was not run
+again; the channel's rows at the four corners stand in for it here.
 
 The datasheet is `doc/datasheet.rst`.
