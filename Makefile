@@ -54,7 +54,7 @@ $(VENV)/installed: requirements.txt | build
 # ----------------------------------------------------------------------------
 # the whole channel at the typical corner, as a table
 typical: venv netlists extract
-	for bench in sparam closedloop trim power startup stage2 driver; do \
+	for bench in sparam closedloop trim power startup stage2 driver filter; do \
 	    signoff sim signoff/tatgain.toml $$bench --corner tt || exit 1; done
 
 unit: venv
