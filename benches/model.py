@@ -214,27 +214,22 @@ if transistors.settled:
 # intercept is compared at the same bias as the transistors'. The low state
 # needs the settled step, so an unsettled run leaves the intercept unmeasured.
 # The comparison is made at the two-tone bench's lower level in each state,
-# where that bench reads its intercept, so the transistors run that level
-# alone here; the twotone benches run both levels and print the IM3 slope.
+# so the transistors run that level alone here. The twotone benches run both
+# levels, print the IM3 slope and read the -20 dBm state at the worse level.
 spectrum = nonlinear.Spectrum(twotone.TONES)
+rest = (rest_filter, rest_replica)
 networks, transistor_iip3 = {}, {}
 if transistors.settled:
     tones_started = clock.process_time()
-    step.require_settled(transistors)
     for state in ("low", "high"):
-        if state == "low":
-            step.hold(session, transistors)
-        else:
-            step.hold_at(session, rest_filter, rest_replica)
+        twotone.hold_state(session, state, rest, transistors)
         run = twotone.two_tones(session, state, min(twotone.LEVELS_DBM[state]), prefix="transistor_")
         transistor_iip3[state] = run.result.worst[1]
         bench.report(f"transistor_iip3_{state}_dbm", transistor_iip3[state])
     bench.report("transistor_twotone_cpu_s", clock.process_time() - tones_started, "%.1f")
-step.hold_at(session, rest_filter, rest_replica)
-networks["high"] = nonlinear.measure_network(session, swinging, spectrum)
-if transistors.settled:
-    step.hold(session, transistors)
-    networks["low"] = nonlinear.measure_network(session, swinging, spectrum)
+for state in ("high", "low") if transistors.settled else ("high",):
+    twotone.hold_state(session, state, rest, transistors)
+    networks[state] = nonlinear.measure_network(session, swinging, spectrum)
 for state, network in networks.items():
     bench.report(f"{state}_gate_shunt_v", network.bias["xdut.vg_shunt"])
 
@@ -377,7 +372,7 @@ for state, network in networks.items():
     bench.report(f"model_gain_{state}_db", results[0].fundamental_low_dbm - results[0].input_dbm)
 bench.report("model_twotone_cpu_s", clock.process_time() - model_started, "%.1f")
 
-# Both are read at the two-tone bench's lower level on the worse side, which is
+# Both are read at the lower level of each state on the worse side, which is
 # no small-signal intercept where IM3 does not rise 3 dB per dB.
 if transistor_iip3:
     worst_state, error = nonlinear.worse_error(model_iip3, transistor_iip3)

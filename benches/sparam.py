@@ -16,12 +16,11 @@ bench.operating_point(session, corner)
 bench.report("temp_c", session.temperature(), "%.1f")
 bench.report("vdd_v", session.scalar("v(vdd)"))
 
-# band
-frequency, s = bench.two_port(session, f"lin 17 {bench.BAND[0]} {bench.BAND[1]}")
-centre = numpy.argmin(numpy.abs(frequency - channel.FREQUENCY))
-bench.report("s21_db", float(measure.db(s[centre, 1, 0])))
-bench.report("s11_db", measure.worst(measure.db(s[:, 0, 0]), largest=True))
-bench.report("s22_db", measure.worst(measure.db(s[:, 1, 1]), largest=True))
+# band, and the curves' wider sweep, which holds the S21 peak and the S11 minimum
+band = bench.two_port(session, f"lin 17 {bench.BAND[0]} {bench.BAND[1]}")
+frequency, s = bench.two_port(session, f"lin {CURVE_POINTS} {CURVE[0]} {CURVE[1]}")
+bench.band_figures(band, (frequency, s))
+bench.report("s22_db", measure.worst(measure.db(band[1][:, 1, 1]), largest=True))
 bench.stage_gains(session)
 
 # noise, source at 290 K
@@ -31,10 +30,7 @@ bench.report("nf_db", float(measure.noise_figure_db(session.noise_spectrum())[0]
 # stability
 bench.stability(session)
 
-# curves for the datasheet, and the band's centre: the S21 peak and the S11 minimum
-frequency, s = bench.two_port(session, f"lin {CURVE_POINTS} {CURVE[0]} {CURVE[1]}")
-bench.report("s21_peak_ghz", measure.extreme_frequency(frequency, measure.db(s[:, 1, 0]), largest=True) / 1e9)
-bench.report("s11_min_ghz", measure.extreme_frequency(frequency, measure.db(s[:, 0, 0]), largest=False) / 1e9)
+# curves for the datasheet
 session.command(f"noise v(rf_out) vport1 lin {CURVE_POINTS} {CURVE[0]} {CURVE[1]}")
 numpy.savetxt(bench.folder() / "sparam_curves.csv",
               numpy.column_stack([frequency / 1e9, measure.db(s[:, 1, 0]), measure.db(s[:, 0, 0]),

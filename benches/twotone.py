@@ -10,12 +10,13 @@ import textwrap
 import time as clock
 from pathlib import Path
 
-from tatgain import bench, channel, measure, step, twotone
+from tatgain import bench, breakdown, channel, measure, step, twotone
 from tatgain.document import list_table
 from tatgain.ngspice import Session
 
 TONES = twotone.TONES
 NAMES = {"high": "high gain", "low": "low gain (-20 dBm)"}
+GATE_EFFECT_DB = 0.1
 
 
 # ----------------------------------------------------------------------------
@@ -37,6 +38,56 @@ def paragraph(lines, text):
     lines += textwrap.wrap(text, 78) + [""]
 
 
+def sources(lines, record, band):
+    """The held -20 dBm state in its four forms, section 3 of the record."""
+    held, forms = record["held"], {found.name: found for found in record["forms"]}
+    shunt, stage2 = held.shunt_bias, held.stage2_bias
+    lower, higher = twotone.LEVELS_DBM["low"]
+    title = "3. Sources of the -20 dBm state's IM3"
+    lines += [title, "=" * len(title), ""]
+    paragraph(lines, "The held low-gain state of section 2 is run in four forms, each trimmed to code "
+                     f"{record['code']} and held at the filter and replica voltages that the step settles them "
+                     f"to, {record['hold'][0]:.4f} and {record['hold'][1]:.4f} V. As drawn, Msh's gate sits at "
+                     f"{held.vg_shunt:.3f} V, {shunt.vgs - shunt.threshold:.3f} V over its threshold, with a "
+                     f"channel conductance of {shunt.gds * 1e3:.2f} mS, and stage 2's M3 carries "
+                     f"{stage2.current * 1e3:.2f} mA with a gm of {stage2.gm * 1e3:.1f} mS.")
+    paragraph(lines, "Each of the other forms changes one part of the drawn state. In Msh linear, Msh is "
+                     f"replaced by a resistor of {1 / shunt.gds:.1f} ohm, its channel resistance at the held "
+                     "point, with its gate and junction capacitances there as linear capacitors. Its drain sits "
+                     "at 0 V DC through Rdc, so the resistor carries no DC. In M3 linear, M3 is replaced by a "
+                     "current source holding its current, with linear gm, gmb and gds and its capacitances at the "
+                     "held bias, so stage 2 makes no IM3. In Msh's gate held, a voltage source at "
+                     f"{held.vg_shunt:.3f} V on vg_shunt holds the gate at its DC value and shorts the part of "
+                     "the drain's swing that Cgd and Cgs put on it. Msh is found by its gate on vg_shunt and M3 "
+                     "by its drain on stage 2's output capacitor, so the forms follow a change of either device.")
+    paragraph(lines, f"The forms gave the figures below, in the run named in section 4. The gain is the "
+                     f"transducer gain at {TONES.low / 1e9:.3f} GHz at {lower:g} dBm per tone, each IIP3 is read "
+                     "on the worse side at its power, and the slope is IM3's rise between the two powers on the "
+                     "side farther from 3.")
+    body = [[breakdown.FORMS[name], f"{found.gain_db:.2f}", f"{found.iip3_dbm[0]:.2f}", f"{found.iip3_dbm[1]:.2f}",
+             f"{found.found.slope:.2f}"] for name, found in forms.items()]
+    list_table(lines, ["Form", "Gain (dB)", f"IIP3 at {lower:g} dBm (dBm)", f"IIP3 at {higher:g} dBm (dBm)",
+                       "IM3 slope (dB/dB)"], body, [24, 10, 12, 12, 10])
+    drawn = forms["drawn"].found.iip3_dbm
+    moves = {name: found.found.iip3_dbm - drawn for name, found in forms.items() if name != "drawn"}
+    paragraph(lines, "Against the state as drawn, the worse of the two intercepts moves by "
+                     f"{moves['shunt_linear']:+.2f} dB with Msh linear, {moves['stage2_linear']:+.2f} dB with "
+                     f"M3 linear and {moves['gate_held']:+.2f} dB with Msh's gate held.")
+    if moves["gate_held"] > GATE_EFFECT_DB:
+        paragraph(lines, "Holding the gate raises the intercept, so the swing that the gate carries adds to "
+                         "the state's IM3 rather than cancelling part of it.")
+    elif moves["gate_held"] < -GATE_EFFECT_DB:
+        paragraph(lines, "Holding the gate lowers the intercept, so the swing that the gate carries cancels "
+                         "part of the state's IM3.")
+    else:
+        paragraph(lines, f"Holding the gate moves the intercept by less than {GATE_EFFECT_DB:g} dB, so the swing "
+                         "that the gate carries neither cancels nor adds IM3 to any extent that matters.")
+    misses = [breakdown.FORMS[name] for name, found in forms.items() if found.found.slope_missed]
+    if misses:
+        paragraph(lines, f"The IM3 slope misses {band} in {len(misses)} of the four forms ({', '.join(misses)}), "
+                         "so the intercepts there hold only at the powers named.")
+
+
 def document(record):
     sides = {"low": f"{TONES.im3_low / 1e9:.3f} GHz", "high": f"{TONES.im3_high / 1e9:.3f} GHz"}
     band = f"{twotone.IM3_SLOPE:g} ± {twotone.SLOPE_TOLERANCE:g}"
@@ -44,7 +95,7 @@ def document(record):
         ".. " + "=" * 76,
         ".. iip3.rst   Two-tone IIP3 of the channel at tt",
         ".. " + "=" * 76,
-        ".. Generated by benches/twotone.py from the run named in section 3. Edit the",
+        ".. Generated by benches/twotone.py from the run named in section 4. Edit the",
         ".. bench, not this file.",
         "",
         "=" * 21,
@@ -70,9 +121,10 @@ def document(record):
                      "their error on the IM3 lines. In this run no transient had more than "
                      f"{record['short_steps_pct']:.2f}% of its steps shorter than the limit. IIP3 per tone "
                      "is the input power plus half the difference between the output fundamental and IM3, on "
-                     "each side against the tone beside it. Each state is read at its lower power on its "
-                     "worse side, and its intercept is a small-signal figure only where IM3 rises "
-                     f"{band} dB per dB between the two powers.")
+                     "each side against the tone beside it. Each state is read on its worse side, high gain "
+                     "at its lower power and low gain at the worse of its two powers, because IM3 that cancels "
+                     "at one power gives no intercept there. An intercept is a small-signal figure only where "
+                     f"IM3 rises {band} dB per dB between the two powers.")
     lines += ["2. Results", "==========", ""]
     paragraph(lines, "The runs are listed below, with powers per tone. The gain is the transducer gain "
                      f"at {TONES.low / 1e9:.3f} GHz.")
@@ -110,12 +162,15 @@ def document(record):
                          "there holds only at the power named and is not a small-signal figure.")
     else:
         paragraph(lines, f"Every IM3 slope lies within {band}.")
-    lines += ["3. Run", "======", ""]
+    sources(lines, record, band)
+    lines += ["4. Run", "======", ""]
     paragraph(lines, f"The figures come from ``{record['command']}`` at commit {record['commit']}, run on "
                      f"{record['date']}. The bench ran in one ngspice session on one thread, in hsa "
-                     f"compatibility mode, and took {record['cpu_s']:.0f} s of CPU time, of which "
-                     f"{record['tones_cpu_s']:.0f} s were the four two-tone transients. The same bench is "
-                     "the twotone_high and twotone_low benches of the channel's sign-off, which run it one state at a time at every corner.")
+                     "compatibility mode, with each form of section 3 loaded into it as a circuit of its own, "
+                     f"and took {record['cpu_s']:.0f} s of CPU time, of which {record['tones_cpu_s']:.0f} s were "
+                     f"the four two-tone transients of section 2 and {record['breakdown_cpu_s']:.0f} s the other "
+                     "forms of section 3. The same bench is the twotone_high and twotone_low benches of the "
+                     "channel's sign-off, which run it one state at a time at every corner.")
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -157,7 +212,7 @@ def main(argv=None):
 
     # high gain needs only the rest; the -20 dBm state needs the settled step
     if arguments.state == "high":
-        step.hold_at(session, *rest)
+        twotone.hold_state(session, "high", rest)
         twotone.state_reading(session, "high")
         bench.report("cpu_s", clock.process_time() - started, "%.1f")
         return 0
@@ -169,15 +224,24 @@ def main(argv=None):
     bench.report("iq_settled_strong_ma", iq_settled)
     vg_shunt_settled = measure.time_average(settled.time, session.vector("v(xdut.vg_shunt)"), end)
     bench.report("vg_shunt_settled_strong", vg_shunt_settled)
-    tones_started = clock.process_time()
+
+    # Msh's overdrive in the held -20 dBm state, no RF
+    twotone.hold_state(session, "low", rest, settled)
+    bench.report("shunt_overdrive_v", bench.shunt_overdrive(session, corner))
     if arguments.state == "low":
-        step.require_settled(settled)
-        step.hold(session, settled)
         twotone.state_reading(session, "low")
         bench.report("cpu_s", clock.process_time() - started, "%.1f")
         return 0
+    held = breakdown.held_point(session, corner) if arguments.document else None
+    tones_started = clock.process_time()
     states = twotone.both_states(session, rest, settled)
     tones_cpu = clock.process_time() - tones_started
+    forms, breakdown_cpu = None, 0.0
+    if arguments.document:
+        forms_started = clock.process_time()
+        hold = (settled.settled_filter, settled.settled_replica)
+        forms = breakdown.run_forms(session, corner, fixture, code, hold, held, states["low"][0])
+        breakdown_cpu = clock.process_time() - forms_started
     cpu = clock.process_time() - started
     bench.report("cpu_s", cpu, "%.1f")
 
@@ -189,9 +253,11 @@ def main(argv=None):
                   "compression": {state: twotone.compression_db(*(run.result for run in runs))
                                   for state, (runs, _) in states.items()},
                   "settled": {"gain_db": settled.final_db, "iq_ma": iq_settled, "vg_shunt": vg_shunt_settled},
-                  "short_steps_pct": max(run.short_steps_pct for _, (runs, _) in states.items() for run in runs),
+                  "short_steps_pct": max([run.short_steps_pct for _, (runs, _) in states.items() for run in runs]
+                                         + [found.short_steps_pct for found in forms]),
                   "command": arguments.run, "commit": commit(), "date": today, "cpu_s": cpu,
-                  "tones_cpu_s": tones_cpu}
+                  "tones_cpu_s": tones_cpu, "held": held, "hold": hold, "forms": forms,
+                  "breakdown_cpu_s": breakdown_cpu}
         arguments.document.write_text(document(record))
     return 0
 

@@ -14,6 +14,8 @@ from tatgain.ngspice import Session
 
 BAND = (2.40e9, 2.48e9)
 WIDE = (0.1e9, 10e9)
+EDGE_HZ = 1.0
+CARRIER_HZ = 1e3
 
 
 def folder():
@@ -91,6 +93,35 @@ def two_port(session, sweep):
     return frequency, measure.s_matrix(v1_drive1, v2_drive1, v1_drive2, v2_drive2)
 
 
+def band_figures(band, curve=None):
+    """S21 at the carrier and the worst S11 over the band, and where S21 peaks and S11 dips.
+
+    band and curve are (frequency, S) of two sweeps. The peak and the dip come from the
+    wider curve, or from band where no curve is given.
+    """
+    frequency, s = (numpy.asarray(values) for values in band)
+    if frequency.ndim != 1 or s.shape != (frequency.size, 2, 2) or not numpy.all(numpy.isfinite(frequency)):
+        raise measure.MeasureError("the band sweep needs a 2 by 2 S matrix at each frequency")
+    centre = int(numpy.argmin(numpy.abs(frequency - channel.FREQUENCY)))
+    if abs(frequency[centre] - channel.FREQUENCY) > CARRIER_HZ:
+        raise measure.MeasureError(f"the band sweep holds no point at the carrier, {channel.FREQUENCY / 1e9:g} GHz")
+    inside = (frequency >= BAND[0] - EDGE_HZ) & (frequency <= BAND[1] + EDGE_HZ)
+    if numpy.count_nonzero(inside) < 2:
+        raise measure.MeasureError("the band sweep holds fewer than two points in the band")
+    curve_frequency, curve_s = (numpy.asarray(values) for values in (band if curve is None else curve))
+    if curve_frequency.ndim != 1 or curve_s.shape != (curve_frequency.size, 2, 2):
+        raise measure.MeasureError("the curve sweep needs a 2 by 2 S matrix at each frequency")
+    figures = {
+        "s21_db":       float(measure.db(s[centre, 1, 0])),
+        "s11_db":       measure.worst(measure.db(s[inside, 0, 0]), largest=True),
+        "s21_peak_ghz": measure.extreme_frequency(curve_frequency, measure.db(curve_s[:, 1, 0]), largest=True) / 1e9,
+        "s11_min_ghz":  measure.extreme_frequency(curve_frequency, measure.db(curve_s[:, 0, 0]), largest=False) / 1e9,
+    }
+    for name, value in figures.items():
+        report(name, value)
+    return figures
+
+
 def stage_gains(session):
     """Voltage gain of each stage at the carrier, port 1 driven."""
     session.command("alter vport1 acmag=1")
@@ -120,6 +151,12 @@ def operating_point(session, corner, suffix=""):
     report(f"shunt_depth_v{suffix}", session.scalar(f"{channel.shunt_threshold(corner)} - v(xdut.vg_shunt)"))
     report(f"shunt_gds_us{suffix}", 1e6 * session.scalar(channel.shunt_parameter(corner, "gds")), "%.6f")
     report(f"vctl_minus_vref_mv{suffix}", 1e3 * session.scalar("v(xdut.vctl) - v(xdut.vref)"))
+
+
+def shunt_overdrive(session, corner):
+    """Msh's gate less its threshold, from an operating point of the state that the session holds."""
+    session.command("op")
+    return session.scalar(f"v(xdut.vg_shunt) - {channel.shunt_threshold(corner)}")
 
 
 def node(session, name):

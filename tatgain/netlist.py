@@ -137,3 +137,15 @@ def width(device):
         return float(device.params["w"])
     except (KeyError, ValueError) as error:
         raise NetlistError(f"{device.path} has no plain width") from error
+
+
+def replace_device(text, cell, name, lines):
+    """The netlist with one device of a subcircuit, its continuation lines too, replaced by other lines."""
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if found is None:
+        raise NetlistError(f"the netlist defines no subcircuit {cell}")
+    body, count = re.subn(rf"^{re.escape(name)}[ \t].*(?:\n\+.*)*", lambda _: "\n".join(lines), found[0],
+                          flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise NetlistError(f"{cell} holds {count} devices named {name}, where exactly one was expected")
+    return text[:found.start()] + body + text[found.end():]

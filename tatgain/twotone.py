@@ -179,7 +179,7 @@ def compression_db(first, second):
 
 @dataclass(frozen=True)
 class Reading:
-    """IIP3 of one state from two tone levels, read at the lower level on its worse side."""
+    """IIP3 of one state from two tone levels, on the worse side of the level that it is read at."""
     iip3_dbm: float
     side: str
     level_dbm: float
@@ -198,14 +198,19 @@ class Reading:
         return abs(self.slope - IM3_SLOPE) > SLOPE_TOLERANCE
 
 
-def reading(first, second):
-    """The reading of two Intermodulation results of one state, in either order."""
+def reading(first, second, worse_level=False):
+    """The reading of two Intermodulation results of one state, in either order.
+
+    It is read at the lower level, or with worse_level at the level whose intercept is lower
+    (the lower level on a tie).
+    """
     if first.input_dbm > second.input_dbm:
         first, second = second, first
     slopes = [slope(first.input_dbm, getattr(first, f"im3_{side}_dbm"),
                     second.input_dbm, getattr(second, f"im3_{side}_dbm")) for side in ("low", "high")]
-    side, value = first.worst
-    return Reading(value, side, first.input_dbm, *slopes)
+    level = second if worse_level and second.worst[1] < first.worst[1] else first
+    side, value = level.worst
+    return Reading(value, side, level.input_dbm, *slopes)
 
 
 # ----------------------------------------------------------------------------
@@ -222,8 +227,11 @@ def reading(first, second):
 # -57 dBm read 6 dB high, and at -45 dBm it moved 0.9 dB from reltol 1e-4 to
 # 1e-5. At 80 points the same change moved IM3 at the bench's powers at tt by
 # 0.23 dB at most.
+# The -20 dBm state is read at the worse of its two levels, because IM3 that
+# cancels at one power gives no intercept there.
 TONES       = Tones(2.435e9, 2.44e9)
 LEVELS_DBM  = {"high": (-45.0, -39.0), "low": (-32.0, -26.0)}
+WORSE_LEVEL = {"high": False, "low": True}
 SETTLE      = 200e-9
 STOP        = SETTLE + 1 / TONES.base
 TIME_STEP   = 1 / (80 * TONES.high)
@@ -282,7 +290,7 @@ def two_tones(session, state, power_dbm, prefix=""):
 def state_reading(session, state, prefix=""):
     """Both levels of one state, and its figures."""
     runs = [two_tones(session, state, power, prefix) for power in LEVELS_DBM[state]]
-    found = reading(runs[0].result, runs[1].result)
+    found = reading(runs[0].result, runs[1].result, WORSE_LEVEL[state])
     bench.report(f"{prefix}iip3_{state}_dbm", found.iip3_dbm)
     bench.report(f"{prefix}im3_slope_{state}", found.slope)
     bench.report(f"{prefix}im3_slope_{state}_missed", int(found.slope_missed), "%d")
@@ -298,14 +306,26 @@ def state_reading(session, state, prefix=""):
     return runs, found
 
 
-def both_states(session, rest, settled, prefix=""):
-    """Low gain held where the step settled the loop, then high gain held at rest.
+def hold_state(session, state, rest, settled=None):
+    """One gain state held with no RF: high gain at the loop's rest, low gain where the step settled it.
 
     rest holds the filter and replica voltages with no signal, settled is a step.Step.
     """
-    step.require_settled(settled)
-    step.hold(session, settled)
-    low = state_reading(session, "low", prefix)
-    step.hold_at(session, *rest)
-    high = state_reading(session, "high", prefix)
-    return {"high": high, "low": low}
+    if state == "high":
+        step.hold_at(session, *rest)
+    elif state == "low":
+        if settled is None:
+            raise MeasureError("the low-gain state is held where the -20 dBm step settles, and no step was run")
+        step.require_settled(settled)
+        step.hold(session, settled)
+    else:
+        raise MeasureError(f"there is no gain state {state!r}, only high and low")
+
+
+def both_states(session, rest, settled, prefix=""):
+    """Low gain held where the step settled the loop, then high gain held at rest."""
+    found = {}
+    for state in ("low", "high"):
+        hold_state(session, state, rest, settled)
+        found[state] = state_reading(session, state, prefix)
+    return found

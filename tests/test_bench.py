@@ -3,6 +3,7 @@
 # ============================================================================
 
 import re
+from types import SimpleNamespace
 
 import numpy
 import pytest
@@ -79,3 +80,84 @@ def test_stage_gains_with_a_dead_stage_fails():
     transfers = {"vport1": {"rf_in": 0.5, "xdut.d1": 0.0, "rf_out": 4.0}, "vport2": {}}
     with pytest.raises(MeasureError):
         bench.stage_gains(LinearChannel(transfers))
+
+
+# ----------------------------------------------------------------------------
+# Band figures
+# ----------------------------------------------------------------------------
+
+def sweep(start, stop, points, s21_peak=2.455e9, s11_dip=2.43e9):
+    """S of a channel whose S21 in dB is a parabola peaking at 20 dB and S11 one dipping to -20 dB."""
+    frequency = numpy.linspace(start, stop, points)
+    s = numpy.zeros((points, 2, 2), dtype=complex)
+    s[:, 1, 0] = 10 ** ((20 - ((frequency - s21_peak) / 0.1e9) ** 2) / 20) * numpy.exp(-1j * frequency / 1e9)
+    s[:, 0, 0] = 10 ** ((-20 + ((frequency - s11_dip) / 0.05e9) ** 2) / 20)
+    s[:, 0, 1] = s[:, 1, 1] = 0.1
+    return frequency, s
+
+
+def test_band_figures_known_answer(capsys):
+    figures = bench.band_figures(sweep(2.40e9, 2.48e9, 17), sweep(2.0e9, 2.9e9, 91))
+    assert figures["s21_db"] == pytest.approx(20 - 0.15 ** 2, abs=1e-9)
+    # the worst S11 of the band is at its far edge, 0.05 GHz from the dip
+    assert figures["s11_db"] == pytest.approx(-19.0, abs=1e-9)
+    assert figures["s21_peak_ghz"] == pytest.approx(2.455, abs=1e-6)
+    assert figures["s11_min_ghz"] == pytest.approx(2.43, abs=1e-6)
+    assert reported(capsys) == pytest.approx(figures)
+
+
+@pytest.mark.parametrize("dip, worst", [(2.43e9, -19.0), (2.455e9, -18.79)])
+def test_band_figures_take_the_worst_edge_of_one_sweep(dip, worst, capsys):
+    # one wide sweep, as the variant tool takes it, whose S11 beyond the band is worse and left out
+    frequency, s = sweep(2.0e9, 2.9e9, 91, s11_dip=dip)
+    figures = bench.band_figures((frequency, s))
+    edges = [-20 + ((edge - dip) / 0.05e9) ** 2 for edge in bench.BAND]
+    assert figures["s11_db"] == pytest.approx(max(edges), abs=1e-9)
+    assert figures["s11_db"] == pytest.approx(worst, abs=1e-9)
+    assert figures["s11_min_ghz"] == pytest.approx(dip / 1e9, abs=1e-6)
+
+
+def test_band_figures_of_garbled_sweeps_fail():
+    frequency, s = sweep(2.40e9, 2.48e9, 17)
+    with pytest.raises(MeasureError, match="carrier"):
+        bench.band_figures(sweep(2.40e9, 2.48e9, 16))
+    with pytest.raises(MeasureError, match="fewer than two"):
+        bench.band_figures(sweep(2.44e9, 3.44e9, 11))
+    with pytest.raises(MeasureError, match="2 by 2"):
+        bench.band_figures((frequency, s[:-1]))
+    broken = frequency.copy()
+    broken[3] = numpy.nan
+    with pytest.raises(MeasureError):
+        bench.band_figures((broken, s))
+    garbled = s.copy()
+    garbled[2, 0, 0] = numpy.nan
+    with pytest.raises(MeasureError):
+        bench.band_figures((frequency, garbled))
+
+
+# ----------------------------------------------------------------------------
+# Shunt overdrive
+# ----------------------------------------------------------------------------
+
+class Operating:
+    """An operating point that answers one expression, once an op has run."""
+
+    def __init__(self, values):
+        self.values, self.commands = values, []
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def scalar(self, expression):
+        if "op" not in self.commands:
+            raise AssertionError("read before an operating point")
+        return self.values[expression]
+
+
+def test_shunt_overdrive_is_gate_less_threshold():
+    corner = SimpleNamespace(cells=".subckt lna_core g vg_shunt vss\n"
+                                   "X12 vss vg_shunt drain vss sky130_fd_pr__nfet_01v8 w=100 l=0.15\n.ends\n")
+    threshold = "@m.xdut.xcore.x12.msky130_fd_pr__nfet_01v8[vth]"
+    session = Operating({f"v(xdut.vg_shunt) - {threshold}": 0.31})
+    assert bench.shunt_overdrive(session, corner) == pytest.approx(0.31)
+    assert session.commands == ["op"]

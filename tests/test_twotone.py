@@ -195,6 +195,41 @@ def test_reading_known_answer_in_either_order(name):
         assert found.slope_missed == expected["slope_missed"]
 
 
+@pytest.mark.parametrize("name", ["low_tt", "cancelled"])
+def test_worse_level_known_answer_in_either_order(name):
+    runs, expected = case(name)
+    for first, second in (runs, runs[::-1]):
+        found = twotone.reading(first, second, worse_level=True)
+        assert found.iip3_dbm == pytest.approx(expected["iip3_dbm"], abs=1e-3)
+        assert found.side == expected["side"]
+        assert found.level_dbm == expected["level_dbm"]
+        assert found.slope_low == pytest.approx(expected["slope_low"], abs=1e-4)
+        assert found.slope_high == pytest.approx(expected["slope_high"], abs=1e-4)
+        assert found.slope == pytest.approx(expected["slope"], abs=1e-4)
+        assert found.slope_missed == expected["slope_missed"]
+
+
+def test_cancellation_at_the_lower_level_is_no_intercept():
+    runs, _ = case("cancelled")
+    lower = twotone.reading(*runs)
+    assert (lower.level_dbm, lower.side, lower.iip3_dbm) == (-32.0, "high", pytest.approx(2.0, abs=1e-9))
+    worse = twotone.reading(*runs, worse_level=True)
+    assert (worse.level_dbm, worse.side, worse.iip3_dbm) == (-26.0, "low", pytest.approx(-1.0, abs=1e-9))
+    assert (worse.slope_low, worse.slope_high) == (lower.slope_low, lower.slope_high)
+
+
+def test_equal_levels_read_at_the_lower():
+    first = twotone.Intermodulation(-32.0, -26.0, -26.0, -90.0, -90.0)
+    second = twotone.Intermodulation(-26.0, -20.0, -20.0, -72.0, -72.0)
+    for pair in ((first, second), (second, first)):
+        found = twotone.reading(*pair, worse_level=True)
+        assert (found.level_dbm, found.iip3_dbm) == (-32.0, pytest.approx(0.0, abs=1e-9))
+
+
+def test_only_the_low_state_reads_its_worse_level():
+    assert twotone.WORSE_LEVEL == {"high": False, "low": True}
+
+
 def test_reading_takes_the_worse_side_of_the_lower_level():
     runs, _ = case("cubic")
     found = twotone.reading(*[swapped_sides(run) for run in runs])
@@ -241,6 +276,13 @@ def test_reading_of_one_level_twice_fails():
     runs, _ = case("cubic")
     with pytest.raises(MeasureError):
         twotone.reading(runs[0], runs[0])
+    with pytest.raises(MeasureError):
+        twotone.reading(runs[1], runs[1], worse_level=True)
+
+
+def test_garbled_higher_level_fails():
+    with pytest.raises(MeasureError, match="im3_low_dbm"):
+        case("low_garbled")
 
 
 # ----------------------------------------------------------------------------
@@ -249,8 +291,8 @@ def test_reading_of_one_level_twice_fails():
 # The stand-in answers the bench's commands with an ideal cubic channel, whose
 # gain follows the held filter voltage, so that the figures of both states can
 # be checked against their exact values.
-HIGH = {"gain": 20.0, "cubic": -400.0}
-LOW = {"gain": 2.0, "cubic": -2.0}
+HIGH = {"gain": 20.0, "cubic": -40000.0}
+LOW = {"gain": 2.0, "cubic": -200.0}
 REST_FILTER, SETTLED_FILTER = 0.29, 0.33
 
 
@@ -299,21 +341,51 @@ def test_both_states_on_a_cubic_channel(capsys):
     states = twotone.both_states(session, (REST_FILTER, 0.29), settled, prefix="check_")
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
 
+    # compression lowers the intercept at the higher level of both states, but only
+    # the low state is read there
+    levels = {"high": -45.0, "low": -26.0}
+    for state, circuit in (("high", HIGH), ("low", LOW)):
+        exact = [exact_iip3(circuit, level) for level in twotone.LEVELS_DBM[state]]
+        assert exact[1] < exact[0] - 0.1
+
     assert session.trans == [SETTLED_FILTER, SETTLED_FILTER, REST_FILTER, REST_FILTER]
     for state, circuit in (("high", HIGH), ("low", LOW)):
         runs, found = states[state]
-        level = twotone.LEVELS_DBM[state][0]
         assert [run.result.input_dbm for run in runs] == list(twotone.LEVELS_DBM[state])
-        assert found.level_dbm == level
-        assert found.iip3_dbm == pytest.approx(exact_iip3(circuit, level), abs=0.02)
+        assert found.level_dbm == levels[state]
+        assert found.iip3_dbm == pytest.approx(exact_iip3(circuit, levels[state]), abs=0.02)
         assert found.slope == pytest.approx(3.0, abs=0.01)
         assert float(figures[f"check_iip3_{state}_dbm"]) == pytest.approx(found.iip3_dbm, abs=1e-4)
         assert figures[f"check_im3_slope_{state}_missed"] == "0"
-        assert float(figures[f"check_iip3_{state}_level_dbm"]) == level
+        assert float(figures[f"check_iip3_{state}_level_dbm"]) == levels[state]
 
-    # small-signal intercepts, sqrt(4/3 gain/|cubic|) across the matched input
-    assert states["high"][1].iip3_dbm == pytest.approx(dbm(math.sqrt(4 / 3 * 20 / 400)), abs=0.05)
-    assert states["low"][1].iip3_dbm == pytest.approx(dbm(math.sqrt(4 / 3 * 2 / 2)), abs=0.05)
+    # near the small-signal intercepts, sqrt(4/3 gain/|cubic|) across the matched input
+    assert states["high"][1].iip3_dbm == pytest.approx(dbm(math.sqrt(4 / 3 * 20 / 40000)), abs=0.15)
+    assert states["low"][1].iip3_dbm == pytest.approx(dbm(math.sqrt(4 / 3 * 2 / 200)), abs=0.4)
+
+
+@pytest.mark.parametrize("state, filter_volts", [("high", REST_FILTER), ("low", SETTLED_FILTER)])
+def test_hold_state_holds_each_state(state, filter_volts):
+    session = StandIn()
+    session.params.update(rf_amp=0.1, step_amp=0.2)
+    settled = SimpleNamespace(settled=True, drift=0.0, weak_drift=0.0, settled_filter=SETTLED_FILTER,
+                              settled_replica=0.31)
+    twotone.hold_state(session, state, (REST_FILTER, 0.29), settled)
+    assert session.params["vfilt"] == pytest.approx(filter_volts)
+    assert session.params["vreplica"] == pytest.approx(0.29 if state == "high" else 0.31)
+    assert session.params["rhold"] == pytest.approx(1e-3)
+    assert session.params["rf_amp"] == session.params["step_amp"] == 0
+
+
+def test_hold_state_refuses_a_missing_step_or_state():
+    with pytest.raises(MeasureError, match="no step"):
+        twotone.hold_state(StandIn(), "low", (REST_FILTER, 0.29))
+    with pytest.raises(MeasureError, match="no gain state"):
+        twotone.hold_state(StandIn(), "medium", (REST_FILTER, 0.29))
+    settled = SimpleNamespace(settled=False, drift=0.0, weak_drift=4e-3, settled_filter=SETTLED_FILTER,
+                              settled_replica=0.29)
+    with pytest.raises(MeasureError, match="-50 dBm"):
+        twotone.hold_state(StandIn(), "low", (REST_FILTER, 0.29), settled)
 
 
 def test_unsettled_step_is_refused():

@@ -300,9 +300,9 @@ def intercept(runs, run):
         raise ValueError(f"{runs}: no run of the twotone benches")
     lines = [f"The intercepts below come from ``{run}``. Two equal tones 5 MHz apart at 2.435 and 2.44 GHz "
              "drive the whole channel on transistors after trim, at two levels 6 dB apart in each state. "
-             "IIP3 is read at the lower level, on the worse of the two IM3 products, and the slope is the "
-             "rise of that product per dB of input between the two levels. The model's figure is read at "
-             "the same level.", ""]
+             "IIP3 is read on the worse of the two IM3 products, in high gain at the lower level and in the "
+             "-20 dBm state at the level of the lower intercept, and the slope is the rise of that product "
+             "per dB of input between the two levels. The model's figure is read at the lower level.", ""]
     lines += list_table(["Corner", "State", "Tone level (dBm)", "IIP3 (dBm)", "IM3 slope (dB/dB)",
                          "Model IIP3 (dBm)"], entries, [10, 24, 10, 10, 10, 10])
     if missed:

@@ -20,8 +20,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy
-
 from tatgain import bench, channel, measure, step, twotone
 from tatgain.ngspice import Session
 
@@ -128,13 +126,7 @@ def main(argv=None):
                                  + corner.vddlna * session.scalar("i(vsupply_lna)")))
     rest = session.scalar(f"v({channel.FILTER})"), session.scalar(f"v({channel.REPLICA})")
 
-    frequency, s = bench.two_port(session, "lin 91 2.0e9 2.9e9")
-    centre = int(numpy.argmin(numpy.abs(frequency - channel.FREQUENCY)))
-    band = (frequency >= bench.BAND[0] - 1) & (frequency <= bench.BAND[1] + 1)
-    bench.report("s21_db", float(measure.db(s[centre, 1, 0])))
-    bench.report("s11_db", measure.worst(measure.db(s[band, 0, 0]), largest=True))
-    bench.report("s21_peak_ghz", measure.extreme_frequency(frequency, measure.db(s[:, 1, 0]), largest=True) / 1e9)
-    bench.report("s11_min_ghz", measure.extreme_frequency(frequency, measure.db(s[:, 0, 0]), largest=False) / 1e9)
+    bench.band_figures(bench.two_port(session, "lin 91 2.0e9 2.9e9"))
     bench.stage_gains(session)
     session.command(f"noise v(rf_out) vport1 lin 1 {channel.FREQUENCY} {channel.FREQUENCY}")
     bench.report("nf_db", float(measure.noise_figure_db(session.noise_spectrum())[0]))
@@ -150,13 +142,13 @@ def main(argv=None):
         bench.set_params(session, rhold=1e12)
     if arguments.low:
         settled = step.run(session)
-        step.require_settled(settled)
+        twotone.hold_state(session, "low", rest, settled)
         bench.report("settle_us", settled.settle_us)
         bench.report("gain_settled_strong_db", settled.final_db)
-        step.hold(session, settled)
+        bench.report("shunt_overdrive_v", bench.shunt_overdrive(session, corner))
         twotone.state_reading(session, "low")
     if arguments.two:
-        step.hold_at(session, *rest)
+        twotone.hold_state(session, "high", rest)
         twotone.state_reading(session, "high")
     return 0
 
