@@ -196,3 +196,24 @@ def test_a_form_in_the_drawn_state_passes(vg_shunt, iq_ma):
 def test_a_form_that_moved_the_state_fails(vg_shunt, iq_ma):
     with pytest.raises(MeasureError, match="Msh's gate held"):
         breakdown.same_state("gate_held", HELD, vg_shunt, iq_ma)
+
+
+def test_each_form_changes_one_part():
+    channel = circuits()
+    held = breakdown.Held(breakdown.shunt_device(channel), breakdown.stage2_device(channel), bias(), bias(),
+                          0.8767, 7.06)
+    corner = SimpleNamespace(cells=CHANNEL)
+    forms = breakdown.variants(corner, held)
+    assert set(forms) == set(breakdown.FORMS) - {"drawn"}
+
+    cells, extra = forms["shunt_linear"]
+    assert extra == "" and "X12 " not in cells and "XM9 drain" in cells
+    assert "rlinear_x12 vss shunt_drain 402.5845" in cells
+
+    cells, extra = forms["stage2_linear"]
+    assert extra == "" and "XM9 drain" not in cells and "X12 vss" in cells
+    assert "glinear_xm9_gm drain net1 gate net1" in cells
+
+    cells, extra = forms["gate_held"]
+    assert cells == CHANNEL
+    assert extra == "vgate_held xdut.vg_shunt 0 dc 0.8767\n"
