@@ -122,7 +122,8 @@ crossings: venv netlists
 # Two-tone IIP3
 # ----------------------------------------------------------------------------
 # The sign-off runs the same bench at every corner. This target runs it at tt
-# in build/iip3 and writes doc/iip3.rst from its figures.
+# in build/iip3, with the held -20 dBm state in three more forms (about six
+# more minutes of CPU), and writes doc/iip3.rst from its figures.
 .PHONY: iip3
 
 iip3: venv netlists extract

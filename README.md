@@ -265,7 +265,7 @@ The commands below do all of the set-up and work, from a clone.
 | `signoff sim signoff/tatgain.toml model --corner tt` | the AGC model at one corner: block simulations, the model's figures and the step on transistors beside it |
 | `signoff sim signoff/tatgain.toml agcstart --corner tt --samples 20` | the AGC start on transistors over 20 fixed-seed mismatch samples |
 | `signoff sim signoff/tatgain.toml twotone_high twotone_low --corner tt` | the two-tone IIP3 of the whole channel in high gain and in the held -20 dBm state at one corner, as CI runs them at every corner |
-| `make iip3` | the same two-tone at tt, then doc/iip3.rst |
+| `make iip3` | the same two-tone at tt and the held -20 dBm state's IM3 taken apart (Msh linear, M3 linear, Msh's gate held), then doc/iip3.rst |
 | `PYTHONPATH=. python3 tools/variant.py --corner tt --sub 'CELL\|REGEX\|REPLACEMENT'` | a design tool outside sign-off: the channel at one corner with netlist substitutions, printing the sparam figures and, with `--sweep`, `--low` and `--two`, the held-control sweep, the step and both two-tone states |
 | `make datasheet RUN="..."` | the datasheet's tables (doc/datasheet.rst), the results table above and the curves (`make curves`) from a finished `signoff run` in build/signoff/tatgain, with RUN naming that run |
 | `.ci/run` | installs the packages, builds the netlists and the layout, runs the unit tests, both sign-offs and prints the open items |
