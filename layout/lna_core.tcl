@@ -792,7 +792,7 @@ lassign [cap_array $c23 1 2 $cbx [expr {$vss_hi + 1.6}] [rule cap_gap]] bx1 by1 
 port_label lsh m4 [expr {$bx1 + 3}] $bg1 [expr {$bx1 + 7}] $bg2
 
 # Msh beside Cblk, drain into the bottom plate, source down to the bus
-set shdev [mosfet sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 20 guard 1]
+set shdev [mosfet sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 5 guard 1]
 lassign [dict get $shdev bbox] hx1 hy1 hx2 hy2
 lassign [dict get $shdev pads] hpx1 hpy1 hpx2 hpy2
 set xsh [expr {$bx2 + 2.5 - $hx1}]

@@ -30,8 +30,8 @@ T {Cblk 2.1 pF, resonant with Lsh = 2 nH at 2.44 GHz} 190 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 -170 0 0 {name=R1 W=0.69 L=39 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 860 -170 0 0 {name=l1 lab=vss}
 T {Rdc 20 kohm, 100 times the on resistance of Msh, holds the drain at 0 V} 915 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=M1 W=100 L=0.15 nf=20 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=M1 W=25 L=0.15 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {Msh 20 x 5 um, about 18 dB off the first stage at a 1.2 V gate} 520 -125 0 0 0.2 0.2 {}
+T {Msh 5 x 5 um, 13 mS at 0.3 V or more overdrive in the -20 dBm state} 520 -125 0 0 0.2 0.2 {}
