@@ -23,7 +23,7 @@ Cout     rf_out  0       30f
 * Cells
 * ----------------------------------------------------------------------------
 Xdet     rf_out vctl vref ibias_det vdd 0 detector
-Xdrv     vctl vref i_adapt vg_shunt ibias_agc vdd 0 agc_driver
+Xdrv     vctl vref i_adapt vg_shunt ibias_agc vdd 0 i_adapt2 agc_driver
 
 * ----------------------------------------------------------------------------
 * Loads: wires as in the channel, the gain shunt, the bias block's input diode
@@ -35,6 +35,9 @@ Cadapt   i_adapt   0  15f
 Xshunt   0 vg_shunt 0 gain_shunt
 Xadapt   i_adapt i_adapt 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+Cadapt2  i_adapt2 0 15f
+Xadapt2  i_adapt2 i_adapt2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
 * ----------------------------------------------------------------------------
 * Rectified current into the hold node, the filter's input

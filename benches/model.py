@@ -452,6 +452,8 @@ bench.report("iip3_weak_dbm", model_iip3["high"])
 if "low" in model_iip3:
     bench.report("iip3_strong_dbm", model_iip3["low"])
     bench.report("iip3_rise_db", model_iip3["low"] - model_iip3["high"])
+if transistor_iip3:
+    bench.report("transistor_iip3_rise_db", transistor_iip3["low"] - transistor_iip3["high"])
 if transistors.settled:
     bench.report("settle_disagreement_pct",
                  100 * abs(model_settle - transistors.settle_us) / transistors.settle_us)

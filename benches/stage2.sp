@@ -8,6 +8,7 @@ Tatgain stage2 shunt-feedback loop gain
 .include ../netlist/ind_q10.spice
 
 .param vdd = 1.8
+.param iadapt2 = 0
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -23,7 +24,8 @@ Rsource source  d1      2k
 Xcoil   d1      vdd     ind_q10 l=5.8n
 Ctank   d1      0       0.15p
 
-Xstage  d1 fb out ibias vdd 0 stage2
+Xstage  d1 fb out ibias vdd 0 adapt stage2
+Iadapt  adapt   0       {iadapt2}
 
 Rload   out     0       50
 Cload   out     0       0.1p

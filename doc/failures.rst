@@ -409,3 +409,61 @@ change as its substitutions, and the commit it ran at.
        about 4 to 6 dB more OIP3 in the -20 dBm state, which the power row
        leaves only to a stage 2 that raises its current with the loop, and
        that change of the driver's ports gave 1.5 dB here.
+
+4. The -20 dBm state's intercept
+================================
+
+Each try below was run with ``tools/variant.py --low`` on the whole channel,
+trimmed, with the core's merged extraction and the named substitutions, on
+2026-12-24. The figures are the held -20 dBm state's IIP3 at -32 and at
+-26 dBm per tone, on the worse IM3 side. The breakdown of Tatgain two-tone
+IIP3, section 3, names the sources that the last rows work against.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - gain_shunt, Msh of 25 um
+     - Msh of 5 fingers (25 um) with R3 of 40 kohm worked at 0.57 V of
+       overdrive and raised the state to -0.70 and -0.11 dBm at tt, from
+       -5.86 and -3.16 dBm. High-gain S21 fell from 19.30 to 18.99 dB,
+       under the plan's 19 dB, because d1 lost most of Msh's drain
+       capacitance and its tank moved up to 2.51 GHz.
+     - Ld of 6.1 nH in place of 5.8 nH puts the S21 peak back at 2.47 GHz
+       and S21 at 19.32 dB.
+   * - agc_driver, i_adapt2 first cut
+     - The sink M28 was sized from a guess of the adaptive diode's current.
+       At 16 and 32 um it pulled M5's gate to 44 mV, so M6 and M7 ran
+       without limit, stage 2 took 9.2 mA and the state's IM3 rose only
+       0.2 dB per dB. An operating point of the held state put the diode
+       M24 at 22 uA.
+     - M28 sized against M24's measured current (M28 of 8 and then 16 um,
+       about 45 and 90 uA).
+   * - stage2, current alone
+     - A larger stage-2 current, from i_adapt2 or from a narrower M4 in
+       both states, made the -32 dBm figure worse (-0.89 to -2.82 dBm at
+       tt) while the -26 dBm figure rose to +3.6 dBm. With Msh replaced by
+       a linear resistor of its held conductance (42 ohm), stage 2 alone
+       gave -5.0 dBm, and IM3 at d1 fell from 54 to 61 dB under the
+       fundamental. Msh's IM3 and stage 2's were cancelling each other at
+       the lower level, so a more linear stage 2 uncovered Msh's.
+     - Both parts must be linear on their own. See the next two rows.
+   * - gain_shunt, Msh at L of 0.3 um
+     - Msh of 50 um at L of 0.3 um (the same W/L, R3 back at 20 kohm for
+       the gate pole) gave +0.41 dBm at tt but -4.12 dBm at ff_cold with a
+       slope of 1.25. IM3 at d1 at ff_cold stayed 54 dB under the
+       fundamental, so the longer channel did not make Msh linear.
+     - Not kept.
+   * - gain_shunt, Msh in series with a resistor
+     - With Msh of 50 um and 15 ohm in series with its drain the state gave
+       +4.71 and +3.69 dBm at ff_cold, but -1.22 dBm at -26 dBm at tt and
+       -2.19 dBm at ss_hot. At tt IM3 at M1's gate rose 3 dB per dB to
+       52 dB under the fundamental at -26 dBm, so the first stage now set
+       the upper level.
+     - Kept, with the first stage's adaptive output raised by half (M27 of
+       270 um, about 12 mA in M1 at -20 dBm) and M28 of 16 um. The state
+       then gives +0.94, +3.22, +1.38 and +3.14 dBm at tt, ss_hot, ss_cold
+       and ff_cold at the worse level.

@@ -152,6 +152,12 @@ def operating_point(session, corner, suffix=""):
     report(f"shunt_gds_us{suffix}", 1e6 * session.scalar(channel.shunt_parameter(corner, "gds")), "%.6f")
     report(f"vctl_minus_vref_mv{suffix}", 1e3 * session.scalar("v(xdut.vctl) - v(xdut.vref)"))
 
+    # stage 2's headroom, and the current that the state draws from both supplies
+    m3 = "@m.xdut.xstage2.xm3.msky130_fd_pr__nfet_01v8"
+    report(f"stage2_headroom_v{suffix}", session.scalar(f"{m3}[vds] - {m3}[vdsat]"))
+    report(f"stage2_current_ma{suffix}", 1e3 * session.scalar(f"{m3}[id]"))
+    report(f"supply_current_ma{suffix}", -1e3 * session.scalar("i(vsupply) + i(vsupply_lna)"))
+
 
 def shunt_overdrive(session, corner):
     """Msh's gate less its threshold, from an operating point of the state that the session holds."""

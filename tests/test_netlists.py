@@ -8,7 +8,7 @@ import pytest
 
 from tatgain.channel import CELLS, LEVELS, ROOT
 
-KIT_DEVICES = {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "res_high_po", "cap_mim_m3_1"}
+KIT_DEVICES = {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "res_high_po", "res_generic_po", "cap_mim_m3_1"}
 JUNCTIONS = ("ad=", "as=", "pd=", "ps=")
 
 

@@ -9,7 +9,7 @@ agc_driver.sch   AGC control to shunt gate and bias current
 ============================================================} 0 -1800 0 0 0.4 0.4 {}
 T {The threshold current makes the no-signal output zero. R5 then holds vg_shunt at ground, over 0.6 V under the threshold
 of Msh, so that Msh adds no intermodulation at rest; about 3 uA of output lifts the gate to M21 and R3, which shape the
-shunt's control as before. The copy into i_adapt starts later than the shunt.} 0 -1700 0 0 0.25 0.25 {}
+shunt's control as before. The copies into i_adapt (first stage) and i_adapt2 (stage 2) start later than the shunt.} 0 -1700 0 0 0.25 0.25 {}
 N 200 -310 200 -160 {}
 N 200 -340 160 -340 {}
 N 40 -420 200 -420 {}
@@ -202,6 +202,7 @@ N 1600 -160 2000 -160 {}
 N 2000 -160 2080 -160 {}
 N 2080 -160 2240 -160 {}
 N 2240 -160 2440 -160 {}
+N 2440 -160 2760 -160 {}
 N 360 -1140 520 -1140 {}
 N 520 -1140 680 -1140 {}
 N 680 -1140 880 -1140 {}
@@ -210,6 +211,12 @@ N 240 -260 320 -260 {}
 N 320 -260 980 -260 {}
 N 980 -260 1560 -260 {}
 N 1560 -260 2040 -260 {}
+N 2340 -420 2720 -420 {}
+N 2720 -420 2720 -340 {}
+N 2760 -310 2760 -160 {}
+N 2760 -340 2800 -340 {}
+N 2760 -370 2760 -560 {}
+N 2760 -560 2900 -560 {}
 C {ipin.sym} 420 -880 0 0 {name=p1 lab=vctl}
 C {ipin.sym} 420 -760 0 0 {name=p2 lab=vref}
 C {opin.sym} 2680 -1000 0 0 {name=p3 lab=i_adapt}
@@ -433,10 +440,19 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2400 -1220 0 0 {name=l40 lab=vdd}
 T {adapt output
 diode} 2460 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 -1220 0 0 {name=M27 W=180 L=0.5 nf=36 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2580 -1220 0 0 {name=M27 W=270 L=0.5 nf=54 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2640 -1220 0 1 {name=l41 lab=vdd}
-T {x6, 500 uA into a
-pin at 0.8 to 1 V} 2620 -1170 0 0 0.2 0.2 {}
+T {x9 into a pin at 0.8 to 1 V:
+M1 near 12 mA at -20 dBm,
+where its IM3 no longer limits} 2620 -1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 -340 0 0 {name=M28 W=16 L=0.5 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2800 -340 0 1 {name=l42 lab=vss}
+T {x4, about 70 uA out of
+stage 2 at -20 dBm} 2780 -300 0 0 0.2 0.2 {}
+C {opin.sym} 2900 -560 0 0 {name=p8 lab=i_adapt2}

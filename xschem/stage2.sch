@@ -8,9 +8,15 @@ T {============================================================
 stage2.sch   Shunt-feedback common-source second stage
 ============================================================} 0 -1000 0 0 0.4 0.4 {}
 T {Iq 4.0 mA from 53 uA on ibias through a 75 to 1 mirror. Stage 2 sets the high-gain intercept, and the channel has gain to spare,
-so Rs trades stage 2's gain for linearity: IIP3 is stage 2's OIP3 (about +6 dBm at 4 mA) less the whole S21.} 0 -900 0 0 0.25 0.25 {}
-N 40 -760 820 -760 {}
+so Rs trades stage 2's gain for linearity: IIP3 is stage 2's OIP3 (about +6 dBm at 4 mA) less the whole S21.
+In the -20 dBm state the driver sinks i_adapt2 from M5. M6 adds that current to M4, so M3 gains 75 times it, and M7 supplies
+the same 75 times into the drain, so RL's drop and M3's headroom stay as at rest. With no signal M5 to M7 carry no current.} 0 -900 0 0 0.25 0.25 {}
+N 40 -760 160 -760 {}
+N 160 -760 320 -760 {}
+N 320 -760 760 -760 {}
+N 760 -760 820 -760 {}
 N 820 -760 980 -760 {}
+N 980 -760 1080 -760 {}
 N 820 -760 820 -690 {}
 N 980 -760 980 -690 {}
 N 800 -660 780 -660 {}
@@ -18,7 +24,8 @@ N 960 -660 940 -660 {}
 N 820 -630 820 -560 {}
 N 980 -630 980 -560 {}
 N 820 -560 980 -560 {}
-N 980 -560 1110 -560 {}
+N 980 -560 1080 -560 {}
+N 1080 -560 1110 -560 {}
 N 1170 -560 1300 -560 {}
 N 650 -560 820 -560 {}
 N 620 -540 620 -520 {}
@@ -48,6 +55,27 @@ N 320 -140 320 -120 {}
 N 300 -170 280 -170 {}
 N 40 -120 320 -120 {}
 N 320 -120 820 -120 {}
+N 160 -710 160 -760 {}
+N 160 -680 200 -680 {}
+N 120 -680 120 -620 {}
+N 160 -650 160 -620 {}
+N 40 -620 120 -620 {}
+N 120 -620 160 -620 {}
+N 160 -620 260 -620 {}
+N 260 -620 260 -680 {}
+N 260 -680 280 -680 {}
+N 320 -710 320 -760 {}
+N 320 -680 360 -680 {}
+N 320 -650 320 -320 {}
+N 260 -620 700 -620 {}
+N 660 -650 680 -650 {}
+N 700 -680 700 -700 {}
+N 700 -700 760 -700 {}
+N 760 -700 1040 -700 {}
+N 1040 -700 1040 -680 {}
+N 1080 -710 1080 -760 {}
+N 1080 -680 1120 -680 {}
+N 1080 -650 1080 -560 {}
 C {ipin.sym} 40 -440 0 0 {name=p1 lab=in}
 C {iopin.sym} 40 -560 0 1 {name=p2 lab=fb}
 C {opin.sym} 1300 -560 0 0 {name=p3 lab=out}
@@ -96,3 +124,29 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -560 1 0 {name=C1 model=cap_mim_m3_1 W=32 
 T {Cf 2 pF, 33 ohm at 2.44 GHz} 170 -590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -560 3 0 {name=C3 model=cap_mim_m3_1 W=90 L=90 MF=1 spiceprefix=X}
 T {Co 16 pF, 4 ohm into 50 ohm} 1185 -590 0 0 0.2 0.2 {}
+C {iopin.sym} 40 -620 0 1 {name=p7 lab=adapt}
+C {sky130_fd_pr/pfet_01v8.sym} 140 -680 0 0 {name=M5 W=2 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 200 -680 0 1 {name=l12 lab=vdd}
+T {i_adapt2 diode, unit} 60 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -680 0 0 {name=M6 W=2 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 -680 0 1 {name=l13 lab=vdd}
+T {unit into M4} 340 -645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -650 0 0 {name=R7 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 660 -650 0 0 {name=l14 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -730 0 0 {name=C4 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+T {R7 10 kohm, C4 1 pF: M7's gate held
+at RF against its Cgd, pole near 16 MHz} 560 -830 0 0 0.2 0.2 {}
+C {lab_wire.sym} 900 -700 0 0 {name=l15 lab=adapt_rf}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 -680 0 0 {name=M7 W=150 L=0.5 nf=30 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -680 0 1 {name=l16 lab=vdd}
+T {75 units, the current
+M3 adds, kept off RL} 1130 -730 0 0 0.2 0.2 {}

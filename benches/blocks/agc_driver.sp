@@ -29,7 +29,7 @@ Rload    rf   0   50
 * Cells
 * ----------------------------------------------------------------------------
 Xdet     rf vctl vref ibias_det vdd 0 detector
-Xdrv     vctl vref i_adapt vg_shunt ibias_agc vdd 0 agc_driver
+Xdrv     vctl vref i_adapt vg_shunt ibias_agc vdd 0 i_adapt2 agc_driver
 
 * ----------------------------------------------------------------------------
 * Loads: the gain shunt with its wire, and the bias block's input diode
@@ -39,6 +39,9 @@ Cwire    vg_shunt 0 20f
 Vadapt   i_adapt adapt_load 0
 Xadapt   adapt_load adapt_load 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+Cadapt2  i_adapt2 0 15f
+Xadapt2  i_adapt2 i_adapt2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
 * ----------------------------------------------------------------------------
 * Small-signal probes, idle until the pole runs

@@ -5,6 +5,7 @@ Tatgain stage2 block bench
 
 
 .param iscale = 1
+.param iadapt2 = 0
 .param freq   = 2.44g
 
 * ----------------------------------------------------------------------------
@@ -25,7 +26,8 @@ Xcoil   d1      vdd     ind_q10 l=3n
 Ctank   d1      0       0.15p
 Vsense  d1      x       0
 
-Xstage  x x out ibias vdd 0 stage2
+Xstage  x x out ibias vdd 0 adapt stage2
+Iadapt  adapt   0       {iadapt2}
 
 * 50 ohm pin and detector
 Rload   out     0       50
@@ -38,7 +40,8 @@ Vddn    vddn    0       {vdd}
 Ibiasn  0       ibiasn  {50u*iscale}
 Vnoise  nsource 0       dc 0 ac 1
 Rnoise  nsource xn      180
-Xnoise  xn xn outn ibiasn vddn 0 stage2
+Xnoise  xn xn outn ibiasn vddn 0 adaptn stage2
+Iadaptn adaptn  0       {iadapt2}
 Rloadn  outn    0       50
 Cloadn  outn    0       0.1p
 
@@ -55,7 +58,8 @@ Xcoill   d1l      vddl     ind_q10 l=5.8n
 Ctankl   d1l      0        0.15p
 Vprobe   d1l      fbl      dc 0 ac 0
 Iprobe   0        d1l      dc 0 ac 0
-Xloop    d1l fbl outl ibiasl vddl 0 stage2
+Xloop    d1l fbl outl ibiasl vddl 0 adaptl stage2
+Iadaptl  adaptl   0        {iadapt2}
 Rloadl   outl     0        50
 Cloadl   outl     0        0.1p
 
