@@ -464,6 +464,21 @@ IIP3, section 3, names the sources that the last rows work against.
        52 dB under the fundamental at -26 dBm, so the first stage now set
        the upper level.
      - Kept, with the first stage's adaptive output raised by half (M27 of
-       270 um, about 12 mA in M1 at -20 dBm) and M28 of 16 um. The state
-       then gives +0.94, +3.22, +1.38 and +3.14 dBm at tt, ss_hot, ss_cold
-       and ff_cold at the worse level.
+       270 um, about 12 mA in M1 at -20 dBm) and M28 of 16 um. The tool
+       then gave +0.94 dBm at tt at the worse level.
+   * - agc_driver, first stage's current at ss_hot
+     - ``tools/variant.py`` runs the corners with typical resistors and
+       capacitors. ``signoff sim`` of twotone_low at ss_hot, with the high
+       ones, gave -0.76 dBm at -26 dBm per tone, where M1 drew 10.5 mA.
+     - M27 of 360 um (twelve times the output diode) and M28 of 24 um. With
+       a 1.6 us step (next row) ``signoff sim`` of twotone_low gave +0.38,
+       +2.21, +2.02 and +2.06 dBm at tt, ss_hot, ss_cold and ff_cold, with
+       13.5 mA in M1 and 8.8 mA in M3 at tt.
+   * - closedloop and twotone_low, settled state at ss_cold
+     - With the first stage's adaptive output raised the -20 dBm state
+       settles with a slow mode of about 0.4 us at ss_cold. At the end of
+       the 1.2 us step the filter still moved 1.02 mV over the last 200 ns
+       against the 1 mV bound, so both benches stopped. A 1.8 us step gave
+       0.25 mV (``signoff sim`` of closedloop at ss_cold, 2026-12-24).
+     - The step runs 1.6 us after the tone rises. The 1-dB settling is
+       unchanged (0.19 to 0.24 us).

@@ -12,7 +12,7 @@ from tatgain import bench, channel, measure
 WEAK_DBM, STRONG_DBM = -50.0, -20.0
 PERIOD = 1 / channel.FREQUENCY
 WEAK_RUN = round(800e-9 / PERIOD) * PERIOD
-STEP_RUN = 1.2e-6
+STEP_RUN = 1.6e-6
 WINDOW = 50e-9
 DRIFT_SPAN = 200e-9
 DRIFT_LIMIT = 1e-3

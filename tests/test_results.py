@@ -40,7 +40,8 @@ def write_values(tmp_path, records):
 
 
 CLOSED_LOOP = ("gain_weak_db = 26.27\nfilter_weak_v = 0.2957\nfilter_drift_weak_mv = 0.2342\n"
-               "backoff_db = 19.69\nfilter_settled_strong_v = 0.3270\nfilter_drift_mv = 0.0060\nsettle_us = 0.3186\n")
+               "backoff_db = 19.69\nfilter_settled_strong_v = 0.3270\nfilter_drift_mv = 0.0060\nsettle_us = 0.3186\n"
+               "iq_strong_ma = 12.05\nstage2_current_ma_low = 8.437\nsupply_current_ma_low = 22.58\n")
 
 
 def write_runs(tmp_path, cores, closed_loop=CLOSED_LOOP):

@@ -45,7 +45,7 @@ def worse(first, second, spec):
 
 EXTRACTED = "* lna_core, extracted by"
 CLOSED_LOOP = ("gain_weak_db", "filter_weak_v", "filter_drift_weak_mv", "backoff_db", "filter_settled_strong_v",
-               "filter_drift_mv", "settle_us")
+               "filter_drift_mv", "settle_us", "iq_strong_ma", "stage2_current_ma_low", "supply_current_ma_low")
 
 # The model bench prints figures of its model, of the transistor sweeps that
 # feed it, and of the model held against the transistors.

@@ -440,19 +440,19 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2400 -1220 0 0 {name=l40 lab=vdd}
 T {adapt output
 diode} 2460 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 -1220 0 0 {name=M27 W=270 L=0.5 nf=54 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2580 -1220 0 0 {name=M27 W=360 L=0.5 nf=72 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2640 -1220 0 1 {name=l41 lab=vdd}
-T {x9 into a pin at 0.8 to 1 V:
-M1 near 12 mA at -20 dBm,
+T {x12 into a pin at 0.8 to 1 V:
+M1 near 13 mA at -20 dBm,
 where its IM3 no longer limits} 2620 -1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 -340 0 0 {name=M28 W=16 L=0.5 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2740 -340 0 0 {name=M28 W=24 L=0.5 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2800 -340 0 1 {name=l42 lab=vss}
-T {x4, about 70 uA out of
+T {x6, about 0.1 mA out of
 stage 2 at -20 dBm} 2780 -300 0 0 0.2 0.2 {}
 C {opin.sym} 2900 -560 0 0 {name=p8 lab=i_adapt2}
