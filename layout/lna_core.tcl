@@ -791,8 +791,8 @@ set cbx [expr {$vx2 + 3.0}]
 lassign [cap_array $c23 1 2 $cbx [expr {$vss_hi + 1.6}] [rule cap_gap]] bx1 by1 bx2 by2 bcentres bg1 bg2
 port_label lsh m4 [expr {$bx1 + 3}] $bg1 [expr {$bx1 + 7}] $bg2
 
-# Msh beside Cblk, drain into the bottom plate, source down to the bus
-set shdev [mosfet sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 5 guard 1]
+# Msh beside Cblk, source down to the bus
+set shdev [mosfet sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 10 guard 1]
 lassign [dict get $shdev bbox] hx1 hy1 hx2 hy2
 lassign [dict get $shdev pads] hpx1 hpy1 hpx2 hpy2
 set xsh [expr {$bx2 + 2.5 - $hx1}]
@@ -800,7 +800,6 @@ set ysh [expr {$vss_hi + 2.0 - $hy1}]
 place [dict get $shdev cell] $xsh $ysh
 lassign [finger_strips $shdev $xsh $ysh] hl hr hd1 hd2 hs1 hs2
 stack m2 m3 $hl [expr {$hd1 + 0.2}] $hr $hd2
-rect m3 [expr {$bx2 - 1.0}] [expr {$hd1 + 0.2}] $hr $hd2
 stack m2 m3 $hl $hs1 $hr [expr {$hs2 - 0.2}]
 rect m3 $hl $vss_lo $hr $hs1
 set hbar [expr {$xsh + $hx2 + 0.4}]
@@ -816,10 +815,30 @@ ring_jumper $gx2 $gy1 {*}[lrange $pieces 2 3]
 lassign [ring_side $shdev $xsh $ysh b] tx1 ty1 tx2 ty2
 stack m1 m3 $tx1 [expr {$ty1 - 0.7}] $tx2 [expr {$ty2 + 0.06}]
 
+# Rlin above Msh, its upper pad to the bottom plate and its lower pad down
+# to the drain, each on m3 as wide as the pad or the drain. The generator
+# puts each end's contact row 1.9 um out from the body, and that poly and
+# the contacts add resistance that the kit's model leaves out.
+set rlin_length 6.2
+set rldev [device sky130_fd_pr__res_generic_po w 20 l $rlin_length guard 0]
+lassign [dict get $rldev bbox] lx1 ly1 lx2 ly2
+lassign [dict get $rldev metal] lmx1 lmy1 lmx2 lmy2
+set xrl [expr {$bx2 + 2.5 - $lx1}]
+set yrl [expr {$ysh + $hy2 + 1.0 - $ly1}]
+place [dict get $rldev cell] $xrl $yrl
+set pad_lo [expr {$yrl + $rlin_length / 2 + 0.1}]
+set pad_hi [expr {$yrl + $lmy2}]
+stack m1 m3 [expr {$xrl + $lmx1}] $pad_lo [expr {$xrl + $lmx2}] $pad_hi
+rect m3 [expr {$bx2 - 1.0}] $pad_lo [expr {$xrl + $lmx1 + 1.0}] $pad_hi
+set pad_lo [expr {$yrl - $lmy2}]
+set pad_hi [expr {$yrl - $rlin_length / 2 - 0.1}]
+stack m1 m3 [expr {$xrl + $lmx1}] $pad_lo [expr {$xrl + $lmx2}] $pad_hi
+rect m3 $hl [expr {$hd1 + 0.2}] $hr $pad_hi
+
 # vss bus
 rect m3 $ring_l $vss_lo [expr {$hr + 0.5}] $vss_hi
 
-# Rdc along the bus, vss at the left end, the shunt drain at the right
+# Rdc along the bus, vss at the left end, Cblk's bottom plate at the right
 lassign [bus_resistor 39 [expr {$cvx + 2.0}] $yrow] rd_l rd_r
 stack m1 m3 $rd_l [expr {$yrow - $pw}] [expr {$rd_l + $pad_len}] [expr {$yrow + $pw}]
 rect m3 $rd_l $yrow [expr {$rd_l + $pad_len}] $vss_hi

@@ -51,8 +51,8 @@ Iinject  0 vg_shunt dc 0 ac 0
 
 * shunt threshold probe: diode-connected copy of Msh, read at 1 uA/um
 Vprobe   probe 0 0.6
-Xprobe   probe probe 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20
-+ ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
+Xprobe   probe probe 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=50 nf=10
++ ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0
 
 .ic v(vctl)={vstart}
 
@@ -77,7 +77,7 @@ set tags    = ( m40 m30 m22 m18 m14 m10 m5 0 )
 * Msh threshold from a sweep of the probe
 dc Vprobe 0.3 1.0 1m
 let iprobe = -i(Vprobe)
-meas dc vth_probe when iprobe=100e-6
+meas dc vth_probe when iprobe=50e-6
 set vth = "$&vth_probe"
 echo "vth_msh_v = $vth"
 

@@ -18,8 +18,8 @@ Btemp   temp_c    0  v=temper
 
 * threshold probe: diode-connected copy of Msh, read at 1 uA/um
 Vprobe  probe 0 0.6
-Xprobe  probe probe 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20
-+ ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
+Xprobe  probe probe 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=50 nf=10
++ ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0
 
 .control
 * the kit reads differently outside hsa mode and ngspice gives no warning
@@ -41,7 +41,7 @@ set states = ( rest on )
 * Msh threshold from a sweep of the probe
 dc Vprobe 0.3 1.0 1m
 let iprobe = -i(Vprobe)
-meas dc vth_probe when iprobe=100e-6
+meas dc vth_probe when iprobe=50e-6
 let rest_gate = vth_probe - 0.1
 echo "vth_msh_v = $&vth_probe"
 let temperature = v(temp_c)[0]
