@@ -193,8 +193,8 @@ fresh clone. The cases below were found and worked as follows.
        because the first-stage gate bias and the adaptive current were still
        moving.
      - serious
-     - The settled state is the end of one 1.2 us transient of the -50 to
-       -20 dBm step. The filter's drift over the last 200 ns is printed, and
+     - The settled state is the end of one transient of the -50 to -20 dBm
+       step, now 1.6 us long (Tatgain design failures, section 4). The filter's drift over the last 200 ns is printed, and
        more than 1 mV fails the run. The low state holds the filter and the
        replica at their settled values.
      - closedloop at every corner: filter_settled_strong_v, filter_drift_mv,
@@ -463,7 +463,86 @@ section 6. The cases and their results follow.
      - S21 peaks at 2.457 GHz and S11 is least at 2.425 GHz at tt. S11 is
        -13.4 dB at worst in the band at ss_hot.
 
-6. Run
+6. Review of the gain plan's channel
+====================================
+
+The channel signed off under the gain plan was read against its -20 dBm
+state (findings J1 to J6) and the plan for that state and the override
+(finding K1). The fix of J1 and K1 is the design of Tatgain architecture,
+section 14. The results come from the run named in section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - J1
+     - Msh of 100 um reached the state's conductance 0.1 to 0.2 V over its
+       threshold, so its channel resistance followed d1's swing, and the
+       -20 dBm state gave -5.86 dBm of IIP3 at tt and -7.48 dBm at ss_hot.
+     - serious
+     - Msh is 50 um in series with Rlin (15 ohm of poly), so the device
+       works at 0.36 to 0.42 V of overdrive and carries only part of d1's
+       swing. The first stage's adaptive output is twelve times the output
+       diode's current. The breakdown of Tatgain two-tone IIP3, section 3,
+       shows which part sets the state's IM3.
+     - project rows shunt_overdrive and iip3_low at every corner, at both
+       tone levels; the planted fault layout_shunt_width
+     - RESULT_J1
+   * - J2
+     - The stretch row iip3_rise read 6.55 dB at ss_hot.
+     - serious
+     - The fix of J1.
+     - model.iip3_rise_db at every corner, with the transistors' rise
+       printed beside it
+     - RESULT_J2
+   * - J3
+     - CI took 2108 s on eight cores, 978 s of it in the planted faults,
+       most of that the detector filter fault rerunning the model bench.
+     - serious
+     - The filter fault is caught by a new bench, filter, one AC run of the
+       detector and driver that reads the filter's time constant (row
+       filter_time_constant, at most 400 ns).
+     - CI's wall time
+     - RESULT_J3
+   * - J4
+     - The extraction comparison predated the gain plan.
+     - minor
+     - ``make extraction`` rerun on the redrawn core.
+     - pending rows extraction_s21 and extraction_backoff
+     - RESULT_J4
+   * - J5
+     - Holding a gain state was written three times, and the band figures
+       twice.
+     - minor
+     - ``twotone.hold_state`` holds either state for the twotone bench, the
+       model bench and the variant tool; ``bench.band_figures`` serves the
+       sparam bench and the variant tool.
+     - tests/test_twotone.py and tests/test_bench.py
+     - Both pass, and the sparam figures came out unchanged at tt.
+   * - J6
+     - The drawn core keeps estimated wire loads at its pins.
+     - minor
+     - Left for the rest drawn (Tatgain architecture, section 11).
+     - pending row J6_core_wire_loads
+     - Open.
+   * - K1
+     - Stage 2's added current through RL would leave M3 no headroom at
+       ss_hot and 1.71 V.
+     - serious
+     - i_adapt2 from the driver enters stage 2's M5. M6 adds it to M4, and
+       M7 supplies the 75 times larger increase of M3's current into the
+       drain, so RL carries what it carries at rest.
+     - project rows stage2_headroom and stage2_headroom_low at every corner
+       and over the reference's spread; stage2_pm_adapt
+     - RESULT_K1
+
+7. Run
 ======
 
 The results of sections 1 to 3 come from ``signoff run
