@@ -6,9 +6,9 @@ noise figure of 2.3 dB at typical, with the core simulated from its extracted
 layout. The gain plan spends the gain that the receiver does not need on
 intercept and power: about -13.5 dBm of high-gain IIP3 at 17.6 mW. When a nearby transmitter drives the output
 past about -20 dBm, an RF detector on the output closes a triode shunt on the first
-stage's load and then raises the input stage's bias, so the gain falls by more
-than 8 dB without any signal from baseband. This adaptive bias is the part of
-the design that sets it apart.
+stage's load and then raises the bias of both stages, so the gain falls by more
+than 8 dB without any signal from baseband while the intercept rises by about
+15 dB. This adaptive bias is the part of the design that sets it apart.
 
 ## 1. Block diagram
 
@@ -19,14 +19,17 @@ joined by two hand-written SPICE levels (`netlist/lna_core.spice` and
 ```
               Lg              lna_core                        stage2
 rf_in ───────LLL─── g ──┤ Cdc, M1, M2 ├── d1 ─────────── in ──┤ M3, Rf+Cf ├── out ── rf_out
-                        src│    vb│       │     │                                 │
-                           Ls     │       Ld    Lsh                               │
-                           │      │       │     │                                 │
-                          vss     │    vddlna  lsh ── Cblk ── Msh ── vss          │
-                                  │                            ▲ vg_shunt         │
-iref ── trim_mirror ── MB ◄───────┴── i_adapt ──── agc_driver ─┘◄─ vctl, vref ── detector ◄┘
+                        src│    vb│       │     │                                                  │
+                           Ls     │       Ld    Lsh                                                │
+                           │      │       │     │                                                  │
+                          vss     │    vddlna  lsh ── Cblk ── Rlin ── Msh ── vss                   │
+                                  │                                    ▲ vg_shunt                  │
+iref ── trim_mirror ── MB ◄───────┴── i_adapt ──── agc_driver ─────────┘◄─ vctl, vref ── detector ◄┘
           ▲ trim[4:0]
 ```
+
+The driver also sinks i_adapt2 from stage 2, which adds that current, 75 times
+larger, to M3's bias and to its drain.
 
 The coils Lg, Ls, Ld and Lsh are lumped models with a Q of 10 at 2.44 GHz
 (`netlist/ind_q10.spice`) and sit outside the IP.
@@ -143,7 +146,15 @@ lsh are labelled on metal 4. A metal-5 plane runs along the vss bus, and the
 sources of MB and Msh and four columns over the mirror array's rails are
 strapped up to it, so that every bias device returns to the RF ground beside
 M1, where the one vss pin sits. Every tap ring around the RF devices, Msh
-and the switches is tied to metal on all of its sides.
+and the switches is tied to metal on all of its sides. Msh is 10 fingers of
+5 um beside Cblk, and Rlin, a 20 by 6.2 um strip of generic poly, lies above
+it between Cblk's bottom plate and Msh's drain. The kit's model gives Rlin
+15 ohm. The kit's generator places each end's contact row 1.9 um from the
+body, and that poly with the contacts adds resistance that the model and the
+capacitance-only extraction leave out (Tatgain core extractions compared).
+
+The channel's benches also plant a fault in this layout: Msh drawn and
+netlisted back at 20 fingers, caught by the channel's row shunt_overdrive.
 
 The core has its own sign-off configuration, `signoff/lna_core.toml`, of kind
 analog: zero DRC errors in the KLayout and Magic decks, an LVS match against
