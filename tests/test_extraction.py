@@ -160,13 +160,50 @@ def test_fingers_join_on_shared_pieces():
         extraction.collapse_fingers(".subckt core a\n.ends\n")
 
 
+PATHS = (ROOT / "tests/cases/extraction_paths.spice").read_text()
+
+
 def test_paths_to_all_fingers():
-    paths = {path: (count, value) for path, count, value in
-             extraction.series_paths((ROOT / "tests/cases/extraction_paths.spice").read_text())}
+    paths = {path: (count, value) for path, count, value in extraction.series_paths(PATHS)}
     # 2 ohm, then two fingers of 100 ohm in parallel
     assert paths["M1 gate from Cdc"] == (2, pytest.approx(52))
-    assert paths["Msh drain from Cblk"] == (2, pytest.approx(2))
+    # both plates' 4 ohm in parallel, then 12 ohm
+    assert paths["Rlin from Cblk's plate"] == (None, pytest.approx(14))
+    # 48.2 ohm per square over 6.2 by 19.944 um
+    assert paths["Rlin, kit model (W 20, L 6.2 um)"] == (None, pytest.approx(14.984, abs=1e-3))
+    # 1 ohm, then 3 and 6 ohm in parallel
+    assert paths["Msh drain from Rlin"] == (2, pytest.approx(3))
     assert paths["Msh source to the vss pin"] == (2, pytest.approx(2.5))
+    assert paths["Cblk's plate to vss, less Msh"] == (None, pytest.approx(34.484, abs=1e-3))
+
+
+def test_rlin_either_way_round():
+    turned = PATHS.replace("X8 plate__t1 drain__t0", "X8 drain__t0 plate__t1")
+    paths = {path: value for path, _, value in extraction.series_paths(turned)}
+    assert paths["Rlin from Cblk's plate"] == pytest.approx(14)
+    assert paths["Msh drain from Rlin"] == pytest.approx(3)
+
+
+def test_poly_model():
+    assert extraction.poly_resistance(20, 6.2) == pytest.approx(14.984, abs=1e-3)
+    assert extraction.poly_resistance(2, 10) == pytest.approx(247.94, abs=1e-2)
+    with pytest.raises(extraction.ExtractionError):
+        extraction.poly_resistance(0.05, 1)
+
+
+@pytest.mark.parametrize("garbled", [
+    PATHS.replace(" w=20 l=6.2", " w=20"),
+    PATHS.replace(" w=20 l=6.2", " w=20 l=six"),
+    PATHS.replace("sky130_fd_pr__res_generic_po", "sky130_fd_pr__res_generic_m1"),
+    PATHS.replace("X8 plate__t1 drain__t0 sky130_fd_pr__res_generic_po w=20 l=6.2",
+                  "X8 plate__t1 drain__t0 sky130_fd_pr__res_generic_po w=20 l=6.2\n"
+                  "X9 plate__t1 drain__t0 sky130_fd_pr__res_generic_po w=20 l=6.2"),
+    PATHS.replace("R12 drain__t0 drain__n1 1\n", ""),
+    PATHS.replace("R11 plate__n1 plate__t1 12", "R11 plate__n1 plate__t1 twelve"),
+])
+def test_shunt_path_without_rlin_or_garbled_fails(garbled):
+    with pytest.raises(extraction.ExtractionError):
+        extraction.series_paths(garbled)
 
 
 def test_path_resistance_in_both_directions_and_without_path():

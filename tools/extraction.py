@@ -298,8 +298,49 @@ def net_resistance(text, starts, ends):
     return value
 
 
+# Rlin's body is a device of its own in the extraction, so the gain shunt's
+# path is read in legs on either side of it. The poly from the body out to
+# each end's contact row is wiring to Magic and falls in the legs, while the
+# kit's model counts the drawn body only. At tt the model is 48.2 ohm per
+# square over the width less its dw of 0.028 um at each edge, with no
+# temperature term at 27 C.
+POLY = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_generic_po\s+(.*)$", re.IGNORECASE)
+POLY_SHEET = 48.2
+POLY_DW = 0.028
+
+
+def poly_resistance(width, length):
+    """The kit's generic poly resistor at tt, W and L in um."""
+    if not (length > 0 and width > 2 * POLY_DW):
+        raise ExtractionError(f"a poly resistor of W {width:g} and L {length:g} um")
+    return POLY_SHEET * length / (width - 2 * POLY_DW)
+
+
+def poly_size(text, line):
+    values = dict(word.lower().partition("=")[::2] for word in text.split())
+    try:
+        return fingers.number(values["w"]), fingers.number(values["l"])
+    except (KeyError, ValueError) as error:
+        raise ExtractionError(f"a poly resistor without a numeric w and l: {line}") from error
+
+
+def shunt_resistor(lines, plate, drain):
+    """Rlin's terminal on the plate's net, its terminal on the drain's net, its W and L."""
+    plate_nets, drain_nets = {base(node) for node in plate}, {base(node) for node in drain}
+    found = []
+    for match in filter(None, map(POLY.match, lines)):
+        a, b, rest = match.groups()
+        if base(a) in drain_nets and base(b) in plate_nets:
+            a, b = b, a
+        if base(a) in plate_nets and base(b) in drain_nets:
+            found.append((a, b, *poly_size(rest, match[0])))
+    if len(found) != 1:
+        raise ExtractionError(f"{len(found)} generic poly resistors between Cblk's plate and Msh's drain, one expected")
+    return found[0]
+
+
 def series_paths(text):
-    """Rows of path, finger count and resistance for M1's gate and Msh's drain and source."""
+    """Rows of path, finger count and resistance for M1's gate and the gain shunt from Cblk to vss."""
     lines = re.sub(r"\n\+", " ", text).splitlines()
     devices = [match.groups()[1:5] for match in map(fingers.TRANSISTOR.match, lines) if match]
     plates = [match.groups() for match in map(MIM.match, lines) if match]
@@ -313,11 +354,15 @@ def series_paths(text):
     drain = {node for device in shunt for node in (device[0], device[2]) if base(node) != "vss"}
     cblk = {a if base(b) == "lsh" else b for a, b in plates if "lsh" in (base(a), base(b))} - {"lsh"}
     source = {node for device in shunt for node in (device[0], device[2]) if base(node) == "vss"}
-    return [
+    upper, lower, width, length = shunt_resistor(lines, cblk, drain)
+    rows = [
         ("M1 gate from Cdc", len(m1), net_resistance(text, cdc, gate)),
-        ("Msh drain from Cblk", len(shunt), net_resistance(text, cblk, drain)),
+        ("Rlin from Cblk's plate", None, net_resistance(text, cblk, {upper})),
+        (f"Rlin, kit model (W {width:g}, L {length:g} um)", None, poly_resistance(width, length)),
+        ("Msh drain from Rlin", len(shunt), net_resistance(text, {lower}, drain)),
         ("Msh source to the vss pin", len(shunt), net_resistance(text, {"vss"}, source)),
     ]
+    return rows + [("Cblk's plate to vss, less Msh", None, sum(row[2] for row in rows[1:]))]
 
 
 # ----------------------------------------------------------------------------
@@ -407,6 +452,13 @@ Msh's drain and source paths are mostly its diffusion contacts, 185 ohm
 each, one every 0.34 um along each diffusion column. The count grows only
 with the device's width, so they were left as drawn.
 
+Rlin's legs are mostly the poly from its body out to each end's contact
+row, which the device generator places 1.9 um out, and the row of poly
+contacts. Magic gives each end about 14 ohm, so the drawn shunt holds about
+28 ohm in series with Msh beside Rlin's 15 ohm model value. The
+capacitance-only core, which the channel benches simulate, holds the model
+value only.
+
 """
 
 
@@ -425,7 +477,8 @@ def document(rows, run, reduction, paths):
                else f"Outside their bounds: {', '.join(outside)}.")
     series = []
     for path, count_of_fingers, value in paths:
-        series += [f"   * - {path}", f"     - {count_of_fingers}", f"     - {value:.2f}"]
+        shown = "" if count_of_fingers is None else f" {count_of_fingers}"
+        series += [f"   * - {path}", f"     -{shown}", f"     - {value:.2f}"]
     return f""".. ============================================================================
 .. extraction.rst   Channel figures on the two core extractions
 .. ============================================================================
@@ -491,9 +544,12 @@ The figures of both extractions are listed below, with their difference
 ======================================
 
 The paths that carry the signal current are read from the resistance
-extraction before its fingers are joined. Each runs from a capacitor plate
-or the vss pin to the terminals of all the device's fingers, which are taken
-as one node. They are listed below.
+extraction before its fingers are joined. Each runs from a capacitor plate,
+a terminal of Rlin or the vss pin to the terminals of all the device's
+fingers, which are taken as one node. Rlin's body is a device of its own in
+the extraction, so the gain shunt's path is given in legs on either side of
+it, with the body at the kit's model at tt, 48.2 ohm per square over the
+width less 0.028 um at each edge. The paths are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -540,7 +596,8 @@ def main(argv=None):
         for row in rows:
             print(f"{row[0]:16s} {number(row[2]):>10s} {number(row[3]):>10s} {row[4]:+8.3f} {row[5]} {row[7]}")
         for path, count_of_fingers, value in paths:
-            print(f"{path:26s} {count_of_fingers:3d} fingers {value:8.2f} ohm")
+            shown = "" if count_of_fingers is None else f"{count_of_fingers} fingers"
+            print(f"{path:40s} {shown:>10s} {value:8.2f} ohm")
         return 1 if any(row[7] == "outside" for row in rows) else 0
     except (ExtractionError, OSError) as error:
         print(f"extraction: {error}", file=sys.stderr)
