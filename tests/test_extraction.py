@@ -67,9 +67,10 @@ def bench_runs(root, values):
 def test_comparison_in_both_orders(tmp_path):
     trim = "trim_code = 14\niq_ma = 5.000\niq_untrimmed_ma = 4.700\n"
     bench_runs(tmp_path / "c", {"trim": trim, "sparam": "s21_db = 26.0\nnf_db = 2.3\n",
-                                "closedloop": "backoff_db = 19.6\n"})
+                                "closedloop": "backoff_db = 19.6\ngain_weak_db = 26.0\ngain_strong_db = 6.4\n"})
     bench_runs(tmp_path / "rc", {"trim": "trim_code = 14\niq_ma = 5.100\niq_untrimmed_ma = 4.705\n",
-                                 "sparam": "s21_db = 25.6\nnf_db = 2.4\n", "closedloop": "backoff_db = 19.7\n"})
+                                 "sparam": "s21_db = 25.6\nnf_db = 2.4\n",
+                                 "closedloop": "backoff_db = 19.7\ngain_weak_db = 25.6\ngain_strong_db = 5.9\n"})
     rows = {row[0]: row for row in extraction.compare(extraction.bench_figures(tmp_path / "c"),
                                                       extraction.bench_figures(tmp_path / "rc"))}
     assert rows["Iq after trim"][4] == pytest.approx(2.0)
@@ -79,6 +80,8 @@ def test_comparison_in_both_orders(tmp_path):
     assert rows["Back-off"][4] == pytest.approx(0.1)
     assert rows["Back-off"][7] == "within"
     assert rows["NF"][7] == ""
+    assert rows["Gain at -20 dBm"][4] == pytest.approx(-0.5)
+    assert rows["Gain at -20 dBm"][7] == ""
     assert rows["Iq at code 11"][4] == pytest.approx(0.1064, abs=1e-4)
     assert rows["Iq at code 11"][7] == "within"
     swapped = {row[0]: row for row in extraction.compare(extraction.bench_figures(tmp_path / "rc"),
@@ -88,7 +91,7 @@ def test_comparison_in_both_orders(tmp_path):
 
 
 def test_trims_on_other_codes_are_not_judged(tmp_path):
-    sparam, loop = "s21_db = 26.0\nnf_db = 2.3\n", "backoff_db = 19.6\n"
+    sparam, loop = "s21_db = 26.0\nnf_db = 2.3\n", "backoff_db = 19.6\ngain_weak_db = 26.0\ngain_strong_db = 6.4\n"
     bench_runs(tmp_path / "c", {"trim": "trim_code = 14\niq_ma = 5.047\niq_untrimmed_ma = 4.756\n",
                                 "sparam": sparam, "closedloop": loop})
     bench_runs(tmp_path / "rc", {"trim": "trim_code = 13\niq_ma = 4.953\niq_untrimmed_ma = 4.747\n",

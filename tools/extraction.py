@@ -26,6 +26,8 @@ FIGURES = (
     ("S21", "sparam", "s21_db", "dB", 0.3, "dB"),
     ("NF", "sparam", "nf_db", "dB", None, "dB"),
     ("Back-off", "closedloop", "backoff_db", "dB", 0.3, "dB"),
+    ("Gain at -50 dBm", "closedloop", "gain_weak_db", "dB", None, "dB"),
+    ("Gain at -20 dBm", "closedloop", "gain_strong_db", "dB", None, "dB"),
 )
 TRIMMED = "Iq after trim"
 
@@ -145,6 +147,7 @@ def collapse_fingers(text):
         for finger in members:
             for role, node in zip(("d", "g", "s", "b"), finger):
                 role = "g" if role == "g" else "b" if role == "b" else base(node)
+                # a piece that two devices share stays with the first
                 joined.setdefault(node, first.setdefault(role, node))
     if not joined:
         raise ExtractionError("the netlist holds no device of several fingers")
@@ -443,21 +446,30 @@ brought the extracted path to 8.7 ohm, but cost 0.76 dB of S21 and 1.9 dB
 of S11 on the capacitance-only core, and were not kept.
 
 With the resistors of one net at a time set to 1 mohm in the resistance
-extraction, the sparam bench puts about 0.29 dB of the remaining S21
-difference in M1's gate and 0.16 dB in the wiring of M1's sources. With
-the nets g, src, M1's gate, mid and d1 all shorted, S21 is still 0.18 dB
-under the capacitance-only core, which is the share of the other nets.
+extraction of the run named below, the sparam bench puts 0.31 dB of the
+0.65 dB S21 difference in M1's gate and 0.15 dB in the wiring of M1's
+sources, and 0.42 dB of the 0.56 dB NF difference in M1's gate. With the
+nets g, src, M1's gate, mid and d1 all shorted, S21 is 0.02 dB under the
+capacitance-only core, and with every resistor shorted 0.01 dB, so the
+reduction of the network itself moves S21 by no more than that. The trim
+settled on codes 11 to 16 in these runs, about 2% of Iq a code, so each
+share holds to about 0.1 dB.
 
-Msh's drain and source paths are mostly its diffusion contacts, 185 ohm
-each, one every 0.34 um along each diffusion column. The count grows only
-with the device's width, so they were left as drawn.
+Back-off is the gain at -50 dBm less the gain at -20 dBm. The first falls
+with S21. In the -20 dBm state the loop holds the output near the level that
+the detector sets, so the second moves little.
+
+Msh's source path, and the last 3.9 ohm of its drain path, are mostly its
+diffusion contacts, 185 ohm each, one every 0.34 um along each diffusion
+column. The count grows only with the device's width, so they were left as
+drawn.
 
 Rlin's legs are mostly the poly from its body out to each end's contact
 row, which the device generator places 1.9 um out, and the row of poly
-contacts. Magic gives each end about 14 ohm, so the drawn shunt holds about
-28 ohm in series with Msh beside Rlin's 15 ohm model value. The
-capacitance-only core, which the channel benches simulate, holds the model
-value only.
+contacts. Magic gives each end about 14 ohm, the lower one as a single
+resistor of 14.2 ohm, so the drawn shunt holds about 28 ohm in series with
+Msh beside Rlin's 15 ohm model value. The capacitance-only core, which the
+channel benches simulate, holds the model value only.
 
 """
 
@@ -513,8 +525,10 @@ On the resistance extraction as Magic writes it, with every finger a device
 of its own, the closed-loop transient advanced about six hundred times slower
 than on the merged core. It is therefore prepared in three steps. The net
 pieces that the fingers of one device reach are joined, so that the
-{count} fingers merge into {devices} transistors as in the capacitance-only
-core, with the wiring from those pieces to the ports kept. A resistor is
+{count} fingers merge into {devices} transistors, with the wiring from those
+pieces to the ports kept. A piece that the fingers of two devices share
+joins the first device's node only, so that the wiring between devices
+stays, and a device can then come out in two parts. A resistor is
 dropped where a path of lower resistors joins its ends with less than a
 hundredth of its value. Net pieces that only resistors touch are then
 removed by the star-mesh transform, which is exact at DC and at every
