@@ -67,9 +67,10 @@ def bench_runs(root, values):
 def test_comparison_in_both_orders(tmp_path):
     trim = "trim_code = 14\niq_ma = 5.000\niq_untrimmed_ma = 4.700\n"
     bench_runs(tmp_path / "c", {"trim": trim, "sparam": "s21_db = 26.0\nnf_db = 2.3\n",
-                                "closedloop": "backoff_db = 19.6\n"})
+                                "closedloop": "backoff_db = 19.6\ngain_weak_db = 26.0\ngain_strong_db = 6.4\n"})
     bench_runs(tmp_path / "rc", {"trim": "trim_code = 14\niq_ma = 5.100\niq_untrimmed_ma = 4.705\n",
-                                 "sparam": "s21_db = 25.6\nnf_db = 2.4\n", "closedloop": "backoff_db = 19.7\n"})
+                                 "sparam": "s21_db = 25.6\nnf_db = 2.4\n",
+                                 "closedloop": "backoff_db = 19.7\ngain_weak_db = 25.6\ngain_strong_db = 5.9\n"})
     rows = {row[0]: row for row in extraction.compare(extraction.bench_figures(tmp_path / "c"),
                                                       extraction.bench_figures(tmp_path / "rc"))}
     assert rows["Iq after trim"][4] == pytest.approx(2.0)
@@ -79,6 +80,8 @@ def test_comparison_in_both_orders(tmp_path):
     assert rows["Back-off"][4] == pytest.approx(0.1)
     assert rows["Back-off"][7] == "within"
     assert rows["NF"][7] == ""
+    assert rows["Gain at -20 dBm"][4] == pytest.approx(-0.5)
+    assert rows["Gain at -20 dBm"][7] == ""
     assert rows["Iq at code 11"][4] == pytest.approx(0.1064, abs=1e-4)
     assert rows["Iq at code 11"][7] == "within"
     swapped = {row[0]: row for row in extraction.compare(extraction.bench_figures(tmp_path / "rc"),
@@ -88,7 +91,7 @@ def test_comparison_in_both_orders(tmp_path):
 
 
 def test_trims_on_other_codes_are_not_judged(tmp_path):
-    sparam, loop = "s21_db = 26.0\nnf_db = 2.3\n", "backoff_db = 19.6\n"
+    sparam, loop = "s21_db = 26.0\nnf_db = 2.3\n", "backoff_db = 19.6\ngain_weak_db = 26.0\ngain_strong_db = 6.4\n"
     bench_runs(tmp_path / "c", {"trim": "trim_code = 14\niq_ma = 5.047\niq_untrimmed_ma = 4.756\n",
                                 "sparam": sparam, "closedloop": loop})
     bench_runs(tmp_path / "rc", {"trim": "trim_code = 13\niq_ma = 4.953\niq_untrimmed_ma = 4.747\n",
@@ -160,13 +163,50 @@ def test_fingers_join_on_shared_pieces():
         extraction.collapse_fingers(".subckt core a\n.ends\n")
 
 
+PATHS = (ROOT / "tests/cases/extraction_paths.spice").read_text()
+
+
 def test_paths_to_all_fingers():
-    paths = {path: (count, value) for path, count, value in
-             extraction.series_paths((ROOT / "tests/cases/extraction_paths.spice").read_text())}
+    paths = {path: (count, value) for path, count, value in extraction.series_paths(PATHS)}
     # 2 ohm, then two fingers of 100 ohm in parallel
     assert paths["M1 gate from Cdc"] == (2, pytest.approx(52))
-    assert paths["Msh drain from Cblk"] == (2, pytest.approx(2))
+    # both plates' 4 ohm in parallel, then 12 ohm
+    assert paths["Rlin from Cblk's plate"] == (None, pytest.approx(14))
+    # 48.2 ohm per square over 6.2 by 19.944 um
+    assert paths["Rlin, kit model (W 20, L 6.2 um)"] == (None, pytest.approx(14.984, abs=1e-3))
+    # 1 ohm, then 3 and 6 ohm in parallel
+    assert paths["Msh drain from Rlin"] == (2, pytest.approx(3))
     assert paths["Msh source to the vss pin"] == (2, pytest.approx(2.5))
+    assert paths["Cblk's plate to vss, less Msh"] == (None, pytest.approx(34.484, abs=1e-3))
+
+
+def test_rlin_either_way_round():
+    turned = PATHS.replace("X8 plate__t1 drain__t0", "X8 drain__t0 plate__t1")
+    paths = {path: value for path, _, value in extraction.series_paths(turned)}
+    assert paths["Rlin from Cblk's plate"] == pytest.approx(14)
+    assert paths["Msh drain from Rlin"] == pytest.approx(3)
+
+
+def test_poly_model():
+    assert extraction.poly_resistance(20, 6.2) == pytest.approx(14.984, abs=1e-3)
+    assert extraction.poly_resistance(2, 10) == pytest.approx(247.94, abs=1e-2)
+    with pytest.raises(extraction.ExtractionError):
+        extraction.poly_resistance(0.05, 1)
+
+
+@pytest.mark.parametrize("garbled", [
+    PATHS.replace(" w=20 l=6.2", " w=20"),
+    PATHS.replace(" w=20 l=6.2", " w=20 l=six"),
+    PATHS.replace("sky130_fd_pr__res_generic_po", "sky130_fd_pr__res_generic_m1"),
+    PATHS.replace("X8 plate__t1 drain__t0 sky130_fd_pr__res_generic_po w=20 l=6.2",
+                  "X8 plate__t1 drain__t0 sky130_fd_pr__res_generic_po w=20 l=6.2\n"
+                  "X9 plate__t1 drain__t0 sky130_fd_pr__res_generic_po w=20 l=6.2"),
+    PATHS.replace("R12 drain__t0 drain__n1 1\n", ""),
+    PATHS.replace("R11 plate__n1 plate__t1 12", "R11 plate__n1 plate__t1 twelve"),
+])
+def test_shunt_path_without_rlin_or_garbled_fails(garbled):
+    with pytest.raises(extraction.ExtractionError):
+        extraction.series_paths(garbled)
 
 
 def test_path_resistance_in_both_directions_and_without_path():
