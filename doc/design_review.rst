@@ -493,7 +493,13 @@ section 14. The results come from the run named in section 7.
        shows which part sets the state's IM3.
      - project rows shunt_overdrive and iip3_low at every corner, at both
        tone levels; the planted fault layout_shunt_width
-     - RESULT_J1
+     - Msh works 0.363 to 0.399 V over its threshold in the held state.
+       The state's IIP3 at the worse of the two levels is +0.41, +2.23,
+       +1.87 and +2.16 dBm (tt, ss_hot, ss_cold, ff_cold). The breakdown at
+       tt puts the rest of the channel, with Msh linear, at +0.81 dBm, so
+       the first stage and stage 2 now set the state, and the gate's swing
+       still cancels part of the IM3. The planted fault reads 0.288 V at
+       tt and 0.285 V at ff_cold.
    * - J2
      - The stretch row iip3_rise read 6.55 dB at ss_hot.
      - serious
@@ -515,7 +521,11 @@ section 14. The results come from the run named in section 7.
      - minor
      - ``make extraction`` rerun on the redrawn core.
      - pending rows extraction_s21 and extraction_backoff
-     - RESULT_J4
+     - S21 is 0.65 dB and back-off 0.73 dB lower on the resistance
+       extraction at tt, outside the comparison's 0.3 dB (``make
+       extraction`` at c139b06). M1's gate and source wiring hold most of
+       it. Rlin carries about 14 ohm more at each end than its model. All
+       three stay on the pending list.
    * - J5
      - Holding a gain state was written three times, and the band figures
        twice.
@@ -540,7 +550,11 @@ section 14. The results come from the run named in section 7.
        drain, so RL carries what it carries at rest.
      - project rows stage2_headroom and stage2_headroom_low at every corner
        and over the reference's spread; stage2_pm_adapt
-     - RESULT_K1
+     - M3 runs at 3.9 mA at rest and 7.1 to 8.8 mA in the held state
+       with 0.45 to 0.94 V over its saturation voltage in the held state at
+       the nominal reference (0.72 V at rest at tt). Stage 2's return ratio
+       stays under 1 with 200 uA of i_adapt2, so its margin reads 180
+       degrees.
 
 7. Run
 ======
