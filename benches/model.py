@@ -18,6 +18,8 @@ CONTROL_BEYOND_STEP_MV = 20.0
 LOOP_SWEEP = "dec 20 1e4 1e9"
 COUPLING_SWEEP = "dec 20 1e3 1e8"
 STAGE2_SHIFT_UA = 0.3
+STAGE2_HELD = (0.0, 0.5)
+STAGE2_HELD_FROM_MV = 2.0
 SPACING = 20e6
 FORCED_BIAS_UA = numpy.linspace(0, 1400, 29)
 DETECTOR_PEAKS = (0.004, 0.008, 0.015, 0.025, 0.035, 0.05, 0.065, 0.08, 0.1, 0.13, 0.17, 0.22, 0.3, 0.4, 0.55, 0.7)
@@ -72,8 +74,9 @@ rforce  force  {channel.REPLICA} {{rforce}}
 iforced vdd xdut.i_adapt dc {{iforced}}
 iinject_m1 {m1.pins[0]} {m1.pins[2]} dc 0 ac 0
 iinject_m3 {m3.pins[0]} {m3.pins[2]} dc 0 ac 0
-.param ishift=0
+.param ishift=0 rstill=1e12
 ishift 0 {m3.pins[1]} dc {{ishift}}
+rstill vdd xdut.i_adapt2 {{rstill}}
 icouple 0 xdut.d1 dc 0 ac 0
 """ + nonlinear.injections(swinging)
 
@@ -111,6 +114,7 @@ detector_current = session.scalar(f"@m.{detector_bias.path}.msky130_fd_pr__nfet_
 m1_drain = session.scalar(f"v({m1.pins[0]}) - v({m1.pins[2]})")
 m3_drain = session.scalar(f"v({m3.pins[0]})")
 m3_current = session.scalar(f"@m.{m3.path}.msky130_fd_pr__nfet_01v8[id]")
+m3_gate = session.scalar(f"v({m3.pins[1]})")
 bench.report("rest_control_mv", rest_mv)
 bench.report("detector_bias_ua", detector_current * 1e6)
 
@@ -119,13 +123,15 @@ controls = numpy.concatenate([
     numpy.arange(min(rest_mv, 0) + CONTROL_SPAN_MV[0], CONTROL_SPAN_MV[1], CONTROL_STEP_MV),
     numpy.arange(CONTROL_SPAN_MV[1], CONTROL_BEYOND_MV + 1e-9, CONTROL_BEYOND_STEP_MV)])
 columns = {name: [] for name in ("gain", "nf", "iq", "vg", "gate", "stage2", "z1", "z3", "filter", "shunt", "bias",
-                                 "stage2_slope")}
+                                 "stage2_slope", "stage2_bias", "held_v", "held_db", "stilled", "stage2_chain",
+                                 "d1_chain")}
 for control in controls:
     bench.set_params(session, vreplica=rest_replica, vfilt=rest_replica + control / 1e3, rhold="1m")
     session.command("op")
     columns["iq"].append(-1e3 * session.scalar("i(vsupply_lna)"))
     columns["vg"].append(session.scalar("v(xdut.vg_shunt)"))
     stage2_bias = session.scalar(f"v({m3.pins[1]})")
+    columns["stage2_bias"].append(stage2_bias)
     columns["gain"].append(bench.carrier_gain_db(session))
     columns["gate"].append(abs(differential(session, m1.pins[1], m1.pins[2])))
     columns["stage2"].append(abs(differential(session, m3.pins[1], m3.pins[2])))
@@ -143,6 +149,27 @@ for control in controls:
                                    / (shifted_bias - stage2_bias))
     bench.set_params(session, ishift=0)
 
+    # Where the control raises stage 2's current: the gain with M5 to M7 off, and with M3's
+    # gate held back towards its rest by a sink through R1 while M4's node and M7 stand where
+    # the control sets them, as while R1 and Cc2 hold the gate back after a step
+    rise = stage2_bias - m3_gate
+    stilled = columns["gain"][-1]
+    held_v, held_db = [stage2_bias] * len(STAGE2_HELD), [stilled] * len(STAGE2_HELD)
+    if rise >= STAGE2_HELD_FROM_MV / 1e3:
+        resistance = (shifted_bias - stage2_bias) / (STAGE2_SHIFT_UA * 1e-6)
+        for index, share in enumerate(STAGE2_HELD):
+            bench.set_params(session, ishift=-(1 - share) * rise / resistance)
+            session.command("op")
+            held_v[index] = session.scalar(f"v({m3.pins[1]})")
+            held_db[index] = bench.carrier_gain_db(session)
+        bench.set_params(session, ishift=0, rstill="1m")
+        session.command("op")
+        stilled = bench.carrier_gain_db(session)
+        bench.set_params(session, rstill="1e12")
+    columns["held_v"].append(held_v)
+    columns["held_db"].append(held_db)
+    columns["stilled"].append(stilled)
+
     # loop chains: the hold node driven, vctl free behind its filter, the replica held
     bench.set_params(session, rhold="1e12", vinject=rest_replica + control / 1e3, rinject="1m",
                vforce=rest_replica, rforce="1m")
@@ -154,6 +181,8 @@ for control in controls:
     columns["filter"].append(session.vector(f"v({channel.FILTER})"))
     columns["shunt"].append(session.vector("v(xdut.vg_shunt)"))
     columns["bias"].append(-session.vector("i(vsupply_lna)"))
+    columns["stage2_chain"].append(session.vector(f"v({m3.pins[1]})"))
+    columns["d1_chain"].append(session.vector("v(xdut.d1)"))
     bench.set_params(session, rinject="1e12", rforce="1e12")
 
 # first-stage current forced at rest, for the bias path's share of the gain
@@ -395,8 +424,11 @@ parameters = agc.Parameters(
     release_slow_s=releases[:, 2],
     loop_frequency=loop_frequency, chain_filter=numpy.array(columns["filter"]),
     chain_shunt=numpy.array(columns["shunt"]), chain_bias=numpy.array(columns["bias"]),
+    chain_stage2=numpy.array(columns["stage2_chain"]), chain_d1=numpy.array(columns["d1_chain"]),
     bias_d1_v=numpy.array(bias_d1), coupling_frequency=coupling_frequency, coupling=coupling,
-    stage2_db_per_v=numpy.array(columns["stage2_slope"]))
+    stage2_db_per_v=numpy.array(columns["stage2_slope"]), stage2_bias_v=numpy.array(columns["stage2_bias"]),
+    stage2_held_v=numpy.array(columns["held_v"]), stage2_held_db=numpy.array(columns["held_db"]),
+    stage2_stilled_db=numpy.array(columns["stilled"]))
 numpy.savez(bench.folder() / "parameters.npz", **dataclasses.asdict(parameters))
 lna = agc.Channel(parameters)
 bench.report("coupling_corner_khz", lna.coupling_corner / 1e3)
@@ -413,6 +445,9 @@ if not acting.any():
 bench.report("gain_slope_worst_db_per_mv", float(slopes[acting].max()))
 
 strong = lna.settled_mv(step.STRONG_DBM)
+bench.report("stage2_share_strong_db",
+             lna.small_gain_db(strong) - float(numpy.interp(strong, controls, parameters.stage2_stilled_db)))
+bench.report("stage2_held_strong_db", lna.stage2_db(strong, m3_gate) - lna.small_gain_db(strong))
 poles = lna.fit_dynamics(strong)
 lna.fit_paths()
 for name, values in poles.items():

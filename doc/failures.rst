@@ -482,3 +482,40 @@ IIP3, section 3, names the sources that the last rows work against.
        0.25 mV (``signoff sim`` of closedloop at ss_cold, 2026-12-24).
      - The step runs 1.6 us after the tone rises. The 1-dB settling is
        unchanged (0.19 to 0.24 us).
+   * - agc_driver and gain_shunt, gain against control at the shunt's onset
+     - The model bench at 9ddfb4e read a gain slope of +0.0098 dB/mV at tt
+       and +0.0123 dB/mV at ss_hot against the bar of 0 (``signoff sim``
+       of the model bench at each corner, 2026-12-24): between 7.5 and
+       10 mV of control the gain rises 0.024 dB (tt) and 0.030 dB
+       (ss_hot) before Msh conducts. A probe of the bench's own deck at
+       tt, with Msh's gate forced by a 1 milliohm source, gave the same
+       rise of 0.05 dB at 2.44 GHz for 0 to 0.44 V on the gate at a fixed
+       control, so it comes from Msh alone and not from the driver's other
+       outputs (M3's current stays at 3.880 mA). Rlin shorted, or the gate
+       bypassed by 20 pF, leaves the rise in place. An operating point of
+       Msh at zero drain-source voltage puts its drain capacitance at
+       1.7 fF at 0 V and 17.9 fF at 0.44 V on the gate, with its
+       conductance still 6.4 uS: the channel's charge forms before it
+       conducts.
+     - Ld of 6.3 and 6.5 nH (same probe) cut the rise to 0.023 and
+       0.011 dB, but did not remove it and moved the gain's peak under
+       the band at 6.5 nH. Not kept. A rest point of Msh's gate nearer its
+       threshold, within shunt_rest_depth, would let the charge form while
+       the conductance rises; it was not tried. The row stays on the
+       pending list.
+   * - AGC model, settling after the intercept's circuit
+     - After the circuit of this section the model bench at 9ddfb4e put
+       the model's settling 36.5% (tt) and 239.5% (ss_hot) from the
+       transistors' (``signoff sim`` of each corner, 2026-12-24). At
+       ss_hot the transistors' gain dips to 7.15 dB after the step, 0.98
+       dB under its final 8.13 dB, so it counts as settled at 0.097 us;
+       the model dips to 5.62 dB and settles in 0.33 us. The model had no
+       path for stage 2's current, which i_adapt2 now raises with the
+       control, and the first stage's bias path now carries three times
+       the current.
+     - Stage 2's path in the model: the bench measures stage 2's gain
+       with M5 to M7 stilled and with M3's gate held back towards its
+       rest, and the path's chain from the filter, and the step carries
+       that path's lag. The same bench with this change read 20.5% (tt) and 213.9%
+       (ss_hot). The model's dip at ss_hot stays 1.5 dB deeper than the
+       transistors', and the row stays on the pending list.

@@ -278,6 +278,34 @@ def loop_margin(frequency, ratio):
     return (min(margins) if margins else 180.0), float(magnitude.max())
 
 
+def stage2_row(held_v, held_db, bias_v, gain_db, slope, apart=1e-4):
+    """Gain against M3's gate at one control, through the held points and the settled one.
+
+    Above the settled gate the row rises with the slope measured there, and under the lowest
+    held gate with that of its lowest piece. A row with no held point apart from the settled
+    one takes the measured slope on both sides.
+    """
+    gates = numpy.append(numpy.asarray(held_v, dtype=float), bias_v)
+    gains = numpy.append(numpy.asarray(held_db, dtype=float), gain_db)
+    if not numpy.all(numpy.isfinite(gates)) or not numpy.all(numpy.isfinite(gains)) or not math.isfinite(slope):
+        raise MeasureError("stage 2's held gates or gains are not finite")
+    if numpy.any(gates[:-1] > bias_v + apart):
+        raise MeasureError("a held gate lies above the settled one")
+    order = numpy.argsort(gates, kind="stable")
+    gates, gains = gates[order], gains[order]
+    keep = numpy.append(numpy.diff(gates) > apart, True)
+    gates, gains = gates[keep], gains[keep]
+    low_slope = (gains[1] - gains[0]) / (gates[1] - gates[0]) if gates.size > 1 else slope
+
+    def row(gate):
+        if gate < gates[0]:
+            return float(gains[0] + low_slope * (gate - gates[0]))
+        if gate > gates[-1]:
+            return float(gains[-1] + slope * (gate - gates[-1]))
+        return float(numpy.interp(gate, gates, gains))
+    return row
+
+
 class Lag:
     """Real poles in cascade, each stepped exactly over a fixed time step."""
 
@@ -332,10 +360,16 @@ class Parameters:
     chain_filter: numpy.ndarray        # vctl per hold volt
     chain_shunt: numpy.ndarray         # vg_shunt per hold volt
     chain_bias: numpy.ndarray          # first-stage current (A) per hold volt
+    chain_stage2: numpy.ndarray        # M3's gate per hold volt
+    chain_d1: numpy.ndarray            # d1 per hold volt
     bias_d1_v: numpy.ndarray           # first stage's drain at each forced current
     coupling_frequency: numpy.ndarray  # stage 2's gate per volt of d1, through its input coupling
     coupling: numpy.ndarray
     stage2_db_per_v: numpy.ndarray     # gain per volt of stage 2's gate bias, at each control
+    stage2_bias_v: numpy.ndarray       # M3's gate at each control
+    stage2_held_v: numpy.ndarray       # M3's gate held back towards its rest, M7 as at each control
+    stage2_held_db: numpy.ndarray      # gain at those gates
+    stage2_stilled_db: numpy.ndarray   # gain with M5 to M7 off, at each control
 
 
 class Channel:
@@ -354,14 +388,43 @@ class Channel:
         # A change of the first stage's current moves d1, and stage 2's gate follows it through
         # Cc2 until its bias resistor brings it back, so the gain dips for that time.
         self.coupling_gain, self.coupling_corner, _ = high_pass(p.coupling_frequency, p.coupling)
+        # Stage 2's added current reaches M7 through M28 and the diode M5 as the first stage's
+        # reaches M1 through M25 and M26, so M7 moves with the first stage's bias, while M3's
+        # gate follows M4's node through R1 and Cc2. The held rows give the gain while M3's
+        # gate lags behind M7; d1's share of that gate is the coupling path's.
+        count = self.control.size
+        for name in ("stage2_bias_v", "stage2_stilled_db"):
+            values = numpy.asarray(getattr(p, name), dtype=float)
+            if values.shape != (count,) or not numpy.all(numpy.isfinite(values)):
+                raise MeasureError(f"{name} does not hold one finite value a control")
+        for name in ("stage2_held_v", "stage2_held_db"):
+            values = numpy.asarray(getattr(p, name), dtype=float)
+            if values.ndim != 2 or values.shape[0] != count or not numpy.all(numpy.isfinite(values)):
+                raise MeasureError(f"{name} does not hold one finite row a control")
+        if numpy.shape(p.stage2_held_v) != numpy.shape(p.stage2_held_db):
+            raise MeasureError("stage 2's held gates and gains differ in shape")
+        for name in ("chain_stage2", "chain_d1"):
+            chains = numpy.asarray(getattr(p, name))
+            if chains.shape != (count, p.loop_frequency.size) or not numpy.all(numpy.isfinite(chains)):
+                raise MeasureError(f"{name} does not hold one finite chain a control")
+        s = 2j * math.pi * numpy.asarray(p.loop_frequency)
+        self.chain_stage2 = numpy.asarray(p.chain_stage2) \
+            - self.coupling_gain * s / (s + 2 * math.pi * self.coupling_corner) * numpy.asarray(p.chain_d1)
+        self._stage2_rows = [stage2_row(p.stage2_held_v[index], p.stage2_held_db[index], p.stage2_bias_v[index],
+                                        p.gain_db[index], p.stage2_db_per_v[index]) for index in range(count)]
         # the shunt's share of the gain, as a function of its gate
-        shunt_db = p.gain_db - (self._bias_gain(p.iq_ma) - self._bias_gain(p.iq_ma[0]))
+        self._stage2_share = numpy.asarray(p.gain_db) - p.stage2_stilled_db
+        shunt_db = p.gain_db - (self._bias_gain(p.iq_ma) - self._bias_gain(p.iq_ma[0])) - self._stage2_share
         gate = numpy.maximum.accumulate(p.vg_shunt) + 1e-9 * numpy.arange(p.vg_shunt.size)
         self._gate = gate
         self._shunt_db = shunt_db
+        self._stage2_gate = numpy.maximum.accumulate(p.stage2_bias_v) + 1e-9 * numpy.arange(count)
+        self._chains = {"shunt": p.chain_shunt, "bias": p.chain_bias, "stage2": self.chain_stage2}
         self._acting = {}
-        for name, chains in (("shunt", p.chain_shunt), ("bias", p.chain_bias)):
+        for name, chains in self._chains.items():
             strength = numpy.abs(numpy.asarray(chains)[:, 0])
+            if not strength.max() > 0:
+                raise MeasureError(f"the {name} path never acts")
             where = numpy.nonzero(strength >= ACTING * strength.max())[0]
             if where.size < 2:
                 raise MeasureError(f"the {name} path acts at fewer than two controls")
@@ -451,16 +514,23 @@ class Channel:
     def noise_figure_db(self, control_mv):
         return float(self._at(self.p.nf_db, control_mv))
 
+    def stage2_db(self, control_mv, gate_v):
+        """Small-signal gain with M3's gate at a voltage and the rest of the channel as at a control."""
+        upper = int(numpy.clip(numpy.searchsorted(self.control, control_mv), 1, self.control.size - 1))
+        low, high = self.control[upper - 1], self.control[upper]
+        share = min(max((control_mv - low) / (high - low), 0.0), 1.0)
+        return (1 - share) * self._stage2_rows[upper - 1](gate_v) + share * self._stage2_rows[upper](gate_v)
+
     # loop
     def fit_paths(self, count=3):
-        """Poles of the driver to the shunt gate and of the bias path at every control where each acts.
+        """Poles of the driver to the shunt gate, the first stage's bias and M3's gate at every control where each acts.
 
         A path acts where its DC gain from the hold node is at least the given share of its
         largest. The poles move with the driver's current, which is what slows the start of a step.
         """
         self.paths = {}
         filters = self.p.chain_filter
-        for name, chains in (("shunt", self.p.chain_shunt), ("bias", self.p.chain_bias)):
+        for name, chains in self._chains.items():
             where = self._acting[name]
             poles = numpy.array([real_poles(self.p.loop_frequency, chains[index] / filters[index], count)[1]
                                  for index in where])
@@ -471,15 +541,15 @@ class Channel:
         controls, poles = self.paths[name]
         return [float(numpy.interp(control_mv, controls, column)) for column in poles.T]
 
-    def fit_dynamics(self, control_mv, counts=(1, 3, 3)):
-        """Real poles of the filter, the driver to the shunt gate and the bias path, at one control."""
+    def fit_dynamics(self, control_mv, counts=(1, 3, 3, 3)):
+        """Real poles of the filter and of each path from it, at one control."""
         index = int(numpy.argmin(numpy.abs(self.control - control_mv)))
         frequency = self.p.loop_frequency
         filter_chain = self.p.chain_filter[index]
         self.poles, self.fit_error = {}, {}
-        for count, name, chain in zip(counts, ("filter", "shunt", "bias"),
-                                      (filter_chain, self.p.chain_shunt[index] / filter_chain,
-                                       self.p.chain_bias[index] / filter_chain)):
+        for count, name, chain in zip(counts, ("filter", "shunt", "bias", "stage2"),
+                                      (filter_chain, *(self._chains[name][index] / filter_chain
+                                                       for name in ("shunt", "bias", "stage2")))):
             _, poles, error = real_poles(frequency, chain, count)
             self.poles[name], self.fit_error[name] = poles, error
         return self.poles
@@ -509,7 +579,14 @@ class Channel:
         iq = self.iq_ma(control_mv)
         bias_slope = (self._bias_gain(iq + 0.05) - self._bias_gain(iq - 0.05)) / 0.1 \
             * (self.iq_ma(control_mv + step) - self.iq_ma(control_mv - step)) / (2 * step)
-        shunt_slope = gain_slope - bias_slope
+        share_slope = (self._at(self._stage2_share, control_mv + step)
+                       - self._at(self._stage2_share, control_mv - step)) / (2 * step)
+        stage2_slope = float(self._at(self.p.stage2_db_per_v, control_mv)) \
+            * (self._at(self.p.stage2_bias_v, control_mv + step) - self._at(self.p.stage2_bias_v, control_mv - step)) \
+            / (2 * step)
+        shunt_slope = gain_slope - bias_slope - share_slope
+        # M7's and M4's share, with the first stage's bias
+        drive_slope = share_slope - stage2_slope
 
         # each path's chain from the nearest control where that path acts, because a chain
         # normalised by a DC gain near zero is mostly feedthrough
@@ -519,6 +596,7 @@ class Channel:
 
         shunt_chain = shape(self.p.chain_shunt, self._acting["shunt"])
         bias_chain = shape(self.p.chain_bias, self._acting["bias"])
+        stage2_chain = shape(self.chain_stage2, self._acting["stage2"])
         share, fast, slow = self._detector_dynamics(amplitude)
         s = 2j * math.pi * self.p.loop_frequency
         detector = share / (1 + s * fast) + (1 - share) / (1 + s * slow)
@@ -527,7 +605,8 @@ class Channel:
             * (self._d1(iq + 0.05) - self._d1(iq - 0.05)) / 0.1 \
             * (self.iq_ma(control_mv + step) - self.iq_ma(control_mv - step)) / (2 * step)
         coupling = coupling_slope * s / (s + 2 * math.pi * self.coupling_corner)
-        ratio = -detector_slope * detector * (shunt_slope * shunt_chain + (bias_slope + coupling) * bias_chain)
+        ratio = -detector_slope * detector * (shunt_slope * shunt_chain + stage2_slope * stage2_chain
+                                              + (bias_slope + drive_slope + coupling) * bias_chain)
         return self.p.loop_frequency, ratio
 
     def step_response(self, weak_dbm, strong_dbm, duration, time_step=0.5e-9):
@@ -541,30 +620,38 @@ class Channel:
         shunt_lag = Lag(self.path_poles("shunt", start), time_step,
                         float(numpy.interp(start, self.control, self._gate)))
         bias_lag = Lag(self.path_poles("bias", start), time_step, iq_start)
+        stage2 = float(self._at(self.p.stage2_bias_v, start))
+        stage2_lag = Lag(self.path_poles("stage2", start), time_step, stage2)
         iq_rising = numpy.maximum.accumulate(self.p.iq_ma) + 1e-9 * numpy.arange(self.p.iq_ma.size)
         times = numpy.arange(int(round(duration / time_step))) * time_step
         gains = numpy.empty_like(times)
-        self.trace = numpy.empty((times.size, 3))
+        self.trace = numpy.empty((times.size, 4))
         control = start
         gate, iq = shunt_lag.states[-1], iq_start
         coupling_decay = math.exp(-2 * math.pi * self.coupling_corner * time_step)
         drain, shift = self._d1(iq_start), 0.0
+        shunt_control = float(numpy.interp(gate, self._gate, self.control))
+        bias_control = float(numpy.interp(iq, iq_rising, self.control))
         for index in range(times.size):
             # each path's poles at the control that its present output stands for
-            shunt_control = float(numpy.interp(gate, self._gate, self.control))
             shunt_lag.move(self.path_poles("shunt", shunt_control))
-            bias_lag.move(self.path_poles("bias", float(numpy.interp(iq, iq_rising, self.control))))
+            bias_lag.move(self.path_poles("bias", bias_control))
+            stage2_lag.move(self.path_poles("stage2", float(numpy.interp(stage2, self._stage2_gate, self.control))))
             gate = shunt_lag(float(numpy.interp(control, self.control, self._gate)))
             iq = bias_lag(self.iq_ma(control))
+            stage2 = stage2_lag(float(self._at(self.p.stage2_bias_v, control)))
             moved = self._d1(iq)
             shift = coupling_decay * (shift + self.coupling_gain * (moved - drain))
             drain = moved
+            shunt_control = float(numpy.interp(gate, self._gate, self.control))
+            bias_control = float(numpy.interp(iq, iq_rising, self.control))
             shunt_db = float(numpy.interp(gate, self._gate, self._shunt_db))
+            # stage 2 as M7 stands with the first stage's bias, M3's gate where R1 has brought it
             small = shunt_db + self._bias_gain(iq) - self._bias_gain(self.p.iq_ma[0]) \
-                + float(self._at(self.p.stage2_db_per_v, shunt_control)) * shift
+                + self.stage2_db(bias_control, stage2 + shift) - float(self._at(self.p.stage2_stilled_db, bias_control))
             gain = self.large_gain_db(strong_dbm, small, control)
             gains[index] = gain
-            self.trace[index] = (control, gate, iq)
+            self.trace[index] = (control, gate, iq, stage2)
             amplitude = output_amplitude(strong_dbm, gain)
             target = self.detector_mv(amplitude)
             # The diodes let go of a large fall far more slowly than they follow a small step,

@@ -322,7 +322,7 @@ def settled(power_dbm):
     return 50 * (power_dbm + 61) / 21
 
 
-def parameters(shunt_poles=(), bias_poles=()):
+def parameters(shunt_poles=(), bias_poles=(), stage2_poles=(2e6,)):
     count = CONTROLS.size
     loop_filter = agc.response([FILTER_POLE], LOOP)
     bias_iq = numpy.linspace(0.0, 8.0, 17)
@@ -343,8 +343,12 @@ def parameters(shunt_poles=(), bias_poles=()):
         chain_filter=numpy.array([loop_filter] * count),
         chain_shunt=numpy.array([0.5 * loop_filter * agc.response(shunt_poles, LOOP)] * count),
         chain_bias=numpy.array([-2e-4 * loop_filter * agc.response(bias_poles, LOOP)] * count),
+        chain_stage2=numpy.array([1e-3 * loop_filter * agc.response(stage2_poles, LOOP)] * count),
+        chain_d1=numpy.zeros((count, LOOP.size), complex),
         bias_d1_v=1.7 - 0.01 * bias_iq, coupling_frequency=COUPLING_SWEEP,
-        coupling=0.9 * high_pass(COUPLING_SWEEP, COUPLING_CORNER), stage2_db_per_v=numpy.zeros(count))
+        coupling=0.9 * high_pass(COUPLING_SWEEP, COUPLING_CORNER), stage2_db_per_v=numpy.zeros(count),
+        stage2_bias_v=numpy.full(count, 0.8), stage2_held_v=numpy.zeros((count, 0)),
+        stage2_held_db=numpy.zeros((count, 0)), stage2_stilled_db=30 - DB_PER_MV * CONTROLS)
 
 
 @pytest.mark.parametrize("power", [-50.0, -40.0, -25.0])
@@ -432,6 +436,138 @@ def test_stage2_coupling_dips_the_gain_after_the_step():
     # stays this much higher, which the loop holds down by its DC return ratio
     rise = 0.9 * 0.01 * 0.01 * (settled(-30.0) - settled(-50.0))
     assert (responses[1] - responses[0])[-1] == pytest.approx(50.0 * rise / (1 + LOOP_DC), rel=0.1)
+
+
+def test_fits_recover_the_stage2_poles_behind_the_d1_coupling():
+    # d1 reaches M3's gate through Cc2 five times as strongly as M4's node does, and the
+    # fit must see only the latter
+    base = parameters((1e6, 5e6, 3e7), (2e6, 8e6, 4e7), (1.5e6, 6e6, 3e7))
+    s = 2j * math.pi * LOOP
+    d1 = -5e-3 * agc.response([FILTER_POLE, 2e6], LOOP)
+    gate = base.chain_stage2 + 0.9 * s / (s + 2 * math.pi * COUPLING_CORNER) * d1
+    channel = agc.Channel(dataclasses.replace(base, chain_stage2=gate,
+                                              chain_d1=numpy.array([d1] * CONTROLS.size)))
+    poles = channel.fit_dynamics(50.0)
+    assert poles["stage2"] == pytest.approx([1.5e6, 6e6, 3e7], rel=1e-2)
+    assert channel.fit_error["stage2"] < 1e-2
+    channel.fit_paths()
+    assert channel.path_poles("stage2", 37.0) == pytest.approx([1.5e6, 6e6, 3e7], rel=1e-2)
+
+
+def stage2_held(base, db_per_v, share_db_per_mv=None):
+    """M3's gate rising 1 mV/mV from 0.8 V, held at 0 to 3/4 of its rise, the gain falling db_per_v under it.
+
+    Stage 2's added current gives share_db_per_mv in all, by default as much as M3's gate does.
+    """
+    gate = 0.8 + 1e-3 * CONTROLS
+    held_v = 0.8 + numpy.outer(gate - 0.8, [0.0, 0.25, 0.5, 0.75])
+    held_db = base.gain_db[:, None] - db_per_v * (gate[:, None] - held_v)
+    share = db_per_v * 1e-3 if share_db_per_mv is None else share_db_per_mv
+    return dataclasses.replace(base, stage2_bias_v=gate, stage2_held_v=held_v, stage2_held_db=held_db,
+                               stage2_stilled_db=base.gain_db - share * CONTROLS,
+                               stage2_db_per_v=numpy.full(CONTROLS.size, float(db_per_v)),
+                               bias_d1_v=numpy.full(base.bias_iq_ma.size, 1.7))
+
+
+@pytest.mark.parametrize("share", [0.1, 0.2])
+def test_return_ratio_carries_the_stage2_lag(share):
+    # M3's gate rises 1 mV/mV and gives 0.1 dB/mV through a pole at 1 MHz, M7 the rest of
+    # stage 2's share with the first stage's bias (-0.05 dB/mV) through a pole at 4 MHz,
+    # and the shunt what remains of -0.4 dB/mV, so with P1 and P3 the first stage's and
+    # M3's poles T = 50 F (0.35 + share + (0.15 - share) P1 - 0.1 P3)
+    base = parameters(bias_poles=(4e6,), stage2_poles=(1e6,))
+    frequency, ratio = agc.Channel(stage2_held(base, 100.0, share)).return_ratio(-40.0, settled(-40.0))
+    s = 2j * math.pi * frequency
+    detector = 0.7 / (1 + s * 0.1e-9) + 0.3 / (1 + s * 0.5e-9)
+    loop_filter = agc.response([FILTER_POLE], frequency) / agc.response([FILTER_POLE], frequency[:1])
+    gate = agc.response([1e6], frequency) / agc.response([1e6], frequency[:1])
+    bias = agc.response([4e6], frequency) / agc.response([4e6], frequency[:1])
+    expected = MV_PER_DB * detector * loop_filter * (0.35 + share + (0.15 - share) * bias - 0.1 * gate)
+    assert ratio == pytest.approx(expected, rel=2e-3)
+    assert ratio[0].real == pytest.approx(LOOP_DC, rel=5e-3)
+    at_pole = numpy.argmin(numpy.abs(frequency - 1e6))
+    assert abs(ratio[at_pole] / loop_filter[at_pole]) == pytest.approx(
+        50 * abs(0.35 + share + (0.15 - share) / (1 + 0.25j) - 0.1 / (1 + 1j)), rel=2e-3)
+
+
+def test_stage2_lag_slows_the_step_only_when_slow():
+    # M3 as fast as the shunt and the first stage's bias keeps stage 2 where they set it
+    shunt = (2e7, 5e7, 1e8)
+    base = dataclasses.replace(parameters(shunt, shunt), iq_ma=4 + 0.01 * CONTROLS)
+    responses = []
+    for db_per_v, poles in ((0.0, shunt), (100.0, shunt), (100.0, (3e5, 6e5, 1.2e6))):
+        lagging = dataclasses.replace(stage2_held(base, db_per_v), chain_stage2=numpy.array(
+            [1e-3 * agc.response([FILTER_POLE, *poles], LOOP)] * CONTROLS.size))
+        channel = agc.Channel(lagging)
+        channel.fit_dynamics(settled(-30.0))
+        channel.fit_paths()
+        responses.append(channel.step_response(-50.0, -30.0, 3e-6))
+    (times, alone), (_, fast), (_, slow) = responses
+    assert fast == pytest.approx(alone, abs=1e-6)
+    assert slow[-1] == pytest.approx(alone[-1], abs=0.05)
+    final = alone[-1]
+    assert measure.settle_within(times, slow, final, 0.05) > 2 * measure.settle_within(times, alone, final, 0.05)
+
+
+def test_m7_share_moves_with_the_first_stages_bias():
+    # stage 2 adds 0.1 dB/mV through M7 and M4 alone, and the first stage's bias adds nothing
+    shunt, slow = (2e7, 5e7, 1e8), (3e5, 6e5, 1.2e6)
+    bias_iq = numpy.linspace(0.0, 8.0, 17)
+    responses = []
+    for share, poles in ((0.0, shunt), (0.1, shunt), (0.1, slow)):
+        base = dataclasses.replace(parameters(shunt, poles, shunt), iq_ma=4 + 0.01 * CONTROLS,
+                                   bias_gain_db=numpy.zeros(bias_iq.size))
+        channel = agc.Channel(stage2_held(base, 0.0, share))
+        channel.fit_dynamics(settled(-30.0))
+        channel.fit_paths()
+        responses.append(channel.step_response(-50.0, -30.0, 3e-6))
+    (times, alone), (_, fast), (_, late) = responses
+    assert fast == pytest.approx(alone, abs=1e-6)
+    final = alone[-1]
+    assert measure.settle_within(times, late, final, 0.05) > 2 * measure.settle_within(times, alone, final, 0.05)
+
+
+def test_stage2_row_known_answer_in_either_order():
+    # held gates 0.9 and 0.95 V under the settled 1.0 V, slope 20 dB/V above it
+    for order in ([0, 1], [1, 0]):
+        row = agc.stage2_row(numpy.array([0.9, 0.95])[order], numpy.array([5.0, 7.0])[order], 1.0, 8.0, 20.0)
+        assert row(0.925) == pytest.approx(6.0)
+        assert row(0.975) == pytest.approx(7.5)
+        assert row(0.85) == pytest.approx(3.0)
+        assert row(1.1) == pytest.approx(10.0)
+    flat = agc.stage2_row([1.0, 1.0], [8.0, 8.0], 1.0, 8.0, 20.0)
+    assert flat(0.9) == pytest.approx(6.0) and flat(1.05) == pytest.approx(9.0)
+
+
+def test_stage2_db_between_controls():
+    base = stage2_held(parameters(), 100.0)
+    channel = agc.Channel(base)
+    # at 51.25 mV the rows of 50 and 52.5 mV hold their settled gates at 0.85 and 0.8525 V
+    assert channel.stage2_db(51.25, 0.8) == pytest.approx(30 - 0.4 * 51.25 - 100 * 0.05125, abs=1e-9)
+    assert channel.stage2_db(50.0, 0.86) == pytest.approx(30 - 20 + 100 * 0.01, abs=1e-9)
+
+
+def test_stage2_row_rejects_garbled_points():
+    with pytest.raises(MeasureError):
+        agc.stage2_row([0.9, numpy.nan], [5.0, 7.0], 1.0, 8.0, 20.0)
+    with pytest.raises(MeasureError, match="above the settled"):
+        agc.stage2_row([0.9, 1.05], [5.0, 7.0], 1.0, 8.0, 20.0)
+    with pytest.raises(MeasureError):
+        agc.stage2_row([0.9, 0.95], [5.0, 7.0], 1.0, 8.0, math.nan)
+
+
+@pytest.mark.parametrize("field, value", [
+    ("chain_stage2", numpy.zeros((CONTROLS.size, LOOP.size), complex)),
+    ("chain_stage2", numpy.full((CONTROLS.size, LOOP.size), numpy.nan, complex)),
+    ("chain_d1", numpy.zeros((CONTROLS.size - 1, LOOP.size), complex)),
+    ("stage2_stilled_db", numpy.where(CONTROLS == 50.0, numpy.nan, 20.0)),
+    ("stage2_held_v", numpy.full((CONTROLS.size - 1, 2), 0.8)),
+    ("stage2_held_db", numpy.full((CONTROLS.size, 3), 20.0)),
+    ("stage2_bias_v", numpy.where(CONTROLS == 50.0, numpy.nan, 0.8)),
+])
+def test_channel_rejects_a_garbled_stage2_path(field, value):
+    with pytest.raises(MeasureError):
+        agc.Channel(dataclasses.replace(parameters(), **{field: value}))
 
 
 def test_detector_release_is_used_when_the_input_falls():
