@@ -445,7 +445,9 @@ section 6. The cases and their results follow.
        the loop's margin.
      - project rows shunt_rest_depth and shunt_rest_conductance at every
        corner; iip3_high and iip3_low; the planted fault circuit_shunt_rest,
-       which returns R5 to the driver's bias diode and leaves Msh half on
+       which returns R5 to the driver's bias diode and leaves Msh half on,
+       caught by iip3_high until c9375f2 and by shunt_rest_depth since
+       (see J3)
      - Msh rests 0.67 to 0.78 V under its threshold with at most 0.004 uS
        of conductance. The high-gain slope lies within 3 ± 0.3 at every
        corner. Under the fault the row reads -17.7 to -20.4 dBm. The
@@ -492,21 +494,29 @@ section 14. The results come from the run named in section 7.
        diode's current. The breakdown of Tatgain two-tone IIP3, section 3,
        shows which part sets the state's IM3.
      - project rows shunt_overdrive and iip3_low at every corner, at both
-       tone levels; the planted fault layout_shunt_width
+       tone levels; the planted fault layout_shunt_width, caught by
+       s21_peak
      - Msh works 0.363 to 0.399 V over its threshold in the held state.
        The state's IIP3 at the worse of the two levels is +0.41, +2.23,
        +1.87 and +2.16 dBm (tt, ss_hot, ss_cold, ff_cold). The breakdown at
        tt puts the rest of the channel, with Msh linear, at +0.81 dBm, so
        the first stage and stage 2 now set the state, and the gate's swing
-       still cancels part of the IM3. The planted fault reads 0.288 V at
-       tt and 0.285 V at ff_cold.
+       still cancels part of the IM3. Under the planted fault the row read
+       0.284 V at ss_hot, three corners of four under 0.3 V (``.ci/run`` at
+       23414ea). The fault is now aimed at s21_peak, since Msh's larger
+       drain capacitance pulls the gain's peak under the band, which the
+       sparam bench sees at tt in seconds (see J3).
    * - J2
      - The stretch row iip3_rise read 6.55 dB at ss_hot.
      - serious
      - The fix of J1.
      - model.iip3_rise_db at every corner, with the transistors' rise
        printed beside it
-     - RESULT_J2
+     - The model's rise is 14.58, 17.17, 16.24 and 18.10 dB (tt, ss_hot,
+       ss_cold, ff_cold), and the transistors' rise, from the model bench's
+       two-tone at -32 dBm per tone in the held state, 13.96, 18.15, 15.73
+       and 17.23 dB. The model reads the transistors' intercepts within
+       0.92 dB in both states (iip3_agreement).
    * - J3
      - CI took 2108 s on eight cores, 978 s of it in the planted faults,
        most of that the detector filter fault rerunning the model bench.
@@ -515,7 +525,13 @@ section 14. The results come from the run named in section 7.
        detector and driver that reads the filter's time constant (row
        filter_time_constant, at most 400 ns).
      - CI's wall time
-     - RESULT_J3
+     - The first ``.ci/run`` after the circuit of section 14, at 23414ea,
+       took 2141 s: 1363 s for the channel's rows and 710 s for the planted
+       faults, of which 706 s was layout_shunt_width rerunning the twotone
+       bench at four corners on one core. That fault and circuit_shunt_rest
+       are now aimed at rows of the sparam bench that see them (s21_peak and
+       shunt_rest_depth), and ``.ci/run`` at c9375f2 took 1523 s, 19 s of it
+       in the planted faults.
    * - J4
      - The extraction comparison predated the gain plan.
      - minor
@@ -550,7 +566,7 @@ section 14. The results come from the run named in section 7.
        drain, so RL carries what it carries at rest.
      - project rows stage2_headroom and stage2_headroom_low at every corner
        and over the reference's spread; stage2_pm_adapt
-     - M3 runs at 3.9 mA at rest and 7.1 to 8.8 mA in the held state
+     - M3 runs at 3.9 mA at rest and 7.1 to 9.8 mA in the held state
        with 0.45 to 0.94 V over its saturation voltage in the held state at
        the nominal reference (0.72 V at rest at tt). Stage 2's return ratio
        stays under 1 with 200 uA of i_adapt2, so its margin reads 180
@@ -565,8 +581,12 @@ empty HOME, with the core simulated from its extraction. Those of section 4
 come from the same command in ``.ci/run`` at d751740 on 2026-12-24, with
 ``signoff run signoff/lna_core.toml`` for the core's rows, where a row does
 not name another run. Those of section 5 come from the same command in
-``.ci/run`` at a6ddd1f on 2026-12-24, the run that the README and the
-datasheet name. The crossing results come from ``make crossings`` on
+``.ci/run`` at a6ddd1f on 2026-12-24. Those of section 6 come from the same
+command in ``.ci/run`` at c9375f2 on 2026-12-24, in a fresh clone with an
+empty HOME, the run that the README and the datasheet name, where a row does
+not name another run; that run's channel rows equal those of ``.ci/run`` at
+23414ea, which differs from it only in the planted faults' targets and the
+pending list. The crossing results come from ``make crossings`` on
 2026-12-23 (Tatgain crossing runs, section 2), before the gain plan changed
 stage 2 and the driver.
 The two-core time comes from the same ``.ci/run`` under ``taskset -c 0,1``,

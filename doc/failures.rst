@@ -214,8 +214,17 @@ fix is in the sources named.
        (``.ci/run`` at 6a05ea6) the channel's rows shared each core between
        two runs, the model bench passed its 20-minute limit at every corner
        and the sign-off failed.
-     - One job a core again. CI stays over its 30 minutes (README,
-       section 9).
+     - One job a core again. The detector fault is now caught by the
+       filter bench, one AC run (Tatgain design review, finding J3).
+   * - CI, planted faults after the -20 dBm state's circuit
+     - ``.ci/run`` at 23414ea took 2141 s on eight cores, 706 s of it in
+       the shunt width fault, whose row shunt_overdrive reruns the twotone
+       bench at four corners, one after another on its one job. The shunt
+       rest fault, aimed at iip3_high, took 272 s the same way.
+     - Both are aimed at rows of the sparam bench that see them: s21_peak
+       (Msh's drain capacitance pulls the peak to 2.386 GHz at tt) and
+       shunt_rest_depth (0.10 to 0.14 V over the four corners), from
+       ``signoff sim`` of the patched copies, 2026-12-24.
    * - measure.settle_time
      - The first version could not report a signal that never settles,
        because the last point always equals the final value.
@@ -285,7 +294,8 @@ fix is in the sources named.
      - A response of real poles only falls, so the fit ends at the first
        rise of 10% over the lowest point so far. The model evaluated
        again from that run's parameters fits within 0.26 rms and settles
-       in 0.53 us, so the settling row catches the fault.
+       in 0.53 us, so the settling row catches the fault. Since the design
+       review's J3 the fault is aimed at the filter bench instead.
    * - AGC model, loop margin
      - The first margin took the phase of T within +-180 degrees, so a
        return ratio whose phase had run past -180 at its crossing read as

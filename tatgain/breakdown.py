@@ -3,10 +3,9 @@
 # ============================================================================
 
 import dataclasses
-import math
 from dataclasses import dataclass
 
-from tatgain import bench, channel, netlist, step, trim, twotone
+from tatgain import bench, channel, measure, netlist, step, trim, twotone
 from tatgain.measure import MeasureError
 
 NFET        = netlist.KIT_PREFIX + "nfet_01v8"
@@ -87,9 +86,7 @@ class Bias:
     source_bulk: float
 
     def __post_init__(self):
-        for name, value in vars(self).items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise MeasureError(f"{name} is {value!r}, not a finite value")
+        measure.require_finite(self)
         if not self.gds > 0:
             raise MeasureError(f"gds is {self.gds:g} S, so the channel has no resistance to stand for it")
         capacitances = ("gate_source", "gate_drain", "gate_bulk", "drain_bulk", "source_bulk")

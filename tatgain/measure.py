@@ -14,6 +14,13 @@ class MeasureError(ValueError):
     pass
 
 
+def require_finite(record, what="value"):
+    """Refuse a record whose fields are not all finite numbers (a bool is no number)."""
+    for name, value in vars(record).items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{name} is {value!r}, not a finite {what}")
+
+
 def _array(values, name, complex_ok=False):
     array = numpy.asarray(values)
     if array.size == 0:

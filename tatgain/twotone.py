@@ -127,9 +127,7 @@ class Intermodulation:
     im3_high_dbm: float
 
     def __post_init__(self):
-        for name, value in vars(self).items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise MeasureError(f"{name} is {value!r}, not a finite power in dBm")
+        measure.require_finite(self, "power in dBm")
 
     @property
     def iip3_low_dbm(self):

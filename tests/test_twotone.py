@@ -181,25 +181,12 @@ def swapped_sides(result):
                                    result.im3_high_dbm, result.im3_low_dbm)
 
 
-@pytest.mark.parametrize("name", ["cubic", "high_tt"])
-def test_reading_known_answer_in_either_order(name):
+@pytest.mark.parametrize("name, worse_level", [("cubic", False), ("high_tt", False), ("low_tt", True),
+                                                ("cancelled", True)])
+def test_reading_known_answer_in_either_order(name, worse_level):
     runs, expected = case(name)
     for first, second in (runs, runs[::-1]):
-        found = twotone.reading(first, second)
-        assert found.iip3_dbm == pytest.approx(expected["iip3_dbm"], abs=1e-3)
-        assert found.side == expected["side"]
-        assert found.level_dbm == expected["level_dbm"]
-        assert found.slope_low == pytest.approx(expected["slope_low"], abs=1e-4)
-        assert found.slope_high == pytest.approx(expected["slope_high"], abs=1e-4)
-        assert found.slope == pytest.approx(expected["slope"], abs=1e-4)
-        assert found.slope_missed == expected["slope_missed"]
-
-
-@pytest.mark.parametrize("name", ["low_tt", "cancelled"])
-def test_worse_level_known_answer_in_either_order(name):
-    runs, expected = case(name)
-    for first, second in (runs, runs[::-1]):
-        found = twotone.reading(first, second, worse_level=True)
+        found = twotone.reading(first, second, worse_level=worse_level)
         assert found.iip3_dbm == pytest.approx(expected["iip3_dbm"], abs=1e-3)
         assert found.side == expected["side"]
         assert found.level_dbm == expected["level_dbm"]

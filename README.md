@@ -38,77 +38,85 @@ The coils Lg, Ls, Ld and Lsh are lumped models with a Q of 10 at 2.44 GHz
 
 <!-- results: begin -->
 <!-- written by tools/results.py from the run named below -->
-Figures of `signoff run signoff/tatgain.toml in .ci/run at a6ddd1f, fresh clone, 2026-12-24`, worst over samples and `at` values at each corner.
+Figures of `signoff run signoff/tatgain.toml in .ci/run at c9375f2, fresh clone, 2026-12-24`, worst over samples and `at` values at each corner.
 
 | Row | Figure | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|---|---|---|
-| s21 | sparam.s21_db | ≥ 11 | dB | 19.3 | 18.8 | 20 | 19.4 | extracted core |
-| nf | sparam.nf_db | ≤ 5 | dB | 2.27 | 2.91 | 1.87 | 1.72 | extracted core |
-| s11 | sparam.s11_db | ≤ -8 | dB | -15.9 | -13.4 | -15.3 | -14.5 | extracted core |
-| s11_tight (stretch) | sparam.s11_db | ≤ -10 | dB | -15.9 | -13.4 | -15.3 | -14.5 | extracted core |
-| k_high | sparam.k_min | ≥ 1 |  | 21.6 | 29 | 24.7 | 18.5 | extracted core |
-| delta_high | sparam.delta_max | ≤ 1 |  | 0.679 | 0.679 | 0.67 | 0.688 | extracted core |
-| k_low | closedloop.k_min_low | ≥ 1 |  | 69.6 | 140 | 76.7 | 35.9 | extracted core |
-| delta_low | closedloop.delta_max_low | ≤ 1 |  | 0.68 | 0.679 | 0.671 | 0.688 | extracted core |
-| backoff_typical | closedloop.backoff_db | ≥ 8 | dB | 13.5 |  |  |  | extracted core |
-| backoff | closedloop.backoff_db | ≥ 8 | dB | 13.5 | 12.7 | 15 | 13.8 | extracted core |
-| iq_trim | trim.iq_error_pct | ≤ 5 | % | 0.941 | 1.03 | 2.45 | 0.358 | extracted core |
-| iq_trim_mismatch | trim.iq_error_pct | ≤ 5 | % | 1.16 |  |  |  | extracted core |
+| s21 | sparam.s21_db | ≥ 11 | dB | 19.4 | 18.9 | 20.1 | 19.5 | extracted core |
+| nf | sparam.nf_db | ≤ 5 | dB | 2.27 | 2.9 | 1.86 | 1.72 | extracted core |
+| s11 | sparam.s11_db | ≤ -8 | dB | -15.9 | -13.3 | -15.3 | -14.5 | extracted core |
+| s11_tight (stretch) | sparam.s11_db | ≤ -10 | dB | -15.9 | -13.3 | -15.3 | -14.5 | extracted core |
+| k_high | sparam.k_min | ≥ 1 |  | 21.2 | 28.3 | 24.2 | 18.2 | extracted core |
+| delta_high | sparam.delta_max | ≤ 1 |  | 0.681 | 0.68 | 0.672 | 0.69 | extracted core |
+| k_low | closedloop.k_min_low | ≥ 1 |  | 33.6 | 71.4 | 46.4 | 19.1 | extracted core |
+| delta_low | closedloop.delta_max_low | ≤ 1 |  | 0.663 | 0.66 | 0.656 | 0.679 | extracted core |
+| backoff_typical | closedloop.backoff_db | ≥ 8 | dB | 11.5 |  |  |  | extracted core |
+| backoff | closedloop.backoff_db | ≥ 8 | dB | 11.5 | 10.8 | 12 | 11.1 | extracted core |
+| iq_trim | trim.iq_error_pct | ≤ 5 | % | 0.935 | 1.03 | 2.45 | 0.369 | extracted core |
+| iq_trim_mismatch | trim.iq_error_pct | ≤ 5 | % | 1.04 |  |  |  | extracted core |
 | iq_untrimmed (stretch) | trim.iq_untrimmed_pct | ≤ 30 | % | 23.2 | 23.7 | 24.7 | 21.1 | extracted core |
 | power | power.p_mw | ≤ 26 | mW | 17.6 |  |  |  | extracted core |
 | startup | startup.settle_us | ≤ 5 | us | 1.2 | 1.29 | 1.32 | 1.12 | extracted core |
 | stage2_pm | stage2.pm_deg | ≥ 45 | deg | 180 | 180 | 180 | 180 | schematic |
-| agc_pm | model.pm_deg | ≥ 45 | deg | 57.4 | 60.4 | 54.4 | 55.6 | model |
-| agc_settle | model.settle_us | ≤ 0.4 | us | 0.34 | 0.377 | 0.354 | 0.273 | model |
-| model_agreement | model.gain_error_db | ≤ 1 | dB | 0.0592 | 0.108 | 0.0054 | 0.0028 | model against extracted core |
-| iip3_rise (stretch) | model.iip3_rise_db | ≥ 8 | dB | 8.15 | 6.55 | 11.3 | 12.1 | model |
+| agc_pm | model.pm_deg | ≥ 45 | deg | 75.6 | 83.6 | 85 | 87.1 | model |
+| agc_settle | model.settle_us | ≤ 0.4 | us | 0.292 | 0.305 | 0.23 | 0.259 | model |
+| model_agreement | model.gain_error_db | ≤ 1 | dB | 0.05 | 0.0457 | 0.0067 | 0.202 | model against extracted core |
+| iip3_rise (stretch) | model.iip3_rise_db | ≥ 8 | dB | 14.6 | 17.2 | 16.2 | 18.1 | model |
 | logic_bench | logic.failures | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
 | logic_reset | logic.unknown_outputs | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
 | flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 41.6 |  |  |  | RTL through ORFS |
 | flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.114 |  |  |  | RTL through ORFS |
 | flow_violations | flow.violations | ≤ 0 |  | 0 |  |  |  | RTL through ORFS |
-| s21_floor | sparam.s21_db | ≥ 16 | dB | 19.3 | 18.8 | 20 | 19.4 | extracted core |
-| s21_plan | sparam.s21_db | ≥ 19 and ≤ 21 | dB | 19.3 |  |  |  | extracted core |
-| nf_margin | sparam.nf_db | ≤ 3.5 | dB | 2.27 | 2.91 | 1.87 | 1.72 | extracted core |
-| iip3_high | twotone_high.iip3_high_dbm | ≥ -15 | dBm | -13.5 | -14 | -13.7 | -14.4 | extracted core |
-| iip3_low | twotone_low.iip3_low_dbm | ≥ 0 | dBm | -5.86 | -7.48 | -1.68 | -2.9 | extracted core |
+| s21_floor | sparam.s21_db | ≥ 16 | dB | 19.4 | 18.9 | 20.1 | 19.5 | extracted core |
+| s21_plan | sparam.s21_db | ≥ 19 and ≤ 21 | dB | 19.4 |  |  |  | extracted core |
+| nf_margin | sparam.nf_db | ≤ 3.5 | dB | 2.27 | 2.9 | 1.86 | 1.72 | extracted core |
+| iip3_high | twotone_high.iip3_high_dbm | ≥ -15 | dBm | -13.6 | -13.7 | -13.9 | -14.5 | extracted core |
+| iip3_low | twotone_low.iip3_low_dbm | ≥ 0 | dBm | 0.408 | 2.23 | 1.87 | 2.16 | extracted core |
 | power_target | power.p_mw | ≤ 18 | mW | 17.6 |  |  |  | extracted core |
 | shunt_rest_depth | sparam.shunt_depth_v | ≥ 0.3 | V | 0.708 | 0.675 | 0.78 | 0.743 | extracted core |
-| shunt_rest_conductance | sparam.shunt_gds_us | ≤ 10 | uS | 0.000198 | 0.00398 | 0 | 1e-06 | extracted core |
-| s21_peak | sparam.s21_peak_ghz | ≥ 2.4 and ≤ 2.48 | GHz | 2.46 |  |  |  | extracted core |
-| s11_minimum | sparam.s11_min_ghz | ≥ 2.4 and ≤ 2.48 | GHz | 2.43 |  |  |  | extracted core |
-| s11_hot | sparam.s11_db | ≤ -11 | dB |  | -13.4 |  |  | extracted core |
-| backoff_hot | closedloop.backoff_db | ≥ 9 | dB |  | 12.7 |  |  | extracted core |
-| settle_transistors | closedloop.settle_us | ≤ 0.4 | us | 0.296 | 0.302 | 0.315 | 0.261 | extracted core |
-| s21_iref | sparam.s21_db | ≥ 11 | dB | 19.2 | 18.7 | 20 | 19.4 | extracted core |
-| nf_iref | sparam.nf_db | ≤ 5 | dB | 2.29 | 2.92 | 1.88 | 1.72 | extracted core |
+| shunt_rest_conductance | sparam.shunt_gds_us | ≤ 10 | uS | 9.9e-05 | 0.00198 | 0 | 1e-06 | extracted core |
+| shunt_overdrive | twotone_low.shunt_overdrive_v | ≥ 0.3 | V | 0.388 | 0.394 | 0.399 | 0.363 | extracted core |
+| stage2_headroom | sparam.stage2_headroom_v | ≥ 0.15 | V | 0.722 | 0.461 | 0.595 | 1.08 | extracted core |
+| stage2_headroom_low | closedloop.stage2_headroom_v_low | ≥ 0.15 | V | 0.647 | 0.45 | 0.56 | 0.936 | extracted core |
+| stage2_pm_adapt | stage2.pm_deg | ≥ 45 | deg | 180 | 180 | 180 | 180 | schematic |
+| s21_peak | sparam.s21_peak_ghz | ≥ 2.4 and ≤ 2.48 | GHz | 2.43 |  |  |  | extracted core |
+| s11_minimum | sparam.s11_min_ghz | ≥ 2.4 and ≤ 2.48 | GHz | 2.42 |  |  |  | extracted core |
+| s11_hot | sparam.s11_db | ≤ -11 | dB |  | -13.3 |  |  | extracted core |
+| backoff_hot | closedloop.backoff_db | ≥ 9 | dB |  | 10.8 |  |  | extracted core |
+| settle_transistors | closedloop.settle_us | ≤ 0.4 | us | 0.243 | 0.0973 | 0.21 | 0.251 | extracted core |
+| s21_iref | sparam.s21_db | ≥ 11 | dB | 19.3 | 18.9 | 20.1 | 19.5 | extracted core |
+| nf_iref | sparam.nf_db | ≤ 5 | dB | 2.28 | 2.92 | 1.87 | 1.72 | extracted core |
 | s11_iref | sparam.s11_db | ≤ -8 | dB | -15.8 | -13.2 | -15.2 | -14.5 | extracted core |
-| k_high_iref | sparam.k_min | ≥ 1 |  | 21.7 | 29.1 | 24.9 | 18.5 | extracted core |
-| backoff_iref | closedloop.backoff_db | ≥ 8 | dB | 13.4 | 12.6 | 15 | 13.8 | extracted core |
-| s21_mismatch | sparam.s21_db | ≥ 11 | dB | 18.8 |  |  |  | extracted core |
-| backoff_mismatch | closedloop.backoff_db | ≥ 8 | dB | 12.6 |  |  |  | extracted core |
-| shunt_gate_pole | driver.gate_pole_mhz | ≥ 30 | MHz | 41.9 | 34.5 | 41.4 | 51.5 | schematic |
-| shunt_gate_pole_ff_hot | driver.gate_pole_mhz | ≥ 30 | MHz |  |  |  | 42.2 | schematic |
-| settle_agreement | model.settle_disagreement_pct | ≤ 30 | % | 14.7 | 24.7 | 12.5 | 4.49 | model against extracted core |
-| gain_slope | model.gain_slope_worst_db_per_mv | ≤ 0 | dB/mV | -0.0025 | -0.0032 | -0.0042 | -0.0011 | extracted core |
-| iip3_agreement | model.iip3_error_db | ≤ 1.5 | dB | 0.503 | 0.593 | 0.88 | 0.51 | model against extracted core |
-| agc_start | agcstart.start_dbm | ≥ -50 | dBm | -35.5 | -34.5 | -36.9 | -36 | extracted core |
-| agc_start_mismatch | agcstart.start_dbm | ≥ -50 | dBm | -37.3 |  |  |  | extracted core |
-| agc_start_3sigma (stretch) | agcstart.start_dbm | ≥ -50 | dBm | -38 |  |  |  | extracted core |
-| driver_threshold | agcstart.control_threshold_mv | ≥ 9.6 | mV | 12.3 | 12.5 | 13.3 | 12.4 | extracted core |
-| detector_offset_sigma | agcstart.rest_control_mv | ≤ 2.4 | mV | 2.35 |  |  |  | extracted core |
+| k_high_iref | sparam.k_min | ≥ 1 |  | 21.3 | 28.4 | 24.3 | 18.2 | extracted core |
+| backoff_iref | closedloop.backoff_db | ≥ 8 | dB | 11.5 | 10.7 | 12 | 11.1 | extracted core |
+| s21_mismatch | sparam.s21_db | ≥ 11 | dB | 19.1 |  |  |  | extracted core |
+| backoff_mismatch | closedloop.backoff_db | ≥ 8 | dB | 10.6 |  |  |  | extracted core |
+| shunt_gate_pole | driver.gate_pole_mhz | ≥ 30 | MHz | 70 | 57.2 | 69.2 | 87 | schematic |
+| shunt_gate_pole_ff_hot | driver.gate_pole_mhz | ≥ 30 | MHz |  |  |  | 70.5 | schematic |
+| settle_agreement | model.settle_disagreement_pct | ≤ 30 | % | 20.5 | 214 | 9.5 | 2.98 | model against extracted core |
+| gain_slope | model.gain_slope_worst_db_per_mv | ≤ 0 | dB/mV | 0.0098 | 0.0123 | 0.0164 | 0.0061 | extracted core |
+| iip3_agreement | model.iip3_error_db | ≤ 1.5 | dB | 0.502 | 0.914 | 0.386 | 0.781 | model against extracted core |
+| filter_time_constant | filter.time_constant_ns | ≤ 400 | ns | 230 | 295 | 269 | 174 | schematic |
+| agc_start | agcstart.start_dbm | ≥ -50 | dBm | -35.2 | -34.2 | -36.6 | -35.2 | extracted core |
+| agc_start_mismatch | agcstart.start_dbm | ≥ -50 | dBm | -36.2 |  |  |  | extracted core |
+| agc_start_3sigma (stretch) | agcstart.start_dbm | ≥ -50 | dBm | -36.9 |  |  |  | extracted core |
+| driver_threshold | agcstart.control_threshold_mv | ≥ 9.6 | mV | 13.2 | 13.5 | 14 | 13.4 | extracted core |
+| detector_offset_sigma | agcstart.rest_control_mv | ≤ 2.4 | mV | 1.85 |  |  |  | extracted core |
 
 Closed-loop figures at each corner, with the reference at nominal.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| gain_weak_db | 19.29 | 18.81 | 20 | 19.38 |
+| gain_weak_db | 19.38 | 18.9 | 20.09 | 19.46 |
 | filter_weak_v | 0.2932 | 0.316 | 0.2544 | 0.2647 |
-| filter_drift_weak_mv | 0.0412 | 0.0431 | 0.0672 | 0.0367 |
-| backoff_db | 13.48 | 12.68 | 15.04 | 13.79 |
-| filter_settled_strong_v | 0.3211 | 0.3431 | 0.281 | 0.2941 |
-| filter_drift_mv | 0.1399 | 0.2959 | 0.147 | 0.0353 |
-| settle_us | 0.2961 | 0.3023 | 0.3145 | 0.2613 |
+| filter_drift_weak_mv | 0.0412 | 0.0423 | 0.0682 | 0.0366 |
+| backoff_db | 11.55 | 10.77 | 12.02 | 11.05 |
+| filter_settled_strong_v | 0.3369 | 0.3582 | 0.3055 | 0.3177 |
+| filter_drift_mv | 0.1681 | 0.2922 | 0.3802 | 0.1949 |
+| settle_us | 0.2428 | 0.0973 | 0.21 | 0.251 |
+| iq_strong_ma | 13.46 | 11.71 | 12.97 | 16.1 |
+| stage2_current_ma_low | 8.791 | 7.702 | 7.146 | 9.774 |
+| supply_current_ma_low | 24.56 | 21.4 | 22.22 | 28.51 |
 <!-- results: end -->
 
 ## 3. Pins
@@ -324,36 +332,42 @@ outside that mode.
 
 ## 9. Continuous integration
 
-`.ci/run` at a6ddd1f took 2022 s of wall time on a machine with 8 cores, in
-a fresh clone with an empty HOME on 2026-12-24, and used 184 minutes of CPU
-time, read from the machine's counters over the run. The core's sign-off
-runs beside the channel's. The channel's rows took 1154 s and its four
-planted faults 813 s. At 34 minutes it is over the 30 minutes that the gain plan's issue
-asks for. signoff shares its jobs among the planted faults, so the detector
-fault's four model runs, about 8 minutes of one core each, go two at a time.
-Twice as many jobs as cores made the model bench pass its 20-minute limit
-(Tatgain design failures, section 2). The two-core time was not run. At
-fd53cc5, 108 minutes of CPU took 3716 s under `taskset -c 0,1`, and the same
-ratio puts this commit near 106 minutes on two cores, within CI's limit of 120
-minutes.
+`.ci/run` at c9375f2 took 1523 s of wall time on a machine with 8
+cores, in a fresh clone with an empty HOME on 2026-12-24. The core's sign-off
+runs beside the channel's. The channel's rows took 1427 s and its
+five planted faults 19 s. Each planted fault is aimed at the
+shortest bench whose row sees it: the detector's filter fault at the filter
+bench (row filter_time_constant), and the two shunt faults at the sparam bench
+(rows shunt_rest_depth and s21_peak). The first run after the -20 dBm state's
+circuit, `.ci/run` at 23414ea, took 2141 s, 706 s of it in the shunt width
+fault rerunning the twotone bench at four corners on one core, since signoff
+shares its jobs among the planted faults. The model bench, about 13 minutes
+of one core at each corner, is the longest single run. The project's unit
+tests ran on the same machine during about 7 minutes of that run. The two-core time was not run for this
+commit.
 
 ## 10. Open items
 
-Every row of the specification has its bench and is met at every corner in
-the CI run named in section 2, and every part of the specification is built.
-`signoff/pending`, which `make test` prints, holds the open items. The
-channel's sign-off therefore ends in SIGNOFF OPEN, not SIGNOFF PASS: the gain
-plan's low-gain intercept (row iip3_low, at least 0 dBm in the -20 dBm state)
-is missed at every corner after three recorded attempts (Tatgain design
-failures, section 3): with Msh on, stage 2 at its 4.0 mA loses most of its
-shunt feedback; the best attempt, a stage 2 whose current rises with the
-loop, reached -4.39 dBm at tt against -5.86 dBm as drawn. On the core's resistance extraction S21 at tt was 0.80 dB and back-off
-1.09 dB lower than on the capacitance-only core that the channel's rows
-simulate, outside the 0.3 dB bound of the comparison after three attempts
-(Tatgain core extractions compared); that comparison was made before the gain
-plan and has not been run again. Two parts of the review's G8 are not drawn:
-an n-well ring between the core's pfet array and its RF devices, and ties at
-both ends of the mirror array's tap lines.
+The specification's rows are met at every corner in the CI run named in
+section 2, and `signoff/pending`, which `make test` prints, holds the open
+items. The channel's sign-off therefore ends in SIGNOFF OPEN, not SIGNOFF
+PASS. Two project rows miss after the -20 dBm state's circuit (Tatgain design
+failures, section 4): gain_slope, where the gain rises by 0.006 to
+0.016 dB/mV at the shunt's onset because Msh's drain charge forms below its
+threshold before it conducts, and settle_agreement, where the model settles
+214% from the transistors at ss_hot (within 21% at the other corners). The
+-20 dBm state's intercept is now met: iip3_low reads +0.41, +2.23, +1.87 and
++2.16 dBm at tt, ss_hot, ss_cold and ff_cold at the worse of its two tone
+levels, and the model's rise of intercept is 14.6 to 18.1 dB. Two parts of the
+specification are not built: the sequenced gain override (Tatgain
+architecture, section 12) and the differential input (section 13). On the
+core's resistance extraction S21 at tt is 0.65 dB and back-off 0.73 dB lower
+than on the capacitance-only core that the channel's rows simulate, outside
+the comparison's 0.3 dB bound (`make extraction` at c139b06), and Rlin as
+drawn carries about 14 ohm more at each end than its model. Two parts of the
+review's G8 are not drawn: an n-well ring between the core's pfet array and
+its RF devices, and ties at both ends of the mirror array's tap lines. The
+core's pins keep estimated wire loads (Tatgain design review, finding J6).
 
 The block benches' crossing table (doc/crossings.rst, `make crossings`) was
 made before the gain plan changed stage 2 and the driver, and was not run
