@@ -513,6 +513,37 @@ IIP3, section 3, names the sources that the last rows work against.
        threshold, within shunt_rest_depth, would let the charge form while
        the conductance rises; it was not tried. The row stays on the
        pending list.
+   * - agc_driver, gain_slope second attempt: the shunt gate's rest lifted
+     - A fixed 2 uA into R5 (an ideal source added by ``tools/variant.py
+       --sweep`` at 9b9d618, record doc/attempts/gain_slope_2.txt) holds
+       Msh's gate at 0.30 V at rest, 0.41 V under its threshold at tt. The
+       gain's rise at the shunt's onset fell from 0.023 dB (8 to 10 mV of
+       control, +0.0113 dB/mV on the tool's 2 mV steps) to 0.008 dB
+       (+0.0039 dB/mV) at tt, but only from +0.0132 to +0.0116 dB/mV at
+       ss_cold (the same sweep at ss_cold, not recorded). The gain's
+       maximum lies where the gate is 0.2 to 0.3 V under the threshold at
+       both corners (0.42 to 0.50 V at tt, 0.51 to 0.55 V at ss_cold), so the drain
+       charge forms inside the 0.3 V that shunt_rest_depth keeps clear at
+       rest. With 2.4 uA (0.36 V) the rise at tt was still 0.004 dB.
+     - Not kept: no rest point that keeps shunt_rest_depth met passes the
+       gain's maximum at every corner, and the lift costs half of the
+       rest's margin to threshold at ss_hot.
+   * - gain_shunt and the coils, gain_slope third attempt: d1's tank under
+       the band
+     - With the same lift, Ld of 6.7 nH and Lg of 6.5 nH (record
+       doc/attempts/gain_slope_3.txt) put d1's tank under 2.44 GHz, so more
+       drain capacitance lowers the gain there: at tt the gain falls from
+       the shunt's first step on (-0.0004 dB/mV). At ss_cold and ff_cold it
+       still rose, +0.0003 and +0.0015 dB/mV (the same sweeps, not
+       recorded), and the S21 peak moved to 2.360 GHz at tt, under the
+       s21_peak row's 2.40 GHz (2.362 and 2.376 GHz at ss_cold and ff_cold).
+       Ld of 6.5 nH with Lg of 6.3 or 6.5 nH, and 6.2 or 6.3 nH with Lg
+       unchanged, left a rise at tt and moved the peak to 2.386 to
+       2.413 GHz.
+     - Not kept. With the shunt's drain charge forming under threshold, the
+       gain at 2.44 GHz falls with it only while d1's tank sits under the
+       band, which s21_peak forbids. The row stays on the pending list
+       with the circuit's figures.
    * - AGC model, settling after the intercept's circuit
      - After the circuit of this section the model bench at 9ddfb4e put
        the model's settling 36.5% (tt) and 239.5% (ss_hot) from the
