@@ -297,7 +297,7 @@ session.command("op")
 held, held_replica = session.scalar(f"v({local_hold})"), session.scalar(f"v({local_replica})")
 settle_at = round(DETECTOR_SETTLE / PERIOD) * PERIOD
 step_at = settle_at + round(DETECTOR_STEP / PERIOD) * PERIOD
-peaks, outputs, shares, fasts, slows, releases = [], [], [], [], [], []
+peaks, outputs, shares, fasts, slows, releases, attacks = [], [], [], [], [], [], []
 base = None
 release_at = settle_at + round(DETECTOR_RELEASE / PERIOD) * PERIOD
 for peak in DETECTOR_PEAKS:
@@ -317,6 +317,7 @@ for peak in DETECTOR_PEAKS:
 
     if peak == DETECTOR_BASE:
         base = (held, held_replica)
+        attack_from = output
 
     # The diodes let go of a large fall, as after the step's first overload, more slowly
     # than they follow a small step, so a fall to the base level is fitted apart. vctl is
@@ -327,19 +328,31 @@ for peak in DETECTOR_PEAKS:
         start = 1e3 * measure.time_average(time[before], node[before] - replica[before], settle_at - 20e-9)
         centres, means = measure.period_means(time, 1e3 * (node - replica), settle_at, release_at, PERIOD)
         releases.append(agc.two_time_constants(centres - settle_at, means - start)[1:])
+
+        # The pump recharges from the base level, as at the step from the weak state, more
+        # slowly than it follows a small step too, so that rise is fitted apart as well.
+        time, rf, node, replica = detector_run(DETECTOR_BASE, *base, settle_at, release_at, peak / DETECTOR_BASE - 1)
+        before = time <= settle_at
+        start = 1e3 * measure.time_average(time[before], node[before] - replica[before], settle_at - 20e-9)
+        centres, means = measure.period_means(time, 1e3 * (node - replica), settle_at, release_at, PERIOD)
+        attacks.append(agc.two_time_constants(centres - settle_at, means - start)[1:])
     bench.report(f"detector_{peak * 1e3:.0f}mv_out_mv", output)
 
 # below the first fitted level the loop has not started, so that level's dynamics stand there
 missing = len(peaks) - len(shares)
 shares, fasts, slows = ([values[0]] * missing + values for values in (shares, fasts, slows))
 releases = numpy.array([releases[0]] * missing + releases)
+attacks = numpy.array([attacks[0]] * missing + attacks)
 release_peaks = numpy.array(peaks[:len(releases)])
 for name, found, column in (("fast_ns", peaks, fasts), ("slow_ns", peaks, slows),
                             ("release_fast_ns", release_peaks, releases[:, 1]),
-                            ("release_slow_ns", release_peaks, releases[:, 2])):
+                            ("release_slow_ns", release_peaks, releases[:, 2]),
+                            ("attack_fast_ns", release_peaks, attacks[:, 1]),
+                            ("attack_slow_ns", release_peaks, attacks[:, 2])):
     bench.report(f"detector_{name}", 1e9 * float(numpy.interp(0.068, found, column)))
 bench.report("detector_fast_share", float(numpy.interp(0.068, peaks, shares)))
 bench.report("detector_release_fast_share", float(numpy.interp(0.068, release_peaks, releases[:, 0])))
+bench.report("detector_attack_fast_share", float(numpy.interp(0.068, release_peaks, attacks[:, 0])))
 bench.report("detector_release_slow_ns_at_top", 1e9 * releases[-1, 2])
 
 # ----------------------------------------------------------------------------
@@ -421,7 +434,8 @@ parameters = agc.Parameters(
     detector_amplitude=numpy.array(peaks), detector_mv=numpy.array(outputs),
     detector_share=numpy.array(shares), detector_fast_s=numpy.array(fasts), detector_slow_s=numpy.array(slows),
     release_amplitude=release_peaks, release_share=releases[:, 0], release_fast_s=releases[:, 1],
-    release_slow_s=releases[:, 2],
+    release_slow_s=releases[:, 2], attack_from_mv=attack_from, attack_amplitude=release_peaks,
+    attack_share=attacks[:, 0], attack_fast_s=attacks[:, 1], attack_slow_s=attacks[:, 2],
     loop_frequency=loop_frequency, chain_filter=numpy.array(columns["filter"]),
     chain_shunt=numpy.array(columns["shunt"]), chain_bias=numpy.array(columns["bias"]),
     chain_stage2=numpy.array(columns["stage2_chain"]), chain_d1=numpy.array(columns["d1_chain"]),

@@ -12,7 +12,9 @@ from tatgain.measure import MeasureError
 
 Z0 = 50.0
 LN10_20 = math.log(10) / 20
-ACTING = 0.3       # share of a path's largest DC gain from which it counts as acting
+# share of a path's largest DC gain from which it counts as acting; the shunt's gain falls
+# to a fifth of its onset's once M21 takes its gate, and its poles there are the step's
+ACTING = 0.1
 
 
 def available_amplitude(power_dbm):
@@ -324,6 +326,44 @@ class Lag:
         return value
 
 
+class Node:
+    """An output node that a driver charges towards its static value through a load that bends.
+
+    C dv/dt = i(target) - i(v), where the load's current over the node's capacitance,
+    i(v) / C, is the integral over v of 2 pi p(v), p being the pole measured with the node
+    resting at v. A small step moves with the pole at the node's own voltage, as a Lag of
+    that pole would; a large one is driven by the load's whole current at the target. The
+    poles are held at their end values outside the measured voltages.
+    """
+
+    def __init__(self, voltages, poles, step, value):
+        self.voltages = _rising(voltages, "the node's voltages")
+        self.rates = 2 * math.pi * numpy.asarray(poles, dtype=float)
+        if self.rates.shape != self.voltages.shape or not numpy.all(self.rates > 0):
+            raise MeasureError("the node needs one positive pole at each voltage")
+        self.charges = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(self.voltages)
+                                                               * (self.rates[1:] + self.rates[:-1]) / 2)])
+        self.step = step
+        self.value = value
+
+    def charge(self, voltage):
+        """i(v) / C from the first measured voltage (V/s)."""
+        low, high = self.voltages[0], self.voltages[-1]
+        if voltage < low:
+            return self.rates[0] * (voltage - low)
+        if voltage > high:
+            return self.charges[-1] + self.rates[-1] * (voltage - high)
+        return float(numpy.interp(voltage, self.voltages, self.charges))
+
+    def __call__(self, target):
+        apart = target - self.value
+        if abs(apart) > 1e-12:
+            # the rate of the chord between the node and its target, stepped exactly
+            rate = (self.charge(target) - self.charge(self.value)) / apart
+            self.value = target - apart * math.exp(-rate * self.step)
+        return self.value
+
+
 # ----------------------------------------------------------------------------
 # Channel model
 # ----------------------------------------------------------------------------
@@ -356,6 +396,11 @@ class Parameters:
     release_share: numpy.ndarray       # the same for that fall
     release_fast_s: numpy.ndarray
     release_slow_s: numpy.ndarray
+    attack_from_mv: float              # settled output at the level from which the attacks rise
+    attack_amplitude: numpy.ndarray    # peaks to which a rise from that level was fitted
+    attack_share: numpy.ndarray        # the same for that rise
+    attack_fast_s: numpy.ndarray
+    attack_slow_s: numpy.ndarray
     loop_frequency: numpy.ndarray      # chains from the hold node, at each control
     chain_filter: numpy.ndarray        # vctl per hold volt
     chain_shunt: numpy.ndarray         # vg_shunt per hold volt
@@ -380,6 +425,9 @@ class Channel:
         self.control = _rising(p.control_mv, "the control sweep")
         self.amplitude = _rising(p.detector_amplitude, "the detector sweep")
         self._released = _rising(p.release_amplitude, "the detector's release sweep")
+        self._attacked = _rising(p.attack_amplitude, "the detector's attack sweep")
+        if not math.isfinite(p.attack_from_mv):
+            raise MeasureError("the level from which the detector's attacks rise is not finite")
         if numpy.any(numpy.diff(p.detector_mv) < 0):
             raise MeasureError("the detector output must not fall as its input rises")
         bias_iq = _rising(p.bias_iq_ma, "the forced bias sweep")
@@ -554,15 +602,20 @@ class Channel:
             self.poles[name], self.fit_error[name] = poles, error
         return self.poles
 
-    def _detector_dynamics(self, amplitude, falling=False):
-        p = self.p
-        if not falling:
-            columns = (p.detector_share, p.detector_fast_s, p.detector_slow_s)
-            return tuple(float(numpy.interp(amplitude, self.amplitude, column)) for column in columns)
-        if amplitude > self._released[-1] * 1.001:
-            raise MeasureError(f"the detector's release was not fitted from {amplitude:.3f} V")
-        return tuple(float(numpy.interp(amplitude, self._released, column))
-                     for column in (p.release_share, p.release_fast_s, p.release_slow_s))
+    def _detector_dynamics(self, amplitude, falling=False, attack=False):
+        """Share, fast and slow time constants of a small step, a fall from a level or a rise from far below."""
+        if falling:
+            if amplitude > self._released[-1] * 1.001:
+                raise MeasureError(f"the detector's release was not fitted from {amplitude:.3f} V")
+            return tuple(float(numpy.interp(amplitude, self._released, column))
+                         for column in (self.p.release_share, self.p.release_fast_s, self.p.release_slow_s))
+        if attack:
+            if amplitude > self._attacked[-1] * 1.001:
+                raise MeasureError(f"the detector's attack was not fitted up to {amplitude:.3f} V")
+            return tuple(float(numpy.interp(amplitude, self._attacked, column))
+                         for column in (self.p.attack_share, self.p.attack_fast_s, self.p.attack_slow_s))
+        columns = (self.p.detector_share, self.p.detector_fast_s, self.p.detector_slow_s)
+        return tuple(float(numpy.interp(amplitude, self.amplitude, column)) for column in columns)
 
     def return_ratio(self, power_dbm, control_mv=None):
         """Frequency and return ratio T of the loop broken at the detector output; closed loop 1 / (1 + T)."""
@@ -615,31 +668,40 @@ class Channel:
         amplitude = output_amplitude(weak_dbm, self.gain_db(weak_dbm, start))
         detector = [self.detector_mv(amplitude)] * 2
         held, falling, released = detector[0], False, amplitude
+        risen_from = held
         filter_lag = Lag(self.poles["filter"], time_step, start)
         iq_start = self.iq_ma(start)
-        shunt_lag = Lag(self.path_poles("shunt", start), time_step,
-                        float(numpy.interp(start, self.control, self._gate)))
-        bias_lag = Lag(self.path_poles("bias", start), time_step, iq_start)
-        stage2 = float(self._at(self.p.stage2_bias_v, start))
-        stage2_lag = Lag(self.path_poles("stage2", start), time_step, stage2)
         iq_rising = numpy.maximum.accumulate(self.p.iq_ma) + 1e-9 * numpy.arange(self.p.iq_ma.size)
+        # Each path's slowest pole is its output node, which the driver charges through a load
+        # that bends (R5 and then M21 at the shunt's gate); its faster poles lag the target.
+        axes = {"shunt": self._gate, "bias": iq_rising, "stage2": self._stage2_gate}
+        starts = {"shunt": float(numpy.interp(start, self.control, self._gate)), "bias": iq_start,
+                  "stage2": float(self._at(self.p.stage2_bias_v, start))}
+        lags, nodes = {}, {}
+        for name, axis in axes.items():
+            controls, poles = self.paths[name]
+            nodes[name] = Node(numpy.interp(controls, self.control, axis), poles[:, 0], time_step, starts[name])
+            lags[name] = Lag(self.path_poles(name, start)[1:], time_step, starts[name])
+        shunt_lag, bias_lag, stage2_lag = lags["shunt"], lags["bias"], lags["stage2"]
+        stage2 = starts["stage2"]
         times = numpy.arange(int(round(duration / time_step))) * time_step
         gains = numpy.empty_like(times)
         self.trace = numpy.empty((times.size, 4))
         control = start
-        gate, iq = shunt_lag.states[-1], iq_start
+        gate, iq = starts["shunt"], iq_start
         coupling_decay = math.exp(-2 * math.pi * self.coupling_corner * time_step)
         drain, shift = self._d1(iq_start), 0.0
         shunt_control = float(numpy.interp(gate, self._gate, self.control))
         bias_control = float(numpy.interp(iq, iq_rising, self.control))
         for index in range(times.size):
             # each path's poles at the control that its present output stands for
-            shunt_lag.move(self.path_poles("shunt", shunt_control))
-            bias_lag.move(self.path_poles("bias", bias_control))
-            stage2_lag.move(self.path_poles("stage2", float(numpy.interp(stage2, self._stage2_gate, self.control))))
-            gate = shunt_lag(float(numpy.interp(control, self.control, self._gate)))
-            iq = bias_lag(self.iq_ma(control))
-            stage2 = stage2_lag(float(self._at(self.p.stage2_bias_v, control)))
+            shunt_lag.move(self.path_poles("shunt", shunt_control)[1:])
+            bias_lag.move(self.path_poles("bias", bias_control)[1:])
+            stage2_lag.move(self.path_poles("stage2",
+                                            float(numpy.interp(stage2, self._stage2_gate, self.control)))[1:])
+            gate = nodes["shunt"](shunt_lag(float(numpy.interp(control, self.control, self._gate))))
+            iq = nodes["bias"](bias_lag(self.iq_ma(control)))
+            stage2 = nodes["stage2"](stage2_lag(float(self._at(self.p.stage2_bias_v, control))))
             moved = self._d1(iq)
             shift = coupling_decay * (shift + self.coupling_gain * (moved - drain))
             drain = moved
@@ -655,13 +717,17 @@ class Channel:
             amplitude = output_amplitude(strong_dbm, gain)
             target = self.detector_mv(amplitude)
             # The diodes let go of a large fall far more slowly than they follow a small step,
-            # so a fall takes the release from the level that the output stands for. On a turn
-            # between rise and fall both states start again from the output.
+            # so a fall takes the release from the level that the output stands for, and the
+            # pump recharges from far below more slowly too, so a rise that starts under the
+            # attacks' base level takes the attack. On a turn between rise and fall both
+            # states start again from the output.
             if (target < held) != falling:
                 falling = target < held
                 detector = [held, held]
                 released = float(numpy.interp(held, self.p.detector_mv, self.amplitude))
-            share, fast, slow = self._detector_dynamics(released if falling else amplitude, falling)
+                risen_from = held
+            attack = not falling and risen_from <= self.p.attack_from_mv
+            share, fast, slow = self._detector_dynamics(released if falling else amplitude, falling, attack)
             detector[0] = target + (detector[0] - target) * math.exp(-time_step / fast)
             detector[1] = target + (detector[1] - target) * math.exp(-time_step / slow)
             held = share * detector[0] + (1 - share) * detector[1]

@@ -293,6 +293,58 @@ def test_lag_holds_its_start():
     lag = agc.Lag([1e6, 3e6], 1e-9, 0.25)
     assert [lag(0.25) for _ in range(100)] == pytest.approx([0.25] * 100, abs=1e-15)
 
+
+def test_node_of_one_pole_is_a_lag():
+    pole, time_step = 1e6, 1e-9
+    node = agc.Node([0.0, 0.5, 2.0], [pole] * 3, time_step, 0.0)
+    lag = agc.Lag([pole], time_step, 0.0)
+    assert [node(1.5) for _ in range(3000)] == pytest.approx([lag(1.5) for _ in range(3000)], abs=1e-12)
+
+
+def node_time(p0, v1, start, target):
+    """Time for dv/dt = r(T) - r(v), r(v) = 2 pi p0 (v + v^2 / (2 v1)), to go halfway from start to T.
+
+    r(T) - r(v) = 2 pi p0 (T - v)(A + B v) with A = 1 + T / (2 v1) and B = 1 / (2 v1), whose
+    partial fractions integrate to logarithms.
+    """
+    a, b = 1 + target / (2 * v1), 1 / (2 * v1)
+    middle = (start + target) / 2
+    return (math.log((target - start) / (target - middle)) + math.log((a + b * middle) / (a + b * start))) \
+        / ((a + b * target) * 2 * math.pi * p0)
+
+
+def halfway_steps(node, start, target):
+    steps = 0
+    while abs(node(target) - target) > abs(target - start) / 2:
+        steps += 1
+    return steps + 1
+
+
+def test_node_charges_with_the_load_at_its_target():
+    # poles p0 (1 + v / v1): a rising step is driven by the stiff load at its target
+    p0, v1, time_step = 1e6, 0.1, 1e-11
+    voltages = numpy.linspace(0.0, 1.0, 201)
+    poles = p0 * (1 + voltages / v1)
+    rising = halfway_steps(agc.Node(voltages, poles, time_step, 0.0), 0.0, 1.0) * time_step
+    falling = halfway_steps(agc.Node(voltages, poles, time_step, 1.0), 1.0, 0.0) * time_step
+    assert rising == pytest.approx(node_time(p0, v1, 0.0, 1.0), rel=2e-3)
+    assert falling == pytest.approx(node_time(p0, v1, 1.0, 0.0), rel=2e-3)
+    assert rising == pytest.approx(15.06e-9, rel=3e-3)
+    assert falling == pytest.approx(24.54e-9, rel=3e-3)
+    # a Lag of the pole at the start takes ln 2 / (2 pi p0), 110 ns, to rise halfway
+    assert math.log(2) / (2 * math.pi * p0) > 7 * rising
+
+
+def test_node_holds_its_start_and_refuses_garbled_poles():
+    node = agc.Node([0.0, 1.0, 2.0], [1e6, 2e6, 4e6], 1e-9, 0.7)
+    assert [node(0.7) for _ in range(10)] == [0.7] * 10
+    with pytest.raises(MeasureError):
+        agc.Node([0.0, 1.0, 0.5], [1e6, 2e6, 4e6], 1e-9, 0.0)
+    with pytest.raises(MeasureError):
+        agc.Node([0.0, 1.0, 2.0], [1e6, -2e6, 4e6], 1e-9, 0.0)
+    with pytest.raises(MeasureError):
+        agc.Node([0.0, 1.0, 2.0], [1e6, 2e6], 1e-9, 0.0)
+
 # ----------------------------------------------------------------------------
 # Channel
 # ----------------------------------------------------------------------------
@@ -338,7 +390,9 @@ def parameters(shunt_poles=(), bias_poles=(), stage2_poles=(2e6,)):
         detector_share=numpy.full(DETECTOR.size, 0.7), detector_fast_s=numpy.full(DETECTOR.size, 0.1e-9),
         detector_slow_s=numpy.full(DETECTOR.size, 0.5e-9), release_amplitude=DETECTOR,
         release_share=numpy.full(DETECTOR.size, 0.7), release_fast_s=numpy.full(DETECTOR.size, 0.1e-9),
-        release_slow_s=numpy.full(DETECTOR.size, 0.5e-9),
+        release_slow_s=numpy.full(DETECTOR.size, 0.5e-9), attack_from_mv=-20.0, attack_amplitude=DETECTOR,
+        attack_share=numpy.full(DETECTOR.size, 0.7), attack_fast_s=numpy.full(DETECTOR.size, 0.1e-9),
+        attack_slow_s=numpy.full(DETECTOR.size, 0.5e-9),
         loop_frequency=LOOP,
         chain_filter=numpy.array([loop_filter] * count),
         chain_shunt=numpy.array([0.5 * loop_filter * agc.response(shunt_poles, LOOP)] * count),
@@ -587,6 +641,44 @@ def test_detector_release_beyond_its_sweep_fails():
     assert channel._detector_dynamics(0.4, falling=True) == pytest.approx((0.7, 0.1e-9, 0.5e-9))
     with pytest.raises(MeasureError, match="release was not fitted"):
         channel._detector_dynamics(0.6, falling=True)
+
+
+def test_detector_attack_is_used_for_a_rise_from_far_below():
+    channel = agc.Channel(dataclasses.replace(parameters(), attack_share=numpy.full(DETECTOR.size, 0.4),
+                                              attack_slow_s=numpy.full(DETECTOR.size, 7e-9)))
+    assert channel._detector_dynamics(0.1, attack=True) == pytest.approx((0.4, 0.1e-9, 7e-9))
+    assert channel._detector_dynamics(0.1) == pytest.approx((0.7, 0.1e-9, 0.5e-9))
+    # a fall takes the release whatever the rise was
+    assert channel._detector_dynamics(0.1, falling=True, attack=True) == pytest.approx((0.7, 0.1e-9, 0.5e-9))
+
+
+def test_detector_attack_beyond_its_sweep_or_from_no_level_fails():
+    top = DETECTOR < 0.5
+    channel = agc.Channel(dataclasses.replace(parameters(), attack_amplitude=DETECTOR[top],
+                                              attack_share=numpy.full(top.sum(), 0.7),
+                                              attack_fast_s=numpy.full(top.sum(), 0.1e-9),
+                                              attack_slow_s=numpy.full(top.sum(), 0.5e-9)))
+    with pytest.raises(MeasureError, match="attack was not fitted"):
+        channel._detector_dynamics(0.6, attack=True)
+    with pytest.raises(MeasureError, match="attacks rise"):
+        agc.Channel(dataclasses.replace(parameters(), attack_from_mv=math.nan))
+    with pytest.raises(MeasureError, match="attack sweep"):
+        agc.Channel(dataclasses.replace(parameters(), attack_amplitude=DETECTOR[::-1].copy()))
+
+
+def test_slow_attack_from_the_weak_state_lengthens_the_step():
+    # the weak state's output stands under the attacks' base level only with the level raised
+    base = parameters((2e7, 5e7, 1e8), (3e7, 6e7, 1.2e8))
+    starts = []
+    for attack_from in (-1e3, 1e3):
+        channel = agc.Channel(dataclasses.replace(base, attack_from_mv=attack_from,
+                                                  attack_slow_s=numpy.full(DETECTOR.size, 200e-9)))
+        channel.fit_dynamics(settled(-20.0))
+        channel.fit_paths()
+        times, gains = channel.step_response(-50.0, -20.0, 3e-6)
+        # the time at which the gain has fallen halfway to its end
+        starts.append(times[numpy.argmax(gains < (gains[0] + gains[-1]) / 2)])
+    assert starts[1] > 1.2 * starts[0]
 
 
 def test_slow_release_lengthens_the_step():
