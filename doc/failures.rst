@@ -511,8 +511,7 @@ IIP3, section 3, names the sources that the last rows work against.
        0.011 dB, but did not remove it and moved the gain's peak under
        the band at 6.5 nH. Not kept. A rest point of Msh's gate nearer its
        threshold, within shunt_rest_depth, would let the charge form while
-       the conductance rises; it was not tried. The row stays on the
-       pending list.
+       the conductance rises; the next row tries it.
    * - agc_driver, gain_slope second attempt: the shunt gate's rest lifted
      - A fixed 2 uA into R5 (an ideal source added by ``tools/variant.py
        --sweep`` at 9b9d618, record doc/attempts/gain_slope_2.txt) holds
@@ -559,4 +558,42 @@ IIP3, section 3, names the sources that the last rows work against.
        rest, and the path's chain from the filter, and the step carries
        that path's lag. The same bench with this change read 20.5% (tt) and 213.9%
        (ss_hot). The model's dip at ss_hot stays 1.5 dB deeper than the
-       transistors', and the row stays on the pending list.
+              transistors'; the next two rows try its cause.
+   * - AGC model, settle_agreement second attempt: each path's slowest
+       pole as a nonlinear node
+     - Probes of the transistors' step at ss_hot (the closed-loop bench's
+       waveforms from the model bench at 23414ea) show that their control
+       never overshoots (peak 42.9 mV, final 43.8 mV), while the model's
+       overshot to 47 to 50 mV, and that Msh's gate stays at 0 V until
+       about 21 mV of control, then moves fast. The model's lag on each
+       path was linear at the pole of its final point, and it counted a
+       path as acting from 0.3 of its onset's gain. The slowest pole of
+       each path is now a first-order node, C dv/dt = i(target) - i(v),
+       whose rate follows the pole at the node's own voltage, and a path
+       acts from 0.1 of its onset's gain, where the shunt's gain has
+       fallen to a fifth once M21 takes its gate. The model bench on this
+       tree (``signoff sim`` at tt and ss_hot, 2026-12-24, committed as
+       7a3d8c1 with the next row) read 9.34% at tt and 170.2% at ss_hot.
+     - Kept with the next row; the row stays missed at ss_hot.
+   * - AGC model, settle_agreement third attempt: the detector's attack
+     - The transistors' hold node in the loop rises more slowly for the
+       large step than the detector's release fit says: a fit of the
+       closed-loop waveform at ss_hot gave a share of 0.54 at 5.6 ns and a
+       slow part of 140 ns, against 0.3 at 4.2 ns and 28.7 ns for small
+       steps, and a hand probe of the model with that fit read 19 to 31%.
+       The model bench now fits the detector's attack on its own
+       transistors, from the base level up to each peak, and the model
+       uses it for a rise that starts under the base level. The bench's
+       fit gives a slow part of at most 46 ns at ss_hot (share 0.51 fast at
+       1.5 ns at the top peak): the detector alone rises faster than
+       inside the loop. The model bench at 7a3d8c1 (``signoff sim`` at tt
+       and ss_hot, 2026-12-24) read 7.69% at tt and 167.1% at ss_hot,
+       with agc_settle 0.26 us at both.
+     - Kept, as the best of the three. The hold node's slow rise shows in the
+       loop and not in the detector alone; the driver's dead time at the
+       shunt's onset, seen on the transistors' waveform, is not in the
+       model's blocks, and which of the two sets the gap was not run. At ss_hot the transistors dip 0.98 dB under their final
+       gain, inside the 1 dB band by 0.02 dB: on the same waveform a band
+       of 0.95 dB counts them settled at 0.214 us, not 0.097 us, so the
+       row is ill-conditioned there. The row stays on the pending
+       list after three recorded attempts.
