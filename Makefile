@@ -66,14 +66,16 @@ signoff: venv netlists extract
 
 # the project's test command: unit tests, sign-off, then what is still open.
 # The channel takes the core's extraction from make extract, not from the
-# core's sign-off, so the two sign-offs run side by side and the core's log
-# is printed after the channel's.
-test: venv netlists extract unit
+# core's sign-off, so the unit tests and the two sign-offs run side by side,
+# and the tests' and the core's logs are printed after the channel's.
+test: venv netlists extract
+	python3 -m pytest -q tests >build/unit.log 2>&1 & unit_run=$$!; \
 	signoff run signoff/lna_core.toml -j $(JOBS) >build/lna_core.signoff.log 2>&1 & core_run=$$!; \
 	signoff run signoff/tatgain.toml -j $(JOBS); channel=$$?; \
-	wait $$core_run; core=$$?; cat build/lna_core.signoff.log; \
+	wait $$core_run; core=$$?; wait $$unit_run; unit=$$?; \
+	echo "Unit tests:"; cat build/unit.log; cat build/lna_core.signoff.log; \
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || echo "none"; \
-	[ $$core -eq 0 ] && [ $$channel -eq 0 ]
+	[ $$unit -eq 0 ] && [ $$core -eq 0 ] && [ $$channel -eq 0 ]
 
 clean:
 	rm -rf build spec

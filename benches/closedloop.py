@@ -34,4 +34,8 @@ bench.report("backoff_db", settled.gain_weak_db - gain_strong)
 # low state for stability
 step.hold(session, settled)
 bench.operating_point(session, corner, "_low")
-bench.stability(session, "_low")
+# K and delta of the held state are rows at each corner's nominal reference only,
+# so the spread's ends and the mismatch samples, which read the back-off and
+# the headroom, leave out the 0.1 to 10 GHz sweep.
+if not corner.mismatch and corner.iref_scale == 1.0:
+    bench.stability(session, "_low")

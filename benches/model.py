@@ -125,8 +125,18 @@ controls = numpy.concatenate([
 columns = {name: [] for name in ("gain", "nf", "iq", "vg", "gate", "stage2", "z1", "z3", "filter", "shunt", "bias",
                                  "stage2_slope", "stage2_bias", "held_v", "held_db", "stilled", "stage2_chain",
                                  "d1_chain")}
+# Each reset reparses the channel, so a setting that only undoes the last one waits
+# in 'undo' and goes in with the next settings, before the next analysis.
+undo = {}
+
+
+def settle_params(**values):
+    bench.set_params(session, **{**undo, **values})
+    undo.clear()
+
+
 for control in controls:
-    bench.set_params(session, vreplica=rest_replica, vfilt=rest_replica + control / 1e3, rhold="1m")
+    settle_params(vreplica=rest_replica, vfilt=rest_replica + control / 1e3, rhold="1m")
     session.command("op")
     columns["iq"].append(-1e3 * session.scalar("i(vsupply_lna)"))
     columns["vg"].append(session.scalar("v(xdut.vg_shunt)"))
@@ -142,12 +152,12 @@ for control in controls:
 
     # Stage 2's gain against its gate bias depends on the shunt, which takes its
     # feedback's source impedance away, so it is read at each control.
-    bench.set_params(session, ishift=f"{STAGE2_SHIFT_UA}u")
+    settle_params(ishift=f"{STAGE2_SHIFT_UA}u")
     session.command("op")
     shifted_bias = session.scalar(f"v({m3.pins[1]})")
     columns["stage2_slope"].append((bench.carrier_gain_db(session) - columns["gain"][-1])
                                    / (shifted_bias - stage2_bias))
-    bench.set_params(session, ishift=0)
+    undo["ishift"] = 0
 
     # Where the control raises stage 2's current: the gain with M5 to M7 off, and with M3's
     # gate held back towards its rest by a sink through R1 while M4's node and M7 stand where
@@ -158,21 +168,21 @@ for control in controls:
     if rise >= STAGE2_HELD_FROM_MV / 1e3:
         resistance = (shifted_bias - stage2_bias) / (STAGE2_SHIFT_UA * 1e-6)
         for index, share in enumerate(STAGE2_HELD):
-            bench.set_params(session, ishift=-(1 - share) * rise / resistance)
+            settle_params(ishift=-(1 - share) * rise / resistance)
             session.command("op")
             held_v[index] = session.scalar(f"v({m3.pins[1]})")
             held_db[index] = bench.carrier_gain_db(session)
-        bench.set_params(session, ishift=0, rstill="1m")
+        settle_params(ishift=0, rstill="1m")
         session.command("op")
         stilled = bench.carrier_gain_db(session)
-        bench.set_params(session, rstill="1e12")
+        undo["rstill"] = "1e12"
     columns["held_v"].append(held_v)
     columns["held_db"].append(held_db)
     columns["stilled"].append(stilled)
 
     # loop chains: the hold node driven, vctl free behind its filter, the replica held
-    bench.set_params(session, rhold="1e12", vinject=rest_replica + control / 1e3, rinject="1m",
-               vforce=rest_replica, rforce="1m")
+    settle_params(rhold="1e12", vinject=rest_replica + control / 1e3, rinject="1m", vforce=rest_replica,
+                  rforce="1m")
     session.command("op")
     session.command("alter vinject acmag=1")
     session.command(f"ac {LOOP_SWEEP}")
@@ -183,11 +193,11 @@ for control in controls:
     columns["bias"].append(-session.vector("i(vsupply_lna)"))
     columns["stage2_chain"].append(session.vector(f"v({m3.pins[1]})"))
     columns["d1_chain"].append(session.vector("v(xdut.d1)"))
-    bench.set_params(session, rinject="1e12", rforce="1e12")
+    undo.update(rinject="1e12", rforce="1e12")
 
 # first-stage current forced at rest, for the bias path's share of the gain
 bias_iq, bias_gain, bias_d1 = [], [], []
-bench.set_params(session, vreplica=rest_replica, vfilt=rest_filter, rhold="1m")
+settle_params(vreplica=rest_replica, vfilt=rest_filter, rhold="1m")
 for forced in FORCED_BIAS_UA:
     bench.set_params(session, iforced=f"{forced}u")
     session.command("op")
@@ -288,7 +298,8 @@ def detector_run(peak, held, held_replica, rise_at, stop, rise=DETECTOR_RISE):
     bench.set_params(session, peak=peak, rise=rise * peak if rise_at else 0, rise_at=rise_at, held=held,
                held_replica=held_replica)
     session.command(f"save v(rf) v({local_hold}) v({local_replica})")
-    session.command(f"tran {PERIOD / 40} {stop}")
+    # the detector is fitted at the time step of the transistors' step that the model is held to
+    session.command(f"tran {PERIOD / 40} {stop} 0 {PERIOD / step.STEPS_PER_PERIOD}")
     time = session.vector("time")
     return time, session.vector("v(rf)"), session.vector(f"v({local_hold})"), session.vector(f"v({local_replica})")
 

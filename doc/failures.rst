@@ -225,6 +225,27 @@ fix is in the sources named.
        (Msh's drain capacitance pulls the peak to 2.386 GHz at tt) and
        shunt_rest_depth (0.10 to 0.14 V over the four corners), from
        ``signoff sim`` of the patched copies, 2026-12-24.
+   * - CI, model bench over its time limit
+     - ``.ci/run`` at 01946cb failed after 2090 s on eight cores: the model
+       bench passed its 20-minute limit at tt, ss_cold and ff_cold and
+       finished at ss_hot in 1172 s. The detector's attack fit of
+       settle_agreement's third attempt added ten runs of 850 ns a corner.
+       A profile of the bench alone at tt (cProfile, 2026-12-25) gave
+       1026 s of CPU: 275 s in the detector's runs, 183 s in the device
+       tables, 163 s in 455 reparses of the channel and 142 s in the step.
+       The whole run used 15460 s of CPU, 5340 s of it in 36 closed-loop
+       runs, four of which repeated the corners' own runs at the nominal
+       reference for the stage-2 headroom rows.
+     - The step's longest time step is a 25th of the carrier's period, not
+       a 40th: back-off moved by 0.004 dB and the settling time not at all
+       at tt (``tools/step_resolution.py``), and the model bench fits the
+       detector at the same step. The model bench holds a
+       setting that only undoes the last one until the next reparse. The
+       headroom rows take the reference's two ends apart from the corners'
+       runs, the closed-loop bench leaves the held state's 0.1 to 10 GHz
+       sweep out at the reference's ends and the mismatch samples, which
+       no K or delta row reads, and the unit tests run beside the
+       sign-offs.
    * - measure.settle_time
      - The first version could not report a signal that never settles,
        because the last point always equals the final value.

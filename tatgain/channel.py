@@ -35,6 +35,11 @@ class Corner:
     cells: str
     seed: str = ""
 
+    @property
+    def mismatch(self):
+        """Whether the kit's mismatch is switched on, as in sign-off's sample runs."""
+        return re.search(r"^\.param\s+mc_mm_switch\s*=\s*1\s*$", self.header, re.IGNORECASE | re.MULTILINE) is not None
+
 
 def _from_signoff():
     """The corner that signoff hands a command bench."""

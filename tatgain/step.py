@@ -17,6 +17,11 @@ WINDOW = 50e-9
 DRIFT_SPAN = 200e-9
 DRIFT_LIMIT = 1e-3
 SETTLE_BAND_DB = 1.0
+# The step's longest time step, a 25th of the carrier's period. Against a 40th at
+# tt, back-off moved by 0.004 dB, both held gains by 0.03 dB, the settled filter
+# by 0.07 mV and the settling time not at all, for 27% less CPU in every step
+# run (tools/step_resolution.py at 40 and 25 at tt, 2026-12-25).
+STEPS_PER_PERIOD = 25
 
 # A tighter reltol keeps the detector's rectified millivolts honest; the
 # back-off moved by 0.01 dB from 1e-3 to 1e-4 at tt.
@@ -73,7 +78,7 @@ def run(session):
     session.command("reset")
     session.command("save " + " ".join(SAVED))
     stop = WEAK_RUN + STEP_RUN
-    session.command(f"tran {PERIOD / 40} {stop}")
+    session.command(f"tran {PERIOD / 40} {stop} 0 {PERIOD / STEPS_PER_PERIOD}")
     time = session.vector("time")
     output = session.vector("v(rf_out)")
     filter_volts = session.vector(f"v({channel.FILTER})")

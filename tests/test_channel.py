@@ -71,3 +71,14 @@ def test_missing_shunt_fails():
         channel.shunt_threshold(corner_with(SCHEMATIC.replace("vg_shunt vss vss", "gate vss vss")))
     with pytest.raises(ValueError):
         channel.shunt_threshold(corner_with(""))
+
+
+def _corner(header):
+    return channel.Corner("tt", "tt", 1.8, 27.0, 1.8, 1.0, header, "")
+
+
+def test_mismatch_read_from_the_kit_switch():
+    assert _corner("* tt sample 1\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n").mismatch
+    assert not _corner("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=1\n").mismatch
+    assert not _corner("* tt\n.param MC_PR_SWITCH=1\n").mismatch
+    assert not _corner(".param mc_mm_switch=10\n").mismatch
