@@ -632,12 +632,16 @@ def test_detector_release_is_used_when_the_input_falls():
     assert channel._detector_dynamics(0.1, falling=False) == pytest.approx((0.7, 0.1e-9, 0.5e-9))
 
 
+def _fitted_below(kind, top):
+    """The channel with the detector's release or attack fitted only at the levels in top."""
+    count = int(top.sum())
+    return agc.Channel(dataclasses.replace(parameters(), **{
+        f"{kind}_amplitude": DETECTOR[top], f"{kind}_share": numpy.full(count, 0.7),
+        f"{kind}_fast_s": numpy.full(count, 0.1e-9), f"{kind}_slow_s": numpy.full(count, 0.5e-9)}))
+
+
 def test_detector_release_beyond_its_sweep_fails():
-    top = DETECTOR < 0.5
-    channel = agc.Channel(dataclasses.replace(parameters(), release_amplitude=DETECTOR[top],
-                                              release_share=numpy.full(top.sum(), 0.7),
-                                              release_fast_s=numpy.full(top.sum(), 0.1e-9),
-                                              release_slow_s=numpy.full(top.sum(), 0.5e-9)))
+    channel = _fitted_below("release", DETECTOR < 0.5)
     assert channel._detector_dynamics(0.4, falling=True) == pytest.approx((0.7, 0.1e-9, 0.5e-9))
     with pytest.raises(MeasureError, match="release was not fitted"):
         channel._detector_dynamics(0.6, falling=True)
@@ -653,11 +657,7 @@ def test_detector_attack_is_used_for_a_rise_from_far_below():
 
 
 def test_detector_attack_beyond_its_sweep_or_from_no_level_fails():
-    top = DETECTOR < 0.5
-    channel = agc.Channel(dataclasses.replace(parameters(), attack_amplitude=DETECTOR[top],
-                                              attack_share=numpy.full(top.sum(), 0.7),
-                                              attack_fast_s=numpy.full(top.sum(), 0.1e-9),
-                                              attack_slow_s=numpy.full(top.sum(), 0.5e-9)))
+    channel = _fitted_below("attack", DETECTOR < 0.5)
     with pytest.raises(MeasureError, match="attack was not fitted"):
         channel._detector_dynamics(0.6, attack=True)
     with pytest.raises(MeasureError, match="attacks rise"):
