@@ -497,7 +497,7 @@ section 14. The results come from the run named in section 7.
        tone levels; the planted fault layout_shunt_width, caught by
        s21_peak
      - Msh works 0.363 to 0.399 V over its threshold in the held state.
-       The state's IIP3 at the worse of the two levels is +0.41, +2.23,
+       The state's IIP3 at the worse of the two levels is +0.50, +2.13,
        +1.87 and +2.16 dBm (tt, ss_hot, ss_cold, ff_cold). The breakdown at
        tt puts the rest of the channel, with Msh linear, at +0.81 dBm, so
        the first stage and stage 2 now set the state, and the gate's swing
@@ -512,11 +512,11 @@ section 14. The results come from the run named in section 7.
      - The fix of J1.
      - model.iip3_rise_db at every corner, with the transistors' rise
        printed beside it
-     - The model's rise is 14.58, 17.17, 16.24 and 18.10 dB (tt, ss_hot,
+     - The model's rise is 14.68, 17.02, 16.24 and 18.10 dB (tt, ss_hot,
        ss_cold, ff_cold), and the transistors' rise, from the model bench's
-       two-tone at -32 dBm per tone in the held state, 13.96, 18.15, 15.73
-       and 17.23 dB. The model reads the transistors' intercepts within
-       0.92 dB in both states (iip3_agreement).
+       two-tone at -32 dBm per tone in the held state, 14.05, 18.02, 15.73
+       and 17.24 dB. The model reads the transistors' intercepts within
+       0.94 dB in both states (iip3_agreement).
    * - J3
      - CI took 2108 s on eight cores, 978 s of it in the planted faults,
        most of that the detector filter fault rerunning the model bench.
@@ -531,7 +531,12 @@ section 14. The results come from the run named in section 7.
        bench at four corners on one core. That fault and circuit_shunt_rest
        are now aimed at rows of the sparam bench that see them (s21_peak and
        shunt_rest_depth), and ``.ci/run`` at c9375f2 took 1523 s, 19 s of it
-       in the planted faults.
+       in the planted faults. The detector's attack fit then put the model
+       bench over its 20-minute limit at three corners (``.ci/run`` at
+       01946cb, 2090 s, Tatgain design failures, section 2). With the step
+       at 25 points a carrier period and the closed-loop runs that no row
+       read left out, ``.ci/run`` at b094ba8 took 1445 s, 26 s of it in the
+       planted faults, with the model bench at 837 to 888 s a corner.
    * - J4
      - The extraction comparison predated the gain plan.
      - minor
@@ -564,8 +569,9 @@ section 14. The results come from the run named in section 7.
      - i_adapt2 from the driver enters stage 2's M5. M6 adds it to M4, and
        M7 supplies the 75 times larger increase of M3's current into the
        drain, so RL carries what it carries at rest.
-     - project rows stage2_headroom and stage2_headroom_low at every corner
-       and over the reference's spread; stage2_pm_adapt
+     - project rows stage2_headroom and stage2_headroom_low at every
+       corner, stage2_headroom_iref and stage2_headroom_low_iref at the
+       reference's two ends; stage2_pm_adapt
      - M3 runs at 3.9 mA at rest and 7.1 to 9.8 mA in the held state
        with 0.45 to 0.94 V over its saturation voltage in the held state at
        the nominal reference (0.72 V at rest at tt). Stage 2's return ratio
@@ -582,11 +588,9 @@ come from the same command in ``.ci/run`` at d751740 on 2026-12-24, with
 ``signoff run signoff/lna_core.toml`` for the core's rows, where a row does
 not name another run. Those of section 5 come from the same command in
 ``.ci/run`` at a6ddd1f on 2026-12-24. Those of section 6 come from the same
-command in ``.ci/run`` at c9375f2 on 2026-12-24, in a fresh clone with an
+command in ``.ci/run`` at b094ba8 on 2026-12-25, in a fresh clone with an
 empty HOME, the run that the README and the datasheet name, where a row does
-not name another run; that run's channel rows equal those of ``.ci/run`` at
-23414ea, which differs from it only in the planted faults' targets and the
-pending list. The crossing results come from ``make crossings`` on
+not name another run. The crossing results come from ``make crossings`` on
 2026-12-23 (Tatgain crossing runs, section 2), before the gain plan changed
 stage 2 and the driver.
 The two-core time comes from the same ``.ci/run`` under ``taskset -c 0,1``,

@@ -38,7 +38,7 @@ The coils Lg, Ls, Ld and Lsh are lumped models with a Q of 10 at 2.44 GHz
 
 <!-- results: begin -->
 <!-- written by tools/results.py from the run named below -->
-Figures of `signoff run signoff/tatgain.toml in .ci/run at c9375f2, fresh clone, 2026-12-24`, worst over samples and `at` values at each corner.
+Figures of `signoff run signoff/tatgain.toml in .ci/run at b094ba8, fresh clone, 2026-12-25`, worst over samples and `at` values at each corner.
 
 | Row | Figure | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Figures of `signoff run signoff/tatgain.toml in .ci/run at c9375f2, fresh clone,
 | s11_tight (stretch) | sparam.s11_db | ≤ -10 | dB | -15.9 | -13.3 | -15.3 | -14.5 | extracted core |
 | k_high | sparam.k_min | ≥ 1 |  | 21.2 | 28.3 | 24.2 | 18.2 | extracted core |
 | delta_high | sparam.delta_max | ≤ 1 |  | 0.681 | 0.68 | 0.672 | 0.69 | extracted core |
-| k_low | closedloop.k_min_low | ≥ 1 |  | 33.6 | 71.4 | 46.4 | 19.1 | extracted core |
+| k_low | closedloop.k_min_low | ≥ 1 |  | 33.7 | 71.7 | 46.4 | 19.1 | extracted core |
 | delta_low | closedloop.delta_max_low | ≤ 1 |  | 0.663 | 0.66 | 0.656 | 0.679 | extracted core |
 | backoff_typical | closedloop.backoff_db | ≥ 8 | dB | 11.5 |  |  |  | extracted core |
 | backoff | closedloop.backoff_db | ≥ 8 | dB | 11.5 | 10.8 | 12 | 11.1 | extracted core |
@@ -58,10 +58,10 @@ Figures of `signoff run signoff/tatgain.toml in .ci/run at c9375f2, fresh clone,
 | power | power.p_mw | ≤ 26 | mW | 17.6 |  |  |  | extracted core |
 | startup | startup.settle_us | ≤ 5 | us | 1.2 | 1.29 | 1.32 | 1.12 | extracted core |
 | stage2_pm | stage2.pm_deg | ≥ 45 | deg | 180 | 180 | 180 | 180 | schematic |
-| agc_pm | model.pm_deg | ≥ 45 | deg | 75.6 | 83.6 | 85 | 87.1 | model |
-| agc_settle | model.settle_us | ≤ 0.4 | us | 0.292 | 0.305 | 0.23 | 0.259 | model |
-| model_agreement | model.gain_error_db | ≤ 1 | dB | 0.05 | 0.0457 | 0.0067 | 0.202 | model against extracted core |
-| iip3_rise (stretch) | model.iip3_rise_db | ≥ 8 | dB | 14.6 | 17.2 | 16.2 | 18.1 | model |
+| agc_pm | model.pm_deg | ≥ 45 | deg | 75.8 | 84.1 | 93.3 | 91.4 | model |
+| agc_settle | model.settle_us | ≤ 0.4 | us | 0.263 | 0.261 | 0.222 | 0.226 | model |
+| model_agreement | model.gain_error_db | ≤ 1 | dB | 0.0633 | 0.0613 | 0.0437 | 0.156 | model against extracted core |
+| iip3_rise (stretch) | model.iip3_rise_db | ≥ 8 | dB | 14.7 | 17 | 16.2 | 18.1 | model |
 | logic_bench | logic.failures | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
 | logic_reset | logic.unknown_outputs | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
 | flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 41.6 |  |  |  | RTL through ORFS |
@@ -71,19 +71,21 @@ Figures of `signoff run signoff/tatgain.toml in .ci/run at c9375f2, fresh clone,
 | s21_plan | sparam.s21_db | ≥ 19 and ≤ 21 | dB | 19.4 |  |  |  | extracted core |
 | nf_margin | sparam.nf_db | ≤ 3.5 | dB | 2.27 | 2.9 | 1.86 | 1.72 | extracted core |
 | iip3_high | twotone_high.iip3_high_dbm | ≥ -15 | dBm | -13.6 | -13.7 | -13.9 | -14.5 | extracted core |
-| iip3_low | twotone_low.iip3_low_dbm | ≥ 0 | dBm | 0.408 | 2.23 | 1.87 | 2.16 | extracted core |
+| iip3_low | twotone_low.iip3_low_dbm | ≥ 0 | dBm | 0.498 | 2.13 | 1.87 | 2.16 | extracted core |
 | power_target | power.p_mw | ≤ 18 | mW | 17.6 |  |  |  | extracted core |
 | shunt_rest_depth | sparam.shunt_depth_v | ≥ 0.3 | V | 0.708 | 0.675 | 0.78 | 0.743 | extracted core |
 | shunt_rest_conductance | sparam.shunt_gds_us | ≤ 10 | uS | 9.9e-05 | 0.00198 | 0 | 1e-06 | extracted core |
-| shunt_overdrive | twotone_low.shunt_overdrive_v | ≥ 0.3 | V | 0.388 | 0.394 | 0.399 | 0.363 | extracted core |
+| shunt_overdrive | twotone_low.shunt_overdrive_v | ≥ 0.3 | V | 0.387 | 0.393 | 0.399 | 0.362 | extracted core |
 | stage2_headroom | sparam.stage2_headroom_v | ≥ 0.15 | V | 0.722 | 0.461 | 0.595 | 1.08 | extracted core |
+| stage2_headroom_iref | sparam.stage2_headroom_v | ≥ 0.15 | V | 0.728 | 0.467 | 0.602 | 1.08 | extracted core |
 | stage2_headroom_low | closedloop.stage2_headroom_v_low | ≥ 0.15 | V | 0.647 | 0.45 | 0.56 | 0.936 | extracted core |
+| stage2_headroom_low_iref | closedloop.stage2_headroom_v_low | ≥ 0.15 | V | 0.652 | 0.455 | 0.566 | 0.936 | extracted core |
 | stage2_pm_adapt | stage2.pm_deg | ≥ 45 | deg | 180 | 180 | 180 | 180 | schematic |
 | s21_peak | sparam.s21_peak_ghz | ≥ 2.4 and ≤ 2.48 | GHz | 2.43 |  |  |  | extracted core |
 | s11_minimum | sparam.s11_min_ghz | ≥ 2.4 and ≤ 2.48 | GHz | 2.42 |  |  |  | extracted core |
 | s11_hot | sparam.s11_db | ≤ -11 | dB |  | -13.3 |  |  | extracted core |
 | backoff_hot | closedloop.backoff_db | ≥ 9 | dB |  | 10.8 |  |  | extracted core |
-| settle_transistors | closedloop.settle_us | ≤ 0.4 | us | 0.243 | 0.0973 | 0.21 | 0.251 | extracted core |
+| settle_transistors | closedloop.settle_us | ≤ 0.4 | us | 0.243 | 0.0973 | 0.21 | 0.249 | extracted core |
 | s21_iref | sparam.s21_db | ≥ 11 | dB | 19.3 | 18.9 | 20.1 | 19.5 | extracted core |
 | nf_iref | sparam.nf_db | ≤ 5 | dB | 2.28 | 2.92 | 1.87 | 1.72 | extracted core |
 | s11_iref | sparam.s11_db | ≤ -8 | dB | -15.8 | -13.2 | -15.2 | -14.5 | extracted core |
@@ -93,9 +95,9 @@ Figures of `signoff run signoff/tatgain.toml in .ci/run at c9375f2, fresh clone,
 | backoff_mismatch | closedloop.backoff_db | ≥ 8 | dB | 10.6 |  |  |  | extracted core |
 | shunt_gate_pole | driver.gate_pole_mhz | ≥ 30 | MHz | 70 | 57.2 | 69.2 | 87 | schematic |
 | shunt_gate_pole_ff_hot | driver.gate_pole_mhz | ≥ 30 | MHz |  |  |  | 70.5 | schematic |
-| settle_agreement | model.settle_disagreement_pct | ≤ 30 | % | 20.5 | 214 | 9.5 | 2.98 | model against extracted core |
+| settle_agreement | model.settle_disagreement_pct | ≤ 30 | % | 8.1 | 168 | 5.46 | 9.23 | model against extracted core |
 | gain_slope | model.gain_slope_worst_db_per_mv | ≤ 0 | dB/mV | 0.0098 | 0.0123 | 0.0164 | 0.0061 | extracted core |
-| iip3_agreement | model.iip3_error_db | ≤ 1.5 | dB | 0.502 | 0.914 | 0.386 | 0.781 | model against extracted core |
+| iip3_agreement | model.iip3_error_db | ≤ 1.5 | dB | 0.512 | 0.932 | 0.385 | 0.78 | model against extracted core |
 | filter_time_constant | filter.time_constant_ns | ≤ 400 | ns | 230 | 295 | 269 | 174 | schematic |
 | agc_start | agcstart.start_dbm | ≥ -50 | dBm | -35.2 | -34.2 | -36.6 | -35.2 | extracted core |
 | agc_start_mismatch | agcstart.start_dbm | ≥ -50 | dBm | -36.2 |  |  |  | extracted core |
@@ -107,16 +109,16 @@ Closed-loop figures at each corner, with the reference at nominal.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| gain_weak_db | 19.38 | 18.9 | 20.09 | 19.46 |
-| filter_weak_v | 0.2932 | 0.316 | 0.2544 | 0.2647 |
-| filter_drift_weak_mv | 0.0412 | 0.0423 | 0.0682 | 0.0366 |
-| backoff_db | 11.55 | 10.77 | 12.02 | 11.05 |
-| filter_settled_strong_v | 0.3369 | 0.3582 | 0.3055 | 0.3177 |
-| filter_drift_mv | 0.1681 | 0.2922 | 0.3802 | 0.1949 |
-| settle_us | 0.2428 | 0.0973 | 0.21 | 0.251 |
-| iq_strong_ma | 13.46 | 11.71 | 12.97 | 16.1 |
-| stage2_current_ma_low | 8.791 | 7.702 | 7.146 | 9.774 |
-| supply_current_ma_low | 24.56 | 21.4 | 22.22 | 28.51 |
+| gain_weak_db | 19.35 | 18.88 | 20.06 | 19.43 |
+| filter_weak_v | 0.2933 | 0.316 | 0.2545 | 0.2648 |
+| filter_drift_weak_mv | 0.0475 | 0.0473 | 0.0726 | 0.0392 |
+| backoff_db | 11.55 | 10.78 | 12.04 | 11.07 |
+| filter_settled_strong_v | 0.3368 | 0.3581 | 0.3052 | 0.3175 |
+| filter_drift_mv | 0.1671 | 0.2907 | 0.3751 | 0.1923 |
+| settle_us | 0.2428 | 0.0973 | 0.21 | 0.249 |
+| iq_strong_ma | 13.44 | 11.69 | 12.97 | 16.1 |
+| stage2_current_ma_low | 8.789 | 7.7 | 7.146 | 9.774 |
+| supply_current_ma_low | 24.54 | 21.37 | 22.21 | 28.51 |
 <!-- results: end -->
 
 ## 3. Pins
@@ -332,19 +334,20 @@ outside that mode.
 
 ## 9. Continuous integration
 
-`.ci/run` at c9375f2 took 1523 s of wall time on a machine with 8
-cores, in a fresh clone with an empty HOME on 2026-12-24. The core's sign-off
-runs beside the channel's. The channel's rows took 1427 s and its
-five planted faults 19 s. Each planted fault is aimed at the
-shortest bench whose row sees it: the detector's filter fault at the filter
-bench (row filter_time_constant), and the two shunt faults at the sparam bench
-(rows shunt_rest_depth and s21_peak). The first run after the -20 dBm state's
-circuit, `.ci/run` at 23414ea, took 2141 s, 706 s of it in the shunt width
-fault rerunning the twotone bench at four corners on one core, since signoff
-shares its jobs among the planted faults. The model bench, about 13 minutes
-of one core at each corner, is the longest single run. The project's unit
-tests ran on the same machine during about 7 minutes of that run. The two-core time was not run for this
-commit.
+`.ci/run` at b094ba8 took 1445 s of wall time and 10764 s of user CPU on a
+machine with 8 cores, in a fresh clone with an empty HOME on 2026-12-25. The
+unit tests and the core's sign-off run beside the channel's. The channel's
+rows took 1375 s and its five planted faults 26 s. Each planted fault is
+aimed at the shortest bench whose row sees it: the detector's filter fault at
+the filter bench (row filter_time_constant), and the two shunt faults at the
+sparam bench (rows shunt_rest_depth and s21_peak). The model bench, 837 to
+888 s at each corner in that run, is the longest single run, under its
+20-minute limit. The run before, `.ci/run` at 01946cb, failed after 2090 s
+with the model bench over that limit at three corners; the step's time step,
+the model bench's reparses and the closed-loop runs that no row needed were
+cut (Tatgain design failures, section 2). The model's unit tests, about a
+minute and a half of one core, ran on the same machine during the run at
+b094ba8. The two-core time was not run for this commit.
 
 ## 10. Open items
 
@@ -355,10 +358,11 @@ PASS. Two project rows miss after the -20 dBm state's circuit (Tatgain design
 failures, section 4): gain_slope, where the gain rises by 0.006 to
 0.016 dB/mV at the shunt's onset because Msh's drain charge forms below its
 threshold before it conducts, and settle_agreement, where the model settles
-214% from the transistors at ss_hot (within 21% at the other corners). The
--20 dBm state's intercept is now met: iip3_low reads +0.41, +2.23, +1.87 and
-+2.16 dBm at tt, ss_hot, ss_cold and ff_cold at the worse of its two tone
-levels, and the model's rise of intercept is 14.6 to 18.1 dB. Two parts of the
+168% from the transistors at ss_hot (within 9.3% at the other corners). Both
+stay open after three recorded attempts each. The -20 dBm state's intercept
+is met: iip3_low reads +0.50, +2.13, +1.87 and +2.16 dBm at tt, ss_hot,
+ss_cold and ff_cold at the worse of its two tone levels, and the model's rise
+of intercept is 14.7 to 18.1 dB (14.1 to 18.0 dB on transistors). Two parts of the
 specification are not built: the sequenced gain override (Tatgain
 architecture, section 12) and the differential input (section 13). On the
 core's resistance extraction S21 at tt is 0.65 dB and back-off 0.73 dB lower
