@@ -245,7 +245,8 @@ fix is in the sources named.
        runs, the closed-loop bench leaves the held state's 0.1 to 10 GHz
        sweep out at the reference's ends and the mismatch samples, which
        no K or delta row reads, and the unit tests run beside the
-       sign-offs.
+       sign-offs. ``.ci/run`` at b094ba8 then took 1445 s and 10764 s of
+       user CPU, with the model bench at 837 to 888 s a corner.
    * - measure.settle_time
      - The first version could not report a signal that never settles,
        because the last point always equals the final value.
