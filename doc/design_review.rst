@@ -496,10 +496,10 @@ section 14. The results come from the run named in section 7.
      - project rows shunt_overdrive and iip3_low at every corner, at both
        tone levels; the planted fault layout_shunt_width, caught by
        s21_peak
-     - Msh works 0.363 to 0.399 V over its threshold in the held state.
+     - Msh works 0.362 to 0.399 V over its threshold in the held state.
        The state's IIP3 at the worse of the two levels is +0.50, +2.13,
        +1.87 and +2.16 dBm (tt, ss_hot, ss_cold, ff_cold). The breakdown at
-       tt puts the rest of the channel, with Msh linear, at +0.81 dBm, so
+       tt puts the rest of the channel, with Msh linear, at +0.76 dBm, so
        the first stage and stage 2 now set the state, and the gate's swing
        still cancels part of the IM3. Under the planted fault the row read
        0.284 V at ss_hot, three corners of four under 0.3 V (``.ci/run`` at
