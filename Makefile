@@ -211,17 +211,19 @@ layout-png: build/layout/lna_core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/lna_core_layout.png
 
 # ----------------------------------------------------------------------------
-# Trim register
+# Logic blocks
 # ----------------------------------------------------------------------------
+# trim_reg unless DESIGN names another (make flow DESIGN=gain_seq)
 FLOW_HOME ?= /opt/orfs/flow
+DESIGN    ?= trim_reg
 
 .PHONY: logic flow
 
 # the testbench and the reset test in Icarus, in build/logic
 logic:
-	PYTHONPATH=. python3 benches/logic.py
+	PYTHONPATH=. python3 benches/logic.py $(DESIGN)
 
-# the register through the ORFS sky130hd flow and its own timing run, in
-# build/flow, which every run empties first
+# the design through the ORFS sky130hd flow and its own timing run, in
+# build/flow/DESIGN, which every run empties first
 flow:
-	FLOW_HOME=$(FLOW_HOME) PYTHONPATH=. python3 benches/flow.py
+	FLOW_HOME=$(FLOW_HOME) PYTHONPATH=. python3 benches/flow.py $(DESIGN)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# flow.py   Trim register through the ORFS sky130hd flow
+# flow.py   Logic block through the ORFS sky130hd flow
 # ============================================================================
 
 import json
@@ -13,9 +13,14 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "flow" / "config.mk"
 STA = ROOT / "flow" / "sta.tcl"
-ROUTE_METRICS = Path("logs/sky130hd/trim_reg/base/5_2_route.json")
+DEFAULT_DESIGN = "trim_reg"
+
+# each design's ORFS config, in flow/, whose DESIGN_NICKNAME is the design
+CONFIGS = {
+    "trim_reg": "config.mk",
+    "gain_seq": "gain_seq.mk",
+}
 ROUTE_ERRORS = "detailedroute__route__drc_errors"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
@@ -23,6 +28,32 @@ CHECKS = ("setup", "hold")
 
 class FlowError(RuntimeError):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------------
+def design(arguments):
+    """The design named on the command line, trim_reg when none is."""
+    if len(arguments) > 1:
+        raise FlowError(f"one design at most, not {' '.join(arguments)}")
+    name = arguments[0] if arguments else DEFAULT_DESIGN
+    if name not in CONFIGS:
+        raise FlowError(f"unknown design {name!r} (known: {', '.join(CONFIGS)})")
+    return name
+
+
+def config(name):
+    """The design's ORFS config, which must exist."""
+    path = ROOT / "flow" / CONFIGS[name]
+    if not path.is_file():
+        raise FlowError(f"no flow config for {name} ({path.relative_to(ROOT)})")
+    return path
+
+
+def route_metrics(name):
+    """Detailed routing's metrics, under the flow's work folder."""
+    return Path("logs") / "sky130hd" / name / "base" / "5_2_route.json"
 
 
 # ----------------------------------------------------------------------------
@@ -82,10 +113,12 @@ def make(arguments, log):
         raise FlowError(f"make {arguments[-1]} stopped with status {done.returncode}:\n" + "\n".join(tail))
 
 
-def main():
+def main(arguments=()):
     flow_home = os.environ.get("FLOW_HOME")
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     try:
+        name = design(arguments)
+        work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow" / name).resolve()
+        design_config = config(name)
         if not flow_home or not (Path(flow_home) / "Makefile").is_file():
             raise FlowError("FLOW_HOME does not name an ORFS flow folder")
         for tool in ("make", "yosys", "openroad"):
@@ -98,7 +131,7 @@ def main():
         for stale in ("logs", "objects", "reports", "results"):
             shutil.rmtree(work / stale, ignore_errors=True)
 
-        common = ["-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=2"]
+        common = ["-C", flow_home, f"DESIGN_CONFIG={design_config}", f"WORK_HOME={work}", "NUM_CORES=2"]
         started = time.monotonic()
         make(common + ["finish"], work / "flow.log")
         seconds = time.monotonic() - started
@@ -107,9 +140,9 @@ def main():
         text = (work / "sta.log").read_text()
         slack = slacks(text)
         antennas = count(text, "antenna_nets")
-        metrics = work / ROUTE_METRICS
+        metrics = work / route_metrics(name)
         if not metrics.is_file():
-            raise FlowError(f"the flow left no routing metrics ({ROUTE_METRICS})")
+            raise FlowError(f"the flow left no routing metrics ({route_metrics(name)})")
         drc = route_errors(metrics.read_text())
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
@@ -123,4 +156,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

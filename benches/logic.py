@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# logic.py   Trim register testbenches in Icarus
+# logic.py   Logic block testbenches in Icarus
 # ============================================================================
 
 import os
@@ -11,13 +11,25 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/trim_reg.sv"]
+DEFAULT_DESIGN = "trim_reg"
 
-# figure, top module, testbench sources
-BENCHES = (
-    ("failures",        "trim_reg_tb",       ["tb/trim_reg_model.sv", "tb/trim_reg_tb.sv"]),
-    ("unknown_outputs", "trim_reg_reset_tb", ["tb/trim_reg_reset_tb.sv"]),
-)
+# each design's RTL, then its benches as figure, top module, testbench sources
+DESIGNS = {
+    "trim_reg": (
+        ["rtl/trim_reg.sv"],
+        (
+            ("failures",        "trim_reg_tb",       ["tb/trim_reg_model.sv", "tb/trim_reg_tb.sv"]),
+            ("unknown_outputs", "trim_reg_reset_tb", ["tb/trim_reg_reset_tb.sv"]),
+        ),
+    ),
+    "gain_seq": (
+        ["rtl/gain_seq.sv"],
+        (
+            ("failures",        "gain_seq_tb",       ["tb/gain_seq_model.sv", "tb/gain_seq_tb.sv"]),
+            ("unknown_outputs", "gain_seq_reset_tb", ["tb/gain_seq_reset_tb.sv"]),
+        ),
+    ),
+}
 
 
 class LogicError(RuntimeError):
@@ -41,16 +53,39 @@ def summary(text, name):
 
 
 # ----------------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------------
+def design(arguments):
+    """The design named on the command line, trim_reg when none is."""
+    if len(arguments) > 1:
+        raise LogicError(f"one design at most, not {' '.join(arguments)}")
+    name = arguments[0] if arguments else DEFAULT_DESIGN
+    if name not in DESIGNS:
+        raise LogicError(f"unknown design {name!r} (known: {', '.join(DESIGNS)})")
+    return name
+
+
+def benches(name):
+    """Figure, top module and every source of each bench of the design."""
+    rtl, table = DESIGNS[name]
+    found = [(figure, top, rtl + sources) for figure, top, sources in table]
+    missing = sorted({source for _, _, sources in found for source in sources if not (ROOT / source).is_file()})
+    if missing:
+        raise LogicError(f"missing sources of {name}: {', '.join(missing)}")
+    return found
+
+
+# ----------------------------------------------------------------------------
 # Compile and run
 # ----------------------------------------------------------------------------
 def simulate(name, top, sources, folder):
-    """Compiles the register with one testbench, runs it and reads its count."""
+    """Compiles the sources, runs the top module and reads its count."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise LogicError(f"{tool} is not installed")
 
     image = folder / f"{top}.vvp"
-    files = [str(ROOT / source) for source in RTL + sources]
+    files = [str(ROOT / source) for source in sources]
     built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), "-s", top, *files],
                            capture_output=True, text=True)
     (folder / f"{top}.compile.log").write_text(built.stdout + built.stderr)
@@ -69,11 +104,12 @@ def simulate(name, top, sources, folder):
     return count
 
 
-def main():
+def main(arguments=()):
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
-    folder.mkdir(parents=True, exist_ok=True)
     try:
-        counts = {name: simulate(name, top, sources, folder) for name, top, sources in BENCHES}
+        found = benches(design(arguments))
+        folder.mkdir(parents=True, exist_ok=True)
+        counts = {name: simulate(name, top, sources, folder) for name, top, sources in found}
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
@@ -84,4 +120,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -38,7 +38,7 @@ export PLACE_DENSITY      = 0.30
 # the tree is skipped and done in post_cts.tcl once the SDC is read again.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
-export TRIM_REG_SDC           = $(SDC_FILE)
+export BLOCK_SDC              = $(SDC_FILE)
 export HOLD_SLACK_MARGIN      = 0.1
 export SETUP_SLACK_MARGIN     = 0.1
 export TNS_END_PERCENT        = 100

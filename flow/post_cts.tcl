@@ -2,10 +2,10 @@
 # post_cts.tcl   Timing repair against the built clock tree
 # ============================================================================
 # The flow has unset SDC_FILE by this step, so the path comes in as
-# TRIM_REG_SDC.
+# BLOCK_SDC.
 
 set ::clock_tree_built 1
-source $::env(TRIM_REG_SDC)
+source $::env(BLOCK_SDC)
 
 estimate_parasitics -placement
 repair_timing_helper

@@ -1,8 +1,8 @@
 # ============================================================================
-# sta.tcl   Slack and antennas of the routed trim register
+# sta.tcl   Slack and antennas of a routed logic block
 # ============================================================================
 # Run through the flow's own run target, which sets RESULTS_DIR and the
-# variables of config.mk.
+# variables of the design's config file.
 
 set results $::env(RESULTS_DIR)
 
@@ -19,7 +19,7 @@ foreach corner {slow fast} {
 # read again, so it is read on both sides of the SDC.
 read_spef $results/6_final.spef
 set ::clock_tree_built 1
-source $::env(TRIM_REG_SDC)
+source $::env(BLOCK_SDC)
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_logic.py   Reading the trim register's testbenches and flow
+# test_logic.py   Reading the logic blocks' testbenches and flow
 # ============================================================================
 
 import importlib.util
@@ -48,6 +48,62 @@ def test_summary_printed_twice_fails():
 def test_summary_of_another_bench_is_not_taken():
     with pytest.raises(logic.LogicError):
         logic.summary(case("logic_pass.txt"), "unknown_outputs")
+
+
+# ----------------------------------------------------------------------------
+# Design argument
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("module", [logic, flow])
+def test_design_defaults_to_the_trim_register(module):
+    assert module.design([]) == "trim_reg"
+    assert module.design(["gain_seq"]) == "gain_seq"
+
+
+@pytest.mark.parametrize("module", [logic, flow])
+@pytest.mark.parametrize("arguments", [["gain_sequencer"], ["GAIN_SEQ"], ["trim_reg", "gain_seq"]])
+def test_unknown_design_or_extra_argument_fails(module, arguments):
+    error = logic.LogicError if module is logic else flow.FlowError
+    with pytest.raises(error):
+        module.design(arguments)
+
+
+def test_each_design_lists_both_benches_with_its_rtl():
+    for name in logic.DESIGNS:
+        found = logic.benches(name)
+        assert [figure for figure, _, _ in found] == ["failures", "unknown_outputs"]
+        assert all(source == f"rtl/{name}.sv" for _, _, sources in found for source in sources[:1])
+
+
+def test_missing_source_fails(monkeypatch):
+    table = (("failures", "gain_seq_tb", ["tb/gain_seq_absent.sv"]),)
+    monkeypatch.setitem(logic.DESIGNS, "gain_seq", (["rtl/gain_seq.sv"], table))
+    with pytest.raises(logic.LogicError, match="gain_seq_absent"):
+        logic.benches("gain_seq")
+
+
+def test_script_exits_non_zero_for_an_unknown_design(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["gain_sequencer"]) != 0
+    assert flow.main(["gain_sequencer"]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+def test_route_metrics_follow_the_design():
+    assert flow.route_metrics("trim_reg").as_posix() == "logs/sky130hd/trim_reg/base/5_2_route.json"
+    assert flow.route_metrics("gain_seq").as_posix() == "logs/sky130hd/gain_seq/base/5_2_route.json"
+
+
+def test_flow_config_names_the_design():
+    for name in flow.CONFIGS:
+        text = flow.config(name).read_text()
+        assert f"DESIGN_NICKNAME    = {name}\n" in text
+        assert "export BLOCK_SDC" in text
+
+
+def test_missing_flow_config_fails(monkeypatch):
+    monkeypatch.setitem(flow.CONFIGS, "gain_seq", "gain_seq_absent.mk")
+    with pytest.raises(flow.FlowError, match="gain_seq_absent"):
+        flow.config("gain_seq")
 
 
 # ----------------------------------------------------------------------------

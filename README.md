@@ -240,7 +240,7 @@ load and after a shift (unknown_outputs). The planted fault
 testbench then counts 2353 mismatches.
 
 `make flow` runs `benches/flow.py`, which takes the register through the
-kit's ORFS sky130hd flow with `flow/config.mk` in build/flow (in
+kit's ORFS sky130hd flow with `flow/config.mk` in build/flow/trim_reg (in
 $SIGNOFF_DIR under signoff) and then times `6_final.odb` in its own OpenROAD
 session (`flow/sta.tcl`). Timing repair and the figures use the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, which bracket
@@ -269,7 +269,61 @@ the kit's grid, 27 um apart, must cross it. The flow and its timing run took
 bench has no time limit of its own beyond signoff's 15 minutes (its
 `minutes` key).
 
-## 6. Use
+## 6. Gain sequencer
+
+gain_seq (`rtl/gain_seq.sv`) is the logic of the sequenced gain override
+(Tatgain architecture, section 12). It picks one of four fixed gain states
+during a preamble and holds it for the payload. It runs from the baseband's
+16 MHz clock. The fixed states in the driver that its outputs will switch are
+not built yet, so the block is not connected to the channel (section 11).
+
+The sequencer's ports are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 16 MHz baseband clock |
+| rst_n | input | reset to mode 0 behaviour, active low, asserted asynchronously |
+| mode[1:0] | input | 0 adaptive, 1 preamble sequence, 2 forced high gain, 3 forced low gain |
+| start | input | mode 1 only: start a sequence at state 0 |
+| stop | input | mode 1 only: end a sequence or a freeze and return to the adaptive loop |
+| strong | input | detector comparator, output above the step-down level, asynchronous |
+| blocker | input | detector comparator, output above the blocker level, asynchronous |
+| gain_state[1:0] | output | the fixed state in force, 0 for the highest gain, 0 whenever ovr is low |
+| ovr | output | high while a fixed state sets the gain |
+
+In mode 1, start sets state 0 and starts the dwell. At the end of each dwell
+of 6 clocks the sequencer steps one state down if strong is high, and freezes
+otherwise. State 3 freezes without a decision of its own, so with strong held
+high state 3 is set on the 19th rising edge counted from the one that takes
+start. A frozen state holds until stop. blocker during a freeze drops ovr and
+hands the gain to the adaptive loop until the next start, stop or mode
+change. strong and blocker pass two flops before use, so a decision reads
+strong as it was two clocks earlier, and the analog side has 4 clocks
+(250 ns) after each step to settle. Leaving mode 1 abandons a sequence, and
+entering it waits for start with ovr low. start and stop are ignored outside
+mode 1, and start wins when both come in one cycle. ovr and gain_state come
+straight from flops, because they switch analog levels. The port strong is a
+keyword of SystemVerilog from IEEE 1800-2009 on, so the file is read with the
+1800-2005 keywords.
+
+`make logic DESIGN=gain_seq` runs `tb/gain_seq_tb.sv`, which compares
+gain_state and ovr with the behavioural model in `tb/gain_seq_model.sv` at
+every clock over directed cases (every mode and mode change, stop and a mode
+change in the middle of a sequence, start during a freeze, blocker during a
+sequence and during a freeze, reset in operation, the 20-clock bound) and
+fixed-seed random inputs, 41491 cycles in all, and `tb/gain_seq_reset_tb.sv`,
+which counts unknown output bits after reset. Both gave 0. The planted fault
+`tests/faults/gain_seq_double_step.patch` steps two states at a decision, and
+the testbench then counts 6422 mismatches. `make flow DESIGN=gain_seq` takes
+the block through the same flow as the trim register with `flow/gain_seq.mk`
+and `flow/gain_seq.sdc`: a 62.5 ns clock, 25 ns of input and output budget
+for the baseband's flops, and the paths from strong and blocker into the
+first synchroniser flops cut. It gave 31.04 ns of setup slack, 0.107 ns of
+hold slack and no violations (`benches/flow.py gain_seq`, 2026-12-25). The
+rows gain_seq_bench, gain_seq_reset, gain_seq_setup, gain_seq_hold and
+gain_seq_violations hold these figures in the sign-off.
+
+## 7. Use
 
 The commands below do all of the set-up and work, from a clone.
 
@@ -281,8 +335,8 @@ The commands below do all of the set-up and work, from a clone.
 | `make extraction` | trim, sparam and closedloop at tt on both extractions of the core, then doc/extraction.rst (outside `make test` and CI) |
 | `make blocks CORNER=tt` | every block bench under benches/blocks at one corner, beside the project's .spiceinit |
 | `make crossings` | the block benches at tt and the four crossings, then doc/crossings.rst |
-| `make logic` | the trim register's testbench and reset test in Icarus |
-| `make flow` | the trim register through the ORFS sky130hd flow, with its slack and violations |
+| `make logic` | the trim register's testbench and reset test in Icarus, or gain_seq's with `DESIGN=gain_seq` |
+| `make flow` | the trim register (or gain_seq with `DESIGN=gain_seq`) through the ORFS sky130hd flow, with its slack and violations |
 | `signoff sim signoff/tatgain.toml model --corner tt` | the AGC model at one corner: block simulations, the model's figures and the step on transistors beside it |
 | `signoff sim signoff/tatgain.toml agcstart --corner tt --samples 20` | the AGC start on transistors over 20 fixed-seed mismatch samples |
 | `signoff sim signoff/tatgain.toml twotone_high twotone_low --corner tt` | the two-tone IIP3 of the whole channel in high gain and in the held -20 dBm state at one corner, as CI runs them at every corner |
@@ -302,7 +356,7 @@ The production trim can be run on its own with
 1.8 V it reads the vddlna current with RF off and searches the five bits for
 the code nearest 5.0 mA.
 
-## 7. Tools
+## 8. Tools
 
 The project needs ngspice 45 with its shared library, xschem, Magic, Netgen,
 KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with the
@@ -313,7 +367,7 @@ not part of the project. Only `SIGNOFF PASS` on the last line of
 `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure is
 listed in `signoff/pending`.
 
-## 8. Simulation conditions
+## 9. Simulation conditions
 
 The core is simulated from its extracted layout. The other leaf cells are
 schematics with junction areas on every transistor, and the wires between
@@ -332,7 +386,7 @@ source. Every ngspice session stops unless ngspice reports that it read the
 deck with `ngbehavior=hsa`, and every block deck stops with an error when run
 outside that mode.
 
-## 9. Continuous integration
+## 10. Continuous integration
 
 `.ci/run` at b094ba8 took 1445 s of wall time and 10764 s of user CPU on a
 machine with 8 cores, in a fresh clone with an empty HOME on 2026-12-25. The
@@ -349,7 +403,7 @@ cut (Tatgain design failures, section 2). The model's unit tests, about a
 minute and a half of one core, ran on the same machine during the run at
 b094ba8. The two-core time was not run for this commit.
 
-## 10. Open items
+## 11. Open items
 
 The specification's rows are met at every corner in the CI run named in
 section 2, and `signoff/pending`, which `make test` prints, holds the open
@@ -362,9 +416,14 @@ threshold before it conducts, and settle_agreement, where the model settles
 stay open after three recorded attempts each. The -20 dBm state's intercept
 is met: iip3_low reads +0.50, +2.13, +1.87 and +2.16 dBm at tt, ss_hot,
 ss_cold and ff_cold at the worse of its two tone levels, and the model's rise
-of intercept is 14.7 to 18.1 dB (14.1 to 18.0 dB on transistors). Two parts of the
-specification are not built: the sequenced gain override (Tatgain
-architecture, section 12) and the differential input (section 13). On the
+of intercept is 14.7 to 18.1 dB (14.1 to 18.0 dB on transistors). Of the
+sequenced gain override (Tatgain architecture, section 12) only the logic,
+gain_seq, is built (section 6). Its fixed gain states in the driver, the mode
+changes on transistors, the detector's fast decisions and the sequence with
+the logic in the loop are not. Msh with its gate at vdd takes the gain only
+15.0 to 16.5 dB under the no-signal state over the four corners
+(`tools/shunt_states.py` at 22adbc4), short of the 18 dB of state 3. The
+differential input (section 13) is not built either. On the
 core's resistance extraction S21 at tt is 0.65 dB and back-off 0.73 dB lower
 than on the capacitance-only core that the channel's rows simulate, outside
 the comparison's 0.3 dB bound (`make extraction` at c139b06), and Rlin as
