@@ -18,7 +18,7 @@ DEFAULT_DESIGN = "trim_reg"
 
 # each design's ORFS config, in flow/, whose DESIGN_NICKNAME is the design
 CONFIGS = {
-    "trim_reg": "config.mk",
+    "trim_reg": "trim_reg.mk",
     "gain_seq": "gain_seq.mk",
 }
 ROUTE_ERRORS = "detailedroute__route__drc_errors"

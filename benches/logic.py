@@ -16,14 +16,14 @@ DEFAULT_DESIGN = "trim_reg"
 # each design's RTL, then its benches as figure, top module, testbench sources
 DESIGNS = {
     "trim_reg": (
-        ["rtl/trim_reg.sv"],
+        ["rtl/reset_release.sv", "rtl/trim_reg.sv"],
         (
             ("failures",        "trim_reg_tb",       ["tb/trim_reg_model.sv", "tb/trim_reg_tb.sv"]),
             ("unknown_outputs", "trim_reg_reset_tb", ["tb/trim_reg_reset_tb.sv"]),
         ),
     ),
     "gain_seq": (
-        ["rtl/gain_seq.sv"],
+        ["rtl/reset_release.sv", "rtl/gain_seq.sv"],
         (
             ("failures",        "gain_seq_tb",       ["tb/gain_seq_model.sv", "tb/gain_seq_tb.sv"]),
             ("unknown_outputs", "gain_seq_reset_tb", ["tb/gain_seq_reset_tb.sv"]),

@@ -3,44 +3,10 @@
 # ============================================================================
 
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
-LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME        = gain_seq
-export DESIGN_NICKNAME    = gain_seq
-export PLATFORM           = sky130hd
+export DESIGN_NAME     = gain_seq
+export DESIGN_NICKNAME = gain_seq
+export VERILOG_FILES   = $(FLOW_DIR)/../rtl/reset_release.sv $(FLOW_DIR)/../rtl/gain_seq.sv
+export SDC_FILE        = $(FLOW_DIR)/gain_seq.sdc
 
-export VERILOG_FILES      = $(FLOW_DIR)/../rtl/gain_seq.sv
-export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE           = $(FLOW_DIR)/gain_seq.sdc
-
-# ----------------------------------------------------------------------------
-# Corners
-# ----------------------------------------------------------------------------
-# Synthesis maps at typical. Repair and the reports use the slow and fast
-# libraries that bracket the macro's corners (1.71 V at 85 C, 1.89 V at -40 C).
-export CORNERS            = slow fast
-export SLOW_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-
-# ----------------------------------------------------------------------------
-# Floorplan
-# ----------------------------------------------------------------------------
-# The core is far larger than the sixteen flops and their gates need, because
-# the grid's met4 and met5 straps are 27 um apart and each must cross it.
-export DIE_AREA           = 0 0 70 70
-export CORE_AREA          = 10.12 10.88 59.8 59.84
-export PLACE_DENSITY      = 0.30
-
-# ----------------------------------------------------------------------------
-# Timing repair
-# ----------------------------------------------------------------------------
-# The port delays count from the clock tree, so the flow's own repair after
-# the tree is skipped and done in post_cts.tcl once the SDC is read again.
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
-export BLOCK_SDC              = $(SDC_FILE)
-export HOLD_SLACK_MARGIN      = 0.1
-export SETUP_SLACK_MARGIN     = 0.1
-export TNS_END_PERCENT        = 100
-
-export MAX_REPAIR_ANTENNAS_ITER_DRT = 5
+include $(FLOW_DIR)/sky130hd.mk

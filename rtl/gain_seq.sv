@@ -37,7 +37,6 @@ module gain_seq #(
         FROZEN
     } phase_t;
 
-    logic [1:0]            release_sync;
     logic                  reset_n;
     logic [1:0]            strong_sync;
     logic [1:0]            blocker_sync;
@@ -54,14 +53,11 @@ module gain_seq #(
     // ------------------------------------------------------------------------
     // Reset release
     // ------------------------------------------------------------------------
-    // rst_n clears every flop at once, but its release is taken through two
-    // flops, so a release close to a clk edge cannot leave some flops in reset.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) release_sync <= 2'b00;
-        else        release_sync <= {release_sync[0], 1'b1};
-    end
-
-    assign reset_n = release_sync[1];
+    reset_release reset_sync (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .reset_n(reset_n)
+    );
 
     // ------------------------------------------------------------------------
     // Comparator synchronisers

@@ -14,22 +14,17 @@ module trim_reg #(
     output logic [4:0] trim
 );
 
-    logic [1:0] release_sync;
     logic       reset_n;
     logic [4:0] chain;
 
     // ------------------------------------------------------------------------
     // Reset release
     // ------------------------------------------------------------------------
-    // rst_n clears every flop at once, but its release is taken through two
-    // flops, so a release close to a clk edge cannot leave half the chain in
-    // reset.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) release_sync <= 2'b00;
-        else        release_sync <= {release_sync[0], 1'b1};
-    end
-
-    assign reset_n = release_sync[1];
+    reset_release reset_sync (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .reset_n(reset_n)
+    );
 
     // ------------------------------------------------------------------------
     // Shift chain, MSB first

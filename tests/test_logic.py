@@ -3,6 +3,7 @@
 # ============================================================================
 
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -71,7 +72,7 @@ def test_each_design_lists_both_benches_with_its_rtl():
     for name in logic.DESIGNS:
         found = logic.benches(name)
         assert [figure for figure, _, _ in found] == ["failures", "unknown_outputs"]
-        assert all(source == f"rtl/{name}.sv" for _, _, sources in found for source in sources[:1])
+        assert all(f"rtl/{name}.sv" in sources and "rtl/reset_release.sv" in sources for _, _, sources in found)
 
 
 def test_missing_source_fails(monkeypatch):
@@ -96,8 +97,9 @@ def test_route_metrics_follow_the_design():
 def test_flow_config_names_the_design():
     for name in flow.CONFIGS:
         text = flow.config(name).read_text()
-        assert f"DESIGN_NICKNAME    = {name}\n" in text
-        assert "export BLOCK_SDC" in text
+        assert re.search(rf"^export DESIGN_NICKNAME\s*=\s*{name}$", text, re.MULTILINE)
+        assert re.search(r"^include \$\(FLOW_DIR\)/sky130hd\.mk$", text, re.MULTILINE)
+    assert "export BLOCK_SDC" in (flow.ROOT / "flow" / "sky130hd.mk").read_text()
 
 
 def test_missing_flow_config_fails(monkeypatch):

@@ -1,17 +1,11 @@
 # ============================================================================
-# config.mk   ORFS sky130hd settings of the trim register
+# sky130hd.mk   ORFS sky130hd settings shared by the logic blocks
 # ============================================================================
 
-FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
-LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME        = trim_reg
-export DESIGN_NICKNAME    = trim_reg
 export PLATFORM           = sky130hd
-
-export VERILOG_FILES      = $(FLOW_DIR)/../rtl/trim_reg.sv
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
 # ----------------------------------------------------------------------------
 # Corners
@@ -25,8 +19,8 @@ export FAST_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The core is far larger than the dozen flops need, because the grid's met4
-# and met5 straps are 27 um apart and each must cross it.
+# Each core is far larger than its flops and gates need, because the grid's
+# met4 and met5 straps are 27 um apart and each must cross it.
 export DIE_AREA           = 0 0 70 70
 export CORE_AREA          = 10.12 10.88 59.8 59.84
 export PLACE_DENSITY      = 0.30

@@ -210,7 +210,8 @@ The register map is given below. Both stages reset to the nominal code 11
 | trim | 4:0 | 01011 | from chain at each rising edge with load high | trim[4:0] |
 
 rst_n resets both stages at once, with or without a clock. Its release is
-taken through two flops, so the register ignores the first two rising edges
+taken through two flops (`rtl/reset_release.sv`, shared with gain_seq), so
+the register ignores the first two rising edges
 after rst_n rises, and a release close to an edge cannot leave part of the
 chain in reset. The tester changes its inputs at the falling edge of clk
 and writes a code in the sequence below.
@@ -240,7 +241,8 @@ load and after a shift (unknown_outputs). The planted fault
 testbench then counts 2353 mismatches.
 
 `make flow` runs `benches/flow.py`, which takes the register through the
-kit's ORFS sky130hd flow with `flow/config.mk` in build/flow/trim_reg (in
+kit's ORFS sky130hd flow with `flow/trim_reg.mk`, which includes the
+settings shared with gain_seq in `flow/sky130hd.mk`, in build/flow/trim_reg (in
 $SIGNOFF_DIR under signoff) and then times `6_final.odb` in its own OpenROAD
 session (`flow/sta.tcl`). Timing repair and the figures use the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, which bracket
@@ -318,7 +320,7 @@ the testbench then counts 6422 mismatches. `make flow DESIGN=gain_seq` takes
 the block through the same flow as the trim register with `flow/gain_seq.mk`
 and `flow/gain_seq.sdc`: a 62.5 ns clock, 25 ns of input and output budget
 for the baseband's flops, and the paths from strong and blocker into the
-first synchroniser flops cut. It gave 31.04 ns of setup slack, 0.107 ns of
+first synchroniser flops cut. It gave 31.37 ns of setup slack, 0.100 ns of
 hold slack and no violations (`benches/flow.py gain_seq`, 2026-12-25). The
 rows gain_seq_bench, gain_seq_reset, gain_seq_setup, gain_seq_hold and
 gain_seq_violations hold these figures in the sign-off.
