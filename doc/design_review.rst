@@ -536,7 +536,9 @@ section 14. The results come from the run named in section 7.
        01946cb, 2090 s, Tatgain design failures, section 2). With the step
        at 25 points a carrier period and the closed-loop runs that no row
        read left out, ``.ci/run`` at b094ba8 took 1445 s, 26 s of it in the
-       planted faults, with the model bench at 837 to 888 s a corner.
+       planted faults, with the model bench at 837 to 888 s a corner, and
+       ``.ci/run`` at 149424f, with the gain sequencer's benches added, took
+       1240 s.
    * - J4
      - The extraction comparison predated the gain plan.
      - minor
@@ -589,8 +591,9 @@ come from the same command in ``.ci/run`` at d751740 on 2026-12-24, with
 not name another run. Those of section 5 come from the same command in
 ``.ci/run`` at a6ddd1f on 2026-12-24. Those of section 6 come from the same
 command in ``.ci/run`` at b094ba8 on 2026-12-25, in a fresh clone with an
-empty HOME, the run that the README and the datasheet name, where a row does
-not name another run. The crossing results come from ``make crossings`` on
+empty HOME, where a row does not name another run. The README and the
+datasheet name ``.ci/run`` at 149424f, whose channel rows equal those of the
+run at b094ba8. The crossing results come from ``make crossings`` on
 2026-12-23 (Tatgain crossing runs, section 2), before the gain plan changed
 stage 2 and the driver.
 The two-core time comes from the same ``.ci/run`` under ``taskset -c 0,1``,

@@ -233,7 +233,9 @@ def test_markup_in_cells_is_escaped():
     assert results.list_table(["Row"], [["a*b"]], [10])[-1] == "   * - a\\*b"
 
 
-def test_trim_register_figures_name_the_rtl(tmp_path):
+def test_logic_block_figures_name_the_rtl(tmp_path):
     runs = write_runs(tmp_path, [])
     assert results.source(runs, "logic.failures") == "RTL in Icarus"
     assert results.source(runs, "flow.setup_slack_ns") == "RTL through ORFS"
+    assert results.source(runs, "seq_logic.unknown_outputs") == "RTL in Icarus"
+    assert results.source(runs, "seq_flow.hold_slack_ns") == "RTL through ORFS"

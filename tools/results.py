@@ -52,8 +52,9 @@ CLOSED_LOOP = ("gain_weak_db", "filter_weak_v", "filter_drift_weak_mv", "backoff
 TRANSISTOR_FIGURES = {"model.gain_slope_worst_db_per_mv"}
 COMPARED_FIGURES = {"model.gain_error_db", "model.settle_disagreement_pct", "model.iip3_error_db"}
 
-# benches of the trim register, which simulate no circuit netlist
-LOGIC = {"logic": "RTL in Icarus", "flow": "RTL through ORFS"}
+# benches of the trim register and the gain sequencer, which simulate no circuit netlist
+LOGIC = {"logic": "RTL in Icarus", "flow": "RTL through ORFS",
+         "seq_logic": "RTL in Icarus", "seq_flow": "RTL through ORFS"}
 
 
 def netlist(runs, bench):

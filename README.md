@@ -38,7 +38,7 @@ The coils Lg, Ls, Ld and Lsh are lumped models with a Q of 10 at 2.44 GHz
 
 <!-- results: begin -->
 <!-- written by tools/results.py from the run named below -->
-Figures of `signoff run signoff/tatgain.toml in .ci/run at b094ba8, fresh clone, 2026-12-25`, worst over samples and `at` values at each corner.
+Figures of `signoff run signoff/tatgain.toml in .ci/run at 149424f, fresh clone, 2026-12-25`, worst over samples and `at` values at each corner.
 
 | Row | Figure | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|---|---|---|
@@ -95,6 +95,11 @@ Figures of `signoff run signoff/tatgain.toml in .ci/run at b094ba8, fresh clone,
 | backoff_mismatch | closedloop.backoff_db | ≥ 8 | dB | 10.6 |  |  |  | extracted core |
 | shunt_gate_pole | driver.gate_pole_mhz | ≥ 30 | MHz | 70 | 57.2 | 69.2 | 87 | schematic |
 | shunt_gate_pole_ff_hot | driver.gate_pole_mhz | ≥ 30 | MHz |  |  |  | 70.5 | schematic |
+| gain_seq_bench | seq_logic.failures | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
+| gain_seq_reset | seq_logic.unknown_outputs | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
+| gain_seq_setup | seq_flow.setup_slack_ns | ≥ 0 | ns | 31.4 |  |  |  | RTL through ORFS |
+| gain_seq_hold | seq_flow.hold_slack_ns | ≥ 0 | ns | 0.1 |  |  |  | RTL through ORFS |
+| gain_seq_violations | seq_flow.violations | ≤ 0 |  | 0 |  |  |  | RTL through ORFS |
 | settle_agreement | model.settle_disagreement_pct | ≤ 30 | % | 8.1 | 168 | 5.46 | 9.23 | model against extracted core |
 | gain_slope | model.gain_slope_worst_db_per_mv | ≤ 0 | dB/mV | 0.0098 | 0.0123 | 0.0164 | 0.0061 | extracted core |
 | iip3_agreement | model.iip3_error_db | ≤ 1.5 | dB | 0.512 | 0.932 | 0.385 | 0.78 | model against extracted core |
@@ -390,20 +395,20 @@ outside that mode.
 
 ## 10. Continuous integration
 
-`.ci/run` at b094ba8 took 1445 s of wall time and 10764 s of user CPU on a
+`.ci/run` at 149424f took 1240 s of wall time and 9362 s of user CPU on a
 machine with 8 cores, in a fresh clone with an empty HOME on 2026-12-25. The
 unit tests and the core's sign-off run beside the channel's. The channel's
-rows took 1375 s and its five planted faults 26 s. Each planted fault is
-aimed at the shortest bench whose row sees it: the detector's filter fault at
-the filter bench (row filter_time_constant), and the two shunt faults at the
-sparam bench (rows shunt_rest_depth and s21_peak). The model bench, 837 to
-888 s at each corner in that run, is the longest single run, under its
-20-minute limit. The run before, `.ci/run` at 01946cb, failed after 2090 s
-with the model bench over that limit at three corners; the step's time step,
-the model bench's reparses and the closed-loop runs that no row needed were
-cut (Tatgain design failures, section 2). The model's unit tests, about a
-minute and a half of one core, ran on the same machine during the run at
-b094ba8. The two-core time was not run for this commit.
+rows took 1184 s and its six planted faults 19 s. Each planted fault is aimed
+at the shortest bench whose row sees it: the detector's filter fault at the
+filter bench (row filter_time_constant), the two shunt faults at the sparam
+bench (rows shunt_rest_depth and s21_peak), and the two logic faults at the
+logic benches (rows logic_bench and gain_seq_bench). The model bench, 736 to
+803 s at each corner in that run, is the longest single run, under its
+20-minute limit. `.ci/run` at 01946cb failed after 2090 s with the model
+bench over that limit at three corners. The step's time step, the model
+bench's reparses and the closed-loop runs that no row needed were then cut
+(Tatgain design failures, section 2), and `.ci/run` at b094ba8 took 1445 s.
+The two-core time was not run for this commit.
 
 ## 11. Open items
 
