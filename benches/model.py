@@ -299,9 +299,21 @@ def detector_run(peak, held, held_replica, rise_at, stop, rise=DETECTOR_RISE):
                held_replica=held_replica)
     session.command(f"save v(rf) v({local_hold}) v({local_replica})")
     # the detector is fitted at the time step of the transistors' step that the model is held to
-    session.command(f"tran {PERIOD / 40} {stop} 0 {PERIOD / step.STEPS_PER_PERIOD}")
+    step.transient(session, stop)
     time = session.vector("time")
     return time, session.vector("v(rf)"), session.vector(f"v({local_hold})"), session.vector(f"v({local_replica})")
+
+
+def level_before(time, node, replica):
+    """The output (mV) over the last 20 ns before the run's step."""
+    before = time <= settle_at
+    return 1e3 * measure.time_average(time[before], node[before] - replica[before], settle_at - 20e-9)
+
+
+def time_constants(time, node, replica, start, stop):
+    """Share, fast and slow time constants of the output's move from start after the run's step."""
+    centres, means = measure.period_means(time, 1e3 * (node - replica), settle_at, stop, PERIOD)
+    return agc.two_time_constants(centres - settle_at, means - start)[1:]
 
 
 session.command("op")
@@ -317,13 +329,11 @@ for peak in DETECTOR_PEAKS:
     held = measure.time_average(time, node, settle_at - 20e-9)
     held_replica = measure.time_average(time, replica, settle_at - 20e-9)
     time, rf, node, replica = detector_run(peak, held, held_replica, settle_at, step_at)
-    before = time <= settle_at
-    output = 1e3 * (measure.time_average(time[before], node[before] - replica[before], settle_at - 20e-9))
+    output = level_before(time, node, replica)
     peaks.append(measure.tone_amplitude(time, rf, channel.FREQUENCY, settle_at - 20e-9, settle_at))
     outputs.append(output)
     if peak >= DETECTOR_FIT_FROM:
-        centres, means = measure.period_means(time, 1e3 * (node - replica), settle_at, step_at, PERIOD)
-        _, share, fast, slow = agc.two_time_constants(centres - settle_at, means - output)
+        share, fast, slow = time_constants(time, node, replica, output, step_at)
         shares.append(share), fasts.append(fast), slows.append(slow)
 
     if peak == DETECTOR_BASE:
@@ -335,18 +345,12 @@ for peak in DETECTOR_PEAKS:
     # held at the base level's, because after the overload it lies below the hold node.
     if DETECTOR_FIT_FROM <= peak <= DETECTOR_RELEASE_TOP:
         time, rf, node, replica = detector_run(peak, *base, settle_at, release_at, DETECTOR_BASE / peak - 1)
-        before = time <= settle_at
-        start = 1e3 * measure.time_average(time[before], node[before] - replica[before], settle_at - 20e-9)
-        centres, means = measure.period_means(time, 1e3 * (node - replica), settle_at, release_at, PERIOD)
-        releases.append(agc.two_time_constants(centres - settle_at, means - start)[1:])
+        releases.append(time_constants(time, node, replica, level_before(time, node, replica), release_at))
 
         # The pump recharges from the base level, as at the step from the weak state, more
         # slowly than it follows a small step too, so that rise is fitted apart as well.
         time, rf, node, replica = detector_run(DETECTOR_BASE, *base, settle_at, release_at, peak / DETECTOR_BASE - 1)
-        before = time <= settle_at
-        start = 1e3 * measure.time_average(time[before], node[before] - replica[before], settle_at - 20e-9)
-        centres, means = measure.period_means(time, 1e3 * (node - replica), settle_at, release_at, PERIOD)
-        attacks.append(agc.two_time_constants(centres - settle_at, means - start)[1:])
+        attacks.append(time_constants(time, node, replica, level_before(time, node, replica), release_at))
     bench.report(f"detector_{peak * 1e3:.0f}mv_out_mv", output)
 
 # below the first fitted level the loop has not started, so that level's dynamics stand there

@@ -52,9 +52,9 @@ def filter_inputs(cells):
     return found
 
 
-def start(title, extra=""):
-    """Load the channel at the bench's corner, with both ports at rest."""
-    corner = channel.corner()
+def start(title, extra="", name="tt"):
+    """Load the channel at the bench's corner (the named one outside sign-off), with both ports at rest."""
+    corner = channel.corner(name)
     deck = channel.deck(corner, title, channel.SUPPLIES + channel.PORTS + extra)
     return corner, Session(deck, folder())
 

@@ -604,18 +604,18 @@ class Channel:
 
     def _detector_dynamics(self, amplitude, falling=False, attack=False):
         """Share, fast and slow time constants of a small step, a fall from a level or a rise from far below."""
+        p = self.p
         if falling:
             if amplitude > self._released[-1] * 1.001:
                 raise MeasureError(f"the detector's release was not fitted from {amplitude:.3f} V")
-            return tuple(float(numpy.interp(amplitude, self._released, column))
-                         for column in (self.p.release_share, self.p.release_fast_s, self.p.release_slow_s))
-        if attack:
+            amplitudes, columns = self._released, (p.release_share, p.release_fast_s, p.release_slow_s)
+        elif attack:
             if amplitude > self._attacked[-1] * 1.001:
                 raise MeasureError(f"the detector's attack was not fitted up to {amplitude:.3f} V")
-            return tuple(float(numpy.interp(amplitude, self._attacked, column))
-                         for column in (self.p.attack_share, self.p.attack_fast_s, self.p.attack_slow_s))
-        columns = (self.p.detector_share, self.p.detector_fast_s, self.p.detector_slow_s)
-        return tuple(float(numpy.interp(amplitude, self.amplitude, column)) for column in columns)
+            amplitudes, columns = self._attacked, (p.attack_share, p.attack_fast_s, p.attack_slow_s)
+        else:
+            amplitudes, columns = self.amplitude, (p.detector_share, p.detector_fast_s, p.detector_slow_s)
+        return tuple(float(numpy.interp(amplitude, amplitudes, column)) for column in columns)
 
     def return_ratio(self, power_dbm, control_mv=None):
         """Frequency and return ratio T of the loop broken at the detector output; closed loop 1 / (1 + T)."""

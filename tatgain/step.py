@@ -64,6 +64,11 @@ class Step:
     settle_us: float
 
 
+def transient(session, stop):
+    """A transient from zero to stop at the step's longest time step."""
+    session.command(f"tran {PERIOD / 40} {stop} 0 {PERIOD / STEPS_PER_PERIOD}")
+
+
 def run(session):
     """-50 dBm from the no-signal state until the filter settles, then the step to -20 dBm.
 
@@ -78,7 +83,7 @@ def run(session):
     session.command("reset")
     session.command("save " + " ".join(SAVED))
     stop = WEAK_RUN + STEP_RUN
-    session.command(f"tran {PERIOD / 40} {stop} 0 {PERIOD / STEPS_PER_PERIOD}")
+    transient(session, stop)
     time = session.vector("time")
     output = session.vector("v(rf_out)")
     filter_volts = session.vector(f"v({channel.FILTER})")

@@ -15,7 +15,6 @@ import argparse
 import numpy
 
 from tatgain import bench, channel
-from tatgain.ngspice import Session
 
 GATES_V = numpy.arange(0.6, 1.81, 0.1)
 ADAPT_UA = (0, 100, 200, 400)
@@ -33,9 +32,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args()
 
-    corner = channel.corner(arguments.corner)
-    session = Session(channel.deck(corner, "Tatgain shunt states", channel.SUPPLIES + channel.PORTS + FORCING),
-                      bench.folder())
+    corner, session = bench.start("Tatgain shunt states", FORCING, arguments.corner)
     bench.trimmed(session, corner)
     session.command("op")
     rest = bench.carrier_gain_db(session)

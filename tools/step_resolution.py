@@ -15,15 +15,12 @@
 import argparse
 import time
 
-from tatgain import bench, channel, step
-from tatgain.ngspice import Session
+from tatgain import bench, step
 
 
 def figures(corner_name, steps):
-    corner = channel.corner(corner_name)
     step.STEPS_PER_PERIOD = steps
-    session = Session(channel.deck(corner, f"Tatgain step at {steps} steps a period",
-                                         channel.SUPPLIES + channel.PORTS + step.HOLD), bench.folder())
+    corner, session = bench.start(f"Tatgain step at {steps} steps a period", step.HOLD, corner_name)
     bench.trimmed(session, corner)
     session.command("op")
     started = time.process_time()
