@@ -21,7 +21,8 @@ STAGE2_SHIFT_UA = 0.3
 STAGE2_HELD = (0.0, 0.5)
 STAGE2_HELD_FROM_MV = 2.0
 SPACING = 20e6
-FORCED_BIAS_UA = numpy.linspace(0, 1400, 29)
+FORCED_BIAS_STEP_UA = 50.0
+FORCED_BIAS_STEPS = 80
 DETECTOR_PEAKS = (0.004, 0.008, 0.015, 0.025, 0.035, 0.05, 0.065, 0.08, 0.1, 0.13, 0.17, 0.22, 0.3, 0.4, 0.55, 0.7)
 TONES_AT_REST_DBM = (-35.0, -30.0, -25.0, -20.0)
 TONE_RUN = 60e-9
@@ -195,18 +196,23 @@ for control in controls:
     columns["d1_chain"].append(session.vector("v(xdut.d1)"))
     undo.update(rinject="1e12", rforce="1e12")
 
-# first-stage current forced at rest, for the bias path's share of the gain
+# First-stage current forced at rest, for the bias path's share of the gain. The
+# sweep runs one step past the largest current of the control sweep, because the
+# model reads the bias path's slope a little beyond each current that it meets.
 bias_iq, bias_gain, bias_d1 = [], [], []
 settle_params(vreplica=rest_replica, vfilt=rest_filter, rhold="1m")
-for forced in FORCED_BIAS_UA:
+top_iq = max(columns["iq"])
+for forced in FORCED_BIAS_STEP_UA * numpy.arange(FORCED_BIAS_STEPS + 1):
     bench.set_params(session, iforced=f"{forced}u")
     session.command("op")
     bias_iq.append(-1e3 * session.scalar("i(vsupply_lna)"))
     bias_d1.append(session.scalar("v(xdut.d1)"))
     bias_gain.append(bench.carrier_gain_db(session))
-if bias_iq[-1] < max(columns["iq"]):
-    raise measure.MeasureError(f"the forced bias reached {bias_iq[-1]:.2f} mA, short of the "
-                               f"{max(columns['iq']):.2f} mA that the control gives")
+    if len(bias_iq) > 1 and bias_iq[-2] >= top_iq:
+        break
+else:
+    raise measure.MeasureError(f"the forced bias reached {bias_iq[-1]:.2f} mA at {forced:g} uA, short of "
+                               f"a step past the {top_iq:.2f} mA that the control gives")
 
 # stage 2's input coupling from d1
 bench.set_params(session, iforced=0)
