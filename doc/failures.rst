@@ -348,6 +348,21 @@ fix is in the sources named.
      - The tables reach 0.45 V in gate and 0.4 V in bulk. The IIP3 error is
        0.68 dB at tt, 0.80 dB at ss_hot, 0.59 dB at ss_cold and 0.59 dB at
        ff_cold (``signoff sim`` of each corner at 685866a, 2026-12-23).
+   * - AGC model, forced bias with fast devices at 85 C
+     - With fast devices at 85 C and both supplies at 1.89 V the control
+       sweep took the first stage to 18.60 mA, while the forced-bias sweep,
+       fixed at 1.4 mA of adaptive current, reached 16.77 mA. The bench
+       stopped before the model was built, so agc_pm, agc_settle and
+       model_agreement had no figure at a case inside the specified ranges
+       (``signoff sim`` of the model bench at 99f4c18). No sign-off corner
+       puts fast devices at 85 C, and the crossing runs put them there at
+       1.71 V only, on the block benches.
+     - The forced current rises in steps of 50 uA until it has passed the
+       control sweep's largest current by one step, and the bench fails
+       after 80 steps. The case is kept as the rows agc_pm_ff_hot,
+       agc_settle_ff_hot and model_agreement_ff_hot, which read 55.8 deg,
+       0.241 us and 0.047 dB (``signoff sim`` of the model bench there at
+       6377796).
    * - Shunt at rest, high-gain linearity
      - The two-tone run (`make iip3`) found the high-gain IM3 slope at 2.5
        instead of 3 and the IIP3 at -19.4 dBm against the model's -13.3
