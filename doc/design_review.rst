@@ -579,6 +579,12 @@ section 14. The results come from the run named in section 7.
        the nominal reference (0.72 V at rest at tt). Stage 2's return ratio
        stays under 1 with 200 uA of i_adapt2, so its margin reads 180
        degrees.
+   * - L1
+     - The model bench stopped with fast devices at 85 C and 1.89 V.
+     - minor
+     - The forced-bias sweep is sized from the control sweep.
+     - agc_pm_ff_hot, agc_settle_ff_hot, model_agreement_ff_hot
+     - 55.8 deg, 0.241 us and 0.047 dB (``.ci/run`` at 8a0bfe2).
 
 7. Run
 ======
@@ -592,8 +598,8 @@ not name another run. Those of section 5 come from the same command in
 ``.ci/run`` at a6ddd1f on 2026-12-24. Those of section 6 come from the same
 command in ``.ci/run`` at b094ba8 on 2026-12-25, in a fresh clone with an
 empty HOME, where a row does not name another run. The README and the
-datasheet name ``.ci/run`` at 149424f, whose channel rows equal those of the
-run at b094ba8. The crossing results come from ``make crossings`` on
+datasheet name ``.ci/run`` at 8a0bfe2, whose other channel rows equal those
+of the run at b094ba8. The crossing results come from ``make crossings`` on
 2026-12-23 (Tatgain crossing runs, section 2), before the gain plan changed
 stage 2 and the driver.
 The two-core time comes from the same ``.ci/run`` under ``taskset -c 0,1``,

@@ -38,7 +38,7 @@ The coils Lg, Ls, Ld and Lsh are lumped models with a Q of 10 at 2.44 GHz
 
 <!-- results: begin -->
 <!-- written by tools/results.py from the run named below -->
-Figures of `signoff run signoff/tatgain.toml in .ci/run at 149424f, fresh clone, 2026-12-25`, worst over samples and `at` values at each corner.
+Figures of `signoff run signoff/tatgain.toml in .ci/run at 8a0bfe2, fresh clone, 2026-12-25`, worst over samples and `at` values at each corner.
 
 | Row | Figure | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|---|---|---|
@@ -67,6 +67,9 @@ Figures of `signoff run signoff/tatgain.toml in .ci/run at 149424f, fresh clone,
 | flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 41.6 |  |  |  | RTL through ORFS |
 | flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.114 |  |  |  | RTL through ORFS |
 | flow_violations | flow.violations | ≤ 0 |  | 0 |  |  |  | RTL through ORFS |
+| agc_pm_ff_hot | model.pm_deg | ≥ 45 | deg |  |  |  | 55.8 | model |
+| agc_settle_ff_hot | model.settle_us | ≤ 0.4 | us |  |  |  | 0.241 | model |
+| model_agreement_ff_hot | model.gain_error_db | ≤ 1 | dB |  |  |  | 0.0474 | model against extracted core |
 | s21_floor | sparam.s21_db | ≥ 16 | dB | 19.4 | 18.9 | 20.1 | 19.5 | extracted core |
 | s21_plan | sparam.s21_db | ≥ 19 and ≤ 21 | dB | 19.4 |  |  |  | extracted core |
 | nf_margin | sparam.nf_db | ≤ 3.5 | dB | 2.27 | 2.9 | 1.86 | 1.72 | extracted core |
@@ -395,17 +398,21 @@ outside that mode.
 
 ## 10. Continuous integration
 
-`.ci/run` at 149424f took 1240 s of wall time and 9362 s of user CPU on a
+`.ci/run` at 8a0bfe2 took 1246 s of wall time and 9262 s of user CPU on a
 machine with 8 cores, in a fresh clone with an empty HOME on 2026-12-25. The
 unit tests and the core's sign-off run beside the channel's. The channel's
-rows took 1184 s and its six planted faults 19 s. Each planted fault is aimed
+rows took 1188 s and its six planted faults 22 s. Each planted fault is aimed
 at the shortest bench whose row sees it: the detector's filter fault at the
 filter bench (row filter_time_constant), the two shunt faults at the sparam
 bench (rows shunt_rest_depth and s21_peak), and the two logic faults at the
-logic benches (rows logic_bench and gain_seq_bench). The model bench, 736 to
-803 s at each corner in that run, is the longest single run, under its
-20-minute limit. `.ci/run` at 01946cb failed after 2090 s with the model
-bench over that limit at three corners. The step's time step, the model
+logic benches (rows logic_bench and gain_seq_bench). The model bench, 740 to
+786 s at each corner and with fast devices at 85 C in that run, is the
+longest single run, under its 20-minute limit. In `.ci/run` at 1c77f26
+signoff started each row's runs in the order of the rows. The model's rows
+with fast devices at 85 C then stood after the mismatch rows, so their run
+started 999 s in, and CI took 1846 s. Those rows now come first among the
+project's rows. `.ci/run` at 01946cb failed after 2090 s with the model
+bench over its limit at three corners. The step's time step, the model
 bench's reparses and the closed-loop runs that no row needed were then cut
 (Tatgain design failures, section 2), and `.ci/run` at b094ba8 took 1445 s.
 The two-core time was not run for this commit.
@@ -437,7 +444,11 @@ the comparison's 0.3 dB bound (`make extraction` at c139b06), and Rlin as
 drawn carries about 14 ohm more at each end than its model. Two parts of the
 review's G8 are not drawn: an n-well ring between the core's pfet array and
 its RF devices, and ties at both ends of the mirror array's tap lines. The
-core's pins keep estimated wire loads (Tatgain design review, finding J6).
+core's pins keep estimated wire loads (Tatgain design review, finding J6). With
+fast devices at 85 C and both supplies at 1.89 V, a case inside the specified
+ranges but at none of the corners, the -20 dBm state misses two project rows
+that hold at the four corners: shunt_overdrive reads 0.288 V and iip3_low
+-1.79 dBm (`signoff sim` of the twotone_low bench there at 99f4c18).
 
 The block benches' crossing table (doc/crossings.rst, `make crossings`) was
 made before the gain plan changed stage 2 and the driver, and was not run
